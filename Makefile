@@ -1,0 +1,35 @@
+# nipstack: build every layout and netlist from source into build/, then test and sign off.
+#   make          install the Python dependencies (once) and build every block into build/
+#   make check    build, pytest, then `signoff run` on every configuration; prints signoff/pending
+PYTHON ?= python3
+BLOCKS := primitives
+CONFIGS := signoff/primitives.toml
+STAMP := build/.installed
+
+.PHONY: all install build test signoff check clean
+
+all: build
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p build && touch $@
+
+install: $(STAMP)
+
+build: $(STAMP)
+	for b in $(BLOCKS); do $(PYTHON) -m nipstack build $$b || exit 1; done
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# every configuration is run, and the target fails if any ends in SIGNOFF FAIL or ERROR
+signoff: build
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+check: build
+	$(PYTHON) -m pytest -q tests
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	echo "== signoff/pending (open items) =="; cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+"""Run Magic in batch on a Tcl file and write .mag, GDS (and LEF where asked) into a folder.
+
+A Magic error line, a non-zero exit, a missing output file or a missing `magic` on PATH is an
+error (MagicError) with the reason; nothing here passes silently.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .tcl import Cell
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+# Lines of Magic's output that mean the script did not do what it said.
+ERROR_PATTERNS = [
+    re.compile(r"^Error", re.I),
+    re.compile(r"error while reading", re.I),
+    re.compile(r"^invalid command name"),
+    re.compile(r"couldn't read file"),
+    re.compile(r"^Unknown (layer|type|command)", re.I),
+    re.compile(r"is not a valid (layer|type)", re.I),
+    re.compile(r"Cannot find (the )?cell", re.I),
+    re.compile(r"Bad parameter", re.I),
+    re.compile(r"wrong # args"),
+    re.compile(r"No label found", re.I),
+    re.compile(r"not recognized", re.I),
+    re.compile(r"^Usage:", re.I),
+]
+
+TIMEOUT_S = 600
+
+
+KIT = "sky130A"
+
+
+def rcfile(kit: str = KIT) -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError(f"PDK_ROOT is not set: Magic needs $PDK_ROOT/{kit}/libs.tech/magic/{kit}.magicrc")
+    rc = Path(root) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
+    if not rc.is_file():
+        raise MagicError(f"no Magic rcfile for kit {kit!r} at {rc}")
+    return rc
+
+
+def run_tcl(tcl_file: Path, workdir: Path, magic: str = "magic", kit: str = KIT) -> str:
+    """Run Magic in batch on tcl_file inside workdir; return its output, or raise MagicError."""
+    rc = rcfile(kit)
+    exe = shutil.which(magic)
+    if exe is None:
+        raise MagicError(f"`{magic}` is not on PATH: Magic is needed to draw the layouts")
+    tcl_file = Path(tcl_file).resolve()
+    if not tcl_file.is_file():
+        raise MagicError(f"no Tcl file {tcl_file}")
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / "_run.tcl"
+    # The wrapper catches a Tcl error in the script, prints it and quits with an error status.
+    script.write_text(
+        "if {[catch {source " + str(tcl_file) + "} msg]} {\n"
+        "  puts \"Error: $msg\"\n  quit -noprompt\n}\n"
+        "puts \"NIPSTACK-DONE\"\nquit -noprompt\n")
+    try:
+        proc = subprocess.run(
+            [exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+            cwd=workdir, capture_output=True, text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"Magic did not finish {tcl_file.name} in {TIMEOUT_S} s") from None
+    out = proc.stdout + proc.stderr
+    (workdir / f"{tcl_file.stem}.magic.out").write_text(out)
+    bad = [ln for ln in out.splitlines() if any(p.search(ln.strip()) for p in ERROR_PATTERNS)]
+    if bad:
+        raise MagicError(f"Magic reported errors on {tcl_file.name}:\n" + "\n".join(bad[:20]))
+    if proc.returncode != 0:
+        raise MagicError(f"Magic exited {proc.returncode} on {tcl_file.name}:\n{out[-2000:]}")
+    if "NIPSTACK-DONE" not in out:
+        raise MagicError(f"Magic stopped before the end of {tcl_file.name}:\n{out[-2000:]}")
+    return out
+
+
+def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict[str, Path]:
+    """Draw cell and its children fresh in outdir; write NAME.mag for each, NAME.gds for the top."""
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    for c in cell.cells():  # `load` would paint over an old .mag: start from none
+        (outdir / f"{c.name}.mag").unlink(missing_ok=True)
+    tcl = outdir / f"{cell.name}.tcl"
+    body = cell.tcl() + f"load {cell.name}\nselect top cell\n"
+    if gds:
+        (outdir / f"{cell.name}.gds").unlink(missing_ok=True)
+        body += f"gds write {cell.name}.gds\n"
+    if lef:
+        (outdir / f"{cell.name}.lef").unlink(missing_ok=True)
+        body += f"lef write {cell.name}.lef\n"
+    tcl.write_text(body)
+    run_tcl(tcl, outdir)
+    made = {"tcl": tcl}
+    for c in cell.cells():
+        p = outdir / f"{c.name}.mag"
+        if not p.is_file():
+            raise MagicError(f"Magic wrote no {p}")
+        made[c.name] = p
+    for kind, on in (("gds", gds), ("lef", lef)):
+        if on:
+            p = outdir / f"{cell.name}.{kind}"
+            if not p.is_file() or p.stat().st_size == 0:
+                raise MagicError(f"Magic wrote no {p}")
+            made[kind] = p
+    return made

@@ -1,0 +1,182 @@
+"""GuardRing: a closed, contacted thick-oxide tap ring.
+
+kind p: p+ tap (mvpsubdiff) in the substrate, around NMOS devices.
+kind n: n+ tap (mvnsubdiff) in an nwell that the ring also draws over everything inside it,
+        around PMOS devices.
+The tap is contacted along its whole length (square licon at the given pitch), with li over the
+contacts and a metal-1 ring over mcon, so the ring is also the block's rail.
+
+`GuardRing.around(cell, kind)` puts the ring at the smallest legal distance from what the cell
+draws, layer by layer:
+
+| enclosed layer | rule to the ring | value |
+|---|---|---|
+| n diffusion, in a p ring | difftap.15b | 0.37 um to the tap |
+| p diffusion, in an n ring | difftap.3 | 0.27 um to the tap |
+| poly | poly.5 | 0.055 um to the tap |
+| poly contact, in an n ring | licon.14 | 0.19 um to the tap |
+| poly contact, in a p ring | licon.9 | 0.235 um to the tap (licon.9 + psdm.5a in Magic) |
+| li | li.3 | 0.17 um to the ring's li |
+| metal 1 | m1.2 | 0.14 um to the ring's metal 1 |
+| nwell (n ring) | difftap.19, difftap.17 | 0.33 um around the tap and the p diffusion |
+"""
+from __future__ import annotations
+
+from ..rules import GRID, rule, um_to_nm
+from ..spice import render
+from ..tcl import Cell
+
+TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
+DIFF_LAYERS = {"mvndiff", "mvnmos", "mvndiffc", "mvpdiff", "mvpmos", "mvpdiffc"}
+POLY_LAYERS = {"poly", "polycont"}
+LI_LAYERS = {"locali", "polycont", "mvndiffc", "mvpdiffc", "mcon"}
+M1_LAYERS = {"metal1", "mcon", "via"}
+
+
+def _up(v: int) -> int:
+    return -(-v // GRID) * GRID
+
+
+class GuardRing:
+    """A tap ring whose tap's inner edge is the box (x0, y0, x1, y1), in nm."""
+
+    def __init__(self, kind: str, box: tuple[int, int, int, int], width: float = 0.29,
+                 pitch: float = 0.34, net: str = "B"):
+        if kind not in TAP:
+            raise ValueError(f"kind = {kind!r}: a GuardRing is of kind 'p' (substrate) or 'n' (nwell)")
+        self.kind = kind
+        x0, y0, x1, y1 = box
+        for v in box:
+            if v % GRID:
+                raise ValueError(f"box corner {v} nm is off the {GRID} nm grid (x.1b)")
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"box {box} is empty")
+        self.box = (x0, y0, x1, y1)
+        self.width = um_to_nm(width, "width")
+        self.pitch = um_to_nm(pitch, "pitch")
+        c1 = rule("licon.1")
+        least_w = c1 + 2 * (rule("licon.5c"))
+        if self.width < least_w:
+            raise ValueError(f"width = {width} um is under {least_w / 1000} um: a 0.17 um licon "
+                             f"with 0.06 um of tap each side (licon.1, licon.5c)")
+        if self.pitch < c1 + rule("licon.2"):
+            raise ValueError(f"pitch = {pitch} um is under {(c1 + rule('licon.2')) / 1000} um "
+                             f"(licon.1 + licon.2)")
+        self.net = net
+        self.name = (f"nip_ring_{kind}_{(x1 - x0)}x{(y1 - y0)}_w{self.width}")
+
+    @property
+    def ports(self) -> list[str]:
+        return [self.net]
+
+    # the li ring is as wide as a contact; metal 1 as wide as mcon plus m1.4 each side
+    @property
+    def li_inset(self) -> int:
+        return (self.width - rule("licon.1")) // 2 // GRID * GRID
+
+    @property
+    def m1_inset(self) -> int:
+        return max(0, self.li_inset - rule("m1.4"))
+
+    @property
+    def outer(self) -> tuple[int, int, int, int]:
+        x0, y0, x1, y1 = self.box
+        t = self.width
+        return x0 - t, y0 - t, x1 + t, y1 + t
+
+    @property
+    def nwell(self) -> tuple[int, int, int, int] | None:
+        if self.kind != "n":
+            return None
+        e = rule("difftap.19")
+        x0, y0, x1, y1 = self.outer
+        return x0 - e, y0 - e, x1 + e, y1 + e
+
+    @classmethod
+    def around(cls, cell: Cell, kind: str, width: float = 0.29, pitch: float = 0.34,
+               net: str = "B") -> "GuardRing":
+        """The ring at the least legal distance from everything the cell draws."""
+        probe = cls(kind, (0, 0, 1000, 1000), width, pitch, net)
+        diff_rule = rule("difftap.15b") if kind == "p" else rule("difftap.3")
+        need = [
+            (DIFF_LAYERS, diff_rule),
+            (POLY_LAYERS, rule("poly.5")),
+            ({"polycont"}, rule("licon.9") if kind == "p" else rule("licon.14")),
+            (LI_LAYERS, rule("li.3") - probe.li_inset),
+            (M1_LAYERS, rule("m1.2") - probe.m1_inset),
+        ]
+        flat = cell.flat()
+        if not flat:
+            raise ValueError(f"cell {cell.name} draws nothing to enclose")
+        edges = [None, None, None, None]
+        for layers, gap in need:
+            rs = [r for r in flat if r.layer in layers]
+            if not rs:
+                continue
+            cand = (min(r.x0 for r in rs) - gap, min(r.y0 for r in rs) - gap,
+                    max(r.x1 for r in rs) + gap, max(r.y1 for r in rs) + gap)
+            for i in range(4):
+                if edges[i] is None:
+                    edges[i] = cand[i]
+                elif i < 2:
+                    edges[i] = min(edges[i], cand[i])
+                else:
+                    edges[i] = max(edges[i], cand[i])
+        x0, y0, x1, y1 = edges
+        box = (-_up(-x0), -_up(-y0), _up(x1), _up(y1))
+        return cls(kind, box, width, pitch, net)
+
+    def spice(self) -> str:
+        return render("guard_ring.spice.j2", name=self.name, kind=self.kind, net=self.net)
+
+    def _contacts(self, a: int, b: int) -> list[int]:
+        """Lower edges of contact squares along [a, b), centred, at the pitch."""
+        c1 = rule("licon.1")
+        # tap beyond the last contact along the ring (licon.7), and li beyond it (li.5)
+        end = max(rule("licon.7"), self.li_inset + rule("li.5"))
+        span = (b - a) - 2 * end
+        if span < c1:
+            return []
+        n = 1 + (span - c1) // self.pitch
+        used = c1 + (n - 1) * self.pitch
+        start = a + end + ((span - used) // 2) // GRID * GRID
+        return [start + i * self.pitch for i in range(n)]
+
+    def cell(self) -> Cell:
+        tap, cont = TAP[self.kind]
+        c = Cell(self.name)
+        x0, y0, x1, y1 = self.box
+        X0, Y0, X1, Y1 = self.outer
+        t = self.width
+        sides = [  # (x0, y0, x1, y1) of each side, corners in the horizontal sides
+            (X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
+        if self.kind == "n":
+            c.box("nwell", *self.nwell)
+        for s in sides:
+            c.box(tap, *s)
+        li_i, m1_i = self.li_inset, self.m1_inset
+        c1 = rule("licon.1")
+        # li and metal 1 rings, each a closed loop of four boxes
+        for layer, ins in (("locali", li_i), ("metal1", m1_i)):
+            c.box(layer, X0 + ins, Y0 + ins, X1 - ins, Y0 + t - ins)
+            c.box(layer, X0 + ins, Y1 - t + ins, X1 - ins, Y1 - ins)
+            c.box(layer, X0 + ins, Y0 + ins, X0 + t - ins, Y1 - ins)
+            c.box(layer, X1 - t + ins, Y0 + ins, X1 - ins, Y1 - ins)
+        # licon squares along each side; mcon strips over the li
+        cy_lo, cy_hi = Y0 + li_i, Y1 - t + li_i
+        for xa in self._contacts(X0, X1):
+            c.box(cont, xa, cy_lo, xa + c1, cy_lo + c1)
+            c.box(cont, xa, cy_hi, xa + c1, cy_hi + c1)
+        cx_lo, cx_hi = X0 + li_i, X1 - t + li_i
+        for ya in self._contacts(y0 - t + c1 + rule("licon.2"), y1 + t - c1 - rule("licon.2")):
+            c.box(cont, cx_lo, ya, cx_lo + c1, ya + c1)
+            c.box(cont, cx_hi, ya, cx_hi + c1, ya + c1)
+        ct = rule("ct.1")
+        c.box("mcon", X0 + li_i, Y0 + li_i, X1 - li_i, Y0 + li_i + ct)
+        c.box("mcon", X0 + li_i, Y1 - li_i - ct, X1 - li_i, Y1 - li_i)
+        c.box("mcon", X0 + li_i, Y0 + li_i + ct + rule("ct.2"), X0 + li_i + ct, Y1 - li_i - ct - rule("ct.2"))
+        c.box("mcon", X1 - li_i - ct, Y0 + li_i + ct + rule("ct.2"), X1 - li_i, Y1 - li_i - ct - rule("ct.2"))
+        return c
+
+    def tcl(self) -> str:
+        return self.cell().tcl()

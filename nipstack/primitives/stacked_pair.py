@@ -1,0 +1,171 @@
+"""StackedPair: a mirror device and its cascode on one diffusion strip.
+
+Schematic (kind n; kind p is the same with pfet_g5v0d10v5):
+
+        D  ---+
+              |  XM2  w / lc   gate G2 (cascode)
+        M  ---+   middle net, contacted only when contact_mid
+              |  XM1  w / l    gate G1 (mirror)
+        S  ---+
+        B: body (substrate or nwell)
+
+Layout, left to right along x on one strip of width w (y):
+S contact | G1 poly (l) | shared node M | G2 poly (lc) | D contact.
+G1 is contacted below the strip, G2 above it.  S, D (and M when contacted) carry li, mcon and a
+metal-1 column; each gate carries a poly contact, li, mcon and a metal-1 head.  The cell draws no
+well: a GuardRing of kind n supplies the nwell around a p stack.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..rules import L_MIN, W_MIN, rule, um_to_nm
+from ..spice import render
+from ..tcl import Cell
+
+DEVICES = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+LAYERS = {
+    "n": {"diff": "mvndiff", "fet": "mvnmos", "dc": "mvndiffc"},
+    "p": {"diff": "mvpdiff", "fet": "mvpmos", "dc": "mvpdiffc"},
+}
+
+
+def _name_num(value_nm: int) -> str:
+    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")
+
+
+@dataclass(frozen=True)
+class Terminal:
+    """A metal-1 rectangle of a port, in the cell's coordinates (nm)."""
+    net: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+
+class StackedPair:
+    """One series pair: mirror device (w, l) under its cascode (w, lc), sizes in um."""
+
+    def __init__(self, kind: str, w: float, l: float, lc: float, contact_mid: bool = False):
+        if kind not in DEVICES:
+            raise ValueError(f"kind = {kind!r}: a StackedPair is of kind 'n' or 'p'")
+        self.kind = kind
+        self.w = um_to_nm(w, "w")
+        self.l = um_to_nm(l, "l")
+        self.lc = um_to_nm(lc, "lc")
+        for pname, v in (("l", self.l), ("lc", self.lc)):
+            if v < L_MIN:
+                raise ValueError(
+                    f"{pname} = {v / 1000} um is under the least gate length of "
+                    f"{DEVICES[kind]}, {L_MIN / 1000} um (poly.1b_hv)")
+        if self.w < W_MIN:
+            raise ValueError(
+                f"w = {self.w / 1000} um is under the least transistor width, "
+                f"{W_MIN / 1000} um (diff/tap.2)")
+        self.contact_mid = bool(contact_mid)
+        self.device = DEVICES[kind]
+        self.name = (f"nip_stack_{kind}_w{_name_num(self.w)}_l{_name_num(self.l)}"
+                     f"_lc{_name_num(self.lc)}" + ("_mc" if self.contact_mid else ""))
+        self._geometry()
+
+    # ports in the subcircuit's order
+    @property
+    def ports(self) -> list[str]:
+        return ["D", "G2", "M", "G1", "S", "B"] if self.contact_mid else ["D", "G2", "G1", "S", "B"]
+
+    def spice(self) -> str:
+        return render("stacked_pair.spice.j2", name=self.name, device=self.device, w=self.w,
+                      l=self.l, lc=self.lc, contact_mid=self.contact_mid, ports=self.ports)
+
+    def devices(self) -> list[tuple[str, str, int, int]]:
+        """(name, model, w, l) of each device, as the template lists them."""
+        return [("XM1", self.device, self.w, self.l), ("XM2", self.device, self.w, self.lc)]
+
+    # geometry --------------------------------------------------------------------------
+    def _geometry(self) -> None:
+        c5a, c1, c11 = rule("licon.5a"), rule("licon.1"), rule("licon.11")
+        sd = c5a + c1 + c11                      # source/drain length: 0.265 um >= poly.7
+        assert sd >= rule("poly.7")
+        mid_c = 2 * c11 + c1                     # contacted middle node: 0.28 um
+        mid_u = max(rule("poly.2"), rule("poly.7"))  # uncontacted: 0.25 um
+        mid = mid_c if self.contact_mid else mid_u
+        self.g1 = (sd, sd + self.l)
+        self.g2 = (self.g1[1] + mid, self.g1[1] + mid + self.lc)
+        self.length = self.g2[1] + sd            # diffusion length along x
+        self.s_ct = (c5a, c5a + c1)
+        self.d_ct = (self.g2[1] + c11, self.g2[1] + c11 + c1)
+        self.m_ct = (self.g1[1] + c11, self.g1[1] + c11 + c1) if self.contact_mid else None
+        # poly contact clear of the diffusion: licon.14 (n), licon.9 (p, with psdm)
+        self.pc_gap = rule("licon.14") if self.kind == "n" else rule("licon.9")
+
+    def terminals(self) -> list[Terminal]:
+        """Metal-1 of every port (nm), in the cell's coordinates."""
+        w = self.w
+        m14, m15, ct = rule("m1.4"), rule("m1.5"), rule("ct.1")
+        out = []
+        cols = [("S", self.s_ct), ("D", self.d_ct)] + ([("M", self.m_ct)] if self.m_ct else [])
+        for net, (x0, x1) in cols:
+            out.append(Terminal(net, x0 - m14, self._mcon_y0() - m15, x1 + m14, w - self._mcon_y0() + m15))
+        for net, (gx0, gx1), below in (("G1", self.g1, True), ("G2", self.g2, False)):
+            y0, y1 = self._pc_y(below)
+            mx0, mx1 = self._gate_mcon_x(gx0, gx1)
+            out.append(Terminal(net, mx0 - m15, y0 - m14, mx1 + m15, y1 + m14))
+        del ct
+        return out
+
+    def terminal(self, net: str) -> Terminal:
+        for t in self.terminals():
+            if t.net == net:
+                return t
+        raise KeyError(f"{self.name} has no terminal {net}")
+
+    def _mcon_y0(self) -> int:
+        # mcon on the S/D li column, kept 0.09 um inside the diffusion edge
+        return rule("licon.5c") + 30
+
+    def _pc_y(self, below: bool) -> tuple[int, int]:
+        c1 = rule("licon.1")
+        if below:
+            return -self.pc_gap - c1, -self.pc_gap
+        return self.w + self.pc_gap, self.w + self.pc_gap + c1
+
+    def _gate_mcon_x(self, gx0: int, gx1: int) -> tuple[int, int]:
+        c8 = rule("licon.8")
+        return gx0 + c8, gx1 - c8
+
+    def cell(self) -> Cell:
+        lay = LAYERS[self.kind]
+        w = self.w
+        c = Cell(self.name)
+        c5c, c8, c8a, li5 = rule("licon.5c"), rule("licon.8"), rule("licon.8a"), rule("li.5")
+        p8 = rule("poly.8")
+        # diffusion strip, then the two gates on it
+        c.box(lay["diff"], 0, 0, self.length, w)
+        for (gx0, gx1), below in ((self.g1, True), (self.g2, False)):
+            c.box(lay["fet"], gx0, 0, gx1, w)
+            py0, py1 = self._pc_y(below)
+            if below:
+                c.box("poly", gx0, py0 - c8a, gx1, 0)
+                c.box("poly", gx0, w, gx1, w + p8)
+            else:
+                c.box("poly", gx0, -p8, gx1, 0)
+                c.box("poly", gx0, w, gx1, py1 + c8a)
+            # poly contact: licon.8 inside the poly along x, licon.8a at the gate's end;
+            # li over it by li.5 along x; mcon; metal 1
+            c.box("polycont", gx0 + c8, py0, gx1 - c8, py1)
+            c.box("locali", gx0 + c8 - li5, py0, gx1 - c8 + li5, py1)
+            mx0, mx1 = self._gate_mcon_x(gx0, gx1)
+            c.box("mcon", mx0, py0, mx1, py1)
+        # diffusion contacts: licon.5c along y, li over by li.5 along y, mcon and metal 1
+        for x0, x1 in [self.s_ct, self.d_ct] + ([self.m_ct] if self.m_ct else []):
+            c.box(lay["dc"], x0, c5c, x1, w - c5c)
+            c.box("locali", x0, c5c - li5, x1, w - c5c + li5)
+            c.box("mcon", x0, self._mcon_y0(), x1, w - self._mcon_y0())
+        for t in self.terminals():
+            c.box("metal1", t.x0, t.y0, t.x1, t.y1)
+        return c
+
+    def tcl(self) -> str:
+        return self.cell().tcl()

@@ -1,0 +1,2 @@
+* {{ name }}: {{ "p+ tap ring in the substrate" if kind == "p" else "n+ tap ring in its nwell" }}, net {{ net }}
+* A tap ring holds no device: ntap and ptap are wires, so it adds no line to a subcircuit.

@@ -1,0 +1,68 @@
+"""nipstack.magic: a Magic error, a missing tool or a missing output is an error, never a pass."""
+import os
+
+import pytest
+
+from nipstack import magic
+from nipstack.tcl import Cell
+
+
+def test_good_cell_writes_mag_and_gds(tmp_path):
+    c = Cell("nip_t_ok")
+    c.box("metal1", 0, 0, 1000, 1000)
+    made = magic.build(c, tmp_path)
+    assert made["gds"].stat().st_size > 0
+    assert "rect 0 0 100 100" in (tmp_path / "nip_t_ok.mag").read_text()
+
+
+def test_tcl_with_an_error_fails(tmp_path):
+    tcl = tmp_path / "bad.tcl"
+    tcl.write_text("load nip_bad -silent\nbox 0 0 1um 1um\npaint notalayer\nsave nip_bad\n")
+    with pytest.raises(magic.MagicError, match="bad.tcl"):
+        magic.run_tcl(tcl, tmp_path)
+
+
+def test_tcl_with_an_unknown_command_fails(tmp_path):
+    tcl = tmp_path / "bad2.tcl"
+    tcl.write_text("nosuchcommand 1 2 3\n")
+    with pytest.raises(magic.MagicError):
+        magic.run_tcl(tcl, tmp_path)
+
+
+def test_no_magic_on_path_fails(tmp_path, monkeypatch):
+    tcl = tmp_path / "ok.tcl"
+    tcl.write_text("puts hello\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(magic.MagicError, match="not on PATH"):
+        magic.run_tcl(tcl, tmp_path)
+
+
+def test_missing_tcl_file_fails(tmp_path):
+    with pytest.raises(magic.MagicError, match="no Tcl file"):
+        magic.run_tcl(tmp_path / "absent.tcl", tmp_path)
+
+
+def test_wrong_kit_fails(tmp_path):
+    tcl = tmp_path / "ok.tcl"
+    tcl.write_text("puts hello\n")
+    with pytest.raises(magic.MagicError, match="nokit"):
+        magic.run_tcl(tcl, tmp_path, kit="nokit")
+
+
+def test_no_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(magic.MagicError, match="PDK_ROOT"):
+        magic.rcfile()
+
+
+def test_missing_output_fails(tmp_path, monkeypatch):
+    # Magic runs, but the script never saves the cell: build() must say so
+    c = Cell("nip_t_nosave")
+    c.box("metal1", 0, 0, 1000, 1000)
+    monkeypatch.setattr(Cell, "tcl", lambda self: "puts nothing\n")
+    with pytest.raises(magic.MagicError, match="wrote no"):
+        magic.build(c, tmp_path, gds=False)
+
+
+def test_pdk_root_is_set_here():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set for the Magic tests"
