@@ -54,12 +54,14 @@ def read_run(run_dir: Path) -> tuple[dict, str, list[dict]]:
     return report, table, rows
 
 
-def commit() -> str:
+def commit(own: str) -> str:
+    """HEAD, and whether the tree differs from it (the file being written aside)."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.splitlines()
+        dirty = [ln for ln in status if ln[3:].strip() != own]
     except (OSError, subprocess.CalledProcessError) as e:
         raise FiguresError(f"git could not name the commit: {e}") from None
     return head + (" with uncommitted changes" if dirty else "")
@@ -76,7 +78,7 @@ def render(name: str, report: dict, table: str, rows: list[dict], when: str, at:
         f"| run | value |", "|---|---|",
         f"| command | `signoff run signoff/{name}.toml` |",
         f"| date | {when} |",
-        f"| commit | {at} |",
+        f"| commit | {at} (HEAD when this file was written, after the run) |",
         f"| verdict | {verdict} |",
         "",
         "## Checks",
@@ -116,7 +118,7 @@ def main(argv: list[str]) -> int:
         report, table, rows = read_run(run_dir)
         when = datetime.datetime.fromtimestamp((run_dir / "report.json").stat().st_mtime,
                                                datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        text = render(name, report, table, rows, when, commit())
+        text = render(name, report, table, rows, when, commit(f"docs/{name}.md"))
     except FiguresError as e:
         print(f"figures: {e}", file=sys.stderr)
         return 1
