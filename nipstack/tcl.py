@@ -21,6 +21,11 @@ LABEL_LAYERS = {"locali": "li", "metal1": "m1", "metal2": "m2"}
 ORIENTS = {"N": "", "S": "180", "FN": "h", "FS": "v", "E": "90", "W": "270"}
 
 
+def size_tag(nm: int) -> str:
+    """A size in nm as it appears in a cell name: 6500 -> '6p5', 10000 -> '10'."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".").replace(".", "p").replace("-", "m")
+
+
 def _um(nm: int) -> str:
     return f"{nm / 1000:.3f}um"
 

@@ -13,6 +13,7 @@ the n stack, VDD (source and nwell) for the p stack.
 """
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 from nipstack import magic
@@ -65,7 +66,9 @@ def cells() -> dict[str, tuple[Cell, str]]:
 
 def build(out: Path) -> None:
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
+    if out.exists():  # every cell is written fresh: no .mag of an earlier build is left to load
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
     for name, (cell, netlist) in cells().items():
         (out / f"{name}.spice").write_text(netlist)
         magic.build(cell, out, gds=True)

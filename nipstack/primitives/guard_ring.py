@@ -24,7 +24,7 @@ from __future__ import annotations
 
 from ..rules import GRID, rule, um_to_nm
 from ..spice import render
-from ..tcl import Cell
+from ..tcl import Cell, size_tag
 
 TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
 DIFF_LAYERS = {"mvndiff", "mvnmos", "mvndiffc", "mvpdiff", "mvpmos", "mvpdiffc"}
@@ -63,7 +63,7 @@ class GuardRing:
             raise ValueError(f"pitch = {pitch} um is under {(c1 + rule('licon.2')) / 1000} um "
                              f"(licon.1 + licon.2)")
         self.net = net
-        self.name = (f"nip_ring_{kind}_{(x1 - x0)}x{(y1 - y0)}_w{self.width}")
+        self.name = f"nip_ring_{kind}_{size_tag(x1 - x0)}x{size_tag(y1 - y0)}_w{size_tag(self.width)}"
 
     @property
     def ports(self) -> list[str]:

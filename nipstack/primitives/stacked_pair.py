@@ -21,18 +21,13 @@ from dataclasses import dataclass
 
 from ..rules import L_MIN, W_MIN, rule, um_to_nm
 from ..spice import render
-from ..tcl import Cell
+from ..tcl import Cell, size_tag
 
 DEVICES = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 LAYERS = {
     "n": {"diff": "mvndiff", "fet": "mvnmos", "dc": "mvndiffc"},
     "p": {"diff": "mvpdiff", "fet": "mvpmos", "dc": "mvpdiffc"},
 }
-
-
-def _name_num(value_nm: int) -> str:
-    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return text.replace(".", "p")
 
 
 @dataclass(frozen=True)
@@ -66,8 +61,8 @@ class StackedPair:
                 f"{W_MIN / 1000} um (diff/tap.2)")
         self.contact_mid = bool(contact_mid)
         self.device = DEVICES[kind]
-        self.name = (f"nip_stack_{kind}_w{_name_num(self.w)}_l{_name_num(self.l)}"
-                     f"_lc{_name_num(self.lc)}" + ("_mc" if self.contact_mid else ""))
+        self.name = (f"nip_stack_{kind}_w{size_tag(self.w)}_l{size_tag(self.l)}"
+                     f"_lc{size_tag(self.lc)}" + ("_mc" if self.contact_mid else ""))
         self._geometry()
 
     # ports in the subcircuit's order
@@ -103,7 +98,7 @@ class StackedPair:
     def terminals(self) -> list[Terminal]:
         """Metal-1 of every port (nm), in the cell's coordinates."""
         w = self.w
-        m14, m15, ct = rule("m1.4"), rule("m1.5"), rule("ct.1")
+        m14, m15 = rule("m1.4"), rule("m1.5")
         out = []
         cols = [("S", self.s_ct), ("D", self.d_ct)] + ([("M", self.m_ct)] if self.m_ct else [])
         for net, (x0, x1) in cols:
@@ -112,7 +107,6 @@ class StackedPair:
             y0, y1 = self._pc_y(below)
             mx0, mx1 = self._gate_mcon_x(gx0, gx1)
             out.append(Terminal(net, mx0 - m15, y0 - m14, mx1 + m15, y1 + m14))
-        del ct
         return out
 
     def terminal(self, net: str) -> Terminal:
