@@ -93,3 +93,12 @@ def test_unknown_kind_is_refused(kind):
 def test_non_number_size_is_refused(bad):
     with pytest.raises(ValueError, match="w = .* not a number"):
         StackedPair("n", bad, 6.5, 1)
+
+
+@pytest.mark.parametrize("w", [0.42, 0.425, 0.6, 10])
+def test_every_metal1_terminal_meets_the_least_area(w):
+    # at w = 0.42 um a 0.23 um wide column over the diffusion is 0.36 um long, 0.0828 um^2:
+    # it must grow to the 0.083 um^2 of m1.6
+    sp = StackedPair("n", w=w, l=0.5, lc=0.5, contact_mid=True)
+    for t in sp.terminals():
+        assert (t.x1 - t.x0) * (t.y1 - t.y0) >= rule("m1.6"), t

@@ -21,12 +21,14 @@ from nipstack.primitives import GuardRing, StackedPair
 from nipstack.tcl import Cell
 
 UNIT = {"w": 10, "l": 6.5, "lc": 1}  # um: mirror w/l, cascode l
+LEAST = {"w": 0.42, "l": 0.5, "lc": 0.5}  # um: the kit's least width (diff/tap.2) and length
 RAIL = {"n": "VSS", "p": "VDD"}
 
 
-def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float) -> tuple[Cell, str]:
+def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
+                 contact_mid: bool = False) -> tuple[Cell, str]:
     """A StackedPair in its guard ring; its source strapped to the ring. Returns (layout, netlist)."""
-    sp = StackedPair(kind, w=w, l=l, lc=lc)
+    sp = StackedPair(kind, w=w, l=l, lc=lc, contact_mid=contact_mid)
     rail = RAIL[kind]
     ring = GuardRing.around(sp.cell(), "p" if kind == "n" else "n", net=rail)
     top = Cell(cell_name)
@@ -37,7 +39,7 @@ def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float) -> tu
     rx0, _, _, _ = ring.outer
     top.box("metal1", rx0 + ring.m1_inset, s.y0, s.x1, s.y1)
     # ports on metal 1, in the subcircuit's order
-    ports = ["D", "G2", "G1", rail]
+    ports = ["D", "G2"] + (["M"] if contact_mid else []) + ["G1", rail]
     for i, net in enumerate(ports):
         if net == rail:
             x0, y0, _, _ = ring.outer
@@ -52,7 +54,7 @@ def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float) -> tu
         f"blocks/primitives/design.py\n"
         + sp.spice() + ring.spice()
         + f".subckt {cell_name} {' '.join(ports)}\n"
-        f"X1 D G2 G1 {rail} {rail} {sp.name}\n"
+        f"X1 {' '.join(ports)} {rail} {sp.name}\n"
         f".ends {cell_name}\n")
     return top, netlist
 
@@ -61,6 +63,8 @@ def cells() -> dict[str, tuple[Cell, str]]:
     return {
         "stack_n": ringed_stack("stack_n", "n", **UNIT),
         "stack_p": ringed_stack("stack_p", "p", **UNIT),
+        "stack_n_min": ringed_stack("stack_n_min", "n", **LEAST, contact_mid=True),
+        "stack_p_min": ringed_stack("stack_p_min", "p", **LEAST, contact_mid=True),
     }
 
 

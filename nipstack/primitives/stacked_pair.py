@@ -19,7 +19,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..rules import L_MIN, W_MIN, rule, um_to_nm
+from ..rules import GRID, L_MIN, W_MIN, rule, um_to_nm
 from ..spice import render
 from ..tcl import Cell, size_tag
 
@@ -102,7 +102,13 @@ class StackedPair:
         out = []
         cols = [("S", self.s_ct), ("D", self.d_ct)] + ([("M", self.m_ct)] if self.m_ct else [])
         for net, (x0, x1) in cols:
-            out.append(Terminal(net, x0 - m14, self._mcon_y0() - m15, x1 + m14, w - self._mcon_y0() + m15))
+            y0, y1 = self._mcon_y0() - m15, w - self._mcon_y0() + m15
+            # a short column (small w) grows at both ends to the least metal-1 area (m1.6)
+            short = -(-rule("m1.6") // (x1 - x0 + 2 * m14)) - (y1 - y0)
+            if short > 0:
+                grow = -(-short // (2 * GRID)) * GRID
+                y0, y1 = y0 - grow, y1 + grow
+            out.append(Terminal(net, x0 - m14, y0, x1 + m14, y1))
         for net, (gx0, gx1), below in (("G1", self.g1, True), ("G2", self.g2, False)):
             y0, y1 = self._pc_y(below)
             mx0, mx1 = self._gate_mcon_x(gx0, gx1)
