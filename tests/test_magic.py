@@ -66,3 +66,28 @@ def test_missing_output_fails(tmp_path, monkeypatch):
 
 def test_pdk_root_is_set_here():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set for the Magic tests"
+
+
+def test_orientations_match_magic(tmp_path):
+    # every orientation the writer offers, placed by Magic, must land where Cell.bbox() says
+    import re
+    from nipstack.tcl import ORIENTS
+    child = Cell("nip_t_child")
+    child.box("metal1", 0, 0, 1000, 500)
+    top = Cell("nip_t_orient")
+    for i, o in enumerate(sorted(ORIENTS)):
+        top.use(child, 10000 * i, 3000, orient=o, name=f"u_{o}")
+    magic.build(top, tmp_path, gds=False)
+    text = (tmp_path / "nip_t_orient.mag").read_text()
+    got = {}
+    for name, t in re.findall(r"^use nip_t_child\s+(\S+)\n(?:timestamp .*\n)?transform (.*)$", text, re.M):
+        a, b, c, d, e, f = (int(v) for v in t.split())
+        # Magic's .mag is in units of 10 nm here: map the child's corners (0, 0), (100, 50)
+        xs = [a * x + b * y + c for x, y in ((0, 0), (100, 50))]
+        ys = [d * x + e * y + f for x, y in ((0, 0), (100, 50))]
+        got[name] = (10 * min(xs), 10 * min(ys), 10 * max(xs), 10 * max(ys))
+    assert len(got) == len(ORIENTS)
+    for u in top.uses:
+        one = Cell("one")
+        one.uses.append(u)
+        assert got[u.name] == one.bbox(), u.orient

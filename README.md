@@ -28,14 +28,15 @@ On a fresh machine with the tools below, from the project's root:
 
 | primitive | module | test cells | signed off by |
 |---|---|---|---|
-| StackedPair (kind n, p; w, l, lc; middle node contacted or not) | nipstack/primitives/stacked_pair.py | stack_n, stack_p | signoff/primitives.toml |
+| StackedPair (kind n, p; w, l, lc; middle node contacted or not) | nipstack/primitives/stacked_pair.py | stack_n, stack_p; stack_n_min, stack_p_min (least sizes, middle contacted; DRC and LVS only) | signoff/primitives.toml |
 | GuardRing (kind p in the substrate, kind n in its nwell) | nipstack/primitives/guard_ring.py | the rings of stack_n, stack_p | signoff/primitives.toml |
 
 The rest (MirrorArray, DiffPair, ResArray, the ring check, the cascode bias generator and its
 views) is listed in `signoff/pending`.
 
 Figures of the test cells, from `signoff run signoff/primitives.toml` (see `docs/primitives.md`
-for the run, its commit and every figure):
+for the run, its commit and every figure, and `docs/stacked_pair.md` for the design note with
+the hand value beside the simulation):
 
 | row (project's own) | limit | worst measured after extraction | where |
 |---|---|---|---|
@@ -53,7 +54,7 @@ for the run, its commit and every figure):
 | nipstack/primitives/ | one module a primitive |
 | blocks/primitives/ | the test cells (design.py) and their benches |
 | signoff/ | the configurations, the locked limits (copy of `../shared/lock`) and `pending` |
-| docs/ | figures of the runs, the design-review table (docs/review.md) |
+| docs/ | design notes (stacked_pair.md), figures of the runs written by docs/figures.py (primitives.md), the design-review table (review.md) |
 | doc/design_review.rst | the cases of the second review of the plan, each with the run that shows it |
 | tests/ | pytest; tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere) |
 
