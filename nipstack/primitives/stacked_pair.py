@@ -122,8 +122,9 @@ class StackedPair:
         raise KeyError(f"{self.name} has no terminal {net}")
 
     def _mcon_y0(self) -> int:
-        # mcon on the S/D li column, kept 0.09 um inside the diffusion edge
-        return rule("licon.5c") + 30
+        # mcon on the S/D li column starts m1.4 inside the licon, so that the metal 1 over it
+        # (m1.5 beyond the mcon) stays 0.03 um inside the diffusion's edge
+        return rule("licon.5c") + rule("m1.4")
 
     def _pc_y(self, below: bool) -> tuple[int, int]:
         c1 = rule("licon.1")
