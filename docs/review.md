@@ -15,17 +15,18 @@ The cases of the second review (issue 7) are in `doc/design_review.rst`.
 | R6 | Pending rows under N/A checks fail the run | held: `signoff/pending` is the locked list less the two rows whose parts now pass (nipstack:primitive:stacked_pair, nipstack:primitive:guard_ring); no cascode_bias configuration runs yet, so no cascode_bias row is read | `signoff lock`: "0 pending rows are not on the locked list"; `signoff run signoff/primitives.toml` ends in SIGNOFF PASS |
 | R7 | A fault added before its row passes could not be listed | held: the four cascode_bias:faults rows stay on the pending list | `signoff/pending` |
 | R8 | The overhead budget counted three branches of four | not built | step 5: the dc bench's overhead_ua against the 15.4 uA budget |
-| R9 | CI on a 2-core machine ran past 60 minutes | measured for what exists: see the CI time below | `.ci/run` on a clean clone; each issue's closing note gives the wall time |
+| R9 | CI on a 2-core machine ran past 60 minutes | measured for what exists: 26 s on two cores (table below) | `.ci/run` on a clean clone; each issue's closing note gives the wall time |
 | R10 | Tests ran before the files they read | not needed yet: no test reads an extracted netlist or runs xschem | step 8: `make check` runs `signoff extract` before pytest; the symbol test makes its own HOME |
 | R11 | The order of work did not fit three-hour issues | held: this is step 1 alone (library core, StackedPair, GuardRing) | issue 2 |
 | R12 | R_out from a DC sweep is below the solver's resolution | held: R_out is 1 / Re(Y) at 1 Hz from an AC analysis at the operating point | `blocks/primitives/benches/rout_n.sp`, `rout_p.sp`; in `signoff run signoff/primitives.toml` the n stack gave 1,922 to 4,470 MΩ over 18 runs |
 
 ## CI time
 
-| run | machine | wall time |
-|---|---|---|
-| `bash .ci/run` on a clean clone, issue 2 | 8 cores | see the closing note of issue 2 |
+| run | machine | wall time of `bash .ci/run` | of which `make check` |
+|---|---|---|---|
+| clean clone at commit a88eef8 (issue 2), empty HOME, 2026-12-25 | 8 cores | 20 s | 14 s |
+| the same, held to two cores with `taskset -c 0,1` | 2 cores | 26 s | 21 s |
 
-The budget of architecture section 8 for this phase (primitives: DRC, LVS, extraction and
-benches) is about 300 core-seconds; the whole `signoff run signoff/primitives.toml` took 5 s of
-wall time on 8 cores here, with 36 bench runs.
+Architecture section 8 budgets about 300 core-seconds for the primitives' phase (DRC, LVS,
+extraction and benches of every primitive, 100 runs at most); with two primitives and 36
+bench runs it takes a few seconds of `signoff run` so far. The table grows a row each issue.
