@@ -26,9 +26,8 @@ test: build
 signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
-check: build
-	$(PYTHON) -m pytest -q tests
-	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+check: test
+	@rc=0; $(MAKE) --no-print-directory signoff || rc=1; \
 	echo "== signoff/pending (open items) =="; cat signoff/pending; exit $$rc
 
 clean:

@@ -79,6 +79,11 @@ L_MIN = RULES["poly.1b_hv"]
 W_MIN = 420  # diff/tap.2 in Magic: transistor width of a standard (non-cell) device
 
 
+def um_text(value_nm: int) -> str:
+    """A size in nm written in um without trailing zeros: 6500 -> '6.5', 10000 -> '10'."""
+    return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
 def rule(name: str) -> int:
     """The value of a rule by its kit name, in nm; an unknown name is an error."""
     try:

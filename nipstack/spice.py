@@ -7,6 +7,8 @@ from __future__ import annotations
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from .rules import um_text
+
 ENV = Environment(
     loader=PackageLoader("nipstack", "templates"),
     undefined=StrictUndefined,
@@ -16,13 +18,7 @@ ENV = Environment(
 )
 
 
-def um(value_nm: int) -> str:
-    """A size in nm written in um for the kit's models (w=10 l=6.5), without trailing zeros."""
-    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return text
-
-
-ENV.filters["um"] = um
+ENV.filters["um"] = um_text  # sizes for the kit's models: w=10 l=6.5
 
 
 def render(template: str, **params) -> str:

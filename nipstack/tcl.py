@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .rules import GRID
+from .rules import GRID, um_text
 
 # Magic layer types the library paints (sky130A tech file names).
 LAYERS = {
@@ -23,7 +23,7 @@ ORIENTS = {"N": "", "S": "180", "FN": "h", "FS": "v", "E": "90", "W": "270"}
 
 def size_tag(nm: int) -> str:
     """A size in nm as it appears in a cell name: 6500 -> '6p5', 10000 -> '10'."""
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".").replace(".", "p").replace("-", "m")
+    return um_text(nm).replace(".", "p").replace("-", "m")
 
 
 def _um(nm: int) -> str:
