@@ -1,31 +1,249 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Cases from the second review of the plan (issue 7), each with the shortest run that shows it
-and where it now stands.  A case that did not hold is not entered here; the closing note of
-its issue says so.
+1. Review table
+---------------
 
-Case 1: compliance cannot catch a V_CAS set too high
-----------------------------------------------------
+The plan of nipstack, with its layout library and its first block, the cascode bias generator,
+was reviewed before any work was filed. That review, Design review of the architecture, found
+the twelve failing cases R1 to R12, and the plan was changed for each. The second review of the
+plan (issue 7) adds case 1 as R13, and its study is given in section 3. R14 to R16 were found on
+commit 03a79b3 by using the library as a new user would (issue 9). A case of the second
+review that did not hold is not entered here, and the closing note of its issue says so.
 
-:Status: holds; not built yet (the block cascode_bias has no schematic).  The rule is in the
-         block's description, ``blocks/cascode_bias/README.md``; the open item is the row
-         ``nipstack:fault:vcas_copy_width`` of ``signoff/pending``.
-:Plan: architecture section 6.4, fault vcas_copy_width, aimed at the locked compliance row.
+Severity is high where the block would miss its rows or a row or fault could pass with the
+block broken, medium where a check, a budget or the time of CI comes out wrong, and low where
+only the order of work or the documents are at fault. The last column names only what was run,
+and a row with no run names the step of the order of work (nipstack: architecture, section 10)
+that will bring its test.
 
-What the case says.  A V_CAS copy device cut narrow raises V_CAS.  At OUT = 0.8 V the cascode
-then works in triode, but the mirror device under it keeps about 0.8 V across it and stays in
-saturation, so the leg's current moves only by the mirror device's own r_o between 0.8 and
-2.0 V.  With long mirror devices that is far under the 2 % of the compliance row: the fault
-passes, its pending row can never be cleared, and a real V_CAS error of this kind is unseen.
+The findings, with their severity, fix and cover, are listed below.
 
-The run.  One n unit of the legs (stack_n: mirror 10/6.5 um, cascode 10/1 um) on its schematic,
-at ss_rlow, 125 °C, where the plan's current per unit is highest (18 uA a leg, 4.5 uA a unit).
-A reference unit at OUT = 2.0 V sets the shared mirror gate by a servo; the unit under test
-has its cascode gate raised by dV_CAS over the nominal (0.4 V above the mirror gate) and its
-drain swept from 0.8 to 2.0 V.  Bench ``blocks/primitives/benches/vcas_high_n.sp``; command
-``signoff sim signoff/primitives.toml vcas_high_n --schematic --corner ss_rlow --at temp=125
---at iunit=4.5e-6`` on commit 073215e, 2026-12-25.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A dead reference passed the start-up rows. settle_us was measured against the current at
+       the end of the run. With the start-up device deleted the legs end at about 0.3 pA, so
+       every leg was already at 90 %, settle_us came out 0 and no_startup could never be
+       caught.
+     - high
+     - A leg whose final current is under 2 uA has not started, and its settle_us is the whole
+       time after the ramp. no_startup is aimed at startup_1us. It is not built yet, because the
+       ramp benches come with the block's schematic.
+     - Nothing has run yet. Step 5 brings ramp_1us and ramp_1ms with the locked settle_us
+       definition, and the ramp bench's tests just under and over 2 uA and 90 % at 50 us.
+   * - R2
+     - The V_CAS replica could not set its own V_DS. A copy of the mirror device with its gate
+       on vbn is saturated at any V_DS ≥ V_ov1 and sets a current, not a voltage. Its drain
+       floats by about 0.7 V per 1 % of PMOS-to-NMOS mismatch, against 0.33 V of slack at
+       ss_rlow, 125 °C.
+     - high
+     - A self-cascode replica is used. The copy's gate is on vcas, so it works in triode, and it
+       is sized for V_DS - V_DSAT ≥ 100 mV at both ends of the current. It is not built yet.
+     - Nothing has run yet. Step 5 brings the replica and a bench that prints each leg's
+       V_DS - V_DSAT margin.
+   * - R3
+     - Mismatch sizing took too small an A_VT. The kit's A_VT for nfet_g5v0d10v5 is 8.2 mV·um,
+       and a Monte Carlo of 200 pairs of 20/2.5 (50 um²) gave σ(ΔI/I) of 1.65 % at 27 °C and
+       1.97 % at -40 °C, over budget once the ±13 % spread of a 30-sample σ is added.
+     - high
+     - Each leg's mirror device has at least 250 um² of gate. The unit is chosen, and the test
+       cells' StackedPair has a mirror device of 10 × 6.5 um = 65 um², so a leg of four units
+       has 260 um².
+     - ``blocks/primitives/design.py`` (UNIT) holds the unit. No Monte Carlo of the project has
+       run yet. The mirror array's comes in step 2 and the block's in step 5.
+   * - R4
+     - Shorting one cascode unit was no clear catch. A leg of four units with one cascode
+       shorted keeps three cascoded units beside one bare unit, about 19 to 28 MΩ, within a few
+       % of the 20 MΩ row.
+     - high
+     - short_cascode straps the middle node of every unit of leg 0 to OUT0, so R_out falls to a
+       few MΩ. StackedPair already draws the contacted middle node this needs
+       (``contact_mid=True``). The fault is not built yet.
+     - tests/test_stacked_pair.py::test_contacted_middle_node_has_its_contact_and_port covers
+       the contacted middle node. The fault has not run yet and comes in step 7.
+   * - R5
+     - Uncontacted middle nodes would break LVS. A dummy drawn without its middle contact
+       extracts as two devices, neither with D = G = S, so neither is dropped. Four series pairs
+       with four middle nets cannot merge into one device with nf or m.
+     - medium
+     - Every unit is one series pair with its own middle net in both views, and a dummy's middle
+       node is contacted and strapped to the rail. This is built for one unit. Dummies with
+       strapped middle nodes come with MirrorArray in step 2.
+     - tests/test_stacked_pair.py::test_spice_lists_the_devices_drawn, and the lvs check of
+       ``signoff run signoff/primitives.toml``, which gave "stack_n: 2 devices and 4 ports
+       match" and "stack_p: 2 devices and 4 ports match" (doc/primitives.md).
+   * - R6
+     - Pending rows under N/A checks fail the run. With no layout yet, drc, lvs and pex are N/A,
+       and a pending row under which nothing fails is itself a failure, so the locked rows would
+       turn CI red.
+     - medium
+     - The project's copy of the pending list holds exactly what fails now, and rows come back
+       from the locked list when their check first runs. ``signoff/pending`` is the locked list
+       less the two rows whose parts now pass (nipstack:primitive:stacked_pair and
+       nipstack:primitive:guard_ring). No cascode_bias configuration runs yet, so no
+       cascode_bias row is read.
+     - ``signoff lock`` gave "0 pending rows are not on the locked list", and ``signoff run
+       signoff/primitives.toml`` ends in SIGNOFF PASS.
+   * - R7
+     - A fault added before its row passes could not be listed. signoff answers "list
+       cascode_bias:faults:NAME as pending", and the locked list had no such row.
+     - medium
+     - The rows cascode_bias:faults:short_cascode, vcas_copy_width, no_startup and
+       no_guard_ring were added to the locked list, and the four stay on the pending list.
+     - ``signoff/pending`` holds the four rows. No fault has run yet, and the faults come in
+       step 7.
+   * - R8
+     - The overhead budget counted three branches of four. MP1/MN1, MP2/MN2, the
+       reference-stack copy and the V_CAS copy are four, and the reference current is 1.79
+       times its typical value at ss_rlow, 125 °C (probe, kit corners).
+     - medium
+     - The budget is 2 uA a branch, which gives 4 × 3.6 + 1 ≈ 15.4 uA at the worst corner,
+       against 25 uA. It is not built yet.
+     - Nothing has run yet. Step 5 brings the dc bench's overhead_ua against the 15.4 uA
+       budget.
+   * - R9
+     - CI on a 2-core machine ran past 60 minutes. With 7 s of model loading a run (measured
+       with ``.lib``), 7 corners and faults that start only after every other check, it took
+       about 63 minutes.
+     - medium
+     - Measured again through signoff's own header, a run loads in 0.3 s and a 1.2 ms transient
+       of a small beta multiplier takes 2 s, so the budget was mostly loading. Nine corners are
+       kept at full PVT, no_startup runs on the 200 us ramp, the primitives take at most 100
+       runs, and the time is budgeted by phase (about 33 minutes on 2 cores).
+     - ``bash .ci/run`` on a clean clone took 26 s on two cores for what exists (section 2).
+       Each issue's closing note gives the wall time.
+   * - R10
+     - Tests ran before the files they read. The Verilog-A comparison reads an extracted
+       netlist that only signoff writes, and the symbol test needs a .xschem folder that CI's
+       empty HOME lacks.
+     - medium
+     - ``make check`` is to run ``signoff extract`` before pytest, and the symbol test is to
+       make its own HOME. Neither is needed yet, because no test reads an extracted netlist or
+       runs xschem.
+     - Nothing has run yet. Step 8 brings both.
+   * - R11
+     - The order of work did not fit three-hour issues. The first step held four modules and
+       two primitives in two kinds, and the layout step held every row and four faults.
+     - low
+     - The work is cut into steps of about three hours, with the faults in an issue of their
+       own and the views split.
+     - Issue 2 held step 1 alone (library core, StackedPair, GuardRing).
+   * - R12
+     - R_out from a DC sweep is below the solver's resolution. At 20 MΩ, 10 mV moves the
+       current by 5 ppm.
+     - medium
+     - R_out is 1 / Re(Y) at 1 Hz from an AC analysis at the operating point.
+     - ``blocks/primitives/benches/rout_n.sp`` and ``rout_p.sp``. In ``signoff run
+       signoff/primitives.toml`` the n stack gave 1,922 to 4,470 MΩ over 18 runs.
+   * - R13
+     - vcas_copy_width could not fail the compliance row. A V_CAS set too high puts the
+       cascode in triode at 0.8 V, but the mirror device stays saturated, so compliance stays
+       under 0.5 % against its 2 % limit (section 3).
+     - high
+     - A binding row of the project's own, rout_08, asks each leg's small-signal R_out at
+       OUT = 0.8 V to be at least 20 MΩ at every corner and DC condition of the locked rout
+       row. vcas_copy_width is aimed at rout_08, and the locked compliance row stays as it is.
+       The rule is in the block's description, ``blocks/cascode_bias/README.md``.
+     - The study on one unit's schematic (section 3) shows rout_08 catching the fault with a
+       factor of 2.7 to spare. Nothing has run on the block, which has no schematic yet. The
+       fault comes in step 7, and its open item is the row ``nipstack:fault:vcas_copy_width``
+       of ``signoff/pending``.
+   * - R14
+     - The GuardRing failed m1.5 at its four corners at one size in five (issue 9: 8 of 40
+       StackedPair test cells of random legal sizes, both decks). The ring painted its mcon as
+       strips into the corners, and Magic cut them on its own 0.36 um pitch, so for some lengths
+       the last cut had only m1.4's 0.03 um of metal 1 on two adjacent edges.
+     - high
+     - The ring draws every mcon cut as its own square, the horizontal sides' cuts m1.5 short
+       of the metal-1 loop's ends and the vertical sides' cuts ct.2 clear of them, for every
+       size.
+     - The eight failing sizes as ring_case1 to ring_case8 and the sweeps ring_sweep_p and
+       ring_sweep_n (72 box sizes each, through one mcon pitch) in ``signoff run
+       signoff/primitives.toml`` (doc/primitives.md). The same cells with the old ring failed
+       m1.5 and met1.5 on all ten. tests/test_ring_cuts.py places the cuts as Magic does and
+       holds each to m1.4 and m1.5.
+   * - R15
+     - Bad input was accepted or refused in Python's own words (issue 9). w or l of NaN gave
+       "cannot convert float NaN to integer", w = 1e6 um and l = 1e4 um were accepted and would
+       only fail in ngspice with no model, and contact_mid = "no" drew a contacted middle node.
+     - medium
+     - A size must be finite and within the largest length and width that the kit's model
+       bins cover, read from the kit's models_fet.spice (20.2 um and 1010 um for both
+       devices), and contact_mid must be a bool. Each refusal is a ValueError that names the
+       parameter, the value and the bound.
+     - tests/test_rules.py, tests/test_kit.py and tests/test_stacked_pair.py, with a case at
+       and just past each bound.
+   * - R16
+     - ``magic.build`` with a relative folder failed (issue 9). Magic ran inside the folder and
+       was given the script's path relative to the project's root.
+     - low
+     - The folder is resolved before Magic starts.
+     - tests/test_magic.py::test_relative_folder_builds.
+
+2. CI time
+----------
+
+The wall time of CI on a clean clone is given below for each machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 24 18
+
+   * - Run
+     - Machine
+     - Wall time of ``bash .ci/run``
+     - Of which ``make check``
+   * - Clean clone at commit a88eef8 (issue 2), empty HOME, 2026-12-25
+     - 8 cores
+     - 20 s
+     - 14 s
+   * - The same, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 26 s
+     - 21 s
+
+The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
+phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
+With two primitives and 36 bench runs, that phase takes a few seconds of ``signoff run`` so far.
+A row is added to the table at each issue.
+
+3. Compliance with a V_CAS set too high (R13)
+---------------------------------------------
+
+3.1 Case
+~~~~~~~~
+
+A V_CAS copy device cut narrow raises V_CAS. At OUT = 0.8 V the cascode then works in triode,
+but the mirror device under it keeps about 0.8 V across it and stays in saturation, so the
+leg's current moves only by the mirror device's own r_o between 0.8 and 2.0 V. With long mirror
+devices that is far under the 2 % of the compliance row. The fault passes, its pending row can
+never be cleared, and a real V_CAS error of this kind is unseen. The plan (nipstack:
+architecture, section 6.4) had aimed vcas_copy_width at the locked compliance row.
+
+3.2 Run
+~~~~~~~
+
+One n unit of the legs (stack_n, with a 10/6.5 um mirror device under a 10/1 um cascode) was
+simulated on its schematic at ss_rlow, 125 °C, where the plan's current per unit is highest
+(18 uA a leg, 4.5 uA a unit). A reference unit at OUT = 2.0 V sets the shared mirror gate by a
+servo. The unit under test has its cascode gate raised by dV_CAS over the nominal, which is
+0.4 V above the mirror gate, and its drain is swept from 0.8 to 2.0 V. The bench is
+``blocks/primitives/benches/vcas_high_n.sp``, and the command below was run on commit 073215e,
+2026-12-25.
+
+::
+
+   signoff sim signoff/primitives.toml vcas_high_n --schematic --corner ss_rlow --at temp=125 --at iunit=4.5e-6
+
+The figures of the sweep are given below for each rise of the cascode gate.
 
 ==========  ===========  ===========  ==============  ================  ===================
 dV_CAS (V)  I at 2.0 V   V(M) at      V(M) at 0.8 V   compliance (%)    R_out at 0.8 V,
@@ -39,19 +257,17 @@ dV_CAS (V)  I at 2.0 V   V(M) at      V(M) at 0.8 V   compliance (%)    R_out at
 1.0         4.581        1.221        0.790           0.422             14.3
 ==========  ===========  ===========  ==============  ================  ===================
 
-A leg is four such units in parallel, so its R_out at 0.8 V is a quarter of the last column:
-47 MΩ with V_CAS right, 7.3 MΩ with V_CAS 0.4 V high, 3.6 MΩ with it 1.0 V high.
+A leg is four such units in parallel, so its R_out at 0.8 V is a quarter of the last column. It
+is 47 MΩ with V_CAS right, 7.3 MΩ with V_CAS 0.4 V high and 3.6 MΩ with it 1.0 V high.
 
-Reading.  The compliance figure stays under 0.5 % even with V_CAS 1.0 V too high, four times
-inside its 2 % limit: the case holds.  The mirror device's own r_o, (1.22 - 0.79) V over
-0.42 % of 4.5 uA, is about 23 MΩ a unit.  R_out at 0.8 V falls by a factor of 6.5 as soon as
-V_CAS is 0.4 V high, and a row of at least 20 MΩ a leg at 0.8 V catches the fault there with
-a factor of 2.7 to spare, while the right V_CAS passes it by a factor of 2.3 (schematic, one
-unit; the block's own margin is to be measured on its extracted netlist).  At 2.5 uA a unit
-(the typical current) the same sweep gave compliance of 0.02 to 0.36 % and R_out at 0.8 V of
-547 MΩ (right V_CAS) down to 30 MΩ a unit.
+3.3 Reading
+~~~~~~~~~~~
 
-The rule taken into the block's description: a binding row of the project's own, rout_08,
-each leg's small-signal R_out at OUT = 0.8 V, at least 20 MΩ, at every corner and DC
-condition of the locked rout row; vcas_copy_width is aimed at rout_08; the locked compliance
-row stays as it is.
+The compliance figure stays under 0.5 % even with V_CAS 1.0 V too high, four times inside its
+2 % limit, so the case holds. The mirror device's own r_o, (1.22 - 0.79) V over 0.42 % of
+4.5 uA, is about 23 MΩ a unit. R_out at 0.8 V falls by a factor of 6.5 as soon as V_CAS is
+0.4 V high. A row of at least 20 MΩ a leg at 0.8 V therefore catches the fault there with a
+factor of 2.7 to spare, while the right V_CAS passes it by a factor of 2.3. These margins are
+from one unit's schematic, and the block's own margin is to be measured on its extracted
+netlist. At 2.5 uA a unit (the typical current) the same sweep gave compliance of 0.02 to
+0.36 % and R_out at 0.8 V of 547 MΩ with V_CAS right, down to 30 MΩ a unit.

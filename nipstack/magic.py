@@ -1,8 +1,7 @@
-"""Run Magic in batch on a Tcl file and write .mag, GDS (and LEF where asked) into a folder.
-
-A Magic error line, a non-zero exit, a missing output file or a missing `magic` on PATH is an
-error (MagicError) with the reason; nothing here passes silently.
-"""
+# ----------------------------------------------------------------------------------------------
+# magic.py  Magic in batch, from Tcl to .mag and GDS
+# ----------------------------------------------------------------------------------------------
+"""Magic in batch. An error line, a non-zero exit or a missing output raises MagicError."""
 from __future__ import annotations
 
 import os
@@ -11,6 +10,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .kit import KIT
 from .tcl import Cell
 
 
@@ -18,7 +18,7 @@ class MagicError(RuntimeError):
     pass
 
 
-# Lines of Magic's output that mean the script did not do what it said.
+# error lines of Magic's output
 ERROR_PATTERNS = [
     re.compile(r"^Error", re.I),
     re.compile(r"error while reading", re.I),
@@ -35,9 +35,6 @@ ERROR_PATTERNS = [
 ]
 
 TIMEOUT_S = 600
-
-
-KIT = "sky130A"
 
 
 def rcfile(kit: str = KIT) -> Path:
@@ -59,9 +56,13 @@ def run_tcl(tcl_file: Path, workdir: Path, magic: str = "magic", kit: str = KIT)
     tcl_file = Path(tcl_file).resolve()
     if not tcl_file.is_file():
         raise MagicError(f"no Tcl file {tcl_file}")
+
+    # Magic runs inside workdir, so a relative workdir would be taken twice.
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+
+    # A Tcl error in the script is caught and printed, then Magic quits.
     script = workdir / "_run.tcl"
-    # The wrapper catches a Tcl error in the script, prints it and quits with an error status.
     script.write_text(
         "if {[catch {source " + str(tcl_file) + "} msg]} {\n"
         "  puts \"Error: $msg\"\n  quit -noprompt\n}\n"
@@ -72,6 +73,8 @@ def run_tcl(tcl_file: Path, workdir: Path, magic: str = "magic", kit: str = KIT)
             cwd=workdir, capture_output=True, text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise MagicError(f"Magic did not finish {tcl_file.name} in {TIMEOUT_S} s") from None
+
+    # outcome
     out = proc.stdout + proc.stderr
     (workdir / f"{tcl_file.stem}.magic.out").write_text(out)
     bad = [ln for ln in out.splitlines() if any(p.search(ln.strip()) for p in ERROR_PATTERNS)]
@@ -86,10 +89,13 @@ def run_tcl(tcl_file: Path, workdir: Path, magic: str = "magic", kit: str = KIT)
 
 def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict[str, Path]:
     """Draw cell and its children fresh in outdir; write NAME.mag for each, NAME.gds for the top."""
-    outdir = Path(outdir)
+    outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
-    for c in cell.cells():  # `load` would paint over an old .mag: start from none
+    # Old .mag files are removed first, because `load` would paint over them.
+    for c in cell.cells():
         (outdir / f"{c.name}.mag").unlink(missing_ok=True)
+
+    # script
     tcl = outdir / f"{cell.name}.tcl"
     body = cell.tcl() + f"load {cell.name}\nselect top cell\n"
     if gds:
@@ -100,6 +106,8 @@ def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict
         body += f"lef write {cell.name}.lef\n"
     tcl.write_text(body)
     run_tcl(tcl, outdir)
+
+    # outputs
     made = {"tcl": tcl}
     for c in cell.cells():
         p = outdir / f"{c.name}.mag"

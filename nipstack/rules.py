@@ -1,12 +1,14 @@
-"""Thick-oxide layout rules used by the nipstack generators.
+# ----------------------------------------------------------------------------------------------
+# rules.py  thick-oxide layout rules, in nm
+# ----------------------------------------------------------------------------------------------
+"""Thick-oxide layout rules the nipstack generators draw to.
 
-Every value is in integer nanometres and carries the rule's name as the kit writes it: the
-periphery rule names of the KLayout deck ($PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc)
-and of Magic's tech file ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech), where Magic spells
-difftap as diff/tap.  A value read from Magic's tech file gives the line's message in the comment.
-Only the rules the generators draw to are listed; DRC itself is signoff's (KLayout deck and
-Magic's full rules).
+Values are integer nanometres, keyed by the kit's rule names as the KLayout deck
+($PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc) and Magic's tech file
+($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech) spell them. Magic writes difftap as diff/tap.
+DRC itself is signoff's (KLayout deck and Magic's full rules).
 """
+import math
 
 GRID = 5  # x.1b: every vertex on the 5 nm manufacturing grid
 
@@ -74,7 +76,8 @@ RULES = {
     "LU.3": 15000,       # any p-diffusion within 15 um of an n-tap
 }
 
-# Device limits of the thick-oxide models (sky130_fd_pr__nfet_g5v0d10v5, pfet_g5v0d10v5).
+# least device sizes
+# The upper bounds come from the kit's model bins (nipstack.kit), not from here.
 L_MIN = RULES["poly.1b_hv"]
 W_MIN = 420  # diff/tap.2 in Magic: transistor width of a standard (non-cell) device
 
@@ -97,10 +100,17 @@ def on_grid(value_nm: int) -> bool:
 
 
 def um_to_nm(value_um: float, name: str = "value") -> int:
-    """Convert micrometres to nanometres; refuse a value off the 5 nm grid (x.1b)."""
+    """Micrometres to nanometres; a value off the 5 nm grid (x.1b) is refused."""
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
         raise ValueError(f"{name} = {value_um!r} is not a number")
-    nm = value_um * 1000.0
+    if isinstance(value_um, float) and not math.isfinite(value_um):
+        raise ValueError(f"{name} = {value_um!r} is not a finite size in um")
+    try:
+        nm = value_um * 1000.0
+    except OverflowError:
+        nm = math.inf
+    if math.isinf(nm):
+        raise ValueError(f"{name} = {value_um!r} um is too large to give in nm")
     rounded = round(nm)
     if abs(nm - rounded) > 1e-6 or rounded % GRID != 0:
         raise ValueError(f"{name} = {value_um} um is off the 5 nm grid (x.1b)")

@@ -1,5 +1,8 @@
-"""nipstack.magic: a Magic error, a missing tool or a missing output is an error, never a pass."""
+# ----------------------------------------------------------------------------------------------
+# test_magic.py  Magic in batch and its failures
+# ----------------------------------------------------------------------------------------------
 import os
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +16,18 @@ def test_good_cell_writes_mag_and_gds(tmp_path):
     made = magic.build(c, tmp_path)
     assert made["gds"].stat().st_size > 0
     assert "rect 0 0 100 100" in (tmp_path / "nip_t_ok.mag").read_text()
+
+
+def test_relative_folder_builds(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    c = Cell("nip_t_relative")
+    c.box("metal1", 0, 0, 1000, 1000)
+    made = magic.build(c, Path("build/x"))
+    folder = tmp_path / "build" / "x"
+    assert made["gds"] == folder / "nip_t_relative.gds"
+    assert made["gds"].stat().st_size > 0
+    assert "rect 0 0 100 100" in (folder / "nip_t_relative.mag").read_text()
+    assert not (folder / "build").exists()
 
 
 def test_tcl_with_an_error_fails(tmp_path):
@@ -56,7 +71,7 @@ def test_no_pdk_root_fails(tmp_path, monkeypatch):
 
 
 def test_missing_output_fails(tmp_path, monkeypatch):
-    # Magic runs, but the script never saves the cell: build() must say so
+    # Magic runs, but the script never saves the cell.
     c = Cell("nip_t_nosave")
     c.box("metal1", 0, 0, 1000, 1000)
     monkeypatch.setattr(Cell, "tcl", lambda self: "puts nothing\n")
@@ -69,7 +84,7 @@ def test_pdk_root_is_set_here():
 
 
 def test_orientations_match_magic(tmp_path):
-    # every orientation the writer offers, placed by Magic, must land where Cell.bbox() says
+    # every orientation, placed by Magic, against Cell.bbox()
     import re
     from nipstack.tcl import ORIENTS
     child = Cell("nip_t_child")
@@ -82,7 +97,7 @@ def test_orientations_match_magic(tmp_path):
     got = {}
     for name, t in re.findall(r"^use nip_t_child\s+(\S+)\n(?:timestamp .*\n)?transform (.*)$", text, re.M):
         a, b, c, d, e, f = (int(v) for v in t.split())
-        # Magic's .mag is in units of 10 nm here: map the child's corners (0, 0), (100, 50)
+        # The .mag is in 10 nm units here, so the child's corners are (0, 0) and (100, 50).
         xs = [a * x + b * y + c for x, y in ((0, 0), (100, 50))]
         ys = [d * x + e * y + f for x, y in ((0, 0), (100, 50))]
         got[name] = (10 * min(xs), 10 * min(ys), 10 * max(xs), 10 * max(ys))

@@ -1,8 +1,13 @@
-"""StackedPair: both views from one parameter object; the layout draws what the parameters say."""
+# ----------------------------------------------------------------------------------------------
+# test_stacked_pair.py  StackedPair views and refused parameters
+# ----------------------------------------------------------------------------------------------
+import re
+
 import pytest
 
+from nipstack import kit
 from nipstack.primitives import StackedPair
-from nipstack.rules import rule
+from nipstack.rules import rule, um_text
 from tests.conftest import tcl_boxes
 
 
@@ -20,10 +25,12 @@ def test_one_strip_two_gates_of_the_given_lengths(kind, diff, fet, dc):
     (_, a0, ay0, a1, ay1), (_, b0, by0, b1, by1) = fets
     assert round((a1 - a0) * 1000) == 6500 and round((b1 - b0) * 1000) == 1000  # l, lc
     assert round((ay1 - ay0) * 1000) == 10000 and round((by1 - by0) * 1000) == 10000  # w
-    # one strip: both gates lie on the one diffusion
+
+    # one diffusion under both gates
     (_, d0, dy0, d1, dy1), = boxes(sp, diff)
     assert d0 < a0 < a1 < b0 < b1 < d1 and dy0 == ay0 and dy1 == ay1
-    # the shared node is not contacted: no diffusion contact between the two gates
+
+    # uncontacted middle node
     contacts = boxes(sp, dc)
     assert len(contacts) == 2
     assert not [c for c in contacts if c[1] < b0 and c[3] > a1]
@@ -97,8 +104,59 @@ def test_non_number_size_is_refused(bad):
 
 @pytest.mark.parametrize("w", [0.42, 0.425, 0.6, 10])
 def test_every_metal1_terminal_meets_the_least_area(w):
-    # at w = 0.42 um a 0.23 um wide column over the diffusion is 0.36 um long, 0.0828 um^2:
-    # it must grow to the 0.083 um^2 of m1.6
+    # At w = 0.42 um a 0.23 um wide column over the diffusion is 0.36 um long (0.0828 um^2),
+    # so it must grow to the 0.083 um^2 of m1.6.
     sp = StackedPair("n", w=w, l=0.5, lc=0.5, contact_mid=True)
     for t in sp.terminals():
         assert (t.x1 - t.x0) * (t.y1 - t.y0) >= rule("m1.6"), t
+
+
+# ----------------------------------------------------------------------------------------------
+# refused parameters
+# ----------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("param", ["w", "l", "lc"])
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_size_that_is_not_finite_is_refused(param, value):
+    sizes = {"w": 10, "l": 6.5, "lc": 1}
+    sizes[param] = value
+    with pytest.raises(ValueError, match=rf"^{param} = {value!r} is not a finite size in um$"):
+        StackedPair("n", **sizes)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("param", ["l", "lc"])
+def test_gate_length_just_over_the_longest_bin_is_refused(kind, param):
+    bins = kit.bins(StackedPair(kind, 10, 6.5, 1).device)
+    over = int(bins.lmax) + 5
+    sizes = {"w": 10, "l": 6.5, "lc": 1}
+    sizes[param] = over / 1000
+    message = (f"{param} = {um_text(over)} um is over {bins.lmax_um} um, the longest length "
+               f"the kit's models bin for {bins.device} ({bins.source})")
+    with pytest.raises(ValueError, match=f"^{re.escape(message)}$"):
+        StackedPair(kind, **sizes)
+    sizes[param] = int(bins.lmax) / 1000
+    StackedPair(kind, **sizes).tcl()
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_width_just_over_the_widest_bin_is_refused(kind):
+    bins = kit.bins(StackedPair(kind, 10, 6.5, 1).device)
+    over = int(bins.wmax) + 5
+    message = (f"w = {um_text(over)} um is over {bins.wmax_um} um, the largest width "
+               f"the kit's models bin for {bins.device} ({bins.source})")
+    with pytest.raises(ValueError, match=f"^{re.escape(message)}$"):
+        StackedPair(kind, w=over / 1000, l=6.5, lc=1)
+    StackedPair(kind, w=int(bins.wmax) / 1000, l=6.5, lc=1).tcl()
+
+
+def test_far_too_large_sizes_are_refused():
+    with pytest.raises(ValueError, match=r"^w = 1000000 um is over 1010 um, the largest width"):
+        StackedPair("n", w=1e6, l=6.5, lc=1)
+    with pytest.raises(ValueError, match=r"^l = 10000 um is over 20.2 um, the longest length"):
+        StackedPair("n", w=10, l=1e4, lc=1)
+
+
+@pytest.mark.parametrize("value", ["no", "yes", "", "False", 0, 1, None, 1.0])
+def test_contact_mid_that_is_not_a_bool_is_refused(value):
+    with pytest.raises(ValueError, match=rf"^contact_mid = {re.escape(repr(value))} is not a bool"):
+        StackedPair("n", 10, 6.5, 1, contact_mid=value)

@@ -1,13 +1,7 @@
-"""Test cells of the primitives, each inside its guard ring, signed off by signoff/primitives.toml.
-
-| cell | what | ports (subcircuit order) |
-|---|---|---|
-| stack_n | one StackedPair n, mirror 10/6.5 um (65 um^2), cascode 10/1 um, in a p ring | D G2 G1 VSS |
-| stack_p | one StackedPair p, mirror 10/6.5 um, cascode 10/1 um, in an n ring (nwell) | D G2 G1 VDD |
-
-The unit is the one the legs will use: four units make a leg of 260 um^2 of mirror gate, over the
-250 um^2 of design-review row R3.  The source is strapped to the ring, which is the rail: VSS for
-the n stack, VDD (source and nwell) for the p stack.
+# ----------------------------------------------------------------------------------------------
+# design.py  test cells of the primitives, each in its ring
+# ----------------------------------------------------------------------------------------------
+"""Test cells of the primitives, signed off by signoff/primitives.toml.
 
 `python -m nipstack build primitives` writes build/primitives/CELL.{tcl,mag,gds,spice}.
 """
@@ -20,25 +14,49 @@ from nipstack import magic
 from nipstack.primitives import GuardRing, StackedPair
 from nipstack.tcl import Cell
 
-UNIT = {"w": 10, "l": 6.5, "lc": 1}  # um: mirror w/l, cascode l
-LEAST = {"w": 0.42, "l": 0.5, "lc": 0.5}  # um: the kit's least width (diff/tap.2) and length
+# ---- sizes -------------------------------------------------------------------------------------
+# Four units make a leg of 260 um^2 of mirror gate, over the 250 um^2 of design-review row R3.
+UNIT = {"w": 10, "l": 6.5, "lc": 1}
+LEAST = {"w": 0.42, "l": 0.5, "lc": 0.5}
 RAIL = {"n": "VSS", "p": "VDD"}
+
+# Stacks whose rings failed m1.5 at their corners before the ring drew its own mcon cuts
+# (kind, w, l, lc in um, middle node contacted).
+RING_CASES = [
+    ("n", 17.9, 7.08, 5.9, False),
+    ("n", 14.28, 3.41, 3.41, True),
+    ("p", 9.88, 4.8, 2.59, True),
+    ("p", 10.72, 2.38, 3.94, True),
+    ("n", 17.45, 6.25, 2.04, False),
+    ("p", 11.22, 0.86, 4.39, False),
+    ("p", 17.16, 9.82, 1.56, False),
+    ("p", 7.52, 1.1, 5.2, True),
+]
+
+# Ring sweep: the box grows by one grid step a ring through a whole mcon pitch (0.36 um), which
+# also spans the licon pitch (0.34 um), so every residue of both cut rows is drawn.
+SWEEP_BASE = 2000
+SWEEP_STEPS = 72
+SWEEP_COLUMNS = 9
+SWEEP_GAP = 3000
 
 
 def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
                  contact_mid: bool = False) -> tuple[Cell, str]:
-    """A StackedPair in its guard ring; its source strapped to the ring. Returns (layout, netlist)."""
+    """A StackedPair in its guard ring, source strapped to the ring; (layout, netlist)."""
     sp = StackedPair(kind, w=w, l=l, lc=lc, contact_mid=contact_mid)
     rail = RAIL[kind]
     ring = GuardRing.around(sp.cell(), "p" if kind == "n" else "n", net=rail)
     top = Cell(cell_name)
     top.use(ring.cell(), 0, 0, name="xring")
     top.use(sp.cell(), 0, 0, name="x1")
-    # source column to the ring's metal 1 on the left, across the gap
+
+    # source to the ring
     s = sp.terminal("S")
     rx0, _, _, _ = ring.outer
     top.box("metal1", rx0 + ring.m1_inset, s.y0, s.x1, s.y1)
-    # ports on metal 1, in the subcircuit's order
+
+    # ports in subcircuit order
     ports = ["D", "G2"] + (["M"] if contact_mid else []) + ["G1", rail]
     for i, net in enumerate(ports):
         if net == rail:
@@ -50,8 +68,7 @@ def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
             tm = sp.terminal(net)
             top.label(net, "metal1", tm.x0, tm.y0, tm.x1, tm.y1, port=i)
     netlist = (
-        f"* {cell_name}: test cell of StackedPair {kind} in its guard ring; written by "
-        f"blocks/primitives/design.py\n"
+        f"* {cell_name}: StackedPair {kind} in its guard ring, written by blocks/primitives/design.py\n"
         + sp.spice() + ring.spice()
         + f".subckt {cell_name} {' '.join(ports)}\n"
         f"X1 {' '.join(ports)} {rail} {sp.name}\n"
@@ -59,20 +76,87 @@ def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
     return top, netlist
 
 
+def ring_sweep(cell_name: str, kind: str) -> tuple[Cell, str]:
+    """SWEEP_STEPS rings of one kind, each box one grid step larger, on one metal-1 net."""
+    rail = RAIL["n" if kind == "p" else "p"]
+    rings = [GuardRing(kind, (0, 0, SWEEP_BASE + 5 * k, SWEEP_BASE + 5 * k), net=rail)
+             for k in range(SWEEP_STEPS)]
+    largest = rings[-1]
+    margin = largest.nwell or largest.outer
+    pitch = (margin[2] - margin[0]) + SWEEP_GAP
+    top = Cell(cell_name)
+    rows = -(-SWEEP_STEPS // SWEEP_COLUMNS)
+
+    # rings on a grid, each with its outer corner on a grid point
+    for k, ring in enumerate(rings):
+        X0, Y0, _, _ = ring.outer
+        column, row = k % SWEEP_COLUMNS, k // SWEEP_COLUMNS
+        top.use(ring.cell(), column * pitch - X0, row * pitch - Y0, name=f"xring{k}")
+
+    # straps across the middle of the sides, clear of every corner
+    t = rings[0].width
+    strap = t - 2 * rings[0].m1_inset
+    middle = SWEEP_BASE // 2
+    last_x = (SWEEP_COLUMNS - 1) * pitch + (rings[-1].outer[2] - rings[-1].outer[0])
+    for row in range(rows):
+        y = row * pitch + middle
+        top.box("metal1", 0, y, last_x, y + strap)
+
+    # least stack in its ring above the last row: LVS needs a device
+    stack, stack_netlist = ringed_stack(f"{cell_name}_stack", "n" if kind == "p" else "p",
+                                        **LEAST, contact_mid=True)
+    tap = [r for r in stack.uses[0].cell.rects if r.layer.endswith("subdiff")]
+    sx0, sy0 = min(r.x0 for r in tap), min(r.y0 for r in tap)
+    x, y = -sx0, rows * pitch - sy0
+    top.use(stack, x, y, name="xstack")
+    ports = []
+    for lab in sorted((lab for lab in stack.labels if lab.port is not None), key=lambda lab: lab.port):
+        if lab.text != rail:
+            r = lab.rect
+            top.label(lab.text, lab.layer, r.x0 + x, r.y0 + y, r.x1 + x, r.y1 + y, port=len(ports))
+            ports.append(lab.text)
+    top.box("metal1", middle, middle, middle + strap, rows * pitch + t - rings[0].m1_inset)
+    top.label(rail, "metal1", middle, middle, middle + strap, middle + strap, port=len(ports))
+    ports.append(rail)
+    netlist = (
+        f"* {cell_name}: {SWEEP_STEPS} {kind} rings, boxes {SWEEP_BASE / 1000} um up in 5 nm steps, "
+        f"and a least stack, written by blocks/primitives/design.py\n"
+        + stack_netlist
+        + f".subckt {cell_name} {' '.join(ports)}\n"
+        f"X1 {' '.join(ports)} {stack.name}\n"
+        f".ends {cell_name}\n")
+    return top, netlist
+
+
 def cells() -> dict[str, tuple[Cell, str]]:
-    return {
+    out = {
         "stack_n": ringed_stack("stack_n", "n", **UNIT),
         "stack_p": ringed_stack("stack_p", "p", **UNIT),
         "stack_n_min": ringed_stack("stack_n_min", "n", **LEAST, contact_mid=True),
         "stack_p_min": ringed_stack("stack_p_min", "p", **LEAST, contact_mid=True),
     }
+    for i, (kind, w, l, lc, mid) in enumerate(RING_CASES, 1):
+        out[f"ring_case{i}"] = ringed_stack(f"ring_case{i}", kind, w, l, lc, contact_mid=mid)
+    for kind in ("p", "n"):
+        out[f"ring_sweep_{kind}"] = ring_sweep(f"ring_sweep_{kind}", kind)
+    return out
 
 
 def build(out: Path) -> None:
+    # every cell written fresh: Magic's load paints over an old .mag
     out = Path(out)
-    if out.exists():  # every cell is written fresh: no .mag of an earlier build is left to load
+    if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    for name, (cell, netlist) in cells().items():
+    built = cells()
+
+    # one drawing a cell name across every test cell
+    drawn: dict[str, str] = {}
+    for cell, _ in built.values():
+        for sub in cell.cells():
+            if drawn.setdefault(sub.name, sub.tcl_body()) != sub.tcl_body():
+                raise ValueError(f"two test cells draw different cells named {sub.name}")
+
+    for name, (cell, netlist) in built.items():
         (out / f"{name}.spice").write_text(netlist)
         magic.build(cell, out, gds=True)

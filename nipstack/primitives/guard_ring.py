@@ -1,13 +1,13 @@
-"""GuardRing: a closed, contacted thick-oxide tap ring.
+# ----------------------------------------------------------------------------------------------
+# guard_ring.py  closed, contacted thick-oxide tap ring
+# ----------------------------------------------------------------------------------------------
+"""GuardRing: p+ tap in the substrate (kind p) or n+ tap in its own nwell (kind n).
 
-kind p: p+ tap (mvpsubdiff) in the substrate, around NMOS devices.
-kind n: n+ tap (mvnsubdiff) in an nwell that the ring also draws over everything inside it,
-        around PMOS devices.
-The tap is contacted along its whole length (square licon at the given pitch), with li over the
-contacts and a metal-1 ring over mcon, so the ring is also the block's rail.
+The tap carries licon, li, mcon and a metal-1 loop, so the ring is also the rail of what it
+encloses. `GuardRing.around(cell, kind)` places the ring at the least legal distance from what
+the cell draws.
 
-`GuardRing.around(cell, kind)` puts the ring at the smallest legal distance from what the cell
-draws, layer by layer:
+The table below gives the rule that sets the ring's distance for each enclosed layer.
 
 | enclosed layer | rule to the ring | value |
 |---|---|---|
@@ -33,8 +33,19 @@ LI_LAYERS = {"locali", "polycont", "mvndiffc", "mvpdiffc", "mcon"}
 M1_LAYERS = {"metal1", "mcon", "via"}
 
 
-def _up(v: int) -> int:
-    return -(-v // GRID) * GRID
+def _up(value: int) -> int:
+    return -(-value // GRID) * GRID
+
+
+def squares(low: int, high: int, size: int, pitch: int, end: int = 0) -> list[int]:
+    """Lower edges of squares along [low, high], `end` clear of each end, centred on the grid."""
+    span = (high - low) - 2 * end
+    if span < size:
+        return []
+    count = 1 + (span - size) // pitch
+    used = size + (count - 1) * pitch
+    start = low + end + ((span - used) // 2) // GRID * GRID
+    return [start + i * pitch for i in range(count)]
 
 
 class GuardRing:
@@ -69,7 +80,7 @@ class GuardRing:
     def ports(self) -> list[str]:
         return [self.net]
 
-    # the li ring is as wide as a contact; metal 1 as wide as mcon plus m1.4 each side
+    # li as wide as a contact, metal 1 wider by m1.4 each side
     @property
     def li_inset(self) -> int:
         return (self.width - rule("licon.1")) // 2 // GRID * GRID
@@ -130,17 +141,31 @@ class GuardRing:
         return render("guard_ring.spice.j2", name=self.name, kind=self.kind, net=self.net)
 
     def _contacts(self, a: int, b: int) -> list[int]:
-        """Lower edges of contact squares along [a, b), centred, at the pitch."""
-        c1 = rule("licon.1")
-        # tap beyond the last contact along the ring (licon.7), and li beyond it (li.5)
+        """Lower edges of licon squares along [a, b), at the ring's pitch."""
+        # tap beyond the last contact (licon.7), li beyond it (li.5)
         end = max(rule("licon.7"), self.li_inset + rule("li.5"))
-        span = (b - a) - 2 * end
-        if span < c1:
-            return []
-        n = 1 + (span - c1) // self.pitch
-        used = c1 + (n - 1) * self.pitch
-        start = a + end + ((span - used) // 2) // GRID * GRID
-        return [start + i * self.pitch for i in range(n)]
+        return squares(a, b, rule("licon.1"), self.pitch, end)
+
+    def mcon_cuts(self) -> list[tuple[int, int, int, int]]:
+        """Every mcon cut of the ring, one 0.17 um square each, so Magic cuts exactly these.
+
+        A long mcon strip would be cut by Magic on its own 0.36 um pitch, and wherever the
+        last cut fell within 0.06 um of a corner of the metal-1 loop it met only m1.4 on two
+        adjacent edges (m1.5).  The cuts of the horizontal sides therefore stop m1.5 short of
+        the loop's ends, and those of the vertical sides stay ct.2 clear of them.
+        """
+        X0, Y0, X1, Y1 = self.outer
+        li, m1 = self.li_inset, self.m1_inset
+        size, space, m15 = rule("ct.1"), rule("ct.2"), rule("m1.5")
+        pitch = size + space
+        cuts = []
+        for x in squares(X0 + m1, X1 - m1, size, pitch, m15):
+            cuts.append((x, Y0 + li, x + size, Y0 + li + size))
+            cuts.append((x, Y1 - li - size, x + size, Y1 - li))
+        for y in squares(Y0 + li + size, Y1 - li - size, size, pitch, space):
+            cuts.append((X0 + li, y, X0 + li + size, y + size))
+            cuts.append((X1 - li - size, y, X1 - li, y + size))
+        return cuts
 
     def cell(self) -> Cell:
         tap, cont = TAP[self.kind]
@@ -148,34 +173,33 @@ class GuardRing:
         x0, y0, x1, y1 = self.box
         X0, Y0, X1, Y1 = self.outer
         t = self.width
-        sides = [  # (x0, y0, x1, y1) of each side, corners in the horizontal sides
-            (X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
+
+        # tap, corners in the horizontal sides
         if self.kind == "n":
             c.box("nwell", *self.nwell)
-        for s in sides:
-            c.box(tap, *s)
-        li_i, m1_i = self.li_inset, self.m1_inset
+        for side in ((X0, Y0, X1, y0), (X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)):
+            c.box(tap, *side)
+
+        # li and metal-1 loops
+        for layer, inset in (("locali", self.li_inset), ("metal1", self.m1_inset)):
+            c.box(layer, X0 + inset, Y0 + inset, X1 - inset, Y0 + t - inset)
+            c.box(layer, X0 + inset, Y1 - t + inset, X1 - inset, Y1 - inset)
+            c.box(layer, X0 + inset, Y0 + inset, X0 + t - inset, Y1 - inset)
+            c.box(layer, X1 - t + inset, Y0 + inset, X1 - inset, Y1 - inset)
+
+        # licon squares
+        li = self.li_inset
         c1 = rule("licon.1")
-        # li and metal 1 rings, each a closed loop of four boxes
-        for layer, ins in (("locali", li_i), ("metal1", m1_i)):
-            c.box(layer, X0 + ins, Y0 + ins, X1 - ins, Y0 + t - ins)
-            c.box(layer, X0 + ins, Y1 - t + ins, X1 - ins, Y1 - ins)
-            c.box(layer, X0 + ins, Y0 + ins, X0 + t - ins, Y1 - ins)
-            c.box(layer, X1 - t + ins, Y0 + ins, X1 - ins, Y1 - ins)
-        # licon squares along each side; mcon strips over the li
-        cy_lo, cy_hi = Y0 + li_i, Y1 - t + li_i
         for xa in self._contacts(X0, X1):
-            c.box(cont, xa, cy_lo, xa + c1, cy_lo + c1)
-            c.box(cont, xa, cy_hi, xa + c1, cy_hi + c1)
-        cx_lo, cx_hi = X0 + li_i, X1 - t + li_i
+            c.box(cont, xa, Y0 + li, xa + c1, Y0 + li + c1)
+            c.box(cont, xa, Y1 - t + li, xa + c1, Y1 - t + li + c1)
         for ya in self._contacts(y0 - t + c1 + rule("licon.2"), y1 + t - c1 - rule("licon.2")):
-            c.box(cont, cx_lo, ya, cx_lo + c1, ya + c1)
-            c.box(cont, cx_hi, ya, cx_hi + c1, ya + c1)
-        ct = rule("ct.1")
-        c.box("mcon", X0 + li_i, Y0 + li_i, X1 - li_i, Y0 + li_i + ct)
-        c.box("mcon", X0 + li_i, Y1 - li_i - ct, X1 - li_i, Y1 - li_i)
-        c.box("mcon", X0 + li_i, Y0 + li_i + ct + rule("ct.2"), X0 + li_i + ct, Y1 - li_i - ct - rule("ct.2"))
-        c.box("mcon", X1 - li_i - ct, Y0 + li_i + ct + rule("ct.2"), X1 - li_i, Y1 - li_i - ct - rule("ct.2"))
+            c.box(cont, X0 + li, ya, X0 + li + c1, ya + c1)
+            c.box(cont, X1 - t + li, ya, X1 - t + li + c1, ya + c1)
+
+        # mcon cuts
+        for cut in self.mcon_cuts():
+            c.box("mcon", *cut)
         return c
 
     def tcl(self) -> str:

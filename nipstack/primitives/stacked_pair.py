@@ -1,25 +1,17 @@
-"""StackedPair: a mirror device and its cascode on one diffusion strip.
+# ----------------------------------------------------------------------------------------------
+# stacked_pair.py  mirror device and cascode on one strip
+# ----------------------------------------------------------------------------------------------
+"""StackedPair: a mirror device and its cascode in series on one diffusion strip.
 
-Schematic (kind n; kind p is the same with pfet_g5v0d10v5):
-
-        D  ---+
-              |  XM2  w / lc   gate G2 (cascode)
-        M  ---+   middle net, contacted only when contact_mid
-              |  XM1  w / l    gate G1 (mirror)
-        S  ---+
-        B: body (substrate or nwell)
-
-Layout, left to right along x on one strip of width w (y):
-S contact | G1 poly (l) | shared node M | G2 poly (lc) | D contact.
-G1 is contacted below the strip, G2 above it.  S, D (and M when contacted) carry li, mcon and a
-metal-1 column; each gate carries a poly contact, li, mcon and a metal-1 head.  The cell draws no
-well: a GuardRing of kind n supplies the nwell around a p stack.
+The cell draws no well, so a p stack must sit inside a GuardRing of kind n, which supplies the
+nwell.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..rules import GRID, L_MIN, W_MIN, rule, um_to_nm
+from .. import kit
+from ..rules import GRID, L_MIN, W_MIN, rule, um_text, um_to_nm
 from ..spice import render
 from ..tcl import Cell, size_tag
 
@@ -41,29 +33,48 @@ class Terminal:
 
 
 class StackedPair:
-    """One series pair: mirror device (w, l) under its cascode (w, lc), sizes in um."""
+    """Mirror device (w, l) in series under its cascode (w, lc), sizes in um."""
 
     def __init__(self, kind: str, w: float, l: float, lc: float, contact_mid: bool = False):
         if kind not in DEVICES:
             raise ValueError(f"kind = {kind!r}: a StackedPair is of kind 'n' or 'p'")
+        if not isinstance(contact_mid, bool):
+            raise ValueError(f"contact_mid = {contact_mid!r} is not a bool: the middle node is "
+                             f"contacted (True) or not (False)")
         self.kind = kind
+        self.device = DEVICES[kind]
         self.w = um_to_nm(w, "w")
         self.l = um_to_nm(l, "l")
         self.lc = um_to_nm(lc, "lc")
-        for pname, v in (("l", self.l), ("lc", self.lc)):
-            if v < L_MIN:
+        self._check_sizes()
+        self.contact_mid = contact_mid
+        self.name = (f"nip_stack_{kind}_w{size_tag(self.w)}_l{size_tag(self.l)}"
+                     f"_lc{size_tag(self.lc)}" + ("_mc" if self.contact_mid else ""))
+        self._geometry()
+
+    def _check_sizes(self) -> None:
+        # least sizes
+        for parameter, value in (("l", self.l), ("lc", self.lc)):
+            if value < L_MIN:
                 raise ValueError(
-                    f"{pname} = {v / 1000} um is under the least gate length of "
-                    f"{DEVICES[kind]}, {L_MIN / 1000} um (poly.1b_hv)")
+                    f"{parameter} = {value / 1000} um is under the least gate length of "
+                    f"{self.device}, {L_MIN / 1000} um (poly.1b_hv)")
         if self.w < W_MIN:
             raise ValueError(
                 f"w = {self.w / 1000} um is under the least transistor width, "
                 f"{W_MIN / 1000} um (diff/tap.2)")
-        self.contact_mid = bool(contact_mid)
-        self.device = DEVICES[kind]
-        self.name = (f"nip_stack_{kind}_w{size_tag(self.w)}_l{size_tag(self.l)}"
-                     f"_lc{size_tag(self.lc)}" + ("_mc" if self.contact_mid else ""))
-        self._geometry()
+
+        # largest sizes the model bins cover
+        bounds = kit.bins(self.device)
+        for parameter, value in (("l", self.l), ("lc", self.lc)):
+            if value > bounds.lmax:
+                raise ValueError(
+                    f"{parameter} = {um_text(value)} um is over {bounds.lmax_um} um, the longest "
+                    f"length the kit's models bin for {self.device} ({bounds.source})")
+        if self.w > bounds.wmax:
+            raise ValueError(
+                f"w = {um_text(self.w)} um is over {bounds.wmax_um} um, the largest width the "
+                f"kit's models bin for {self.device} ({bounds.source})")
 
     # ports in the subcircuit's order
     @property
@@ -78,13 +89,16 @@ class StackedPair:
         """(name, model, w, l) of each device, as the template lists them."""
         return [("XM1", self.device, self.w, self.l), ("XM2", self.device, self.w, self.lc)]
 
-    # geometry --------------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------------
+    # geometry
+    # ------------------------------------------------------------------------------------------
     def _geometry(self) -> None:
+        # along x: S contact, G1, middle node, G2, D contact
         c5a, c1, c11 = rule("licon.5a"), rule("licon.1"), rule("licon.11")
-        sd = c5a + c1 + c11                      # source/drain length: 0.265 um >= poly.7
+        sd = c5a + c1 + c11                          # source and drain, 0.265 um
         assert sd >= rule("poly.7")
-        mid_c = 2 * c11 + c1                     # contacted middle node: 0.28 um
-        mid_u = max(rule("poly.2"), rule("poly.7"))  # uncontacted: 0.25 um
+        mid_c = 2 * c11 + c1                         # contacted middle, 0.28 um
+        mid_u = max(rule("poly.2"), rule("poly.7"))  # uncontacted middle, 0.25 um
         mid = mid_c if self.contact_mid else mid_u
         self.g1 = (sd, sd + self.l)
         self.g2 = (self.g1[1] + mid, self.g1[1] + mid + self.lc)
@@ -92,7 +106,7 @@ class StackedPair:
         self.s_ct = (c5a, c5a + c1)
         self.d_ct = (self.g2[1] + c11, self.g2[1] + c11 + c1)
         self.m_ct = (self.g1[1] + c11, self.g1[1] + c11 + c1) if self.contact_mid else None
-        # poly contact clear of the diffusion: licon.14 (n), licon.9 (p, with psdm)
+        # poly contact to diffusion
         self.pc_gap = rule("licon.14") if self.kind == "n" else rule("licon.9")
 
     def terminals(self) -> list[Terminal]:
@@ -103,7 +117,7 @@ class StackedPair:
         cols = [("S", self.s_ct), ("D", self.d_ct)] + ([("M", self.m_ct)] if self.m_ct else [])
         for net, (x0, x1) in cols:
             y0, y1 = self._mcon_y0() - m15, w - self._mcon_y0() + m15
-            # a short column (small w) grows at both ends to the least metal-1 area (m1.6)
+            # A short column (small w) is grown at both ends to the least metal-1 area (m1.6).
             short = -(-rule("m1.6") // (x1 - x0 + 2 * m14)) - (y1 - y0)
             if short > 0:
                 grow = -(-short // (2 * GRID)) * GRID
@@ -122,8 +136,8 @@ class StackedPair:
         raise KeyError(f"{self.name} has no terminal {net}")
 
     def _mcon_y0(self) -> int:
-        # mcon on the S/D li column starts m1.4 inside the licon, so that the metal 1 over it
-        # (m1.5 beyond the mcon) stays 0.03 um inside the diffusion's edge
+        # The mcon starts m1.4 inside the licon, which keeps the metal 1 over it (m1.5 past
+        # the mcon) 0.03 um inside the diffusion's edge.
         return rule("licon.5c") + rule("m1.4")
 
     def _pc_y(self, below: bool) -> tuple[int, int]:
@@ -142,7 +156,7 @@ class StackedPair:
         c = Cell(self.name)
         c5c, c8, c8a, li5 = rule("licon.5c"), rule("licon.8"), rule("licon.8a"), rule("li.5")
         p8 = rule("poly.8")
-        # diffusion strip, then the two gates on it
+        # diffusion strip and gates
         c.box(lay["diff"], 0, 0, self.length, w)
         for (gx0, gx1), below in ((self.g1, True), (self.g2, False)):
             c.box(lay["fet"], gx0, 0, gx1, w)
@@ -153,17 +167,18 @@ class StackedPair:
             else:
                 c.box("poly", gx0, -p8, gx1, 0)
                 c.box("poly", gx0, w, gx1, py1 + c8a)
-            # poly contact: licon.8 inside the poly along x, licon.8a at the gate's end;
-            # li over it by li.5 along x; mcon; metal 1
+            # poly contact, li and mcon
             c.box("polycont", gx0 + c8, py0, gx1 - c8, py1)
             c.box("locali", gx0 + c8 - li5, py0, gx1 - c8 + li5, py1)
             mx0, mx1 = self._gate_mcon_x(gx0, gx1)
             c.box("mcon", mx0, py0, mx1, py1)
-        # diffusion contacts: licon.5c along y, li over by li.5 along y, mcon and metal 1
+        # diffusion contacts, li and mcon
         for x0, x1 in [self.s_ct, self.d_ct] + ([self.m_ct] if self.m_ct else []):
             c.box(lay["dc"], x0, c5c, x1, w - c5c)
             c.box("locali", x0, c5c - li5, x1, w - c5c + li5)
             c.box("mcon", x0, self._mcon_y0(), x1, w - self._mcon_y0())
+
+        # metal 1
         for t in self.terminals():
             c.box("metal1", t.x0, t.y0, t.x1, t.y1)
         return c

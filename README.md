@@ -1,63 +1,76 @@
 # nipstack
 
-Layout primitives for the sky130 thick-oxide devices (sky130_fd_pr__nfet_g5v0d10v5,
-sky130_fd_pr__pfet_g5v0d10v5 at 3.3 V, sky130_fd_pr__res_xhigh_po), built around the cascode.
-Each primitive is one Python parameter object that writes two views: a Jinja2 SPICE subcircuit
-(`.spice()`) and the Magic Tcl that draws it (`.tcl()`). The first block will be a cascode bias
-generator; the plan is in `../shared/architecture.md` and the open items in `signoff/pending`.
+nipstack is a library of layout primitives for the sky130 thick-oxide devices
+(sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 at 3.3 V,
+sky130_fd_pr__res_xhigh_po), built around the cascode. Each primitive is one Python parameter
+object that writes two views, a Jinja2 SPICE subcircuit (`.spice()`) and the Magic Tcl that
+draws it (`.tcl()`). The first block will be a cascode bias generator. The plan is
+`../shared/architecture.md`, and the open items are listed in `signoff/pending`.
 
-## The two commands
+## 1. The two commands
 
-On a fresh machine with the tools below, from the project's root:
+On a fresh machine with the tools of section 2, two commands are run from the project's root.
 
     make          # installs the Python dependencies (pip, once) and builds every layout and netlist into build/
     make check    # builds, runs pytest, then `signoff run` on every configuration, and prints signoff/pending
 
 `.ci/run` runs `make check` and fails when a `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
-## Tools the project needs
+## 2. Tools the project needs
+
+The project uses the tools below as the machine has them installed.
 
 | tool | for |
 |---|---|
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction (R and C), the benches at every corner, faults and views. **Only a last line of `SIGNOFF PASS` is signed off.** SIGNOFF OPEN means that all that failed is on `signoff/pending`. |
 | Magic, netgen, ngspice, KLayout | drawing (Magic in batch), and the checks that `signoff` runs |
-| the sky130A kit in `$PDK_ROOT` | Magic's tech file and rcfile, the models in `libs.tech/combined/sky130.lib.spice` |
-| Python 3.10 or newer | Jinja2 (templates) and pytest (tests), installed by `make` from `pyproject.toml` |
+| the sky130A kit in `$PDK_ROOT` | Magic's tech file and rcfile, and the models in `libs.tech/combined/` (their bins also bound the sizes a primitive accepts) |
+| Python 3.10 or newer | Jinja2 (templates), pytest (tests) and the klayout module (geometry tests), installed by `make` from `pyproject.toml` |
 
-## What is built
+## 3. What is built
+
+The primitives built so far and their test cells are listed below.
 
 | primitive | module | test cells | signed off by |
 |---|---|---|---|
 | StackedPair (kind n, p; w, l, lc; middle node contacted or not) | nipstack/primitives/stacked_pair.py | stack_n, stack_p; stack_n_min, stack_p_min (least sizes, middle contacted; DRC and LVS only) | signoff/primitives.toml |
-| GuardRing (kind p in the substrate, kind n in its nwell) | nipstack/primitives/guard_ring.py | the rings of stack_n, stack_p | signoff/primitives.toml |
+| GuardRing (kind p in the substrate, kind n in its nwell) | nipstack/primitives/guard_ring.py | the rings of every test cell; ring_case1 to ring_case8 (eight stacks whose rings once failed m1.5); ring_sweep_p, ring_sweep_n (72 rings each, the box 2 um and up in 5 nm steps through one whole mcon pitch; DRC and LVS only) | signoff/primitives.toml |
+
+A primitive refuses, with a ValueError that names the parameter, the value and the rule, what
+the kit cannot draw or simulate. Sizes must be finite, on the 5 nm grid and within the least
+sizes of the rules and the largest that the kit's model bins cover (read from
+`libs.tech/combined/continuous/models_fet.spice`), and contact_mid must be a bool.
 
 The rest (MirrorArray, DiffPair, ResArray, the ring check, the cascode bias generator and its
 views) is listed in `signoff/pending`.
 
-Figures of the test cells, from `signoff run signoff/primitives.toml` (see `docs/primitives.md`
-for the run, its commit and every figure, and `docs/stacked_pair.md` for the design note with
-the hand value beside the simulation):
+The figures of the test cells come from `signoff run signoff/primitives.toml`.
+`doc/primitives.md` gives the run, its commit and every figure, and `doc/stacked_pair.md` is
+the design note with the hand value beside the simulation.
 
 | row (project's own) | limit | worst measured after extraction | where |
 |---|---|---|---|
 | stack_n_rout: R_out of one n stack at D = 2.0 V, 2.5 uA | ≥ 80 MΩ | 1,922 MΩ | fs_rlow, 125 °C, 3.3 V |
 | stack_p_rout: R_out of one p stack at D = VDD - 2.0 V, 2.5 uA | ≥ 80 MΩ | 2,284 MΩ | sf_rlow, 125 °C, 3.3 V |
 
-## Layout of the repository
+## 4. Layout of the repository
+
+The folders and main files are given below.
 
 | path | holds |
 |---|---|
 | nipstack/rules.py | the thick-oxide rules the generators draw to, under the kit's rule names, in nm |
+| nipstack/kit.py | the largest length and width of each device's model bins, read from the kit |
 | nipstack/tcl.py | the Magic Tcl writer (Cell: box, path, label, port, use); every coordinate on the 5 nm grid |
 | nipstack/magic.py | runs Magic in batch; a Magic error, a missing tool or a missing output is an error |
 | nipstack/spice.py, nipstack/templates/ | the Jinja2 environment (StrictUndefined) and the SPICE templates |
 | nipstack/primitives/ | one module a primitive |
 | blocks/primitives/ | the test cells (design.py) and their benches |
 | signoff/ | the configurations, the locked limits (copy of `../shared/lock`) and `pending` |
-| docs/ | design notes (stacked_pair.md), figures of the runs written by docs/figures.py (primitives.md), the design-review table (review.md) |
-| doc/design_review.rst | the cases of the second review of the plan, each with the run that shows it |
+| doc/ | design notes (stacked_pair.md) and the figures of the runs written by doc/figures.py (primitives.md) |
+| doc/design_review.rst | the design-review table, one row a finding with its severity, fix and the test or run that covers it |
 | tests/ | pytest; tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere) |
 
-`python -m nipstack build primitives` writes build/primitives/: for each test cell its netlist
+`python -m nipstack build primitives` writes build/primitives/ with each test cell's netlist
 (CELL.spice), its Tcl, the .mag of every cell it uses, and CELL.gds. Nothing under build/ is
 committed.
