@@ -209,10 +209,19 @@ The wall time of CI on a clean clone is given below for each machine.
      - 2 cores
      - 26 s
      - 21 s
+   * - Clean clone at commit 047bdf2 (issue 9), empty HOME, 2026-12-25
+     - 8 cores
+     - 38 s
+     - 37 s
+   * - The same, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 45 s
+     - 45 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
-With two primitives and 36 bench runs, that phase takes a few seconds of ``signoff run`` so far.
+With two primitives, fourteen test cells and 36 bench runs, that phase takes about 20 s of
+``signoff run`` on 8 cores (issue 9).
 A row is added to the table at each issue.
 
 3. Compliance with a V_CAS set too high (R13)
