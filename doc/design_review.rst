@@ -57,8 +57,10 @@ The findings, with their severity, fix and cover, are listed below.
      - Each leg's mirror device has at least 250 um² of gate. The unit is chosen, and the test
        cells' StackedPair has a mirror device of 10 × 6.5 um = 65 um², so a leg of four units
        has 260 um².
-     - ``blocks/primitives/design.py`` (UNIT) holds the unit. No Monte Carlo of the project has
-       run yet. The mirror array's comes in step 2 and the block's in step 5.
+     - The rows mirror_n_mismatch_01 to _03 of ``signoff run signoff/primitives.toml`` (issue
+       3), 30 samples of mirror_n after extraction at tt, -40 °C, gave σ of 1.088, 1.010 and
+       1.087 % against 1.2 % (doc/mirror_array.md). There g_m/I_D is 12.2 /V, over the 10 /V
+       that the fix sets for the block's legs, which the block's sizing (step 5) must meet.
    * - R4
      - Shorting one cascode unit was no clear catch. A leg of four units with one cascode
        shorted keeps three cascoded units beside one bare unit, about 19 to 28 MΩ, within a few
@@ -75,11 +77,12 @@ The findings, with their severity, fix and cover, are listed below.
        with four middle nets cannot merge into one device with nf or m.
      - medium
      - Every unit is one series pair with its own middle net in both views, and a dummy's middle
-       node is contacted and strapped to the rail. This is built for one unit. Dummies with
-       strapped middle nodes come with MirrorArray in step 2.
+       node is contacted and strapped to the rail. MirrorArray draws its dummies so (issue 3).
      - tests/test_stacked_pair.py::test_spice_lists_the_devices_drawn, and the lvs check of
        ``signoff run signoff/primitives.toml``, which gave "stack_n: 2 devices and 4 ports
-       match" and "stack_p: 2 devices and 4 ports match" (doc/primitives.md).
+       match", "stack_p: 2 devices and 4 ports match" and "mirror_n: 34 devices and 8 ports
+       match", its 17 units listed and its 5 dummies dropped (doc/primitives.md).
+       tests/test_mirror_array.py holds the template's units to the layout's.
    * - R6
      - Pending rows under N/A checks fail the run. With no layout yet, drc, lvs and pex are N/A,
        and a pending row under which nothing fails is itself a failure, so the locked rows would

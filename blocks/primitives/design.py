@@ -11,7 +11,7 @@ import shutil
 from pathlib import Path
 
 from nipstack import magic
-from nipstack.primitives import GuardRing, StackedPair
+from nipstack.primitives import Device, GuardRing, MirrorArray, StackedPair
 from nipstack.tcl import Cell
 
 # ---- sizes -------------------------------------------------------------------------------------
@@ -32,6 +32,12 @@ RING_CASES = [
     ("p", 17.16, 9.82, 1.56, False),
     ("p", 7.52, 1.1, 5.2, True),
 ]
+
+# Mirror arrays: four legs of four stack units, 2-D common centroid with the reference at the
+# centre, and a plain PMOS mirror of four outputs, interdigitated.
+MIRROR_N = ["D 0123 R 3210 D", "D 3210 D 0123 D"]
+MIRROR_P_UNIT = {"w": 10, "l": 4}
+MIRROR_P = ["D 0123 R 3210 D"]
 
 # Ring sweep: the box grows by one grid step a ring through a whole mcon pitch (0.36 um), which
 # also spans the licon pitch (0.34 um), so every residue of both cut rows is drawn.
@@ -72,6 +78,38 @@ def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
         + sp.spice() + ring.spice()
         + f".subckt {cell_name} {' '.join(ports)}\n"
         f"X1 {' '.join(ports)} {rail} {sp.name}\n"
+        f".ends {cell_name}\n")
+    return top, netlist
+
+
+def ringed_array(cell_name: str, array: MirrorArray) -> tuple[Cell, str]:
+    """A MirrorArray in its guard ring, its first dummies strapped to the ring; (layout, netlist)."""
+    rail = RAIL[array.kind]
+    ring = GuardRing.around(array.cell(), "p" if array.kind == "n" else "n", net=rail)
+    top = Cell(cell_name)
+    top.use(ring.cell(), 0, 0, name="xring")
+    top.use(array.cell(), 0, 0, name="xarray")
+
+    # first dummy of each row to the ring
+    rx0 = ring.outer[0] + ring.m1_inset
+    for x0, y0, x1, y1 in array.rail_plates():
+        top.box("metal1", rx0, y0, x0 + 10, y1)
+
+    # ports on the right-hand columns, rail on the ring
+    ports = [p for p in array.ports if p not in ("S", "B")]
+    for i, net in enumerate(ports):
+        x0, y0, x1, _ = array.right_line(net)
+        top.label(net, "metal1", x0, y0, x1, y0 + (x1 - x0), port=i)
+    X0, Y0, _, _ = ring.outer
+    t = ring.width - 2 * ring.m1_inset
+    top.label(rail, "metal1", X0 + ring.m1_inset, Y0 + ring.m1_inset,
+              X0 + ring.m1_inset + t, Y0 + ring.m1_inset + t, port=len(ports))
+    ports.append(rail)
+    netlist = (
+        f"* {cell_name}: MirrorArray {array.text} in its guard ring, written by blocks/primitives/design.py\n"
+        + array.spice() + ring.spice()
+        + f".subckt {cell_name} {' '.join(ports)}\n"
+        f"X1 {' '.join(ports)} {rail} {array.name}\n"
         f".ends {cell_name}\n")
     return top, netlist
 
@@ -135,6 +173,10 @@ def cells() -> dict[str, tuple[Cell, str]]:
         "stack_n_min": ringed_stack("stack_n_min", "n", **LEAST, contact_mid=True),
         "stack_p_min": ringed_stack("stack_p_min", "p", **LEAST, contact_mid=True),
     }
+    out["mirror_n"] = ringed_array(
+        "mirror_n", MirrorArray(StackedPair("n", **UNIT), MIRROR_N, legs=4, common_centroid=True))
+    out["mirror_p"] = ringed_array(
+        "mirror_p", MirrorArray(Device("p", **MIRROR_P_UNIT), MIRROR_P, legs=4))
     for i, (kind, w, l, lc, mid) in enumerate(RING_CASES, 1):
         out[f"ring_case{i}"] = ringed_stack(f"ring_case{i}", kind, w, l, lc, contact_mid=mid)
     for kind in ("p", "n"):

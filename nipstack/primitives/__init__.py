@@ -1,5 +1,9 @@
-"""The layout primitives: one module each, each with its SPICE template in nipstack/templates/."""
+# ----------------------------------------------------------------------------------------------
+# __init__.py  the layout primitives
+# ----------------------------------------------------------------------------------------------
+from .device import Device
 from .guard_ring import GuardRing
+from .mirror_array import MirrorArray
 from .stacked_pair import StackedPair
 
-__all__ = ["StackedPair", "GuardRing"]
+__all__ = ["StackedPair", "Device", "MirrorArray", "GuardRing"]

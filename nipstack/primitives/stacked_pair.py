@@ -52,9 +52,17 @@ class StackedPair:
                      f"_lc{size_tag(self.lc)}" + ("_mc" if self.contact_mid else ""))
         self._geometry()
 
+    def lengths(self) -> list[tuple[str, int]]:
+        """Gate lengths by parameter name, in nm."""
+        return [("l", self.l), ("lc", self.lc)]
+
+    def gates(self) -> list[tuple[str, tuple[int, int], bool]]:
+        """(net, x span, contacted below the strip) of each gate."""
+        return [("G1", self.g1, True), ("G2", self.g2, False)]
+
     def _check_sizes(self) -> None:
         # least sizes
-        for parameter, value in (("l", self.l), ("lc", self.lc)):
+        for parameter, value in self.lengths():
             if value < L_MIN:
                 raise ValueError(
                     f"{parameter} = {value / 1000} um is under the least gate length of "
@@ -66,7 +74,7 @@ class StackedPair:
 
         # largest sizes the model bins cover
         bounds = kit.bins(self.device)
-        for parameter, value in (("l", self.l), ("lc", self.lc)):
+        for parameter, value in self.lengths():
             if value > bounds.lmax:
                 raise ValueError(
                     f"{parameter} = {um_text(value)} um is over {bounds.lmax_um} um, the longest "
@@ -123,7 +131,7 @@ class StackedPair:
                 grow = -(-short // (2 * GRID)) * GRID
                 y0, y1 = y0 - grow, y1 + grow
             out.append(Terminal(net, x0 - m14, y0, x1 + m14, y1))
-        for net, (gx0, gx1), below in (("G1", self.g1, True), ("G2", self.g2, False)):
+        for net, (gx0, gx1), below in self.gates():
             y0, y1 = self._pc_y(below)
             mx0, mx1 = self._gate_mcon_x(gx0, gx1)
             out.append(Terminal(net, mx0 - m15, y0 - m14, mx1 + m15, y1 + m14))
@@ -158,7 +166,7 @@ class StackedPair:
         p8 = rule("poly.8")
         # diffusion strip and gates
         c.box(lay["diff"], 0, 0, self.length, w)
-        for (gx0, gx1), below in ((self.g1, True), (self.g2, False)):
+        for _, (gx0, gx1), below in self.gates():
             c.box(lay["fet"], gx0, 0, gx1, w)
             py0, py1 = self._pc_y(below)
             if below:

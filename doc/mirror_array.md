@@ -1,0 +1,110 @@
+# MirrorArray and the guard-ring check (mirror_n, mirror_p)
+
+## 1. Circuit
+
+A MirrorArray places identical units of one StackedPair (a cascoded mirror) or one Device (a
+plain mirror) row by row from a pattern. Each unit of leg k has its drain on OUTk, a reference
+unit has its drain on REF, and every unit shares the mirror gate (G1, or G of a device), the
+cascode gate (G2) and the source rail S. A dummy is the same unit with its middle node
+contacted, and all of its nodes are strapped to S, so that LVS drops both of its devices. The
+template lists every unit as one instance of the unit's subcircuit, so each series pair keeps
+its own middle net, and it lists no dummy.
+
+A pattern row holds one character a unit: a digit for a leg, R for a reference unit and D for a
+dummy, with spaces only for the reader. Every row starts and ends with a dummy and all rows are
+of one length. The refusals are given below, each with its message naming the pattern.
+
+| refused | example |
+|---|---|
+| a character that is not a leg digit, R or D | `D 0123 Q 3210 D` |
+| a leg digit at or beyond `legs`, or a leg with no unit | leg 4 with legs = 4; leg 3 missing |
+| rows of unequal length | 11 and 12 units |
+| an empty row | `""` or spaces only |
+| a row without a dummy at each end | `0123 R 3210 D` |
+| with common_centroid, a leg whose centroid is not the array's centre | `D 1023 R 3210 D / D 3210 D 0123 D` |
+| a strip too narrow for its m2 tracks | w = 2.35 um with six tracks |
+
+## 2. Test cells
+
+The two test cells of signoff/primitives.toml are listed below.
+
+| cell | unit | pattern | ports | area from signoff |
+|---|---|---|---|---|
+| mirror_n | StackedPair n, mirror 10/6.5 um, cascode 10/1 um | `D 0123 R 3210 D / D 3210 D 0123 D`, 2-D common centroid | OUT0 to OUT3, REF, G2, G1, VSS | 2,408.1 um² (100.6 × 23.3 um with its p ring) |
+| mirror_p | Device p, 10/4 um | `D 0123 R 3210 D`, interdigitated | OUT0 to OUT3, REF, G, VDD | 717.3 um² (59.2 × 12.1 um with its n ring and nwell) |
+
+In mirror_n each leg has four units, 260 um² of mirror gate, as design-review row R3 asks, and
+the reference unit stands at the centre of the upper row with a dummy below it. Both cells
+passed DRC (KLayout deck and Magic's full rules), LVS (34 and 9 devices, dummies dropped) and
+extraction in `signoff run signoff/primitives.toml` (doc/primitives.md).
+
+## 3. Layout
+
+Units stand side by side in x at a pitch of the strip's length plus 0.5 um, which clears
+difftap.15a (0.3 um) and keeps 0.28 um of metal 1 (m1.3ab) beside any wide dummy strap. Over
+the strips run m2 tracks for S, each leg and REF at a 0.4 um pitch, and each unit takes a via
+from its S column and from its D column to its own track. Each row has one m2 line for each
+gate, below the strip for G1 and above it for G2, on which every unit but the dummies takes a
+via from its gate head. All of these lines leave the row to the right, where one m1 column a
+net joins the rows and carries the port. The first dummy of each row is strapped in metal 1 to
+the ring, which makes the ring the rail.
+
+A via is painted as Magic's 0.26 um contact area, whose 0.15 um cut lies 0.055 um inside it
+(via.4a, m2.4). Every m1 and m2 line that takes a via is 0.26 um wide and runs 0.085 um past
+its last via (via.5a, m2.5). A dummy's nodes are joined by a strap across its columns at the
+S track and by each gate head bent onto the nearer column, so no piece of its metal 1 is over
+3 um wide. The pitches of the two test cells are given below.
+
+| cell | unit pitch in x | row pitch in y | tracks | gate lines |
+|---|---|---|---|---|
+| mirror_n | 8.81 um | 11.48 um | S, OUT0 to OUT3, REF at 4.0 to 6.0 um over the strip | G1 at -0.29 um, G2 at 10.29 um |
+| mirror_p | 5.03 um | 11.22 um | the same | G below the strip |
+
+## 4. Mismatch
+
+The project's rows on mirror_n hold one sigma of 100 (I_k - I_0) / I_0, k = 1, 2, 3, to 1.2 %,
+the true sigma that design-review row R3 allows once the ±13 % spread of a 30-sample estimate is
+taken off the locked 2 %. The rows run at tt and -40 °C, where g_m/I is greatest, on the
+extracted netlist, with the legs at 2.0 V, the reference wired wide-swing and fed 2.5 uA, and
+the cascode gates 0.4 V above the mirror gates (bench blocks/primitives/benches/mismatch_n.sp).
+
+Threshold mismatch alone gives, for four 10 × 6.5 um mirror devices a leg,
+
+    sigma(I_k - I_0) / I_0 = sqrt(2) (g_m / I_D) A_VT / sqrt(4 W L)
+                           = 1.414 × 12.18 /V × 8.2 mV um / 16.12 um = 0.876 %
+
+with A_VT = 8.2 mV·um (the kit's mismatch parameter for nfet_g5v0d10v5) and g_m/I_D read from
+the schematic at the same point (bench mismatch_hand_n, `signoff sim signoff/primitives.toml
+mismatch_hand_n --schematic --corner tt --at temp=-40`; 9.82 /V and 0.706 % at 27 °C). The
+Monte Carlo results, from `signoff run signoff/primitives.toml` (doc/primitives.md), are given
+below.
+
+| row | sigma, 30 samples | hand, A_VT alone | limit | margin |
+|---|---|---|---|---|
+| mirror_n_mismatch_01 | 1.088 % | 0.876 % | 1.2 % | 0.11 % |
+| mirror_n_mismatch_02 | 1.010 % | 0.876 % | 1.2 % | 0.19 % |
+| mirror_n_mismatch_03 | 1.087 % | 0.876 % | 1.2 % | 0.11 % |
+
+The simulated sigma lies 15 to 24 % over the threshold term, which is what the mobility term
+and the spread of a 30-sample sigma leave room for. Note that g_m/I_D at -40 °C is 12.2 /V here,
+over the 10 /V that row R3 sets for the block's legs, so the block's unit must run at a larger
+overdrive than this test cell (a shorter mirror device at the same area, or more current a
+unit) to keep its margin at the other corners.
+
+## 5. The guard-ring check
+
+Extraction carries no substrate coupling, so a missing ring is seen only by
+`make check-rings`, which runs nipstack/checks/guard_rings.py on every GDS that the build
+writes. It finds each placement of a cell named `nip_mirror_*`, takes that array's diffusion
+and its kind from the implant over it, and passes the array only where one merged tap shape of
+the right kind (p+ outside nwell around an NMOS array, n+ in nwell around a PMOS array) closes
+around all of that diffusion, carries licon on each of its four sides with no 2 um of its
+centre line without one, holds no other array, and lies within 5 um of the array's diffusion
+on every side. A miss prints "no guard ring around", the cell's name and the reason, and
+exits 1. A missing or garbled file, or no mirror array in any file given, exits 2.
+
+On the build of this issue the check gave "ring ok" for both arrays, at 0.37 to 3.27 um
+(mirror_n) and 0.27 to 2.87 um (mirror_p) from the diffusion. The fault no_ring_mirror_n of
+signoff/primitives.toml patches a copy of design.py so that mirror_n is drawn without its ring,
+and signoff's faults check passed on it: `make check-rings` failed and printed "no guard ring
+around".
