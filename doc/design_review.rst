@@ -220,6 +220,14 @@ The wall time of CI on a clean clone is given below for each machine.
      - 2 cores
      - 45 s
      - 45 s
+   * - Clean clone at commit 271879d (issue 3), empty HOME, 2026-12-25
+     - 8 cores
+     - 61 s
+     - 61 s
+   * - The same, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 75 s
+     - 75 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.

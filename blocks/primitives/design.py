@@ -11,7 +11,7 @@ import shutil
 from pathlib import Path
 
 from nipstack import magic
-from nipstack.primitives import Device, GuardRing, MirrorArray, StackedPair
+from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
 from nipstack.tcl import Cell
 
 # ---- sizes -------------------------------------------------------------------------------------
@@ -38,6 +38,9 @@ RING_CASES = [
 MIRROR_N = ["D 0123 R 3210 D", "D 3210 D 0123 D"]
 MIRROR_P_UNIT = {"w": 10, "l": 4}
 MIRROR_P = ["D 0123 R 3210 D"]
+
+# Resistor array: eight 0.35 x 10 um units in series, one dummy at each end.
+RES = {"w": 0.35, "l": 10, "pattern": "D AAAAAAAA D", "series": 8}
 
 # Ring sweep: the box grows by one grid step a ring through a whole mcon pitch (0.36 um), which
 # also spans the licon pitch (0.34 um), so every residue of both cut rows is drawn.
@@ -114,6 +117,39 @@ def ringed_array(cell_name: str, array: MirrorArray) -> tuple[Cell, str]:
     return top, netlist
 
 
+def ringed_res(cell_name: str, array: ResArray) -> tuple[Cell, str]:
+    """A ResArray in its p ring, its dummies strapped to the ring; every node a port."""
+    rail = array.rail
+    ring = GuardRing.around(array.cell(), "p", net=rail)
+    top = Cell(cell_name)
+    top.use(ring.cell(), 0, 0, name="xring")
+    top.use(array.cell(), 0, 0, name="xarray")
+
+    # dummy straps to the ring, halfway up
+    X0, Y0, X1, _ = ring.outer
+    middle = sum(array.body) // 2 // 10 * 10
+    for x0, _, x1, _ in array.dummy_ties().values():
+        if x0 < array.pitch:
+            top.box("metal1", X0 + ring.m1_inset, middle, x1, middle + 200)
+        else:
+            top.box("metal1", x0, middle, X1 - ring.m1_inset, middle + 200)
+
+    ports = [p for p in array.ports if p != rail]
+    for i, net in enumerate(ports):
+        top.label(net, "metal1", *array.terminal(net), port=i)
+    t = ring.width - 2 * ring.m1_inset
+    top.label(rail, "metal1", X0 + ring.m1_inset, Y0 + ring.m1_inset,
+              X0 + ring.m1_inset + t, Y0 + ring.m1_inset + t, port=len(ports))
+    ports.append(rail)
+    netlist = (
+        f"* {cell_name}: ResArray {array.text} in its guard ring, written by blocks/primitives/design.py\n"
+        + array.spice() + ring.spice()
+        + f".subckt {cell_name} {' '.join(ports)}\n"
+        f"X1 {' '.join(ports)} {array.name}\n"
+        f".ends {cell_name}\n")
+    return top, netlist
+
+
 def ring_sweep(cell_name: str, kind: str) -> tuple[Cell, str]:
     """SWEEP_STEPS rings of one kind, each box one grid step larger, on one metal-1 net."""
     rail = RAIL["n" if kind == "p" else "p"]
@@ -177,6 +213,7 @@ def cells() -> dict[str, tuple[Cell, str]]:
         "mirror_n", MirrorArray(StackedPair("n", **UNIT), MIRROR_N, legs=4, common_centroid=True))
     out["mirror_p"] = ringed_array(
         "mirror_p", MirrorArray(Device("p", **MIRROR_P_UNIT), MIRROR_P, legs=4))
+    out["res_array"] = ringed_res("res_array", ResArray(**RES, rail="VSS"))
     for i, (kind, w, l, lc, mid) in enumerate(RING_CASES, 1):
         out[f"ring_case{i}"] = ringed_stack(f"ring_case{i}", kind, w, l, lc, contact_mid=mid)
     for kind in ("p", "n"):

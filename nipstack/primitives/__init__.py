@@ -4,6 +4,7 @@
 from .device import Device
 from .guard_ring import GuardRing
 from .mirror_array import MirrorArray
+from .res_array import ResArray
 from .stacked_pair import StackedPair
 
-__all__ = ["StackedPair", "Device", "MirrorArray", "GuardRing"]
+__all__ = ["StackedPair", "Device", "MirrorArray", "ResArray", "GuardRing"]

@@ -19,6 +19,7 @@ The table below gives the rule that sets the ring's distance for each enclosed l
 | li | li.3 | 0.17 um to the ring's li |
 | metal 1 | m1.2 | 0.14 um to the ring's metal 1 |
 | nwell (n ring) | difftap.19, difftap.17 | 0.33 um around the tap and the p diffusion |
+| res_xhigh_po body and heads | the kit's resistor generator | 0.48 um (p ring), 0.785 um (n ring) |
 """
 from __future__ import annotations
 
@@ -29,7 +30,10 @@ from ..tcl import Cell, size_tag
 TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
 DIFF_LAYERS = {"mvndiff", "mvnmos", "mvndiffc", "mvpdiff", "mvpmos", "mvpdiffc"}
 POLY_LAYERS = {"poly", "polycont"}
-LI_LAYERS = {"locali", "polycont", "mvndiffc", "mvpdiffc", "mcon"}
+LI_LAYERS = {"locali", "polycont", "mvndiffc", "mvpdiffc", "mcon", "xpc"}
+RES_LAYERS = {"uhrpoly", "xpc"}
+# res_xhigh_po to the ring's tap, as the kit's resistor generator spaces its own guard ring
+RES_TO_TAP = {"p": 480, "n": 785}
 M1_LAYERS = {"metal1", "mcon", "via"}
 
 
@@ -112,6 +116,7 @@ class GuardRing:
         need = [
             (DIFF_LAYERS, diff_rule),
             (POLY_LAYERS, rule("poly.5")),
+            (RES_LAYERS, RES_TO_TAP[kind]),
             ({"polycont"}, rule("licon.9") if kind == "p" else rule("licon.14")),
             (LI_LAYERS, rule("li.3") - probe.li_inset),
             (M1_LAYERS, rule("m1.2") - probe.m1_inset),
