@@ -71,7 +71,7 @@ def test_other_refusals():
 def test_strip_too_narrow_for_its_tracks_is_refused():
     # six tracks (S, four legs, REF) need 2.32 um of column; w = 2.4 um leaves 2.34 um
     MirrorArray(stack(w=2.4), CC, 4)
-    with pytest.raises(ValueError, match=r"w = 2.35 um leaves 2.29 um of column for 6 tracks"):
+    with pytest.raises(ValueError, match=r"w = 2.35 um leaves 2.29 um of column for 6 tracks \(S, OUT0, OUT1, OUT2, OUT3, REF\)"):
         MirrorArray(stack(w=2.35), CC, 4)
 
 

@@ -11,7 +11,8 @@ import shutil
 from pathlib import Path
 
 from nipstack import magic
-from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
+from nipstack.primitives import Device, DiffPair, GuardRing, MirrorArray, ResArray, StackedPair
+from nipstack.primitives.unit_array import UnitArray
 from nipstack.tcl import Cell
 
 # ---- sizes -------------------------------------------------------------------------------------
@@ -38,6 +39,12 @@ RING_CASES = [
 MIRROR_N = ["D 0123 R 3210 D", "D 3210 D 0123 D"]
 MIRROR_P_UNIT = {"w": 10, "l": 4}
 MIRROR_P = ["D 0123 R 3210 D"]
+
+# Differential pairs: an n pair of 5/1 um units, 2-D common centroid over a tail row, and a p
+# pair interdigitated.
+PAIR_UNIT = {"w": 5, "l": 1}
+PAIR_N = ["D AB BA D", "D BA AB D", "D TTTT D"]
+PAIR_P = ["D ABBA D"]
 
 # Resistor array: eight 0.35 x 10 um units in series, one dummy at each end.
 RES = {"w": 0.35, "l": 10, "pattern": "D AAAAAAAA D", "series": 8}
@@ -85,8 +92,8 @@ def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
     return top, netlist
 
 
-def ringed_array(cell_name: str, array: MirrorArray) -> tuple[Cell, str]:
-    """A MirrorArray in its guard ring, its first dummies strapped to the ring; (layout, netlist)."""
+def ringed_array(cell_name: str, array: UnitArray) -> tuple[Cell, str]:
+    """A MirrorArray or DiffPair in its guard ring, first dummies strapped to the ring."""
     rail = RAIL[array.kind]
     ring = GuardRing.around(array.cell(), "p" if array.kind == "n" else "n", net=rail)
     top = Cell(cell_name)
@@ -99,7 +106,7 @@ def ringed_array(cell_name: str, array: MirrorArray) -> tuple[Cell, str]:
         top.box("metal1", rx0, y0, x0 + 10, y1)
 
     # ports on the right-hand columns, rail on the ring
-    ports = [p for p in array.ports if p not in ("S", "B")]
+    ports = [p for p in array.ports if p in array.right_nets]
     for i, net in enumerate(ports):
         x0, y0, x1, _ = array.right_line(net)
         top.label(net, "metal1", x0, y0, x1, y0 + (x1 - x0), port=i)
@@ -108,11 +115,13 @@ def ringed_array(cell_name: str, array: MirrorArray) -> tuple[Cell, str]:
     top.label(rail, "metal1", X0 + ring.m1_inset, Y0 + ring.m1_inset,
               X0 + ring.m1_inset + t, Y0 + ring.m1_inset + t, port=len(ports))
     ports.append(rail)
+    joined = [p if p in ports else rail for p in array.ports]
     netlist = (
-        f"* {cell_name}: MirrorArray {array.text} in its guard ring, written by blocks/primitives/design.py\n"
+        f"* {cell_name}: {type(array).__name__} {array.text} in its guard ring, written by "
+        f"blocks/primitives/design.py\n"
         + array.spice() + ring.spice()
         + f".subckt {cell_name} {' '.join(ports)}\n"
-        f"X1 {' '.join(ports)} {rail} {array.name}\n"
+        f"X1 {' '.join(joined)} {array.name}\n"
         f".ends {cell_name}\n")
     return top, netlist
 
@@ -213,6 +222,9 @@ def cells() -> dict[str, tuple[Cell, str]]:
         "mirror_n", MirrorArray(StackedPair("n", **UNIT), MIRROR_N, legs=4, common_centroid=True))
     out["mirror_p"] = ringed_array(
         "mirror_p", MirrorArray(Device("p", **MIRROR_P_UNIT), MIRROR_P, legs=4))
+    out["diffpair_n"] = ringed_array(
+        "diffpair_n", DiffPair(Device("n", **PAIR_UNIT), PAIR_N, common_centroid=True))
+    out["diffpair_p"] = ringed_array("diffpair_p", DiffPair(Device("p", **PAIR_UNIT), PAIR_P))
     out["res_array"] = ringed_res("res_array", ResArray(**RES, rail="VSS"))
     for i, (kind, w, l, lc, mid) in enumerate(RING_CASES, 1):
         out[f"ring_case{i}"] = ringed_stack(f"ring_case{i}", kind, w, l, lc, contact_mid=mid)

@@ -1,8 +1,12 @@
-res_n: res_array, total resistance beside the hand value, and two middle units' mismatch
+tt27: res_array's resistance and mismatch, and the input offsets of diffpair_n and diffpair_p
 * ------------------------------------------------------------------------------------------------
-* res_n.sp  resistance of res_array's eight units
+* tt27.sp  res_array, diffpair_n, diffpair_p at tt, 27 C
 * ------------------------------------------------------------------------------------------------
-* The bench is no signed-off block: its current source is ideal.  1 uA runs from A_P through
+* One deck holds the three test cells whose rows run at tt and 27 C, so that one Monte Carlo
+* sample a run serves every row and the primitives stay within 100 ngspice runs.
+* The bench is no signed-off block: its sources are ideal.
+*
+* res_array: 1 uA runs from A_P through
 * the eight units in series to A_N at ground; unit k lies between A_k and A_k+1 (A_0 = A_P,
 * A_8 = A_N).
 * Hand value of one unit, from the kit's model of sky130_fd_pr__res_xhigh_po:
@@ -13,12 +17,30 @@ res_n: res_array, total resistance beside the hand value, and two middle units' 
 .param units = 8
 .param wu = 0.35
 .param lu = 10
-Xdut A_P A_N A_1 A_2 A_3 A_4 A_5 A_6 A_7 VSS res_array
+* diffpair_n, diffpair_p: 10 uA of ideal tail into S (the n pair's tail devices held off), drains
+* held by ideal sources (n at 2.5 V, p at 0.8 V), inputs about a common mode of 1.5 V (n) and
+* 1.8 V (p).  The offset is the differential input v(VID), swept, at which the two drain
+* currents are equal.
+.param itail = 10u
+VVID VID 0 0
+Xres A_P A_N A_1 A_2 A_3 A_4 A_5 A_6 A_7 VSS res_array
+Xpn DAN DBN GAN GBN SN VSS VSS diffpair_n
+Xpp DAP DBP GAP GBP SP VDD diffpair_p
 VSS VSS 0 0
 VDD VDD 0 {vdd}
 IFORCE 0 A_P {iforce}
 VN A_N 0 0
 BTEMP TEMP 0 V = temper
+VDAN DAN 0 2.5
+VDBN DBN 0 2.5
+BGAN GAN 0 V = 1.5 + v(VID) / 2
+BGBN GBN 0 V = 1.5 - v(VID) / 2
+ITN SN 0 {itail}
+VDAP DAP 0 0.8
+VDBP DBP 0 0.8
+BGAP GAP 0 V = 1.8 + v(VID) / 2
+BGBP GBP 0 V = 1.8 - v(VID) / 2
+ITP VDD SP {itail}
 .control
 op
 let r_total = v(A_P) / @iforce[dc]
@@ -39,5 +61,14 @@ echo "r_hand_kohm = $&r_hand_kohm"
 echo "r_plain_kohm = $&r_plain_kohm"
 echo "r_error_pct = $&r_error_pct"
 echo "unit_mismatch_pct = $&unit_mismatch"
+dc VVID -40m 40m 0.1m
+let idiff_n = i(VDAN) - i(VDBN)
+let idiff_p = i(VDAP) - i(VDBP)
+meas dc vos_n when idiff_n = 0
+meas dc vos_p when idiff_p = 0
+let vos_n_mv = vos_n * 1e3
+let vos_p_mv = vos_p * 1e3
+echo "vos_n_mv = $&vos_n_mv"
+echo "vos_p_mv = $&vos_p_mv"
 .endc
 .end

@@ -1,0 +1,6 @@
+* {{ name }}: {{ what }} of {{ unit }}, pattern {{ pattern }}; dummies are not listed
+.subckt {{ name }} {{ ports|join(" ") }}
+{% for line in lines %}
+{{ line }}
+{% endfor %}
+.ends {{ name }}

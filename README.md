@@ -36,6 +36,7 @@ The primitives built so far and their test cells are listed below.
 | StackedPair (kind n, p; w, l, lc; middle node contacted or not) | nipstack/primitives/stacked_pair.py | stack_n, stack_p; stack_n_min, stack_p_min (least sizes, middle contacted; DRC and LVS only) | signoff/primitives.toml |
 | Device (kind n, p; w, l): one transistor, the unit of a plain mirror | nipstack/primitives/device.py | the units of mirror_p | signoff/primitives.toml |
 | MirrorArray (a StackedPair or Device unit; pattern rows of leg digits, R for the reference, D for dummies; interdigitated or 2-D common centroid) | nipstack/primitives/mirror_array.py | mirror_n (four legs of four stacks and a reference, common centroid, p ring, Monte Carlo bench); mirror_p (PMOS mirror of four outputs, interdigitated, n ring; DRC and LVS only) | signoff/primitives.toml |
+| DiffPair (a Device unit; pattern rows of A, B, T for the tail and D dummies; 1-D or 2-D common centroid; shared source, optional tail below) | nipstack/primitives/diff_pair.py | diffpair_n (2-D common centroid over a tail row, p ring); diffpair_p (ABBA, n ring); offset Monte Carlo of both | signoff/primitives.toml |
 | ResArray (a kit width 0.35 to 5.73 um, l; pattern of resistor letters and D dummies; units joined series then parallel) | nipstack/primitives/res_array.py | res_array (eight 0.35 × 10 um units in series, dummy ends, p ring, every junction a port; total and Monte Carlo bench) | signoff/primitives.toml |
 | GuardRing (kind p in the substrate, kind n in its nwell) | nipstack/primitives/guard_ring.py | the rings of every test cell; ring_case1 to ring_case8 (eight stacks whose rings once failed m1.5); ring_sweep_p, ring_sweep_n (72 rings each, the box 2 um and up in 5 nm steps through one whole mcon pitch; DRC and LVS only) | signoff/primitives.toml |
 
@@ -54,20 +55,22 @@ capacitance, input pole, the V_CAS bound and square-law sizing), held by tests/t
 to the worked example of Cascode circuits, section 2.3, and to a small-signal ngspice deck of
 the same stages (doc/analysis.md).
 
-The rest (DiffPair, the cascode bias generator and its views) is listed in `signoff/pending`.
+The rest (the cascode bias generator and its views, and the next release's blocks) is listed in
+`signoff/pending`.
 
 The figures of the test cells come from `signoff run signoff/primitives.toml`.
 `doc/primitives.md` gives the run, its commit and every figure, and `doc/stacked_pair.md` and
-`doc/mirror_array.md` and `doc/res_array.md` are the design notes with the hand values beside
-the simulations.
+`doc/mirror_array.md`, `doc/res_array.md` and `doc/diff_pair.md` are the design notes with the
+hand values beside the simulations.
 
 | row (project's own) | limit | worst measured after extraction | where |
 |---|---|---|---|
 | stack_n_rout: R_out of one n stack at D = 2.0 V, 2.5 uA | ≥ 80 MΩ | 1,922 MΩ | fs_rlow, 125 °C, 3.3 V |
 | stack_p_rout: R_out of one p stack at D = VDD - 2.0 V, 2.5 uA | ≥ 80 MΩ | 2,284 MΩ | sf_rlow, 125 °C, 3.3 V |
-| mirror_n_mismatch_01 to _03: one sigma of 100 (I_k - I_0) / I_0, 30 samples | ≤ 1.2 % | 1.088 % (leg 1) | tt, -40 °C, 3.3 V |
+| mirror_n_mismatch_01 to _03: one sigma of 100 (I_k - I_0) / I_0, 30 samples | ≤ 1.2 % | 0.946 % (leg 2) | tt, -40 °C, 3.3 V |
 | res_array_total: total resistance against the hand value | within ±2 % | +0.78 % | tt, 27 °C, 3.3 V |
-| res_array_mismatch: one sigma of 100 (R_4 - R_3) / R_3, 30 samples | ≤ 4.5 % | 3.31 % | tt, 27 °C, 3.3 V |
+| res_array_mismatch: one sigma of 100 (R_4 - R_3) / R_3, 30 samples | ≤ 4.5 % | 2.73 % | tt, 27 °C, 3.3 V |
+| diffpair_n_offset, diffpair_p_offset: one sigma of the input offset, 30 samples | ≤ 3.4 mV, ≤ 7.0 mV | 2.26 mV, 5.08 mV | tt, 27 °C, 3.3 V |
 
 ## 4. Layout of the repository
 
@@ -81,11 +84,11 @@ The folders and main files are given below.
 | nipstack/tcl.py | the Magic Tcl writer (Cell: box, path, label, port, use); every coordinate on the 5 nm grid |
 | nipstack/magic.py | runs Magic in batch; a Magic error, a missing tool or a missing output is an error |
 | nipstack/spice.py, nipstack/templates/ | the Jinja2 environment (StrictUndefined) and the SPICE templates |
-| nipstack/primitives/ | one module a primitive |
+| nipstack/primitives/ | one module a primitive, and unit_array.py, the placement and wiring that MirrorArray and DiffPair share |
 | nipstack/checks/guard_rings.py | the ring check of `make check-rings` |
 | blocks/primitives/ | the test cells (design.py) and their benches |
 | signoff/ | the configurations, the locked limits (copy of `../shared/lock`) and `pending` |
-| doc/ | design notes (stacked_pair.md, mirror_array.md, res_array.md, analysis.md) and the figures of the runs written by doc/figures.py (primitives.md) |
+| doc/ | design notes (stacked_pair.md, mirror_array.md, diff_pair.md, res_array.md, analysis.md) and the figures of the runs written by doc/figures.py (primitives.md) |
 | doc/design_review.rst | the design-review table, one row a finding with its severity, fix and the test or run that covers it |
 | tests/ | pytest; tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted-fault patches) |
 

@@ -30,7 +30,7 @@ The two test cells of signoff/primitives.toml are listed below.
 
 | cell | unit | pattern | ports | area from signoff |
 |---|---|---|---|---|
-| mirror_n | StackedPair n, mirror 10/6.5 um, cascode 10/1 um | `D 0123 R 3210 D / D 3210 D 0123 D`, 2-D common centroid | OUT0 to OUT3, REF, G2, G1, VSS | 2,408.1 um² (100.6 × 23.3 um with its p ring) |
+| mirror_n | StackedPair n, mirror 10/6.5 um, cascode 10/1 um | `D 0123 R 3210 D / D 3210 D 0123 D`, 2-D common centroid | OUT0 to OUT3, REF, G2, G1, VSS | 2,414.2 um² (100.6 × 23.3 um with its p ring) |
 | mirror_p | Device p, 10/4 um | `D 0123 R 3210 D`, interdigitated | OUT0 to OUT3, REF, G, VDD | 717.3 um² (59.2 × 12.1 um with its n ring and nwell) |
 
 In mirror_n each leg has four units, 260 um² of mirror gate, as design-review row R3 asks, and
@@ -40,7 +40,8 @@ extraction in `signoff run signoff/primitives.toml` (doc/primitives.md).
 
 ## 3. Layout
 
-Units stand side by side in x at a pitch of the strip's length plus 0.5 um, which clears
+The placement and wiring are UnitArray's (nipstack/primitives/unit_array.py), which DiffPair
+shares. Units stand side by side in x at a pitch of the strip's length plus 0.5 um, which clears
 difftap.15a (0.3 um) and keeps 0.28 um of metal 1 (m1.3ab) beside any wide dummy strap. Over
 the strips run m2 tracks for S, each leg and REF at a 0.4 um pitch, and each unit takes a via
 from its S column and from its D column to its own track. Each row has one m2 line for each
@@ -57,8 +58,8 @@ S track and by each gate head bent onto the nearer column, so no piece of its me
 
 | cell | unit pitch in x | row pitch in y | tracks | gate lines |
 |---|---|---|---|---|
-| mirror_n | 8.81 um | 11.48 um | S, OUT0 to OUT3, REF at 4.0 to 6.0 um over the strip | G1 at -0.29 um, G2 at 10.29 um |
-| mirror_p | 5.03 um | 11.22 um | the same | G below the strip |
+| mirror_n | 8.81 um | 11.54 um | S, OUT0 to OUT3, REF at 4.0 to 6.0 um over the strip | G1 at -0.29 um, G2 at 10.29 um |
+| mirror_p | 5.03 um | 11.28 um | the same | G below the strip |
 
 ## 4. Mismatch
 
@@ -81,12 +82,14 @@ below.
 
 | row | sigma, 30 samples | hand, A_VT alone | limit | margin |
 |---|---|---|---|---|
-| mirror_n_mismatch_01 | 1.088 % | 0.876 % | 1.2 % | 0.11 % |
-| mirror_n_mismatch_02 | 1.010 % | 0.876 % | 1.2 % | 0.19 % |
-| mirror_n_mismatch_03 | 1.087 % | 0.876 % | 1.2 % | 0.11 % |
+| mirror_n_mismatch_01 | 0.942 % | 0.876 % | 1.2 % | 0.26 % |
+| mirror_n_mismatch_02 | 0.946 % | 0.876 % | 1.2 % | 0.25 % |
+| mirror_n_mismatch_03 | 0.885 % | 0.876 % | 1.2 % | 0.31 % |
 
-The simulated sigma lies 15 to 24 % over the threshold term, which is what the mobility term
-and the spread of a 30-sample sigma leave room for. Note that g_m/I_D at -40 °C is 12.2 /V here,
+The simulated sigma lies 1 to 8 % over the threshold term, within the mobility term and the
+13 % standard error of a 30-sample sigma. The same rows gave 1.088, 1.010 and 1.087 % on the
+first layout of this cell, whose rows stood 60 nm closer: the extracted devices came in another
+order and drew other samples, which shows the spread of the estimate. Note that g_m/I_D at -40 °C is 12.2 /V here,
 over the 10 /V that row R3 sets for the block's legs, so the block's unit must run at a larger
 overdrive than this test cell (a shorter mirror device at the same area, or more current a
 unit) to keep its margin at the other corners.

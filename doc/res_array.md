@@ -52,9 +52,9 @@ The plain value, units × sheet × l / w plus the kit's 188.2 ohm a head, is 8 �
 = 460.2 kΩ, 21 % under. The difference is the narrow unit's effective width, 0.271 um against
 0.35 um.
 
-The bench blocks/primitives/benches/res_n.sp forces 1 uA from A_P to A_N and prints the total
+The bench blocks/primitives/benches/tt27.sp forces 1 uA from A_P to A_N and prints the total
 against the hand value. The results are given below, from `signoff sim signoff/primitives.toml
-res_n --corner tt --at temp=27 --samples 0` on the extracted netlist.
+tt27 --corner tt --at temp=27 --samples 0` on the extracted netlist.
 
 | figure | value |
 |---|---|
@@ -72,5 +72,7 @@ The kit's model gives a body's mismatch as 4.64 %·um / √(w l), 2.48 % for a 0
 The heads add 6.3 %·um^½ / √w of 224 ohm, under 0.05 % of the unit. Two units therefore differ
 by √2 × 2.48 % = 3.51 % (one sigma). The row res_array_mismatch holds one sigma of
 100 (R_4 - R_3) / R_3, for the two middle units, to 4.5 %, which leaves the hand value the
-±13 % spread of a 30-sample sigma with margin. The Monte Carlo of the same command (30 samples,
-tt, 27 °C) gave 3.31 %.
+±13 % spread of a 30-sample sigma with margin. The Monte Carlo of `signoff run
+signoff/primitives.toml` (30 samples, tt, 27 °C, doc/primitives.md) gave 2.73 %. The rows of
+res_array run in the deck tt27 beside the two differential pairs (doc/diff_pair.md, section
+4), and with res_array alone in its deck the same row gave 3.31 %.
