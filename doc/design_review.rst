@@ -228,11 +228,27 @@ The wall time of CI on a clean clone is given below for each machine.
      - 2 cores
      - 75 s
      - 75 s
+   * - Clean clone at commit 3729992 (issue 4), empty HOME, 2026-12-25
+     - 8 cores
+     - 68 s
+     - 67 s
+   * - The same, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 80 s
+     - 79 s
+   * - Clean clone at commit a87c600 (issue 5), empty HOME, 2026-12-25
+     - 8 cores
+     - 74 s
+     - 74 s
+   * - The same, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 99 s
+     - 99 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
-With two primitives, fourteen test cells and 36 bench runs, that phase takes about 20 s of
-``signoff run`` on 8 cores (issue 9).
+With all five primitives, nineteen test cells, 97 ngspice runs and one fault, that phase takes
+about 38 s of ``signoff run`` on 8 cores (issue 5), within the plan's 100 runs.
 A row is added to the table at each issue.
 
 3. Compliance with a V_CAS set too high (R13)
