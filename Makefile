@@ -1,6 +1,6 @@
-# nipstack: build every layout and netlist from source into build/, then test and sign off.
-#   make          install the Python dependencies (once) and build every block into build/
-#   make check    build, pytest, then `signoff run` on every configuration; prints signoff/pending
+# ----------------------------------------------------------------------------------------------
+# Makefile  build, test and sign off every block
+# ----------------------------------------------------------------------------------------------
 PYTHON ?= python3
 BLOCKS := primitives
 CONFIGS := signoff/primitives.toml
@@ -22,7 +22,7 @@ build: $(STAMP)
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run, and the target fails if any ends in SIGNOFF FAIL or ERROR
+# Every configuration is run, and the target fails if any ends in SIGNOFF FAIL or ERROR.
 signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
@@ -34,7 +34,8 @@ check-rings: build
 	$(PYTHON) -m nipstack.checks.guard_rings $(RING_GDS)
 
 check: test
-	@rc=0; $(MAKE) --no-print-directory signoff || rc=1; \
+	@rc=0; $(MAKE) --no-print-directory check-rings || rc=1; \
+	$(MAKE) --no-print-directory signoff || rc=1; \
 	echo "== signoff/pending (open items) =="; cat signoff/pending; exit $$rc
 
 clean:

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# __main__.py  python -m nipstack build NAME
+# ----------------------------------------------------------------------------------------------
 """python -m nipstack build NAME: build blocks/NAME/design.py into build/NAME/."""
 from __future__ import annotations
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# spice.py  Jinja2 environment of the SPICE templates
+# ----------------------------------------------------------------------------------------------
 """The Jinja2 environment for the SPICE templates in nipstack/templates/.
 
 StrictUndefined: a template that names a parameter it was not given is an error, never an

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# tcl.py  Magic Tcl writer
+# ----------------------------------------------------------------------------------------------
 """Magic Tcl writer.
 
 A Cell holds painted rectangles, labels, ports and uses of other cells, in integer nanometres.

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# test_guard_ring.py  GuardRing spacings, closure and refusals
+# ----------------------------------------------------------------------------------------------
 """GuardRing: closed, contacted, at the least legal distance from what it encloses."""
 import pytest
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# test_tcl.py  Magic Tcl writer on the grid
+# ----------------------------------------------------------------------------------------------
 """nipstack.tcl: the Magic Tcl writer keeps every coordinate on the 5 nm grid."""
 import pytest
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# test_templates.py  SPICE templates render and refuse
+# ----------------------------------------------------------------------------------------------
 """Templates render every parameter, and refuse a missing one (StrictUndefined)."""
 import jinja2
 import pytest

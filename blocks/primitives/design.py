@@ -57,6 +57,23 @@ SWEEP_COLUMNS = 9
 SWEEP_GAP = 3000
 
 
+def label_rail(top: Cell, ring: GuardRing, port: int) -> None:
+    """The ring's net as a port, on its metal 1 at the lower-left corner."""
+    x0, y0, _, _ = ring.outer
+    inset, t = ring.m1_inset, ring.width - 2 * ring.m1_inset
+    top.label(ring.net, "metal1", x0 + inset, y0 + inset, x0 + inset + t, y0 + inset + t, port=port)
+
+
+def wrapper(cell_name: str, what: str, body: str, ports: list[str], joined: list[str],
+            inner: str) -> str:
+    """The test cell's netlist: the parts, then one instance of the inner cell."""
+    return (f"* {cell_name}: {what} in its guard ring, written by blocks/primitives/design.py\n"
+            + body
+            + f".subckt {cell_name} {' '.join(ports)}\n"
+            f"X1 {' '.join(joined)} {inner}\n"
+            f".ends {cell_name}\n")
+
+
 def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
                  contact_mid: bool = False) -> tuple[Cell, str]:
     """A StackedPair in its guard ring, source strapped to the ring; (layout, netlist)."""
@@ -73,23 +90,14 @@ def ringed_stack(cell_name: str, kind: str, w: float, l: float, lc: float,
     top.box("metal1", rx0 + ring.m1_inset, s.y0, s.x1, s.y1)
 
     # ports in subcircuit order
-    ports = ["D", "G2"] + (["M"] if contact_mid else []) + ["G1", rail]
+    ports = ["D", "G2"] + (["M"] if contact_mid else []) + ["G1"]
     for i, net in enumerate(ports):
-        if net == rail:
-            x0, y0, _, _ = ring.outer
-            t = ring.width - 2 * ring.m1_inset
-            top.label(net, "metal1", x0 + ring.m1_inset, y0 + ring.m1_inset,
-                      x0 + ring.m1_inset + t, y0 + ring.m1_inset + t, port=i)
-        else:
-            tm = sp.terminal(net)
-            top.label(net, "metal1", tm.x0, tm.y0, tm.x1, tm.y1, port=i)
-    netlist = (
-        f"* {cell_name}: StackedPair {kind} in its guard ring, written by blocks/primitives/design.py\n"
-        + sp.spice() + ring.spice()
-        + f".subckt {cell_name} {' '.join(ports)}\n"
-        f"X1 {' '.join(ports)} {rail} {sp.name}\n"
-        f".ends {cell_name}\n")
-    return top, netlist
+        tm = sp.terminal(net)
+        top.label(net, "metal1", tm.x0, tm.y0, tm.x1, tm.y1, port=i)
+    label_rail(top, ring, len(ports))
+    ports.append(rail)
+    return top, wrapper(cell_name, f"StackedPair {kind}", sp.spice() + ring.spice(), ports,
+                        ports + [rail], sp.name)
 
 
 def ringed_array(cell_name: str, array: UnitArray) -> tuple[Cell, str]:
@@ -110,20 +118,11 @@ def ringed_array(cell_name: str, array: UnitArray) -> tuple[Cell, str]:
     for i, net in enumerate(ports):
         x0, y0, x1, _ = array.right_line(net)
         top.label(net, "metal1", x0, y0, x1, y0 + (x1 - x0), port=i)
-    X0, Y0, _, _ = ring.outer
-    t = ring.width - 2 * ring.m1_inset
-    top.label(rail, "metal1", X0 + ring.m1_inset, Y0 + ring.m1_inset,
-              X0 + ring.m1_inset + t, Y0 + ring.m1_inset + t, port=len(ports))
+    label_rail(top, ring, len(ports))
     ports.append(rail)
     joined = [p if p in ports else rail for p in array.ports]
-    netlist = (
-        f"* {cell_name}: {type(array).__name__} {array.text} in its guard ring, written by "
-        f"blocks/primitives/design.py\n"
-        + array.spice() + ring.spice()
-        + f".subckt {cell_name} {' '.join(ports)}\n"
-        f"X1 {' '.join(joined)} {array.name}\n"
-        f".ends {cell_name}\n")
-    return top, netlist
+    return top, wrapper(cell_name, f"{type(array).__name__} {array.text}", array.spice() + ring.spice(),
+                        ports, joined, array.name)
 
 
 def ringed_res(cell_name: str, array: ResArray) -> tuple[Cell, str]:
@@ -135,7 +134,7 @@ def ringed_res(cell_name: str, array: ResArray) -> tuple[Cell, str]:
     top.use(array.cell(), 0, 0, name="xarray")
 
     # dummy straps to the ring, halfway up
-    X0, Y0, X1, _ = ring.outer
+    X0, _, X1, _ = ring.outer
     middle = sum(array.body) // 2 // 10 * 10
     for x0, _, x1, _ in array.dummy_ties().values():
         if x0 < array.pitch:
@@ -146,17 +145,10 @@ def ringed_res(cell_name: str, array: ResArray) -> tuple[Cell, str]:
     ports = [p for p in array.ports if p != rail]
     for i, net in enumerate(ports):
         top.label(net, "metal1", *array.terminal(net), port=i)
-    t = ring.width - 2 * ring.m1_inset
-    top.label(rail, "metal1", X0 + ring.m1_inset, Y0 + ring.m1_inset,
-              X0 + ring.m1_inset + t, Y0 + ring.m1_inset + t, port=len(ports))
+    label_rail(top, ring, len(ports))
     ports.append(rail)
-    netlist = (
-        f"* {cell_name}: ResArray {array.text} in its guard ring, written by blocks/primitives/design.py\n"
-        + array.spice() + ring.spice()
-        + f".subckt {cell_name} {' '.join(ports)}\n"
-        f"X1 {' '.join(ports)} {array.name}\n"
-        f".ends {cell_name}\n")
-    return top, netlist
+    return top, wrapper(cell_name, f"ResArray {array.text}", array.spice() + ring.spice(), ports,
+                        ports, array.name)
 
 
 def ring_sweep(cell_name: str, kind: str) -> tuple[Cell, str]:

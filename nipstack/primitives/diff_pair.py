@@ -12,7 +12,6 @@ have their drain on S, their gate on TAIL and their source on the rail B, as do 
 from __future__ import annotations
 
 import hashlib
-from fractions import Fraction
 
 from .device import Device
 from .unit_array import DUMMY, Role, UnitArray
@@ -60,19 +59,9 @@ class DiffPair(UnitArray):
         if counts["A"] != counts["B"]:
             self._refuse(f"unbalanced: {counts['A']} units of A against {counts['B']} of B")
 
-        # centroids over the pair rows only
         if self.common_centroid:
-            rows = [self.rows[r] for r in pair_rows]
-            centre = (Fraction(len(rows) - 1, 2), Fraction(len(rows[0]) - 1, 2))
-            for side in SIDES:
-                places = [(r, c) for r, row in enumerate(rows) for c, ch in enumerate(row) if ch == side]
-                mean = (Fraction(sum(p[0] for p in places), len(places)),
-                        Fraction(sum(p[1] for p in places), len(places)))
-                if mean != centre:
-                    self._refuse(f"side {side} is centred at row {float(mean[0]):.4g}, column "
-                                 f"{float(mean[1]):.4g} of the pair rows, not at their centre, row "
-                                 f"{float(centre[0]):.4g}, column {float(centre[1]):.4g}: "
-                                 f"not common-centroid")
+            self._check_centroids(list(SIDES), [self.rows[r] for r in pair_rows], "side",
+                                  " of the pair rows")
 
     def symbols(self) -> list[str]:
         return list(SIDES) + ([TAIL] if self.has_tail else [])

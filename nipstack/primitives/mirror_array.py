@@ -10,7 +10,6 @@ and a dummy is tied to S. The placement and wiring are UnitArray's.
 from __future__ import annotations
 
 import hashlib
-from fractions import Fraction
 
 from .stacked_pair import StackedPair
 from .unit_array import DUMMY, Role, UnitArray, parse_pattern
@@ -54,16 +53,7 @@ class MirrorArray(UnitArray):
                     ([f"legs {missing} have no unit"] if missing else [])
             self._refuse("; ".join(parts))
         if self.common_centroid:
-            centre = (Fraction(len(rows) - 1, 2), Fraction(len(rows[0]) - 1, 2))
-            for leg in range(self.legs):
-                places = [(r, c) for r, row in enumerate(rows) for c, ch in enumerate(row) if ch == str(leg)]
-                mean = (Fraction(sum(p[0] for p in places), len(places)),
-                        Fraction(sum(p[1] for p in places), len(places)))
-                if mean != centre:
-                    self._refuse(f"leg {leg} is centred at row {float(mean[0]):.4g}, column "
-                                 f"{float(mean[1]):.4g}, not at the array's centre, row "
-                                 f"{float(centre[0]):.4g}, column {float(centre[1]):.4g}: "
-                                 f"not common-centroid")
+            self._check_centroids([str(leg) for leg in range(self.legs)], rows, "leg", "")
 
     def symbols(self) -> list[str]:
         return [str(k) for k in range(self.legs)] + ([REFERENCE] if self.has_reference else [])

@@ -14,6 +14,7 @@ node contacted and all of its metal 1 tied to the dummy net, so that LVS drops i
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 from ..rules import rule, um_text
 from ..spice import render
@@ -97,6 +98,20 @@ class UnitArray:
         lengths = {len(r) for r in self.rows}
         if len(lengths) > 1:
             self._refuse(f"rows are of unequal length {[len(r) for r in self.rows]}")
+
+    def _check_centroids(self, symbols: list[str], rows: list[str], what: str, where: str) -> None:
+        """Refuse a symbol whose units are not centred on the centre of rows."""
+        centre = (Fraction(len(rows) - 1, 2), Fraction(len(rows[0]) - 1, 2))
+        for symbol in symbols:
+            places = [(r, c) for r, row in enumerate(rows) for c, ch in enumerate(row) if ch == symbol]
+            mean = (Fraction(sum(p[0] for p in places), len(places)),
+                    Fraction(sum(p[1] for p in places), len(places)))
+            if mean != centre:
+                theirs = "their" if where else "the array's"
+                self._refuse(f"{what} {symbol} is centred at row {float(mean[0]):.4g}, column "
+                             f"{float(mean[1]):.4g}{where}, not at {theirs} centre, row "
+                             f"{float(centre[0]):.4g}, column {float(centre[1]):.4g}: "
+                             f"not common-centroid")
 
     def units(self, symbol: str) -> list[tuple[int, int]]:
         """(row, column) of every unit of a symbol, in pattern order."""

@@ -1,3 +1,6 @@
+{# ------------------------------------------------------------------------------------------ #}
+{# mirror_array.spice.j2  mirror array subcircuit #}
+{# ------------------------------------------------------------------------------------------ #}
 * {{ name }}: mirror array of {{ unit }}, pattern {{ pattern }}; dummies are not listed
 .subckt {{ name }} {{ ports|join(" ") }}
 {% for line in lines %}

@@ -1,4 +1,7 @@
 rout_hand_n: R_out of one n stack by AC, beside the hand formula from its devices' own gm and gds
+* ----------------------------------------------------------------------------------------------
+* rout_hand_n.sp  R_out of stack_n beside the hand formula
+* ----------------------------------------------------------------------------------------------
 * Study bench, no row; schematic only (--schematic), since it reads the devices' operating
 * point by their schematic names.  Same operating point as rout_n.sp: D = 2.0 V, 2.5 uA,
 * cascode gate 0.4 V above the mirror gate.

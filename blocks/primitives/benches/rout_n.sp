@@ -1,4 +1,7 @@
 rout_n: output resistance of one n stack (stack_n) at D = 2.0 V and 2.5 uA, by AC
+* ----------------------------------------------------------------------------------------------
+* rout_n.sp  R_out of stack_n by AC
+* ----------------------------------------------------------------------------------------------
 * The bench is not a signed-off block: its sources, servo and capacitor are ideal.
 * D: held at vd, with 1 V of AC on it; R_out = 1 / Re(Y) at 1 Hz (design-review row R12).
 * G1: an integrating servo (a current into CSERVO, open at DC) sets the unit's current to

@@ -1,4 +1,7 @@
 vcas_high_n: a cascode gate set too high (second review, case 1): compliance and R_out at 0.8 V
+* ----------------------------------------------------------------------------------------------
+* vcas_high_n.sp  one n unit with V_CAS set high
+* ----------------------------------------------------------------------------------------------
 * Study bench, no row: it shows what a raised V_CAS does to one n unit (stack_n).
 * Xref sets the mirror gate G1: its servo holds iunit at D = 2.0 V with the cascode gate
 * vcas_over above G1, as a leg's reference stack would.  Xdut shares G1; its cascode gate is
