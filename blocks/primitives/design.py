@@ -46,8 +46,10 @@ PAIR_UNIT = {"w": 5, "l": 1}
 PAIR_N = ["D AB BA D", "D BA AB D", "D TTTT D"]
 PAIR_P = ["D ABBA D"]
 
-# Resistor array: eight 0.35 x 10 um units in series, one dummy at each end.
+# Resistor arrays: eight 0.35 x 10 um units in series, one dummy at each end; and two matched
+# resistors of 0.69 x 4 um units interleaved, each two strings of two in parallel.
 RES = {"w": 0.35, "l": 10, "pattern": "D AAAAAAAA D", "series": 8}
+RES_PAIR = {"w": 0.69, "l": 4, "pattern": "D ABBA BAAB D", "series": 2}
 
 # Ring sweep: the box grows by one grid step a ring through a whole mcon pitch (0.36 um), which
 # also spans the licon pitch (0.34 um), so every residue of both cut rows is drawn.
@@ -218,6 +220,7 @@ def cells() -> dict[str, tuple[Cell, str]]:
         "diffpair_n", DiffPair(Device("n", **PAIR_UNIT), PAIR_N, common_centroid=True))
     out["diffpair_p"] = ringed_array("diffpair_p", DiffPair(Device("p", **PAIR_UNIT), PAIR_P))
     out["res_array"] = ringed_res("res_array", ResArray(**RES, rail="VSS"))
+    out["res_pair"] = ringed_res("res_pair", ResArray(**RES_PAIR, rail="VSS"))
     for i, (kind, w, l, lc, mid) in enumerate(RING_CASES, 1):
         out[f"ring_case{i}"] = ringed_stack(f"ring_case{i}", kind, w, l, lc, contact_mid=mid)
     for kind in ("p", "n"):

@@ -37,7 +37,7 @@ The primitives built so far and their test cells are listed below.
 | Device (kind n, p; w, l): one transistor, the unit of a plain mirror | nipstack/primitives/device.py | the units of mirror_p | signoff/primitives.toml |
 | MirrorArray (a StackedPair or Device unit; pattern rows of leg digits, R for the reference, D for dummies; interdigitated or 2-D common centroid) | nipstack/primitives/mirror_array.py | mirror_n (four legs of four stacks and a reference, common centroid, p ring, Monte Carlo bench); mirror_p (PMOS mirror of four outputs, interdigitated, n ring; DRC and LVS only) | signoff/primitives.toml |
 | DiffPair (a Device unit; pattern rows of A, B, T for the tail and D dummies; 1-D or 2-D common centroid; shared source, optional tail below) | nipstack/primitives/diff_pair.py | diffpair_n (2-D common centroid over a tail row, p ring); diffpair_p (ABBA, n ring); offset Monte Carlo of both | signoff/primitives.toml |
-| ResArray (a kit width 0.35 to 5.73 um, l; pattern of resistor letters and D dummies; units joined series then parallel) | nipstack/primitives/res_array.py | res_array (eight 0.35 × 10 um units in series, dummy ends, p ring, every junction a port; total and Monte Carlo bench) | signoff/primitives.toml |
+| ResArray (a kit width 0.35 to 5.73 um, l; pattern of resistor letters and D dummies; units joined series then parallel) | nipstack/primitives/res_array.py | res_array (eight 0.35 × 10 um units in series, dummy ends, p ring, every junction a port; total and Monte Carlo bench); res_pair (two resistors of 0.69 × 4 um units interleaved, two strings of two each; DRC and LVS only) | signoff/primitives.toml |
 | GuardRing (kind p in the substrate, kind n in its nwell) | nipstack/primitives/guard_ring.py | the rings of every test cell; ring_case1 to ring_case8 (eight stacks whose rings once failed m1.5); ring_sweep_p, ring_sweep_n (72 rings each, the box 2 um and up in 5 nm steps through one whole mcon pitch; DRC and LVS only) | signoff/primitives.toml |
 
 A primitive refuses, with a ValueError that names the parameter, the value and the rule, what

@@ -37,6 +37,11 @@ ring. Its ports are A_P, A_N, the junctions A_1 to A_7, and VSS. It is 11.0 × 1
 (`signoff run signoff/primitives.toml`), and it passed DRC, LVS (10 devices, dummies included)
 and extraction, which reads every unit back as sky130_fd_pr__res_xhigh_po_0p35 with l = 10.
 
+A second test cell, res_pair, holds two matched resistors A and B of 0.69 × 4 um units
+interleaved as `D ABBA BAAB D`, each two strings of two units in parallel, so that both
+resistors are centred on the array and the tracks are shared between nets that do not overlap.
+It is checked by DRC, LVS and extraction only (10 devices, 201.5 um²).
+
 ## 3. Total resistance
 
 The hand value of one unit is taken from the kit's model of res_xhigh_po, whose narrow units
