@@ -244,11 +244,21 @@ The wall time of CI on a clean clone is given below for each machine.
      - 2 cores
      - 99 s
      - 99 s
+   * - Clean clone at commit d37912f (issues 9, 3, 4, 5 with res_pair and the ring check in
+       ``make check``), empty HOME, 2026-12-25
+     - 8 cores
+     - 87 s
+     - 87 s
+   * - The same, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 118 s
+     - 118 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
-With all five primitives, nineteen test cells, 97 ngspice runs and one fault, that phase takes
-about 38 s of ``signoff run`` on 8 cores (issue 5), within the plan's 100 runs.
+With all five primitives, twenty test cells, 97 ngspice runs and one fault, that phase takes
+about 40 s of ``signoff run`` on 8 cores, within the plan's 100 runs. The whole of CI takes two
+minutes on two cores, against its limit of 60.
 A row is added to the table at each issue.
 
 3. Compliance with a V_CAS set too high (R13)
