@@ -33,26 +33,19 @@ MOHM = 1e6
 # ----------------------------------------------------------------------------------------------
 # common source, section 2.3
 # ----------------------------------------------------------------------------------------------
-def test_common_source_figures_with_40_kohm_load():
-    gain = analysis.cs_gain(GM, RO, RL)
+@pytest.mark.parametrize("rl,gain_vv,miller_ff,cin_ff,pole_ghz", [
+    (RL, 30, 62, 112, 1.42),
+    (RL_HIGH, 50, 102, 152, 1.05),
+])
+def test_common_source_figures(rl, gain_vv, miller_ff, cin_ff, pole_ghz):
+    gain = analysis.cs_gain(GM, RO, rl)
     cin = analysis.input_cap(CGS, CGD, gain)
 
     # quoted as whole V/V and fF, the pole to three figures
-    assert gain == pytest.approx(30, abs=0.5)
-    assert analysis.miller_cap(CGD, gain) / FF == pytest.approx(62, abs=0.5)
-    assert cin / FF == pytest.approx(112, abs=0.5)
-    assert analysis.pole_hz(RS, cin) / GHZ == pytest.approx(1.42, abs=0.005)
-
-
-def test_common_source_figures_with_200_kohm_load():
-    gain = analysis.cs_gain(GM, RO, RL_HIGH)
-    cin = analysis.input_cap(CGS, CGD, gain)
-
-    # quoted as whole V/V and fF, the pole to three figures
-    assert gain == pytest.approx(50, abs=0.5)
-    assert analysis.miller_cap(CGD, gain) / FF == pytest.approx(102, abs=0.5)
-    assert cin / FF == pytest.approx(152, abs=0.5)
-    assert analysis.pole_hz(RS, cin) / GHZ == pytest.approx(1.05, abs=0.005)
+    assert gain == pytest.approx(gain_vv, abs=0.5)
+    assert analysis.miller_cap(CGD, gain) / FF == pytest.approx(miller_ff, abs=0.5)
+    assert cin / FF == pytest.approx(cin_ff, abs=0.5)
+    assert analysis.pole_hz(RS, cin) / GHZ == pytest.approx(pole_ghz, abs=0.005)
 
 
 # ----------------------------------------------------------------------------------------------
