@@ -16,6 +16,8 @@ def load_design(name: str, root: Path):
         raise SystemExit(f"no block {name}: {path} does not exist")
     spec = importlib.util.spec_from_file_location(f"nipstack_block_{name}", path)
     mod = importlib.util.module_from_spec(spec)
+    # dataclasses look their module up in sys.modules
+    sys.modules[spec.name] = mod
     spec.loader.exec_module(mod)
     return mod
 

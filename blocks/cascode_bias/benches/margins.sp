@@ -1,0 +1,128 @@
+margins: saturation margins, V_CAS bound, predicted mismatch and hand values of cascode_bias
+* ------------------------------------------------------------------------------------------------
+* margins.sp  study bench of the sizing, schematic only
+* ------------------------------------------------------------------------------------------------
+* No row: run with `signoff sim signoff/cascode_bias.toml margins --schematic`, since it reads the
+* devices' operating points by their schematic names.  Leg 0's first unit stands for every unit.
+* Margins are V_DS - V_DSAT of the mirror device (M1) and the cascode (M2) with OUT0 at 2.0 V and
+* at 0.8 V, the other legs at 2.0 V.  The V_CAS bound is analysis.vcas_min = V_th2 + V_ov1 + V_ov2.
+* sigma_pred = sqrt(2) (g_m/I_D) A_VT / sqrt(W L) of one leg, A_VT = 8.2 mV um, W L = 4 x 13.2 x 5.3.
+* Hand R_out of a leg: g_m2 r_o2 r_o1 of one unit over the four units in parallel, and with
+* the cascode's body effect, (g_m2 + g_mb2) r_o2 r_o1.
+* Reference current: the core's branch current against the square law 2 (1 - 1/sqrt(K))^2 /
+* (K' (W/L)_1 R^2), K' = mu C_ox from the slope of sqrt(I_D) of a copy of MN1 (XK) at V_GS 1.8 to
+* 2.2 V, and against the weak-inversion form n U_T ln(K) / R with n = 1 / (U_T g_m/I_D of MN1).
+.param vhold = 2.0
+.csparam vlow = 0.8
+.csparam vhold = 2.0
+Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VOUT0 OUT0 0 DC {vhold} AC 1
+VOUT1 OUT1 0 {vhold}
+VOUT2 OUT2 0 {vhold}
+VOUT3 OUT3 0 {vhold}
+XK KD KG 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2
+VKD KD 0 3.3
+VKG KG 0 1.8
+BTEMP TEMP 0 V = temper
+.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0
+.control
+op
+let m1vds = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let m1sat = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let m1vgs = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+let m1vth = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let m1gm = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let m1id = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let m1gds = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let m2vds = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let m2sat = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let m2vgs = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vgs]
+let m2vth = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let m2gm = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let m2gds = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let mirror_margin = m1vds - m1sat
+let cascode_margin = m2vds - m2sat
+let gmid = m1gm / m1id
+let sigma_pred = 100 * sqrt(2) * gmid * 8.2e-3 / sqrt(4 * 13.2 * 5.3)
+let vcas = v(Xdut.vcas)
+let vcas_min = m2vth + (m1vgs - m1vth) + (m2vgs - m2vth)
+let vcas_over_bound = vcas - vcas_min
+let m2gmb = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
+let rout_hand = m2gm / m2gds / m1gds / 4 / 1e6
+let rout_hand_body = (m2gm + m2gmb) / m2gds / m1gds / 4 / 1e6
+let unit_ua = m1id * 1e6
+echo "unit_ua = $&unit_ua"
+echo "mirror_vds_v = $&m1vds"
+echo "mirror_vdsat_v = $&m1sat"
+echo "mirror_margin_v = $&mirror_margin"
+echo "cascode_vdsat_v = $&m2sat"
+echo "cascode_margin_v = $&cascode_margin"
+echo "gm_over_id = $&gmid"
+echo "sigma_pred_pct = $&sigma_pred"
+echo "vcas_v = $&vcas"
+echo "vcas_min_v = $&vcas_min"
+echo "vcas_over_bound_v = $&vcas_over_bound"
+echo "rout_hand_mohm = $&rout_hand"
+echo "rout_hand_body_mohm = $&rout_hand_body"
+ac lin 1 1 1
+let rout = 1 / real(-i(VOUT0)) / 1e6
+echo "rout_ac_mohm = $&rout"
+
+* reference current and its two hand forms
+op
+let iref = @m.xdut.xmn1.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i2 = 4 * @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let resistance = v(Xdut.vr) / i2
+let gmid1 = @m.xdut.xmn1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] / iref
+let ut = 8.617e-5 * (v(TEMP) + 273.15)
+let slope = 1 / (ut * gmid1)
+let ika = @m.xk.msky130_fd_pr__nfet_g5v0d10v5[id]
+* each op starts a new plot, so the first point's values are carried in variables
+set carried = ( $&iref $&i2 $&resistance $&ut $&slope $&ika )
+alter VKG dc = 2.2
+op
+let ikb = @m.xk.msky130_fd_pr__nfet_g5v0d10v5[id]
+let iref = $carried[1]
+let i2 = $carried[2]
+let resistance = $carried[3]
+let ut = $carried[4]
+let slope = $carried[5]
+let ika = $carried[6]
+let root_slope = (sqrt(ikb) - sqrt(ika)) / 0.4
+let kprime = 2 * root_slope * root_slope / (16 / 2)
+let iref_square = 2 * (1 - 1 / sqrt(4)) * (1 - 1 / sqrt(4)) / (kprime * (16 / 2) * resistance * resistance)
+let iref_weak = slope * ut * ln(4) / resistance
+let iref_ua = iref * 1e6
+let i2_ua = i2 * 1e6
+let r_kohm = resistance / 1e3
+let kprime_ua = kprime * 1e6
+let square_ua = iref_square * 1e6
+let weak_ua = iref_weak * 1e6
+let square_ratio = iref_square / iref
+let weak_ratio = iref_weak / iref
+echo "iref_ua = $&iref_ua"
+echo "i_mn2_ua = $&i2_ua"
+echo "r_kohm = $&r_kohm"
+echo "kprime_ua_per_v2 = $&kprime_ua"
+echo "slope_factor_n = $&slope"
+echo "iref_square_law_ua = $&square_ua"
+echo "iref_weak_inversion_ua = $&weak_ua"
+echo "square_over_sim = $&square_ratio"
+echo "weak_over_sim = $&weak_ratio"
+alter VKG dc = 1.8
+
+* leg 0 at 0.8 V
+alter VOUT0 dc = $&vlow
+op
+let m1vds = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let m1sat = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let m2vds = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]
+let m2sat = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mirror_margin = m1vds - m1sat
+let cascode_margin = m2vds - m2sat
+echo "mirror_margin08_v = $&mirror_margin"
+echo "cascode_margin08_v = $&cascode_margin"
+.endc
+.end
