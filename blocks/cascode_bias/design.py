@@ -96,8 +96,7 @@ def leg_pattern(legs: int, units: int) -> list[str]:
     return rows
 
 
-def circuit(legs: int = 4, leg_ua: float = 10.0, replica_w: float = REPLICA["w"],
-            startup: bool = True) -> Circuit:
+def circuit(legs: int = 4, leg_ua: float = 10.0) -> Circuit:
     """The block's parts; leg_ua must be an even number of 2.5 uA units."""
     if isinstance(legs, bool) or not isinstance(legs, int) or not 1 <= legs <= 10:
         raise ValueError(f"legs = {legs!r} is not a whole number from 1 to 10")
@@ -113,7 +112,7 @@ def circuit(legs: int = 4, leg_ua: float = 10.0, replica_w: float = REPLICA["w"]
     c.add("Xlegs", array, **sink, REF="vbn", G2="vcas", G1="vbn", S="VSS", B="VSS")
 
     # V_CAS replica
-    replica = StackedPair("n", replica_w, REPLICA["l"], REPLICA["lc"])
+    replica = StackedPair("n", **REPLICA)
     c.add("Xreplica", replica, D="vcas", G2="vcas", G1="vcas", S="VSS", B="VSS")
 
     # PMOS mirror
@@ -129,10 +128,9 @@ def circuit(legs: int = 4, leg_ua: float = 10.0, replica_w: float = REPLICA["w"]
     c.add("Xres", res, A_P="vr", A_N="VSS", B="VSS")
 
     # start-up
-    if startup:
-        c.add("Xpullup", StackedPair("p", **PULLUP), D="vst", G2="vbn", G1="vbn", S="VDD", B="VDD")
-        c.add("Xsense", Device("n", **SENSE), D="vst", G="vbn", S="VSS", B="VSS")
-        c.add("Xkick", Device("n", **KICK), D="vbp", G="vst", S="VSS", B="VSS")
+    c.add("Xpullup", StackedPair("p", **PULLUP), D="vst", G2="vbn", G1="vbn", S="VDD", B="VDD")
+    c.add("Xsense", Device("n", **SENSE), D="vst", G="vbn", S="VSS", B="VSS")
+    c.add("Xkick", Device("n", **KICK), D="vbp", G="vst", S="VSS", B="VSS")
     return c
 
 

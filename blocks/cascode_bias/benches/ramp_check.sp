@@ -1,0 +1,49 @@
+ramp_check: settle_us of the 1 us ramp beside ngspice's own measure of the same run
+* ------------------------------------------------------------------------------------------------
+* ramp_check.sp  ramp_1us with meas lines, a second reading of the crossings
+* ------------------------------------------------------------------------------------------------
+* The bench is no signed-off block: its sources are ideal.  Legs at 2.0 V.
+* At t = 0 the bias nodes are held at 0 V by .ic (no uic, so the extracted net pieces follow).
+* The run lasts 200 us past the ramp's end; settle.py reads legs.dat and prints settle_us, and the
+* meas lines read the last rise of each leg through 90 % of its final current from the same run.
+* Study bench, no row; a leg with no rise after t = 0 voids this run only.
+* Gear integration and a bounded step: with trapezoidal steps the kit's res_xhigh_po body, whose
+* voltage coefficient turns its resistance negative past about 50 V across it, was driven to a
+* false state at 19 kV in one run (ff_rhigh, 27 C, 2.97 V; doc/cascode_bias.md, section 5).
+.param vhold = 2.0
+Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
+VDD VDD 0 PWL(0 0 1u {vdd})
+VSS VSS 0 0
+VOUT0 OUT0 0 {vhold}
+VOUT1 OUT1 0 {vhold}
+VOUT2 OUT2 0 {vhold}
+VOUT3 OUT3 0 {vhold}
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 201u 0 0.1u
+let leg0 = -i(VOUT0)
+let leg1 = -i(VOUT1)
+let leg2 = -i(VOUT2)
+let leg3 = -i(VOUT3)
+wrdata legs.dat leg0 leg1 leg2 leg3
+let worst = 0
+foreach k 0 1 2 3
+  meas tran final$k find leg$k at=201u
+  let level = 0.9 * final$k
+  meas tran cross$k when leg$k=$&level rise=last
+  let settle = cross$k - 1u
+  if settle < 0
+    let settle = 0
+  end
+  if settle > worst
+    let worst = settle
+  end
+end
+let worst_us = worst * 1e6
+echo "settle_meas_us = $&worst_us"
+echo "step_us = 0.1"
+.endc
+.end
