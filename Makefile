@@ -1,26 +1,42 @@
 # ----------------------------------------------------------------------------------------------
 # Makefile  build, test and sign off every block
 # ----------------------------------------------------------------------------------------------
-PYTHON ?= python3
-BLOCKS := primitives
+PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+STAMP   := $(VENV)/.installed
+BLOCKS  := primitives
 CONFIGS := signoff/primitives.toml
-STAMP := build/.installed
 
 .PHONY: all install build test signoff check check-rings clean
 
 all: build
 
+# The project runs in a virtual environment of its own, made by $(PYTHON), because a
+# distribution's python3 refuses pip. Every command runs as `python -m` from the root, so the
+# tree's own sources (in a fault run, those of signoff's copy) come ahead of the editable install.
+
+# PYTHON= on the command line remakes a venv that another interpreter made
+ifeq ($(origin PYTHON),command line)
+ifneq ($(shell cat $(VENV)/.made-by 2>/dev/null),$(PYTHON))
+.PHONY: $(STAMP)
+endif
+endif
+
 $(STAMP): pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
-	mkdir -p build && touch $@
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	echo "$(PYTHON)" > $(VENV)/.made-by
+	touch $@
 
 install: $(STAMP)
 
 build: $(STAMP)
-	for b in $(BLOCKS); do $(PYTHON) -m nipstack build $$b || exit 1; done
+	for b in $(BLOCKS); do $(PY) -m nipstack build $$b || exit 1; done
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PY) -m pytest -q tests
 
 # Every configuration is run, and the target fails if any ends in SIGNOFF FAIL or ERROR.
 signoff: build
@@ -31,7 +47,7 @@ signoff: build
 RING_GDS = build/primitives/*.gds
 
 check-rings: build
-	$(PYTHON) -m nipstack.checks.guard_rings $(RING_GDS)
+	$(PY) -m nipstack.checks.guard_rings $(RING_GDS)
 
 check: test
 	@rc=0; $(MAKE) --no-print-directory check-rings || rc=1; \

@@ -9,6 +9,7 @@ Values are integer nanometres, keyed by the kit's rule names as the KLayout deck
 DRC itself is signoff's (KLayout deck and Magic's full rules).
 """
 import math
+from decimal import Decimal
 
 GRID = 5  # x.1b: every vertex on the 5 nm manufacturing grid
 
@@ -30,6 +31,8 @@ RULES = {
     "hvi.1": 600,        # hvi width
     "hvi.2a": 700,       # hvi spacing
     "hvi.5": 700,        # hvi to hvi or LV nwell spacing (Magic's full rules)
+    "hvntm.2": 700,      # hvntm spacing
+    "hvntm.3": 185,      # hvntm beyond MV n diffusion; Magic also keeps hvntm this far off p tap
     # poly
     "poly.1a": 150,      # poly width
     "poly.1b_hv": 500,   # gate length of nfet_g5v0d10v5 / pfet_g5v0d10v5 (kit's least l, 0.5 um)
@@ -71,9 +74,9 @@ RULES = {
     "m2.2": 140,         # m2 spacing
     "m2.4": 55,          # m2 enclosure of via
     "m2.5": 85,          # m2 enclosure of via, one direction
-    # latch-up
-    "LU.2": 15000,       # any n-diffusion within 15 um of a p-tap
-    "LU.3": 15000,       # any p-diffusion within 15 um of an n-tap
+    # latch-up, from a tap contact's centre along x and along y (Magic grows the contact square)
+    "LU.2": 15000,       # any n-diffusion within 15 um of a p-tap contact
+    "LU.3": 15000,       # any p-diffusion within 15 um of an n-tap contact
 }
 
 # least device sizes
@@ -84,6 +87,11 @@ W_MIN = 420  # diff/tap.2 in Magic: transistor width of a standard (non-cell) de
 
 def um_text(value_nm: int) -> str:
     """A size in nm written in um without trailing zeros: 6500 -> '6.5', 10000 -> '10'."""
+    if isinstance(value_nm, int):
+        # integer division keeps sizes past 2**53 nm exact in messages
+        whole, part = divmod(abs(value_nm), 1000)
+        sign = "-" if value_nm < 0 else ""
+        return f"{sign}{whole}.{part:03d}".rstrip("0").rstrip(".")
     return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
 
 
@@ -95,6 +103,14 @@ def rule(name: str) -> int:
         raise KeyError(f"no rule named {name!r} in nipstack.rules") from None
 
 
+def latchup(kind: str) -> tuple[str, int]:
+    """Name and reach in nm of the latch-up rule for diffusion of kind 'n' (LU.2) or 'p' (LU.3)."""
+    names = {"n": "LU.2", "p": "LU.3"}
+    if kind not in names:
+        raise ValueError(f"kind = {kind!r}: latch-up reach is ruled for 'n' or 'p' diffusion")
+    return names[kind], rule(names[kind])
+
+
 def on_grid(value_nm: int) -> bool:
     return int(value_nm) == value_nm and int(value_nm) % GRID == 0
 
@@ -102,7 +118,8 @@ def on_grid(value_nm: int) -> bool:
 def um_to_nm(value_um: float, name: str = "value") -> int:
     """Micrometres to nanometres; a value off the 5 nm grid (x.1b) is refused."""
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
-        raise ValueError(f"{name} = {value_um!r} is not a number")
+        raise ValueError(f"{name} = {value_um!r} is not a number: a size is an int or a float, "
+                         f"in um")
     if isinstance(value_um, float) and not math.isfinite(value_um):
         raise ValueError(f"{name} = {value_um!r} is not a finite size in um")
     try:
@@ -111,7 +128,13 @@ def um_to_nm(value_um: float, name: str = "value") -> int:
         nm = math.inf
     if math.isinf(nm):
         raise ValueError(f"{name} = {value_um!r} um is too large to give in nm")
-    rounded = round(nm)
-    if abs(nm - rounded) > 1e-6 or rounded % GRID != 0:
+    if isinstance(value_um, int):
+        return value_um * 1000
+
+    # The float is read as the decimal it prints as, because its binary value times 1000 is
+    # off the grid for large sizes (1e30 um) and would hide the size limit behind a grid error.
+    exact = Decimal(repr(float(value_um))) * 1000
+    rounded = int(exact.to_integral_value())
+    if abs(exact - rounded) > Decimal("1e-6") or rounded % GRID != 0:
         raise ValueError(f"{name} = {value_um} um is off the 5 nm grid (x.1b)")
-    return int(rounded)
+    return rounded

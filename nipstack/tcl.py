@@ -9,6 +9,8 @@ Magic commands that draw the cell, and every cell it uses first, each written fr
 """
 from __future__ import annotations
 
+import re
+import reprlib
 from dataclasses import dataclass, field
 
 from .rules import GRID, um_text
@@ -18,10 +20,15 @@ LAYERS = {
     "mvndiff", "mvpdiff", "mvnmos", "mvpmos", "mvpsubdiff", "mvnsubdiff",
     "mvndiffc", "mvpdiffc", "mvpsubdiffcont", "mvnsubdiffcont",
     "poly", "polycont", "uhrpoly", "xpc",
-    "locali", "mcon", "metal1", "via", "metal2", "nwell",
+    "locali", "mcon", "metal1", "via", "metal2", "via2", "metal3", "nwell",
 }
-LABEL_LAYERS = {"locali": "li", "metal1": "m1", "metal2": "m2"}
+LABEL_LAYERS = {"locali": "li", "metal1": "m1", "metal2": "m2", "metal3": "m3"}
 ORIENTS = {"N": "", "S": "180", "FN": "h", "FS": "v", "E": "90", "W": "270"}
+
+# Names go bare into Tcl and SPICE, where a space, bracket, brace or $ would be read as syntax.
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+GDS_LIMIT = 2**31 - 1  # a GDS coordinate is a signed 32-bit count of the 1 nm database unit
 
 
 def size_tag(nm: int) -> str:
@@ -33,12 +40,30 @@ def _um(nm: int) -> str:
     return f"{nm / 1000:.3f}um"
 
 
-def check_grid(*values: int, what: str = "coordinate") -> None:
-    for v in values:
-        if isinstance(v, bool) or not isinstance(v, int):
-            raise ValueError(f"{what} {v!r} is not an integer number of nm")
-        if v % GRID:
-            raise ValueError(f"{what} {v} nm is off the {GRID} nm grid (x.1b)")
+def check_nm(what: str, value: int) -> None:
+    """A length or coordinate in nm: an int on the 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{what} = {value!r} is not an integer number of nm")
+    if value % GRID:
+        raise ValueError(f"{what} = {value} nm is off the {GRID} nm grid (x.1b)")
+    if abs(value) > GDS_LIMIT:
+        raise ValueError(f"{what} = {value} nm is beyond the {GDS_LIMIT} nm a GDS coordinate "
+                         f"can hold (32 bits of 1 nm)")
+
+
+def shown(value) -> str:
+    """A value as a refusal gives it: a cell or primitive by its class and name."""
+    name = getattr(value, "name", None)
+    if isinstance(name, str) and not isinstance(value, str):
+        return f"{type(value).__name__} {name}"
+    return reprlib.repr(value)
+
+
+def check_net(what: str, value: str) -> None:
+    """A net or label name: a letter, then letters, digits or underscores."""
+    if not isinstance(value, str) or not NET.fullmatch(value):
+        raise ValueError(f"{what} = {value!r} is not a net name: a letter, then letters, "
+                         f"digits or _")
 
 
 @dataclass
@@ -82,24 +107,40 @@ class Cell:
     labels: list[Label] = field(default_factory=list)
     uses: list[Use] = field(default_factory=list)
 
+    def __post_init__(self) -> None:
+        if not isinstance(self.name, str) or not NAME.fullmatch(self.name):
+            raise ValueError(f"cell name = {self.name!r} is not a cell name: a letter or _, then "
+                             f"letters, digits or _")
+
     # drawing ---------------------------------------------------------------------------
     def box(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> Rect:
-        if layer not in LAYERS:
-            raise ValueError(f"layer {layer!r} is not one the library paints")
-        check_grid(x0, y0, x1, y1)
+        if not isinstance(layer, str) or layer not in LAYERS:
+            raise ValueError(f"box layer = {layer!r} is not one the library paints")
+        for what, value in (("x0", x0), ("y0", y0), ("x1", x1), ("y1", y1)):
+            check_nm(f"box {what}", value)
         if x1 <= x0 or y1 <= y0:
-            raise ValueError(f"empty box on {layer}: ({x0}, {y0}) to ({x1}, {y1})")
+            raise ValueError(f"empty box on {layer}: x0, y0, x1, y1 = {x0}, {y0}, {x1}, {y1}, and "
+                             f"x1 must exceed x0 and y1 exceed y0")
         r = Rect(layer, x0, y0, x1, y1)
         self.rects.append(r)
         return r
 
     def path(self, layer: str, width: int, points: list[tuple[int, int]]) -> list[Rect]:
         """A Manhattan wire of the given width through points, as boxes with square ends."""
-        check_grid(width, what="path width")
+        if not isinstance(layer, str) or layer not in LAYERS:
+            raise ValueError(f"path layer = {layer!r} is not one the library paints")
+        check_nm("path width", width)
+        if width <= 0:
+            raise ValueError(f"path width = {width} nm is not a positive width")
         if width % (2 * GRID):
             raise ValueError(f"path width {width} nm must be a multiple of {2 * GRID} nm")
-        if len(points) < 2:
-            raise ValueError("a path needs two points or more")
+        if not isinstance(points, (list, tuple)) or len(points) < 2:
+            raise ValueError(f"path points = {points!r}: a path needs a list of two points or more")
+        for i, point in enumerate(points):
+            if not isinstance(point, (list, tuple)) or len(point) != 2:
+                raise ValueError(f"path point {i} = {point!r} is not an (x, y) pair in nm")
+            check_nm(f"path point {i} x", point[0])
+            check_nm(f"path point {i} y", point[1])
         half = width // 2
         out = []
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
@@ -111,17 +152,36 @@ class Cell:
 
     def label(self, text: str, layer: str, x0: int, y0: int, x1: int, y1: int,
               port: int | None = None) -> Label:
-        if layer not in LABEL_LAYERS:
-            raise ValueError(f"labels go on {sorted(LABEL_LAYERS)}, not {layer!r}")
-        check_grid(x0, y0, x1, y1)
+        check_net("label text", text)
+        if not isinstance(layer, str) or layer not in LABEL_LAYERS:
+            raise ValueError(f"label layer = {layer!r} is not one of {sorted(LABEL_LAYERS)}, "
+                             f"the layers labels go on")
+        for what, value in (("x0", x0), ("y0", y0), ("x1", x1), ("y1", y1)):
+            check_nm(f"label {what}", value)
+        if x1 < x0 or y1 < y0:
+            raise ValueError(f"label {text} runs backwards: x0, y0, x1, y1 = {x0}, {y0}, {x1}, "
+                             f"{y1}, and x1 must be x0 or more and y1 y0 or more")
+        if port is not None:
+            if isinstance(port, bool) or not isinstance(port, int) or port < 0:
+                raise ValueError(f"port = {port!r} is not None or a port index, 0 or more")
+            taken = [lab.text for lab in self.labels if lab.port == port and lab.text != text]
+            if taken:
+                raise ValueError(f"port = {port} of label {text} is already port {port} of "
+                                 f"label {taken[0]}: each port index names one net")
         lab = Label(text, layer, Rect(layer, x0, y0, x1, y1), port)
         self.labels.append(lab)
         return lab
 
     def use(self, cell: "Cell", x: int, y: int, orient: str = "N", name: str | None = None) -> Use:
-        check_grid(x, y)
-        if orient not in ORIENTS:
+        if not isinstance(cell, Cell):
+            raise ValueError(f"cell = {shown(cell)} is not a Cell: a use places a Cell")
+        check_nm("use x", x)
+        check_nm("use y", y)
+        if not isinstance(orient, str) or orient not in ORIENTS:
             raise ValueError(f"orientation {orient!r} is not one of {sorted(ORIENTS)}")
+        if name is not None and (not isinstance(name, str) or not NAME.fullmatch(name)):
+            raise ValueError(f"use name = {name!r} is not None or an instance name: a letter "
+                             f"or _, then letters, digits or _")
         u = Use(cell, x, y, orient, name)
         self.uses.append(u)
         return u

@@ -46,6 +46,16 @@ PAIR_UNIT = {"w": 5, "l": 1}
 PAIR_N = ["D AB BA D", "D BA AB D", "D TTTT D"]
 PAIR_P = ["D ABBA D"]
 
+# Latch-up reach (LU.2, LU.3): three rows of 10 um units leave the middle row over 15 um from
+# the ring, so the arrays draw tap strips between rows; rows of 30 um units are too tall for
+# that, so the wide arrays draw them between columns. The stacks are the widest at
+# l = lc = 15 um that a ring alone reaches.
+LU_MIRROR = ["D 0110 D", "D 1001 D", "D 0110 D"]
+LU_PAIR = ["D ABBA D", "D BAAB D", "D ABBA D"]
+LU_WIDE = ["D 0101 1010 D"]
+LU_WIDE_PAIR = ["D ABBA BAAB D"]
+LU_STACK = {"w": 28.52, "l": 15, "lc": 15}
+
 # Resistor arrays: eight 0.35 x 10 um units in series, one dummy at each end; and two matched
 # resistors of 0.69 x 4 um units interleaved, each two strings of two in parallel.
 RES = {"w": 0.35, "l": 10, "pattern": "D AAAAAAAA D", "series": 8}
@@ -114,6 +124,12 @@ def ringed_array(cell_name: str, array: UnitArray) -> tuple[Cell, str]:
     rx0 = ring.outer[0] + ring.m1_inset
     for x0, y0, x1, y1 in array.rail_plates():
         top.box("metal1", rx0, y0, x0 + 10, y1)
+
+    # strips between columns to the ring's bottom and top
+    _, ry0, _, ry1 = ring.outer
+    for x0, y0, x1, y1 in array.rail_columns():
+        top.box("metal1", x0, ry0 + ring.m1_inset, x1, y0 + 10)
+        top.box("metal1", x0, y1 - 10, x1, ry1 - ring.m1_inset)
 
     # ports on the right-hand columns, rail on the ring
     ports = [p for p in array.ports if p in array.right_nets]
@@ -219,6 +235,15 @@ def cells() -> dict[str, tuple[Cell, str]]:
     out["diffpair_n"] = ringed_array(
         "diffpair_n", DiffPair(Device("n", **PAIR_UNIT), PAIR_N, common_centroid=True))
     out["diffpair_p"] = ringed_array("diffpair_p", DiffPair(Device("p", **PAIR_UNIT), PAIR_P))
+    out["mirror_lu_n"] = ringed_array(
+        "mirror_lu_n", MirrorArray(Device("n", w=10, l=5), LU_MIRROR, legs=2))
+    out["diffpair_lu_p"] = ringed_array("diffpair_lu_p", DiffPair(Device("p", w=10, l=5), LU_PAIR))
+    out["mirror_lu_wide_n"] = ringed_array(
+        "mirror_lu_wide_n", MirrorArray(Device("n", w=30, l=4), LU_WIDE, legs=2))
+    out["diffpair_lu_wide_p"] = ringed_array(
+        "diffpair_lu_wide_p", DiffPair(Device("p", w=30, l=4), LU_WIDE_PAIR))
+    out["stack_lu_n"] = ringed_stack("stack_lu_n", "n", **LU_STACK)
+    out["stack_lu_p"] = ringed_stack("stack_lu_p", "p", **LU_STACK)
     out["res_array"] = ringed_res("res_array", ResArray(**RES, rail="VSS"))
     out["res_pair"] = ringed_res("res_pair", ResArray(**RES_PAIR, rail="VSS"))
     for i, (kind, w, l, lc, mid) in enumerate(RING_CASES, 1):

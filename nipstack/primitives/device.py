@@ -18,7 +18,7 @@ class Device(StackedPair):
     """One transistor (w, l), sizes in um; a middle contact is never drawn."""
 
     def __init__(self, kind: str, w: float, l: float):
-        if kind not in DEVICES:
+        if not isinstance(kind, str) or kind not in DEVICES:
             raise ValueError(f"kind = {kind!r}: a Device is of kind 'n' or 'p'")
         self.kind = kind
         self.device = DEVICES[kind]

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import hashlib
 
+from ..tcl import shown
 from .device import Device
 from .unit_array import DUMMY, Role, UnitArray
 
@@ -30,7 +31,8 @@ class DiffPair(UnitArray):
 
     def __init__(self, unit: Device, pattern: str | list[str], common_centroid: bool = False):
         if not isinstance(unit, Device):
-            raise ValueError(f"unit = {unit!r} is not a Device: a DiffPair is made of single transistors")
+            raise ValueError(f"unit = {shown(unit)} is not a Device: a DiffPair is made of single "
+                             f"transistors")
         super().__init__(unit, pattern)
         if not isinstance(common_centroid, bool):
             raise ValueError(f"common_centroid = {common_centroid!r} is not a bool")

@@ -5,7 +5,9 @@
 
 The tap carries licon, li, mcon and a metal-1 loop, so the ring is also the rail of what it
 encloses. `GuardRing.around(cell, kind)` places the ring at the least legal distance from what
-the cell draws.
+the cell, or a primitive's own cell, draws. Every side of the box must be 0.27 um or more, the
+tap spacing across the opening (difftap.3), which the ring's li, metal 1 and cuts also clear at
+the least width.
 
 The table below gives the rule that sets the ring's distance for each enclosed layer.
 
@@ -23,9 +25,9 @@ The table below gives the rule that sets the ring's distance for each enclosed l
 """
 from __future__ import annotations
 
-from ..rules import GRID, rule, um_to_nm
+from ..rules import GRID, rule, um_text, um_to_nm
 from ..spice import render
-from ..tcl import Cell, size_tag
+from ..tcl import Cell, check_net, check_nm, shown, size_tag
 
 TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
 DIFF_LAYERS = {"mvndiff", "mvnmos", "mvndiffc", "mvpdiff", "mvpmos", "mvpdiffc"}
@@ -35,6 +37,9 @@ RES_LAYERS = {"uhrpoly", "xpc"}
 # res_xhigh_po to the ring's tap, as the kit's resistor generator spaces its own guard ring
 RES_TO_TAP = {"p": 480, "n": 785}
 M1_LAYERS = {"metal1", "mcon", "via"}
+# facing shapes across the ring's opening, by the rule that spaces them
+ACROSS = {"difftap.3": "tap to tap", "li.3": "li to li", "m1.2": "metal 1 to metal 1",
+          "licon.2": "licon to licon", "ct.2": "mcon to mcon"}
 
 
 def _up(value: int) -> int:
@@ -57,16 +62,9 @@ class GuardRing:
 
     def __init__(self, kind: str, box: tuple[int, int, int, int], width: float = 0.29,
                  pitch: float = 0.34, net: str = "B"):
-        if kind not in TAP:
+        if not isinstance(kind, str) or kind not in TAP:
             raise ValueError(f"kind = {kind!r}: a GuardRing is of kind 'p' (substrate) or 'n' (nwell)")
         self.kind = kind
-        x0, y0, x1, y1 = box
-        for v in box:
-            if v % GRID:
-                raise ValueError(f"box corner {v} nm is off the {GRID} nm grid (x.1b)")
-        if x1 <= x0 or y1 <= y0:
-            raise ValueError(f"box {box} is empty")
-        self.box = (x0, y0, x1, y1)
         self.width = um_to_nm(width, "width")
         self.pitch = um_to_nm(pitch, "pitch")
         c1 = rule("licon.1")
@@ -77,8 +75,47 @@ class GuardRing:
         if self.pitch < c1 + rule("licon.2"):
             raise ValueError(f"pitch = {pitch} um is under {(c1 + rule('licon.2')) / 1000} um "
                              f"(licon.1 + licon.2)")
+        check_net("net", net)
         self.net = net
+        self.box = self._checked_box(box)
+        x0, y0, x1, y1 = self.box
         self.name = f"nip_ring_{kind}_{size_tag(x1 - x0)}x{size_tag(y1 - y0)}_w{size_tag(self.width)}"
+
+    def _checked_box(self, box: tuple[int, int, int, int]) -> tuple[int, int, int, int]:
+        if not isinstance(box, (tuple, list)) or len(box) != 4:
+            raise ValueError(f"box = {box!r} is not four corners (x0, y0, x1, y1) in nm")
+        for what, value in zip(("x0", "y0", "x1", "y1"), box):
+            check_nm(f"box {what}", value)
+        x0, y0, x1, y1 = box
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"box = {tuple(box)} is empty: x1 must exceed x0 and y1 exceed y0")
+        least, name = self.least_side()
+        if min(x1 - x0, y1 - y0) < least:
+            others = [r for r in ACROSS if r != name]
+            raise ValueError(
+                f"box = {tuple(box)} is {x1 - x0} x {y1 - y0} nm inside, under the least side of "
+                f"{um_text(least)} um for a ring {um_text(self.width)} um wide: {name} "
+                f"({ACROSS[name]} across the opening) sets it, and {', '.join(others[:-1])} and "
+                f"{others[-1]} ask less")
+        return x0, y0, x1, y1
+
+    def least_side(self) -> tuple[int, str]:
+        """Least inner side of the box in nm, and the rule that sets it.
+
+        Facing shapes across the opening lie the box's side apart plus what the ring draws
+        beyond the tap's inner edge, which differs by layer.
+        """
+        t, li, m1 = self.width, self.li_inset, self.m1_inset
+        c1, ct = rule("licon.1"), rule("ct.1")
+        needs = {
+            "difftap.3": rule("difftap.3"),
+            "li.3": rule("li.3") - 2 * li,
+            "m1.2": rule("m1.2") - 2 * m1,
+            "licon.2": rule("licon.2") - (t - c1),
+            "ct.2": rule("ct.2") - 2 * (t - li - ct),
+        }
+        name = max(needs, key=needs.get)
+        return -(-needs[name] // GRID) * GRID, name
 
     @property
     def ports(self) -> list[str]:
@@ -110,7 +147,14 @@ class GuardRing:
     @classmethod
     def around(cls, cell: Cell, kind: str, width: float = 0.29, pitch: float = 0.34,
                net: str = "B") -> "GuardRing":
-        """The ring at the least legal distance from everything the cell draws."""
+        """The ring at the least legal distance from everything a cell, or a primitive's cell,
+        draws."""
+        primitive = not isinstance(cell, (Cell, type)) and callable(getattr(cell, "cell", None))
+        drawn = cell.cell() if primitive else cell
+        if not isinstance(drawn, Cell):
+            raise ValueError(f"cell = {shown(cell)} is not a Cell or a primitive that draws "
+                             f"one (StackedPair, Device, MirrorArray, DiffPair, ResArray)")
+        cell = drawn
         probe = cls(kind, (0, 0, 1000, 1000), width, pitch, net)
         diff_rule = rule("difftap.15b") if kind == "p" else rule("difftap.3")
         need = [
@@ -123,7 +167,16 @@ class GuardRing:
         ]
         flat = cell.flat()
         if not flat:
-            raise ValueError(f"cell {cell.name} draws nothing to enclose")
+            raise ValueError(f"cell = {cell.name} draws nothing to enclose")
+
+        # the ring's kind against the devices it encloses
+        held = {r.layer for r in flat}
+        if kind == "n" and held & {"mvndiff", "mvnmos", "mvndiffc"}:
+            raise ValueError(f"kind = 'n' around {cell.name}: the ring's nwell would hold its n "
+                             f"diffusion, and an n device takes a ring of kind 'p'")
+        if kind == "p" and held & {"mvpdiff", "mvpmos", "mvpdiffc"} and "nwell" not in held:
+            raise ValueError(f"kind = 'p' around {cell.name}: its p diffusion would lie in the "
+                             f"substrate with no nwell, and a p device takes a ring of kind 'n'")
         edges = [None, None, None, None]
         for layers, gap in need:
             rs = [r for r in flat if r.layer in layers]
@@ -138,8 +191,18 @@ class GuardRing:
                     edges[i] = min(edges[i], cand[i])
                 else:
                     edges[i] = max(edges[i], cand[i])
-        x0, y0, x1, y1 = edges
-        box = (-_up(-x0), -_up(-y0), _up(x1), _up(y1))
+        if edges[0] is None:
+            held = ", ".join(sorted({r.layer for r in flat}))
+            raise ValueError(f"cell = {cell.name} holds only {held}, none of what a ring keeps "
+                             f"clear of (diffusion, poly, resistor, li or metal 1)")
+        x0, y0, x1, y1 = -_up(-edges[0]), -_up(-edges[1]), _up(edges[2]), _up(edges[3])
+
+        # a small cell's ring is widened about its centre to the least opening
+        least, _ = probe.least_side()
+        grow_x, grow_y = max(0, least - (x1 - x0)), max(0, least - (y1 - y0))
+        x0 -= grow_x // 2 // GRID * GRID
+        y0 -= grow_y // 2 // GRID * GRID
+        box = (x0, y0, max(x1, x0 + least), max(y1, y0 + least))
         return cls(kind, box, width, pitch, net)
 
     def spice(self) -> str:
@@ -209,3 +272,10 @@ class GuardRing:
 
     def tcl(self) -> str:
         return self.cell().tcl()
+
+    def contact_lines(self) -> tuple[float, float, float, float]:
+        """Centre lines of the licon rows of the left, bottom, right and top sides, in nm."""
+        X0, Y0, X1, Y1 = self.outer
+        half = rule("licon.1") / 2
+        near, far = self.li_inset + half, self.width - self.li_inset - half
+        return X0 + near, Y0 + near, X1 - far, Y1 - far

@@ -14,10 +14,11 @@ both ends on the rail, so that both views hold the same devices.
 from __future__ import annotations
 
 import hashlib
+import string
 
 from ..rules import GRID, rule, um_to_nm
 from ..spice import render
-from ..tcl import Cell, size_tag
+from ..tcl import Cell, check_net, size_tag
 
 DUMMY = "D"
 MODEL = "sky130_fd_pr__res_xhigh_po"
@@ -56,6 +57,7 @@ class ResArray:
         if isinstance(series, bool) or not isinstance(series, int) or series < 1:
             raise ValueError(f"series = {series!r} is not a whole number of units, 1 or more")
         self.series = series
+        check_net("rail", rail)
         self.rail = rail
         self.pattern = parse_pattern(pattern)
         self.text = pattern
@@ -64,6 +66,12 @@ class ResArray:
         digest = hashlib.sha1(f"{self.pattern}|{series}".encode()).hexdigest()[:8]
         self.name = f"nip_res_w{size_tag(self.w)}_l{size_tag(self.l)}_{len(self.pattern)}u_{digest}"
         self._nets()
+
+        # SPICE folds case, so a rail spelt like a port in other case is the same node
+        own = [net for net in self.ports[:-1] if net.lower() == rail.lower()]
+        if own:
+            raise ValueError(f"rail = {rail!r} is the array's own port {own[0]}: the rail must be "
+                             f"a net apart from the resistors' ends and junctions")
 
     def _width_tag(self) -> str:
         whole, frac = divmod(self.w, 1000)
@@ -79,7 +87,7 @@ class ResArray:
         p = self.pattern
         if not p:
             self._refuse("holds no unit")
-        bad = sorted({ch for ch in p if not (ch.isalpha() and ch.isupper())})
+        bad = sorted({ch for ch in p if ch not in string.ascii_uppercase})
         if bad:
             self._refuse(f"holds {''.join(bad)!r}: a unit is a capital letter (its resistor) or D (dummy)")
         if p[0] != DUMMY or p[-1] != DUMMY:

@@ -11,9 +11,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import kit
-from ..rules import GRID, L_MIN, W_MIN, rule, um_text, um_to_nm
+from ..rules import GRID, L_MIN, W_MIN, latchup, rule, um_text, um_to_nm
 from ..spice import render
 from ..tcl import Cell, size_tag
+from .guard_ring import GuardRing
 
 DEVICES = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 LAYERS = {
@@ -36,7 +37,7 @@ class StackedPair:
     """Mirror device (w, l) in series under its cascode (w, lc), sizes in um."""
 
     def __init__(self, kind: str, w: float, l: float, lc: float, contact_mid: bool = False):
-        if kind not in DEVICES:
+        if not isinstance(kind, str) or kind not in DEVICES:
             raise ValueError(f"kind = {kind!r}: a StackedPair is of kind 'n' or 'p'")
         if not isinstance(contact_mid, bool):
             raise ValueError(f"contact_mid = {contact_mid!r} is not a bool: the middle node is "
@@ -51,6 +52,7 @@ class StackedPair:
         self.name = (f"nip_stack_{kind}_w{size_tag(self.w)}_l{size_tag(self.l)}"
                      f"_lc{size_tag(self.lc)}" + ("_mc" if self.contact_mid else ""))
         self._geometry()
+        self._check_reach()
 
     def lengths(self) -> list[tuple[str, int]]:
         """Gate lengths by parameter name, in nm."""
@@ -83,6 +85,35 @@ class StackedPair:
             raise ValueError(
                 f"w = {um_text(self.w)} um is over {bounds.wmax_um} um, the largest width the "
                 f"kit's models bin for {self.device} ({bounds.source})")
+
+    def _check_reach(self) -> None:
+        """Refuse a strip whose diffusion between the gates no tap outside it can reach.
+
+        The nearest taps outside the strip are a guard ring at the least legal distance, whose
+        contact rows run the length of each side, so a point is reached when it lies within the
+        reach of one row along x or y (LU.2, LU.3).
+        """
+        spans = sorted(span for _, span, _ in self.gates())
+        inner = [(a[1], b[0]) for a, b in zip(spans, spans[1:])]
+        if not inner:
+            return
+        name, reach = latchup(self.kind)
+        ring = GuardRing.around(self.cell(), "p" if self.kind == "n" else "n")
+        left, bottom, right, top = ring.contact_lines()
+
+        def farthest(low: float, high: float, a: float, b: float) -> float:
+            middle = min(max((low + high) / 2, a), b)
+            return min(middle - low, high - middle)
+
+        across = farthest(bottom, top, 0, self.w)
+        worst = max(min(farthest(left, right, a, b), across) for a, b in inner)
+        if worst > reach:
+            tap = "p" if self.kind == "n" else "n"
+            raise ValueError(
+                f"{self.kind} stack w = {um_text(self.w)} um, l = {um_text(self.l)} um, "
+                f"lc = {um_text(self.lc)} um: its diffusion between the gates lies "
+                f"{worst / 1000:.3f} um from the nearest {tap}-tap contact outside the strip, "
+                f"beyond the {um_text(reach)} um reach of {name}")
 
     # ports in the subcircuit's order
     @property

@@ -10,16 +10,23 @@ head lands on the line above the strip. Each row carries one m2 gate line below 
 one above, and m2 tracks over the strips, one a drain or source net. The lines leave each row
 to the right, where one m1 column a net joins the rows. A dummy is the unit with its middle
 node contacted and all of its metal 1 tied to the dummy net, so that LVS drops its devices.
+
+Where the ring alone would leave diffusion beyond the latch-up reach (LU.2, LU.3), tap strips of
+the rail's kind are drawn between rows, or, when a row is too tall for a strip above and below
+it to reach its middle, between columns. The strips are placed in pairs mirrored about the
+middle of the array, so a common-centroid pattern keeps its centroid.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from fractions import Fraction
+from itertools import combinations
 
-from ..rules import rule, um_text
+from ..rules import GRID, latchup, rule, um_text
 from ..spice import render
-from ..tcl import Cell
+from ..tcl import Cell, shown
 from .device import Device
+from .guard_ring import DIFF_LAYERS, TAP, GuardRing, squares
 from .stacked_pair import StackedPair
 
 DUMMY = "D"
@@ -32,6 +39,7 @@ VIA_PAD = 320           # m1 under a via along a column: 0.15 um with 0.085 um e
 VIA_END = 85            # m2 beyond a via at a line's end (m2.5)
 ROW_SPACE = 600         # between the outermost shapes of two rows
 PAD_GROW = LINE - 230   # a gate head (0.23 um of m1) grows outward to take its via
+MIRRORED_SEARCH = 10    # pairs of gaps up to which every mirrored set of strips is tried
 
 
 @dataclass(frozen=True)
@@ -55,6 +63,84 @@ def parse_pattern(pattern: str | list[str]) -> list[str]:
     return ["".join(r.split()) for r in rows]
 
 
+# ----------------------------------------------------------------------------------------------
+# tap strips along one axis
+# ----------------------------------------------------------------------------------------------
+def shifted(origins: list[int], gaps: list[int], extra: int) -> list[int]:
+    """Origins of the slots once each gap in gaps has taken a strip of extra pitch."""
+    return [o + extra * sum(1 for g in gaps if g < i) for i, o in enumerate(origins)]
+
+
+def unreached(pieces: list[list[tuple[int, int]]], origins: list[int], gaps: list[int],
+              first: float, last: float, lines: list[float], extra: int, reach: int) -> list[int]:
+    """Slots holding a point beyond reach of the nearest contact line on either side."""
+    at = shifted(origins, gaps, extra)
+    out = []
+    for i, spans in enumerate(pieces):
+        low = max([first] + [at[g] + lines[g] for g in gaps if g < i])
+        high = min([at[-1] + last] + [at[g] + lines[g] for g in gaps if g >= i])
+        if any(max(at[i] + a, low + reach) < min(at[i] + b, high - reach) for a, b in spans):
+            out.append(i)
+    return out
+
+
+def plan_strips(pieces: list[list[tuple[int, int]]], origins: list[int], first: float,
+                last: float, lines: list[float], extra: int, reach: int) -> list[int] | None:
+    """Gaps that take a strip so that every span lies within reach of a contact line, as a set
+    mirrored about the middle; None when no such set reaches.
+
+    pieces[i] holds the diffusion spans of slot i from its origin. first is the ring's contact
+    line before slot 0, last the one after the last slot from that slot's origin, and lines[g]
+    the contact line of a strip in gap g (after slot g) from slot g's origin; a strip moves
+    every later slot on by extra. Up to MIRRORED_SEARCH mirrored pairs of gaps, every set is
+    tried, fewest strips first.
+    """
+    count = len(origins)
+    pairs = sorted({(min(g, count - 2 - g), max(g, count - 2 - g)) for g in range(count - 1)})
+    if len(pairs) > MIRRORED_SEARCH:
+        return _greedy_strips(pieces, origins, first, last, lines, extra, reach)
+    sets = [sorted({g for pair in chosen for g in pair})
+            for k in range(len(pairs) + 1) for chosen in combinations(pairs, k)]
+    for gaps in sorted(sets, key=len):
+        if not unreached(pieces, origins, gaps, first, last, lines, extra, reach):
+            return gaps
+    return None
+
+
+def _greedy_strips(pieces: list[list[tuple[int, int]]], origins: list[int], first: float,
+                   last: float, lines: list[float], extra: int, reach: int) -> list[int] | None:
+    """Each strip as far on as still reaches the first point left out, then mirrored."""
+    count = len(origins)
+    chosen: list[int] = []
+    low, i = first, 0
+    while i < count:
+        at = shifted(origins, chosen, extra)
+        out = [max(at[i] + a, low + reach) for a, b in pieces[i] if at[i] + b > low + reach]
+        if not out:
+            i += 1
+            continue
+        point = min(out)
+        if at[-1] + last <= point + reach:
+            break
+        fits = [g for g in range(i, count - 1) if at[g] + lines[g] <= point + reach]
+        if not fits:
+            return None
+        chosen.append(max(fits))
+        low = at[chosen[-1]] + lines[chosen[-1]]
+        i = chosen[-1] + 1
+    gaps = sorted(set(chosen) | {count - 2 - g for g in chosen})
+    if unreached(pieces, origins, gaps, first, last, lines, extra, reach):
+        return None
+    return gaps
+
+
+def diffusion_spans(unit: StackedPair) -> list[tuple[int, int]]:
+    """x spans of a unit's diffusion outside its gates."""
+    gates = sorted(span for _, span, _ in unit.gates())
+    edges = [0] + [x for span in gates for x in span] + [unit.length]
+    return [(edges[k], edges[k + 1]) for k in range(0, len(edges), 2)]
+
+
 class UnitArray:
     """Rows of one unit, placed and wired by the roles a subclass gives its characters."""
 
@@ -64,15 +150,17 @@ class UnitArray:
 
     def __init__(self, unit: StackedPair, pattern: str | list[str]):
         if not isinstance(unit, StackedPair):
-            raise ValueError(f"unit = {unit!r} is not a StackedPair or a Device")
+            raise ValueError(f"unit = {shown(unit)} is not a StackedPair or a Device")
         if unit.contact_mid:
-            raise ValueError(f"unit {unit.name} has its middle node contacted: only a dummy has")
+            raise ValueError(f"unit = {unit.name} has its middle node contacted: only a dummy has")
         self.unit = unit
         self.kind = unit.kind
         self.stacked = not isinstance(unit, Device)
         self.dummy = (StackedPair(unit.kind, unit.w / 1000, unit.l / 1000, unit.lc / 1000, contact_mid=True)
                       if self.stacked else unit)
         self.rows = parse_pattern(pattern)
+        if not self.rows:
+            raise ValueError(f"pattern = {pattern!r} holds no row: each row is a string of units")
         self.text = " / ".join(self.rows)
 
     # ------------------------------------------------------------------------------------------
@@ -207,7 +295,10 @@ class UnitArray:
 
         # right-hand columns, one a net
         self.columns = len(self.rows[0])
-        self.right_x0 = (self.columns - 1) * self.pitch_x + max(unit.length, self.dummy.length) + UNIT_SPACE
+        self.row_y = [r * self.pitch_y for r in range(len(self.rows))]
+        self.column_x = [col * self.pitch_x for col in range(self.columns)]
+        self.strips: list[tuple[int, int, int, int]] = []
+        self.right_x0 = self.column_x[-1] + max(unit.length, self.dummy.length) + UNIT_SPACE
         gate_nets = []
         for side in ("below", "above"):
             for r in range(len(self.rows)):
@@ -216,6 +307,127 @@ class UnitArray:
                     gate_nets.append(net)
         self.right_nets = gate_nets + [n for n in strip_nets if n in self.right_strip_nets()]
         self.left_x = -UNIT_SPACE // 2
+        self._place_strips()
+
+    # ------------------------------------------------------------------------------------------
+    # tap strips
+    # ------------------------------------------------------------------------------------------
+    def _place_strips(self) -> None:
+        """Rows or columns moved apart for tap strips, where the ring alone does not reach."""
+        self.tap_kind = "p" if self.kind == "n" else "n"
+        self.latchup_rule, reach = latchup(self.kind)
+        drawn = self.cell()
+        ring = GuardRing.around(drawn, self.tap_kind)
+        self.strip_width, self.strip_li, self.strip_m1 = ring.width, ring.li_inset, ring.m1_inset
+        left, bottom, right, top = ring.contact_lines()
+        flat = [r for r in drawn.flat() if r.layer != "metal2" and r.x0 < self.right_x0]
+        self.strip_pitch = 0
+        self.strip_axis = None
+
+        # strips between rows
+        clear = self._clearances(flat, "y")
+        extra, starts = self._strip_room(clear, self.pitch_y)
+        lines = [start + self.strip_width / 2 for start in starts]
+        pieces = [[(0, self.unit.w)] for _ in self.rows]
+        gaps = plan_strips(pieces, self.row_y, bottom, top - self.row_y[-1], lines, extra, reach)
+        if gaps:
+            self.row_y = shifted(self.row_y, gaps, extra)
+            x1 = self.right_x0 - rule("m1.2") + self.strip_m1
+            for g in gaps:
+                y0 = self.row_y[g] + starts[g]
+                self.strips.append((self.column_x[0], y0, x1, y0 + self.strip_width))
+            self.strip_pitch, self.strip_axis = extra, "y"
+        if gaps is not None:
+            return
+
+        # strips between columns, when a row is too tall for strips above and below it
+        clear = self._clearances(flat, "x")
+        extra, starts = self._strip_room(clear, self.pitch_x)
+        lines = [start + self.strip_width / 2 for start in starts]
+        pieces = []
+        for col in range(self.columns):
+            units = {self.dummy if row[col] == DUMMY else self.unit for row in self.rows}
+            pieces.append(sorted({span for u in units for span in diffusion_spans(u)}))
+        gaps = plan_strips(pieces, self.column_x, left, right - self.column_x[-1], lines, extra, reach)
+        if gaps is None:
+            raise ValueError(
+                f"{self.what} {self.text!r} of {self.unit.name}: no tap strip between rows or "
+                f"columns brings every diffusion within the {um_text(reach)} um of "
+                f"{self.latchup_rule}")
+        if gaps:
+            self.column_x = shifted(self.column_x, gaps, extra)
+            self.right_x0 += extra * len(gaps)
+            y1 = self.row_y[-1] + self.unit.w
+            for g in gaps:
+                x0 = self.column_x[g] + starts[g]
+                self.strips.append((x0, self.row_y[0], x0 + self.strip_width, y1))
+            self.strip_pitch, self.strip_axis = extra, "x"
+
+    def _clearances(self, flat: list, axis: str) -> list[tuple[int, int, int, int]]:
+        """How near its origin a strip may come before and after each row (y) or column (x),
+        at the distances GuardRing.around keeps from each layer, and where its diffusion
+        starts and ends."""
+        if axis == "y":
+            bands = [(y + self.row_bottom, y + self.row_top, y) for y in self.row_y]
+        else:
+            length = max(self.unit.length, self.dummy.length)
+            bands = [(x - UNIT_SPACE // 2, x + length + UNIT_SPACE // 2, x) for x in self.column_x]
+        out = []
+        for low, high, origin in bands:
+            probe = Cell(f"{self.name}_probe")
+            if axis == "y":
+                probe.rects = [r for r in flat if low <= (r.y0 + r.y1) / 2 <= high]
+            else:
+                probe.rects = [r for r in flat if low <= (r.x0 + r.x1) / 2 <= high]
+            x0, y0, x1, y1 = GuardRing.around(probe, self.tap_kind).box
+            diff = [r for r in probe.rects if r.layer in DIFF_LAYERS]
+            if axis == "y":
+                out.append((y0 - origin, y1 - origin, min(r.y0 for r in diff) - origin,
+                            max(r.y1 for r in diff) - origin))
+            else:
+                out.append((x0 - origin, x1 - origin, min(r.x0 for r in diff) - origin,
+                            max(r.x1 for r in diff) - origin))
+        return out
+
+    def _strip_room(self, clear: list[tuple[int, int, int, int]], pitch: int) -> tuple[int, list[int]]:
+        """Pitch a strip adds to its gap, the same in every gap, and where each gap's strip
+        starts from the origin of the slot before it, centred in its room."""
+        # Magic draws hvntm around n diffusion and cuts it hvntm.3 off each side of a p strip,
+        # so n diffusion on both sides of one must stand hvntm.2 + 2 hvntm.3 apart.
+        across = rule("hvntm.2") + 2 * rule("hvntm.3") if self.tap_kind == "p" else 0
+        need = [max(self.strip_width - (pitch + clear[g + 1][0] - clear[g][1]),
+                    across - (pitch + clear[g + 1][2] - clear[g][3]))
+                for g in range(len(clear) - 1)]
+        extra = max([0] + [-(-n // 10) * 10 for n in need])
+        starts = []
+        for g in range(len(clear) - 1):
+            slack = pitch + extra + clear[g + 1][0] - clear[g][1] - self.strip_width
+            starts.append(clear[g][1] + slack // 2 // GRID * GRID)
+        return extra, starts
+
+    def _draw_strip(self, c: Cell, x0: int, y0: int, x1: int, y1: int) -> None:
+        """Tap, licon, li, mcon and metal 1, drawn as a side of the ring is."""
+        tap, cont = TAP[self.tap_kind]
+        li, m1 = self.strip_li, self.strip_m1
+        c1, ct = rule("licon.1"), rule("ct.1")
+        along_x = x1 - x0 > y1 - y0
+        low, high = (x0, x1) if along_x else (y0, y1)
+        c.box(tap, x0, y0, x1, y1)
+        c.box("locali", x0 + li, y0 + li, x1 - li, y1 - li)
+        c.box("metal1", x0 + m1, y0 + m1, x1 - m1, y1 - m1)
+        contacts = squares(low, high, c1, c1 + rule("licon.2"), max(rule("licon.7"), li + rule("li.5")))
+        cuts = squares(low + m1, high - m1, ct, ct + rule("ct.2"), rule("m1.5"))
+        for layer, size, placed in ((cont, c1, contacts), ("mcon", ct, cuts)):
+            for a in placed:
+                if along_x:
+                    c.box(layer, a, y0 + li, a + size, y0 + li + size)
+                else:
+                    c.box(layer, x0 + li, a, x0 + li + size, a + size)
+
+    def strip_plates(self) -> list[tuple[int, int, int, int]]:
+        """Metal 1 of every strip, in the array's coordinates."""
+        m1 = self.strip_m1
+        return [(x0 + m1, y0 + m1, x1 - m1, y1 - m1) for x0, y0, x1, y1 in self.strips]
 
     def right_strip_nets(self) -> list[str]:
         """Track nets that leave the array as ports on the right."""
@@ -230,7 +442,7 @@ class UnitArray:
         return out
 
     def origin(self, row: int, column: int) -> tuple[int, int]:
-        return column * self.pitch_x, row * self.pitch_y
+        return self.column_x[column], self.row_y[row]
 
     def right_line(self, net: str) -> tuple[int, int, int, int]:
         """The m1 column of a net at the right of the array."""
@@ -238,11 +450,17 @@ class UnitArray:
         x0 = self.right_x0 + i * LINE_PITCH
         lines = list(self.line_y.values()) + list(self.track_y.values())
         reach = rule("via.1a") // 2 + rule("via.5a")
-        return (x0, min(lines) - reach, x0 + LINE, (len(self.rows) - 1) * self.pitch_y + max(lines) + reach)
+        return (x0, min(lines) - reach, x0 + LINE, self.row_y[-1] + max(lines) + reach)
 
     def rail_plates(self) -> list[tuple[int, int, int, int]]:
-        """The m1 strap of the first dummy of each row, on the dummy net, for the rail."""
-        return [self._dummy_ties(*self.origin(r, 0))[0] for r in range(len(self.rows))]
+        """Metal 1 to tie to the ring's left side: the strap of the first dummy of each row, on
+        the dummy net, and each strip between rows."""
+        plates = [self._dummy_ties(*self.origin(r, 0))[0] for r in range(len(self.rows))]
+        return plates + (self.strip_plates() if self.strip_axis == "y" else [])
+
+    def rail_columns(self) -> list[tuple[int, int, int, int]]:
+        """Metal 1 of each strip between columns, to tie to the ring's bottom and top sides."""
+        return self.strip_plates() if self.strip_axis == "x" else []
 
     def _dummy_ties(self, x: int, y: int) -> list[tuple[int, int, int, int]]:
         """m1 that joins every node of a dummy: a strap across its columns at the dummy net's
@@ -315,10 +533,12 @@ class UnitArray:
                     end = (lx0 + lx1) // 2 + rule("via.1a") // 2 + VIA_END
                     self._via(c, (lx0 + lx1) // 2, y + ly)
                 else:
-                    end = (self.columns - 1) * self.pitch_x + dummy.length
+                    end = self.column_x[-1] + dummy.length
                 c.box("metal2", self.left_x, y + ly - LINE // 2, end, y + ly + LINE // 2)
         for net in self.right_nets:
             c.box("metal1", *self.right_line(net))
+        for strip in self.strips:
+            self._draw_strip(c, *strip)
         return c
 
     def tcl(self) -> str:

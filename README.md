@@ -11,10 +11,23 @@ draws it (`.tcl()`). The first block will be a cascode bias generator. The plan 
 
 On a fresh machine with the tools of section 2, two commands are run from the project's root.
 
-    make          # installs the Python dependencies (pip, once) and builds every layout and netlist into build/
+    make          # makes build/venv and installs the project there (once), then builds every layout and netlist into build/
     make check    # builds, runs pytest, then `signoff run` on every configuration, and prints signoff/pending
 
-`.ci/run` runs `make check` and fails when a `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
+The project's Python is a virtual environment in build/venv, because a distribution's python3
+is externally managed and refuses pip. `make` makes it with the first python3 on PATH and
+installs the project into it, editable, with the test extras of `pyproject.toml` from PyPI.
+`make PYTHON=/path/to/python3` makes it with that interpreter instead, and remakes it when
+another interpreter made it. A Debian python3 needs the python3-venv package for this.
+`make clean` removes build/, the environment included.
+
+Every target runs `build/venv/bin/python -m ...` from the project's root, and so does the
+fault's build in `signoff/primitives.toml`. The path is relative, so that a fault run uses the
+environment in signoff's copy of the project. With `-m` the root comes first on sys.path, ahead
+of the editable install, and a fault run imports the copy's own (patched) sources.
+
+`.ci/run` installs python3-venv with apt-get where it is missing, runs `make check`, and fails
+when a `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## 2. Tools the project needs
 
@@ -25,7 +38,8 @@ The project uses the tools below as the machine has them installed.
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction (R and C), the benches at every corner, faults and views. **Only a last line of `SIGNOFF PASS` is signed off.** SIGNOFF OPEN means that all that failed is on `signoff/pending`. |
 | Magic, netgen, ngspice, KLayout | drawing (Magic in batch), and the checks that `signoff` runs |
 | the sky130A kit in `$PDK_ROOT` | Magic's tech file and rcfile, and the models in `libs.tech/combined/` (their bins also bound the sizes a primitive accepts) |
-| Python 3.10 or newer | Jinja2 (templates), pytest (tests) and the klayout module (geometry tests), installed by `make` from `pyproject.toml` |
+| Python 3.10 or newer, with its venv module | the environment build/venv, into which `make` installs Jinja2 (templates), pytest (tests) and the klayout module (geometry tests) from `pyproject.toml` |
+| git | the commit that doc/figures.py names for a run, and its tests |
 
 ## 3. What is built
 

@@ -67,3 +67,29 @@ run for res_array_total and 30 samples). Note that a sample's draw depends on ev
 the deck, so adding a cell to the deck changes the samples of the others. Moving res_array's
 mismatch row into tt27 moved its 30-sample sigma from 3.31 % to 2.73 %, which is within the
 spread of such an estimate.
+
+## 5. Tap strips (LU.2, LU.3)
+
+A DiffPair draws the tap strips of MirrorArray (MirrorArray and the guard-ring check, section 6)
+wherever its ring alone leaves diffusion over 15 um from a tap contact: n tap in the ring's nwell
+for a p pair, p tap for an n pair, between rows, or between columns when the rows are too tall.
+The strips are mirrored about the middle, so the sides keep their common centroid. The two test
+cells of this section and the cost of their strips are given below. The area without strips is
+that of the GDS that Magic writes from the same cell with the strips left out.
+
+| cell | unit, pattern | strips | pitch added a strip | area with strips | area without |
+|---|---|---|---|---|---|
+| diffpair_lu_p | Device p, 10/5 um, `D ABBA D / D BAAB D / D ABBA D` | 2, between rows | none (row pitch 11.63 um) | 1,416.3 um² (39.66 × 35.71 um) | 1,416.3 um² |
+| diffpair_lu_wide_p | Device p, 30/4 um, `D ABBA BAAB D` | 1, between columns 4 and 5 | 0.33 um (unit pitch 5.03 to 5.36 um) | 1,755.9 um² (54.11 × 32.45 um) | 1,745.2 um² (53.78 × 32.45 um) |
+
+A pair row has a gate line on each side of its strips, so its rows already stand 1.63 um apart
+in diffusion. A strip there lies 0.67 um from the diffusion on each side and costs no pitch.
+Between columns the strip lies 0.27 um (difftap.3) from the p diffusion on each side.
+
+Both cells passed DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs` on the
+working tree of this issue, over commit 485ae6d, and again in the whole run, which ended in
+SIGNOFF PASS. Built with the strips left out, they failed
+LU.3 in Magic's full rules in `signoff run signoff/primitives.toml --only drc`, with 2 markers on
+the middle row of diffpair_lu_p and 10 across the middle columns of diffpair_lu_wide_p.
+diffpair_n and diffpair_p are in reach of their rings and take no strip, and their Tcl and
+netlists are unchanged.

@@ -111,3 +111,56 @@ On the build of this issue the check gave "ring ok" for both arrays, at 0.37 to 
 signoff/primitives.toml patches a copy of design.py so that mirror_n is drawn without its ring,
 and signoff's faults check passed on it: `make check-rings` failed and printed "no guard ring
 around".
+
+## 6. Tap strips (LU.2, LU.3)
+
+Magic's full rules ask that every n diffusion outside a gate lie within 15 um of a p-tap contact
+(LU.2), and every p diffusion within 15 um of an n-tap contact (LU.3), counted from the contact's
+centre along x and along y. The KLayout deck has no such rule. The ring's contact rows reach
+15 um into the array, so an array of three rows of 10 um units leaves its middle row out of
+reach, and LVS passes on it all the same.
+
+UnitArray therefore places the ring that GuardRing.around will draw and tests each row's
+diffusion against the ring's four contact rows. Where a row is out of reach, a tap strip of the
+rail's kind is drawn in the gap between rows: p tap in the substrate in an n array, n tap in the
+ring's nwell in a p array. A strip is a side of the ring laid straight, 0.29 um of tap with
+licon, li, mcon and metal 1. It runs from the first column to 0.14 um (m1.2) short of the
+right-hand port columns, and the test cell ties its metal 1 to the ring's left side as it ties
+the first dummies. Each strip keeps the distances that GuardRing.around keeps from each layer of
+the rows on either side, and the gap is widened by the same amount wherever a strip goes.
+Strips are placed in pairs mirrored about the middle of the array, the fewest that reach, so
+the rows stay symmetric and a common-centroid pattern keeps its centroid.
+
+A strip above and below a row reaches the middle of that row's diffusion only while half the
+unit's width and the clearance to the strip's contact centre come within 15 um. With gate
+contacts on both sides of the row that clearance is 0.74 um, as for a stack alone (StackedPair
+and GuardRing test cells, section 6), which allows w ≤ 28.52 um. Taller rows take strips between columns instead, tied to the ring's bottom and top
+sides. Magic draws hvntm 0.185 um (hvntm.3) around n diffusion and cuts it 0.185 um off each side
+of a p tap, so the n diffusion on the two sides of a p strip between columns must stand
+0.7 + 2 × 0.185 = 1.07 um apart (hvntm.2). A pattern that no set of strips brings within reach
+is refused with a message naming the rule.
+
+The test cells of this section and the cost of their strips are given below. The area without
+strips is that of the GDS that Magic writes from the same cell with the strips left out.
+
+| cell | unit, pattern | strips | pitch added a strip | area with strips | area without |
+|---|---|---|---|---|---|
+| mirror_lu_n | Device n, 10/5 um, `D 0110 D / D 1001 D / D 0110 D`, legs 0 and 1 | 2, between rows | 0.03 um (row pitch 11.23 to 11.26 um) | 1,344.8 um² (38.85 × 34.615 um) | 1,342.5 um² (38.85 × 34.555 um) |
+| mirror_lu_wide_n | Device n, 30/4 um, `D 0101 1010 D` | 1, between columns 4 and 5 | 0.57 um (unit pitch 5.03 to 5.60 um) | 1,718.4 um² (53.54 × 32.095 um) | 1,700.1 um² (52.97 × 32.095 um) |
+
+In mirror_lu_n a strip lies 0.37 um (difftap.15b) above the diffusion of the row below it and
+0.6 um below that of the row above, whose G poly contact needs 0.235 um to the tap (licon.9 and
+psdm.5a). The strip so needs 1.255 um between the two rows' diffusion where the row pitch
+leaves 1.23 um, and the gap grows by 30 nm. The wide array's strip lies 0.39 um from the
+diffusion on each side, set by hvntm.2.
+
+These cells passed DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs` on the
+working tree of this issue, over commit 485ae6d, and again in the whole run, which ended in
+SIGNOFF PASS. Built with the strips left out, the same two
+cells failed LU.2 in Magic's full rules in `signoff run signoff/primitives.toml --only drc`, with
+2 markers on the middle row of mirror_lu_n and 10 across the middle columns of
+mirror_lu_wide_n. The same pattern with its first two rows only needs no strip. mirror_n and
+mirror_p are in reach of their rings and take no strip, and their Tcl and netlists are byte for
+byte those of the build before this change, so their signed-off figures stand. The ring check
+gave "ring ok" on mirror_lu_n and mirror_lu_wide_n, 0.37 to 1.67 um from the diffusion, because
+the strips stand apart from the ring's tap and leave its opening one rectangle.

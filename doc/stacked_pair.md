@@ -119,3 +119,38 @@ checked by DRC and LVS only.
 | stack_p | 9.40 × 11.77, nwell 10.06 × 12.43 | 125.05 |
 | stack_n_min | | 9.75 |
 | stack_p_min | | 10.23 |
+
+## 6. Latch-up reach
+
+A StackedPair has diffusion between its two gates that no tap inside the cell can reach, so the
+nearest tap is a ring outside it at the least legal distance. Magic's full rules ask that every
+n diffusion lie within 15 um of a p-tap contact (LU.2) and every p diffusion within 15 um of an
+n-tap contact (LU.3), counted from the contact's centre along x and along y. A point of the
+middle diffusion is therefore reached when it lies within 15 um of the ring's left or right
+contact row along x, or of its bottom or top row along y. The constructor places the ring that
+GuardRing.around would draw and refuses a stack whose middle diffusion is out of reach, with a
+ValueError that names the rule, the sizes and the reach:
+
+    n stack w = 32 um, l = 15 um, lc = 15 um: its diffusion between the gates lies 15.905 um
+    from the nearest p-tap contact outside the strip, beyond the 15 um reach of LU.2
+
+Along y the contact rows lie 0.74 um beyond the strip's edge in both kinds: 0.17 um of poly
+contact, 0.19 um (licon.14) and 0.235 um (licon.9 and psdm.5a) on its two sides, and 0.145 um
+from the tap's inner edge to the contact's centre. Along x the middle lies l + 1.03 um (n) or
+l + 0.93 um (p) from the left contact row, the tap standing 0.37 um (difftap.15b) or 0.27 um
+(difftap.3) off the diffusion, and as far from the right one with lc in place of l, each
+0.03 um more with the middle contacted. A Device has no diffusion between gates and is never
+refused. The limits are given below.
+
+| case | n stack | p stack |
+|---|---|---|
+| widest w at l = lc = 15 um | 28.52 um | 28.52 um |
+| longest of the shorter gate, l or lc, when w is over 28.52 um | 13.97 um | 14.07 um |
+
+The two test cells stack_lu_n and stack_lu_p hold the widest stack at l = lc = 15 um of each
+kind in its ring. Both passed DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs`
+on the working tree of this issue, over commit 485ae6d, with 1,004.0 um² (n) and 1,007.7 um² (p)
+from signoff, and again in the whole run, which ended in SIGNOFF PASS. Built 5 nm wider with the refusal left out, they failed LU.2 and LU.3 in Magic's
+full rules in `signoff run signoff/primitives.toml --only drc`, each with one marker at the
+middle diffusion, so the refusal sits at the rule's own limit. tests/test_latchup.py holds both
+widths for each kind, and both orders of l and lc at the limit along x.
