@@ -5,8 +5,8 @@ PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
-BLOCKS  := primitives
-CONFIGS := signoff/primitives.toml
+BLOCKS  := primitives cascode_bias
+CONFIGS := signoff/primitives.toml signoff/cascode_bias.toml
 
 .PHONY: all install build test signoff check check-rings clean
 
@@ -44,7 +44,7 @@ signoff: build
 
 # The shell expands RING_GDS when the recipe runs, after build has written the files (make's
 # own wildcard can read a stale listing). A pattern that matches nothing fails as a missing file.
-RING_GDS = build/primitives/*.gds
+RING_GDS = build/primitives/*.gds build/cascode_bias/cascode_bias.gds
 
 check-rings: build
 	$(PY) -m nipstack.checks.guard_rings $(RING_GDS)

@@ -235,3 +235,8 @@ def test_page_of_an_edited_configuration_is_not_written(tmp_path, monkeypatch, c
     assert figures.main(["figures_run"]) == 1
     assert "signoff/figures_run.toml" in capsys.readouterr().err
     assert not page.exists()
+
+
+def test_page_outside_doc_is_refused(capsys):
+    assert figures.main(["figures_run", "README.md"]) == 2
+    assert "not a doc/*.md file" in capsys.readouterr().err

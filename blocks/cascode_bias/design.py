@@ -4,7 +4,8 @@
 """cascode_bias: a beta-multiplier reference, a self-cascode V_CAS replica, a start-up circuit
 and cascode sink legs, built from nipstack's primitives alone.
 
-`python -m nipstack build cascode_bias` writes build/cascode_bias/cascode_bias.spice.
+`python -m nipstack build cascode_bias` writes build/cascode_bias/cascode_bias.{spice,tcl,mag,gds}.
+The netlist and the layout are drawn from the same parts.
 """
 from __future__ import annotations
 
@@ -12,7 +13,10 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nipstack.primitives import Device, MirrorArray, ResArray, StackedPair
+from nipstack import magic
+from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
+from nipstack.route import Pin, Riser, TRACK_PITCH, channel, stack, staircase, staircase_top
+from nipstack.tcl import Cell, _transform as transform
 
 NAME = "cascode_bias"
 PORTS = ["VDD", "VSS"]
@@ -26,7 +30,7 @@ UNIT_UA = 2.5
 REPLICA = {"w": 2.2, "l": 5.3, "lc": 1}
 # PMOS mirror: MP1 (core), MP3 (reference stack), MP4 (replica), MP2 (diode); two units each.
 PMOS_UNIT = {"w": 4, "l": 8}
-PMOS_PATTERN = ["D 012 RR 210 D"]
+PMOS_PATTERN = ["D 01R2 D", "D 2R10 D"]
 # Beta multiplier: MN1 one device, MN2 K of them, in weak inversion (W/L = 8 at 2.5 uA).
 CORE = {"w": 16, "l": 2}
 K = 4
@@ -34,8 +38,9 @@ RES = {"w": 0.35, "l": 3.1, "pattern": "D A D", "series": 1}
 # Start-up: a weak p stack and the sense device make an inverter of vbn; its output vst gates the
 # kick device, which pulls vbp down while the reference is off.
 PULLUP = {"w": 0.42, "l": 20, "lc": 20}
-SENSE = {"w": 5, "l": 1}
-KICK = {"w": 1, "l": 1}
+# Their gates are 1.2 um long so that a gate's riser stands 0.7 um clear of the drain's and source's.
+SENSE = {"w": 5, "l": 1.2}
+KICK = {"w": 1, "l": 1.2}
 
 
 @dataclass
@@ -134,9 +139,252 @@ def circuit(legs: int = 4, leg_ua: float = 10.0) -> Circuit:
     return c
 
 
+# ------------------------------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------------------------------
+REGION_GAP = 3000        # ring to ring
+COLUMN_RISE = 600        # an array column's m1 runs this far on to its via, clear of the m2 lines
+DEVICE_GAP = 1000        # strip to strip in a row of devices
+STACK_GAP = 2000         # a stack beside or above an array
+REPLICA_GAP = 1000       # the replica to the legs' array and to the rail straps
+RING_PIN_IN = 800        # a ring's riser, this far in from the ring's corner
+CHANNEL_GAP = 1000       # highest riser foot to the first track
+TRACKS = ["VSS", "VDD", "vbn", "vcas", "vbp", "vbr", "vr", "vst"]
+
+
+@dataclass
+class Region:
+    """A ring and what it holds: direct pins rise at once, column pins climb a staircase."""
+    cell: Cell
+    ring: GuardRing
+    direct: list[Pin] = field(default_factory=list)
+    columns: list[Pin] = field(default_factory=list)
+
+
+def part(c: Circuit, name: str) -> Part:
+    return next(p for p in c.parts if p.name == name)
+
+
+def nets_of(p: Part) -> dict[str, str]:
+    return dict(zip(p.primitive.ports, p.nets))
+
+
+def column_pins(cell: Cell, array: MirrorArray, nets: dict[str, str], x: int, y: int) -> list[Pin]:
+    """Each right-hand column run up past the array's m2 lines, a pin at its end."""
+    pins = []
+    for port in array.right_nets:
+        x0, _, x1, y1 = array.right_line(port)
+        cell.box("metal1", x + x0, y + y1 - 10, x + x1, y + y1 + COLUMN_RISE + 160)
+        pins.append(Pin(nets[port], x + (x0 + x1) // 2, y + y1 + COLUMN_RISE))
+    return pins
+
+
+def device_pins(cell: Cell, dev: StackedPair, nets: dict[str, str], x: int, y: int,
+                skip: tuple[str, ...] = ()) -> list[Pin]:
+    """A pin at the top of each drain and source column and at the middle of each gate head."""
+    pins = []
+    for port in dev.ports:
+        if port in ("B",) + skip:
+            continue
+        t = dev.terminal(port)
+        cx = (t.x0 + t.x1) // 2 // 5 * 5
+        cy = (t.y1 - 160) if port in ("S", "D") else (t.y0 + t.y1) // 2 // 5 * 5
+        pins.append(Pin(nets[port], x + cx, y + cy))
+    return pins
+
+
+def bridge(cell: Cell, dev: StackedPair, gate: str, x: int, y: int) -> None:
+    """m1 from a gate head to the drain column beside it (a diode), clear of the source."""
+    g, d = dev.terminal(gate), dev.terminal("D")
+    cell.box("metal1", x + g.x1 - 230, y + g.y0, x + d.x1, y + g.y1)
+    if g.y0 < 0:
+        cell.box("metal1", x + d.x0, y + g.y0, x + d.x1, y + d.y0 + 300)
+    else:
+        cell.box("metal1", x + d.x0, y + d.y1 - 300, x + d.x1, y + g.y1)
+
+
+def ringed(name: str, content: Cell, kind: str, net: str) -> Region:
+    ring = GuardRing.around(content, kind, net=net)
+    cell = Cell(name)
+    cell.use(ring.cell(), 0, 0, name="xring")
+    cell.use(content, 0, 0, name="xcontent")
+    return Region(cell, ring)
+
+
+def ring_pin(region: Region) -> None:
+    """The ring's riser on its top side, the first place from the left clear of every other."""
+    ring = region.ring
+    X0, _, X1, Y1 = ring.outer
+    # the via's m1 pad sits on the ring's inner edge and overhangs it outward
+    y = Y1 - ring.m1_inset - (ring.width - 2 * ring.m1_inset) + 160
+    taken = [p.x for p in region.direct]
+    if region.columns:
+        taken += [p.x for p in region.columns]
+        taken += [max(taken) + 700 * (k + 1) for k in range(len(region.columns))]
+    for x in range(X0 + RING_PIN_IN, X1 - RING_PIN_IN, 50):
+        if all(abs(x - t) >= 700 for t in taken):
+            region.direct.insert(0, Pin(ring.net, x, y))
+            return
+    raise ValueError(f"no place on the ring of {region.cell.name} for its riser")
+
+
+def rail_straps(cell: Cell, ring: GuardRing, array: MirrorArray, x: int, y: int) -> None:
+    """The first dummy of each row to the ring's left side, as ringed_array does."""
+    rx0 = ring.outer[0] + ring.m1_inset
+    for x0, y0, _, y1 in array.rail_plates():
+        cell.box("metal1", rx0, y + y0, x + x0 + 10, y + y1)
+
+
+def legs_region(c: Circuit) -> Region:
+    legs, replica = part(c, "Xlegs"), part(c, "Xreplica")
+    array, rep = legs.primitive, replica.primitive
+    content = Cell("cascode_bias_nmos")
+    content.use(array.cell(), 0, 0, name="xlegs")
+    columns = column_pins(content, array, nets_of(legs), 0, 0)
+
+    # The replica stands turned on end at the array's left, between the rows' rail straps, so
+    # that the ring stays within the ring check's 5 um of the array and LU.2's reach of its rows.
+    holder = Cell("cascode_bias_replica")
+    holder.use(rep.cell(), 0, 0, name="xstack")
+    bridge(holder, rep, "G1", 0, 0)
+    bridge(holder, rep, "G2", 0, 0)
+    hx0, hy0, hx1, hy1 = holder.bbox()
+    ax0, _, _, _ = array.cell().bbox()
+    straps = sorted(array.rail_plates(), key=lambda r: r[1])
+    low, high = straps[0][3], straps[1][1]
+    # turned by E, (x, y) goes to (X + y, Y - x)
+    X = ax0 - REPLICA_GAP - hy1
+    Y = (low + high + (hx1 - hx0)) // 2 // 5 * 5 + hx0
+    if Y - (hx1 - hx0) < low + REPLICA_GAP // 2 or Y > high - REPLICA_GAP // 2:
+        raise ValueError("the replica does not fit between the array's rail straps")
+    use = content.use(holder, X, Y, orient="E", name="xreplica")
+    # S and D at opposite ends of their columns, which the turn lays along x
+    nets = nets_of(replica)
+    s, d = rep.terminal("S"), rep.terminal("D")
+    direct = [Pin(nets["S"], *transform(use, (s.x0 + s.x1) // 2 // 5 * 5, s.y1 - 160)),
+              Pin(nets["D"], *transform(use, (d.x0 + d.x1) // 2 // 5 * 5, d.y0 + 160))]
+
+    region = ringed("cascode_bias_nmos_ring", content, "p", "VSS")
+    rail_straps(region.cell, region.ring, array, 0, 0)
+    region.direct += direct
+    region.columns = columns
+    ring_pin(region)
+    return region
+
+
+def pmos_region(c: Circuit) -> Region:
+    pmos, pullup = part(c, "Xpmos"), part(c, "Xpullup")
+    array, stack_p = pmos.primitive, pullup.primitive
+    content = Cell("cascode_bias_pmos")
+    content.use(array.cell(), 0, 0, name="xpmos")
+    columns = column_pins(content, array, nets_of(pmos), 0, 0)
+
+    # the pull-up above the array, left of its columns
+    _, _, _, top = array.cell().bbox()
+    py = top + STACK_GAP - stack_p.terminal("G1").y0
+    content.use(stack_p.cell(), 0, py, name="xpullup")
+    direct = device_pins(content, stack_p, nets_of(pullup), 0, py)
+
+    region = ringed("cascode_bias_pmos_ring", content, "n", "VDD")
+    rail_straps(region.cell, region.ring, array, 0, 0)
+    region.direct += direct
+    region.columns = columns
+    ring_pin(region)
+    return region
+
+
+def core_region(c: Circuit) -> Region:
+    """MN1, MN2 and the start-up's n devices in one row."""
+    content = Cell("cascode_bias_core")
+    direct, x = [], 0
+    for name in ["Xmn1"] + [f"Xmn2_{i}" for i in range(K)] + ["Xsense", "Xkick"]:
+        p = part(c, name)
+        dev = p.primitive
+        content.use(dev.cell(), x, 0, name=name.lower())
+        if name == "Xmn1":
+            bridge(content, dev, "G", x, 0)
+            direct += device_pins(content, dev, nets_of(p), x, 0, skip=("G",))
+        else:
+            direct += device_pins(content, dev, nets_of(p), x, 0)
+        x += dev.length + DEVICE_GAP
+    region = ringed("cascode_bias_core_ring", content, "p", "VSS")
+    region.direct += direct
+    ring_pin(region)
+    return region
+
+
+def res_region(c: Circuit) -> Region:
+    """R in its p ring; A_N strapped up to the ring, the dummies to its sides."""
+    p = part(c, "Xres")
+    array = p.primitive
+    nets = nets_of(p)
+    content = Cell("cascode_bias_res")
+    content.use(array.cell(), 0, 0, name="xres")
+    region = ringed("cascode_bias_res_ring", content, "p", "VSS")
+    ring = region.ring
+    X0, _, X1, Y1 = ring.outer
+    inset = ring.m1_inset
+
+    # A_N to the ring's top side, the dummies to its left and right sides
+    x0, y0, x1, y1 = array.terminal("A_N")
+    region.cell.box("metal1", x0, y0, x1, Y1 - inset)
+    middle = sum(array.body) // 2 // 10 * 10
+    for dx0, _, dx1, _ in array.dummy_ties().values():
+        if dx0 < array.pitch:
+            region.cell.box("metal1", X0 + inset, middle, dx1, middle + 200)
+        else:
+            region.cell.box("metal1", dx0, middle, X1 - inset, middle + 200)
+    x0, y0, x1, y1 = array.terminal("A_P")
+    region.direct.append(Pin(nets["A_P"], (x0 + x1) // 2, (y0 + y1) // 2))
+    # the ring's riser clear of A_N's strap, which shares A_P's x
+    region.direct.append(Pin("VSS", (x0 + x1) // 2, 0))
+    ring_pin(region)
+    del region.direct[-1]
+    return region
+
+
+def layout(c: Circuit) -> Cell:
+    regions = [res_region(c), core_region(c), pmos_region(c), legs_region(c)]
+    top = Cell(NAME)
+    risers: list[Riser] = []
+    x = 0
+    for i, region in enumerate(regions):
+        # regions side by side, bottoms level
+        bx0, by0, bx1, _ = region.cell.bbox()
+        ox, oy = x - bx0, -by0
+        top.use(region.cell, ox, oy, name=f"xregion{i}")
+        for pin in region.direct:
+            risers.append(stack(top, Pin(pin.net, pin.x + ox, pin.y + oy)))
+        if region.columns:
+            moved = [Pin(p.net, p.x + ox, p.y + oy) for p in region.columns]
+            floor = max(p.y for p in moved) + 500
+            risers += staircase(top, moved, floor, max(p.x for p in moved) + 700)
+        x = ox + bx1 + REGION_GAP
+
+    # channel over every region, outputs on to the right edge
+    base = max(r.y for r in risers) + CHANNEL_GAP
+    outs = [f"OUT{k}" for k in range(c.legs)]
+    edge = max(r.x for r in risers) + 2000
+    tracks = channel(top, risers, TRACKS + outs, base, right_edge={net: edge for net in outs})
+
+    # ports in the subcircuit's order, inner nets by name
+    for index, net in enumerate(c.ports):
+        x0, y0, x1, y1 = tracks[net]
+        if net.startswith("OUT"):
+            top.label(net, "metal2", x1 - 400, y0, x1, y1, port=index)
+        else:
+            top.label(net, "metal2", x0, y0, x0 + 400, y1, port=index)
+    for net in TRACKS[2:]:
+        x0, y0, x1, y1 = tracks[net]
+        top.label(net, "metal2", x0, y0, x0 + 400, y1)
+    return top
+
+
 def build(out: Path) -> None:
     out = Path(out)
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    (out / f"{NAME}.spice").write_text(circuit().spice())
+    c = circuit()
+    (out / f"{NAME}.spice").write_text(c.spice())
+    magic.build(layout(c), out, gds=True)

@@ -57,9 +57,9 @@ foreach k 0 1 2 3
   alter VOUT$k dc = $&vhold
 end
 
-* compliance of each leg, 10 mV steps from 0.8 to 2.0 V
+* compliance of each leg, 50 mV steps from 0.8 to 2.0 V
 foreach k 0 1 2 3
-  dc VOUT$k $&vlow $&vhold 0.01
+  dc VOUT$k $&vlow $&vhold 0.05
   let current = -i(VOUT$k)
   let last = length(current) - 1
   let ref = current[last]

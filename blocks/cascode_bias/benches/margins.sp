@@ -7,6 +7,7 @@ margins: saturation margins, V_CAS bound, predicted mismatch and hand values of 
 * Margins are V_DS - V_DSAT of the mirror device (M1) and the cascode (M2) with OUT0 at 2.0 V and
 * at 0.8 V, the other legs at 2.0 V.  The V_CAS bound is analysis.vcas_min = V_th2 + V_ov1 + V_ov2.
 * sigma_pred = sqrt(2) (g_m/I_D) A_VT / sqrt(W L) of one leg, A_VT = 8.2 mV um, W L = 4 x 13.2 x 5.3.
+* startup_static is the pull-up's current once the reference runs, the start-up's whole draw.
 * Hand R_out of a leg: g_m2 r_o2 r_o1 of one unit over the four units in parallel, and with
 * the cascode's body effect, (g_m2 + g_mb2) r_o2 r_o1.
 * Reference current: the core's branch current against the square law 2 (1 - 1/sqrt(K))^2 /
@@ -61,6 +62,8 @@ echo "cascode_vdsat_v = $&m2sat"
 echo "cascode_margin_v = $&cascode_margin"
 echo "gm_over_id = $&gmid"
 echo "sigma_pred_pct = $&sigma_pred"
+let startup_static = -@m.xdut.xpullup.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
+echo "startup_static_ua = $&startup_static"
 echo "vcas_v = $&vcas"
 echo "vcas_min_v = $&vcas_min"
 echo "vcas_over_bound_v = $&vcas_over_bound"

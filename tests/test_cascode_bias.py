@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------------------------
+# test_cascode_bias.py  the block's circuit, pattern and channel router
+# ----------------------------------------------------------------------------------------------
+import importlib.util
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from nipstack.route import M3_PITCH, Pin, Riser, channel, staircase
+from nipstack.tcl import Cell
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("cascode_bias_design",
+                                                  ROOT / "blocks" / "cascode_bias" / "design.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+design = load()
+
+
+# ---- circuit ---------------------------------------------------------------------------------
+def test_ports_in_the_plans_order():
+    text = design.circuit().spice()
+    assert ".subckt cascode_bias VDD VSS OUT0 OUT1 OUT2 OUT3\n" in text
+
+
+def test_every_device_is_a_kit_device():
+    text = design.circuit().spice()
+    devices = [word for line in text.splitlines() if line.startswith(("XM", "XR", "XDUMMY"))
+               for word in line.split() if word.startswith("sky130_")]
+    assert devices
+    assert set(devices) <= {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
+                            "sky130_fd_pr__res_xhigh_po_0p35"}
+
+
+def test_no_multiplier_on_own_subcircuits():
+    assert " m=" not in design.circuit().spice()
+
+
+def test_mn2_is_k_instances_of_mn1():
+    parts = {p.name: p for p in design.circuit().parts}
+    mn2 = [p for name, p in parts.items() if name.startswith("Xmn2_")]
+    assert len(mn2) == design.K
+    assert all(p.primitive.name == parts["Xmn1"].primitive.name for p in mn2)
+
+
+def test_named_inner_nets():
+    nets = {n for p in design.circuit().parts for n in p.nets}
+    assert {"vbn", "vcas", "vbp", "vst"} <= nets
+
+
+@pytest.mark.parametrize("legs, leg_ua", [(0, 10.0), (11, 10.0), (True, 10.0), (4, 7.5),
+                                          (4, 2.5), (4, 12.5), (4, float("nan"))])
+def test_refuses_bad_legs_and_currents(legs, leg_ua):
+    with pytest.raises(ValueError):
+        design.circuit(legs, leg_ua)
+
+
+def test_connection_checked_against_ports():
+    c = design.Circuit(1, 5.0)
+    dev = design.Device("n", 1, 1)
+    with pytest.raises(ValueError, match="not connected"):
+        c.add("Xa", dev, D="a", G="b", S="c")
+    with pytest.raises(ValueError, match="not ports"):
+        c.add("Xb", dev, D="a", G="b", S="c", B="d", X="e")
+
+
+# ---- pattern ---------------------------------------------------------------------------------
+@pytest.mark.parametrize("legs, units", [(4, 4), (3, 2), (2, 6)])
+def test_leg_pattern_is_common_centroid(legs, units):
+    rows = ["".join(r.split()) for r in design.leg_pattern(legs, units)]
+    centre = (Fraction(len(rows) - 1, 2), Fraction(len(rows[0]) - 1, 2))
+    for leg in map(str, range(legs)):
+        places = [(r, c) for r, row in enumerate(rows) for c, ch in enumerate(row) if ch == leg]
+        assert len(places) == units
+        assert (Fraction(sum(p[0] for p in places), units),
+                Fraction(sum(p[1] for p in places), units)) == centre
+    assert sum(row.count("R") for row in rows) == 1
+
+
+def test_leg_pattern_refuses_odd_units():
+    with pytest.raises(ValueError, match="even"):
+        design.leg_pattern(4, 3)
+
+
+# ---- router ----------------------------------------------------------------------------------
+def test_channel_refuses_risers_just_too_close():
+    risers = [Riser("a", 0, 0), Riser("b", M3_PITCH - 5, 0)]
+    with pytest.raises(ValueError, match="closer"):
+        channel(Cell("t"), risers, ["a", "b"], 5000)
+    channel(Cell("t"), [Riser("a", 0, 0), Riser("b", M3_PITCH, 0)], ["a", "b"], 5000)
+
+
+def test_channel_refuses_a_riser_above_its_track():
+    with pytest.raises(ValueError, match="above its track"):
+        channel(Cell("t"), [Riser("a", 0, 6000)], ["a"], 5000)
+
+
+def test_channel_refuses_a_net_without_track_or_riser():
+    with pytest.raises(ValueError, match="no track"):
+        channel(Cell("t"), [Riser("a", 0, 0), Riser("b", 1000, 0)], ["a"], 5000)
+    with pytest.raises(ValueError, match="no riser"):
+        channel(Cell("t"), [Riser("a", 0, 0)], ["a", "b"], 5000)
+
+
+def test_channel_runs_an_output_to_the_edge():
+    tracks = channel(Cell("t"), [Riser("a", 0, 0)], ["a"], 5000, right_edge={"a": 9000})
+    assert tracks["a"][2] == 9000
+
+
+def test_staircase_jogs_fall_from_left_to_right():
+    pins = [Pin("b", 400, 0), Pin("a", 0, 0), Pin("c", 800, 0)]
+    risers = staircase(Cell("t"), pins, 2000, 1500)
+    assert [r.net for r in risers] == ["a", "b", "c"]
+    assert [r.y for r in risers] == sorted((r.y for r in risers), reverse=True)
+    assert [r.x for r in risers] == [1500, 1500 + M3_PITCH, 1500 + 2 * M3_PITCH]
+
+
+def test_staircase_refuses_risers_over_the_pins():
+    with pytest.raises(ValueError, match="not right of"):
+        staircase(Cell("t"), [Pin("a", 0, 0), Pin("b", 400, 0)], 2000, 400)
