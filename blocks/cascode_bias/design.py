@@ -38,9 +38,11 @@ RES = {"w": 0.35, "l": 3.1, "pattern": "D A D", "series": 1}
 # Start-up: a weak p stack and the sense device make an inverter of vbn; its output vst gates the
 # kick device, which pulls vbp down while the reference is off.
 PULLUP = {"w": 0.42, "l": 20, "lc": 20}
-# Their gates are 1.2 um long so that a gate's riser stands 0.7 um clear of the drain's and source's.
+# The sense gate is 1.2 um long so that its riser stands 0.7 um clear of the drain's and source's.
+# The kick device is weak (W/L 0.1), so that the first rush of current stays small: a strong kick
+# let ngspice jump vr onto the false branch of the resistor's model (doc/cascode_bias.md, 6).
 SENSE = {"w": 5, "l": 1.2}
-KICK = {"w": 1, "l": 1.2}
+KICK = {"w": 0.42, "l": 4}
 
 
 @dataclass

@@ -4,8 +4,8 @@ dc: output resistance, compliance, overhead and current of every leg of cascode_
 * ------------------------------------------------------------------------------------------------
 * The bench is no signed-off block: its sources are ideal.
 * Each leg k is measured with the other legs held at 2.0 V.  R_out = 1 / Re(Y) at 1 Hz with 1 V
-* of AC on OUTk alone (design-review row R12); compliance is the largest |I(V) - I(2.0 V)| over
-* a DC sweep of OUTk from 0.8 to 2.0 V, in % of I(2.0 V).  Every leg sinks from its own source,
+* of AC on OUTk alone (design-review row R12); compliance is the largest |I(V) - I(2.0 V)| as
+* OUTk moves from 0.8 to 2.0 V, in % of I(2.0 V).  Every leg sinks from its own source,
 * so the supply current is the overhead.
 .param vhold = 2.0
 .csparam vhold = 2.0
@@ -17,7 +17,7 @@ VOUT0 OUT0 0 DC {vhold} AC 0
 VOUT1 OUT1 0 DC {vhold} AC 0
 VOUT2 OUT2 0 DC {vhold} AC 0
 VOUT3 OUT3 0 DC {vhold} AC 0
-.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0
+.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0 v(Xdut.vr)=0.05
 .control
 op
 let overhead = -i(VDD) * 1e6
@@ -57,14 +57,18 @@ foreach k 0 1 2 3
   alter VOUT$k dc = $&vhold
 end
 
-* compliance of each leg, 50 mV steps from 0.8 to 2.0 V
+* compliance of each leg: OUTk ramps from 0.8 to 2.0 V in 1 ms, so slowly that a 1 pF output
+* draws 1.2 nA (0.01 % of a leg); a transient steps from each solution to the next, where a DC
+* sweep of the extracted netlist could fall back to stepping from zero and land on a false point
 foreach k 0 1 2 3
-  dc VOUT$k $&vlow $&vhold 0.05
+  alter VOUT$k pwl = [ 0 $&vlow 1m $&vhold ]
+  tran 10u 1m 0 10u
   let current = -i(VOUT$k)
   let last = length(current) - 1
   let ref = current[last]
   let worst = 100 * vecmax(abs(current - ref)) / ref
   echo "compliance_pct = $&worst"
+  alter VOUT$k pwl = [ 0 $&vhold 1m $&vhold ]
 end
 .endc
 .end

@@ -12,7 +12,7 @@ VOUT0 OUT0 0 {vhold}
 VOUT1 OUT1 0 {vhold}
 VOUT2 OUT2 0 {vhold}
 VOUT3 OUT3 0 {vhold}
-.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0
+.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0 v(Xdut.vr)=0.05
 .control
 set wr_singlescale
 set wr_vecnames

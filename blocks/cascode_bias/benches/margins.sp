@@ -27,7 +27,7 @@ XK KD KG 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2
 VKD KD 0 3.3
 VKG KG 0 1.8
 BTEMP TEMP 0 V = temper
-.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0
+.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0 v(Xdut.vr)=0.05
 .control
 op
 let m1vds = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds]
@@ -62,7 +62,7 @@ echo "cascode_vdsat_v = $&m2sat"
 echo "cascode_margin_v = $&cascode_margin"
 echo "gm_over_id = $&gmid"
 echo "sigma_pred_pct = $&sigma_pred"
-let startup_static = -@m.xdut.xpullup.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
+let startup_static = @m.xdut.xpullup.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
 echo "startup_static_ua = $&startup_static"
 echo "vcas_v = $&vcas"
 echo "vcas_min_v = $&vcas_min"
