@@ -8,8 +8,9 @@ The plan of nipstack, with its layout library and its first block, the cascode b
 was reviewed before any work was filed. That review, Design review of the architecture, found
 the twelve failing cases R1 to R12, and the plan was changed for each. The second review of the
 plan (issue 7) adds case 1 as R13, and its study is given in section 3. R14 to R16 were found on
-commit 03a79b3 by using the library as a new user would (issue 9). A case of the second
-review that did not hold is not entered here, and the closing note of its issue says so.
+commit 03a79b3 by using the library as a new user would (issue 9). R17 to R20 are the failing
+cases of issue 12, repaired in commit 1677595. A case of the second review that did not hold is
+not entered here, and the closing note of its issue says so.
 
 Severity is high where the block would miss its rows or a row or fault could pass with the
 block broken, medium where a check, a budget or the time of CI comes out wrong, and low where
@@ -190,6 +191,73 @@ The findings, with their severity, fix and cover, are listed below.
      - low
      - The folder is resolved before Magic starts.
      - tests/test_magic.py::test_relative_folder_builds.
+   * - R17
+     - Layouts beyond the latch-up reach were drawn (issue 12). Magic's full rules ask for every
+       n diffusion within 15 um of a p-tap contact (LU.2) and every p diffusion within 15 um of
+       an n-tap contact (LU.3), and the KLayout deck has no such rule. An array of three rows of
+       10 um units left its middle row out of the ring's reach, and a StackedPair of w = 32 um,
+       l = lc = 15 um left the diffusion between its gates out of reach, yet both were accepted
+       and passed LVS.
+     - high
+     - An array places the ring that GuardRing.around will draw and, where a row is out of
+       reach, draws tap strips of the rail's kind between rows, or between columns when the rows
+       are taller than about 28.5 um. The strips are mirrored about the array's middle, so a
+       common centroid keeps its centroid, and a pattern that no strip brings within reach is
+       refused. A StackedPair that no tap outside it can reach is refused with a ValueError that
+       names LU.2 or LU.3. At l = lc = 15 um the widest accepted is w = 28.52 um for both kinds.
+       The reach is worked out for the default ring of 0.29 um only, and an array takes strips
+       between rows or between columns, never both.
+     - The issue's arrays (mirror_lu_n, diffpair_lu_p), two arrays with strips between columns
+       (mirror_lu_wide_n, diffpair_lu_wide_p) and the widest stacks (stack_lu_n, stack_lu_p)
+       passed DRC and LVS in ``signoff run signoff/primitives.toml`` on commit 1677595, which
+       ended in SIGNOFF PASS. Built without their strips, or 5 nm wider with the refusal left
+       out, the same cells failed LU.2 or LU.3 in Magic's full rules (MirrorArray and the
+       guard-ring check, section 6, DiffPair, section 5, and StackedPair and GuardRing test
+       cells, section 6). The strips cost 2.3, 0, 18.3 and 10.7 um² of the four arrays' GDS
+       bounding boxes, at most 1.1 %. tests/test_latchup.py (41 tests) accepts 28.52 um and
+       refuses 28.525 um for both kinds. The issue's accepted stack of w = 26 um is covered by
+       that test alone.
+   * - R18
+     - Bad input still passed or crashed (issue 12). The 226 bad inputs of
+       tests/test_bad_input.py, run against commit 485ae6d, gave 48 accepted (among them a
+       GuardRing box of 5 × 5 nm and two nets on one port index) and 6 AttributeErrors from
+       GuardRing.around given something other than a Cell. 85 more were refused in words that
+       lacked the parameter, the value or the rule, such as "unhashable type: 'list'".
+     - medium
+     - The public constructors and Cell's box, path, label and use check every argument's
+       type, finiteness, grid and bounds before any view is written, and refuse with a
+       ValueError that names the parameter, the value and the rule. A GuardRing box must be at
+       least 0.27 um inside each way (difftap.3), and an array's rail must be a plain net name
+       that is none of the array's own ports. GuardRing's width and pitch and ResArray's l have
+       no upper bound, and numpy integers are refused.
+     - tests/test_bad_input.py, 226 bad inputs and 19 tests at the limits, all 245 passed on
+       commit 1677595.
+   * - R19
+     - ``make`` failed on a distribution's python3 (issue 12). Debian's python3 (3.13.5 here)
+       is externally managed and refuses ``pip install``, and the fault's build ran
+       ``python3 -m nipstack``, which need not be the interpreter that holds the project.
+     - medium
+     - ``make`` makes a virtual environment in build/venv with $(PYTHON) and installs the
+       project there, editable. Every target and the fault's build run ``build/venv/bin/python
+       -m`` from the root. ``.ci/run`` installs python3-venv with apt-get where ensurepip is
+       missing.
+     - ``bash .ci/run`` on clean clones of commit 1677595 with an empty HOME passed with the
+       usual PATH (python 3.11.7) and with PATH cut to the system folders (Debian python
+       3.13.5), 1053 tests passed and SIGNOFF PASS in both (section 2). The apt-get step did not
+       run, because this machine's python3 already has its venv package.
+   * - R20
+     - The figures page could name a commit its run was not made on (issue 12). doc/figures.py
+       wrote HEAD at the time the page was written, so a run of an uncommitted tree, or of an
+       older commit, was published under HEAD's hash.
+     - low
+     - doc/figures.py compares the sha256 of each input in report.json with HEAD's file and
+       refuses, naming the file that differs. It also refuses a report without inputs and an
+       input that git neither holds nor ignores as built. The configuration and the pending
+       list, which report.json does not hash, are held to HEAD as they stand when the page is
+       written. The Makefile and the rest of the tree that a fault run copies are not hashed,
+       and are not held.
+     - tests/test_figures.py (25 tests, all passed on commit 1677595). The primitives' run on a
+       clean clone of commit 1677595 gave a page that names 1677595.
 
 2. CI time
 ----------
@@ -253,6 +321,15 @@ The wall time of CI on a clean clone is given below for each machine.
      - 2 cores
      - 118 s
      - 118 s
+   * - Clean clone at commit 1677595 (issue 12), empty HOME, python3 3.11.7 of the usual PATH,
+       2026-12-25, the machine shared with other runs (load average 8 to 11)
+     - 8 cores
+     - 128 s
+     - 128 s
+   * - The same with PATH cut to the system folders, Debian python3 3.13.5
+     - 8 cores
+     - 132 s
+     - 132 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.

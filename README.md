@@ -47,17 +47,29 @@ The primitives built so far and their test cells are listed below.
 
 | primitive | module | test cells | signed off by |
 |---|---|---|---|
-| StackedPair (kind n, p; w, l, lc; middle node contacted or not) | nipstack/primitives/stacked_pair.py | stack_n, stack_p; stack_n_min, stack_p_min (least sizes, middle contacted; DRC and LVS only) | signoff/primitives.toml |
-| Device (kind n, p; w, l): one transistor, the unit of a plain mirror | nipstack/primitives/device.py | the units of mirror_p | signoff/primitives.toml |
-| MirrorArray (a StackedPair or Device unit; pattern rows of leg digits, R for the reference, D for dummies; interdigitated or 2-D common centroid) | nipstack/primitives/mirror_array.py | mirror_n (four legs of four stacks and a reference, common centroid, p ring, Monte Carlo bench); mirror_p (PMOS mirror of four outputs, interdigitated, n ring; DRC and LVS only) | signoff/primitives.toml |
-| DiffPair (a Device unit; pattern rows of A, B, T for the tail and D dummies; 1-D or 2-D common centroid; shared source, optional tail below) | nipstack/primitives/diff_pair.py | diffpair_n (2-D common centroid over a tail row, p ring); diffpair_p (ABBA, n ring); offset Monte Carlo of both | signoff/primitives.toml |
+| StackedPair (kind n, p; w, l, lc; middle node contacted or not) | nipstack/primitives/stacked_pair.py | stack_n, stack_p; stack_n_min, stack_p_min (least sizes, middle contacted; DRC and LVS only); stack_lu_n, stack_lu_p (w = 28.52 um at l = lc = 15 um, the widest that the ring alone keeps in latch-up reach; DRC and LVS only) | signoff/primitives.toml |
+| Device (kind n, p; w, l): one transistor, the unit of a plain mirror | nipstack/primitives/device.py | the units of mirror_p and of the four `_lu_` arrays | signoff/primitives.toml |
+| MirrorArray (a StackedPair or Device unit; pattern rows of leg digits, R for the reference, D for dummies; interdigitated or 2-D common centroid) | nipstack/primitives/mirror_array.py | mirror_n (four legs of four stacks and a reference, common centroid, p ring, Monte Carlo bench); mirror_p (PMOS mirror of four outputs, interdigitated, n ring; DRC and LVS only); mirror_lu_n (three rows of 10/5 um units, two tap strips between rows), mirror_lu_wide_n (one row of 30/4 um units, one tap strip between columns; both DRC and LVS only) | signoff/primitives.toml |
+| DiffPair (a Device unit; pattern rows of A, B, T for the tail and D dummies; 1-D or 2-D common centroid; shared source, optional tail below) | nipstack/primitives/diff_pair.py | diffpair_n (2-D common centroid over a tail row, p ring); diffpair_p (ABBA, n ring); offset Monte Carlo of both; diffpair_lu_p (three rows of 10/5 um p units, two tap strips between rows), diffpair_lu_wide_p (one row of 30/4 um p units, one tap strip between columns; both DRC and LVS only) | signoff/primitives.toml |
 | ResArray (a kit width 0.35 to 5.73 um, l; pattern of resistor letters and D dummies; units joined series then parallel) | nipstack/primitives/res_array.py | res_array (eight 0.35 × 10 um units in series, dummy ends, p ring, every junction a port; total and Monte Carlo bench); res_pair (two resistors of 0.69 × 4 um units interleaved, two strings of two each; DRC and LVS only) | signoff/primitives.toml |
 | GuardRing (kind p in the substrate, kind n in its nwell) | nipstack/primitives/guard_ring.py | the rings of every test cell; ring_case1 to ring_case8 (eight stacks whose rings once failed m1.5); ring_sweep_p, ring_sweep_n (72 rings each, the box 2 um and up in 5 nm steps through one whole mcon pitch; DRC and LVS only) | signoff/primitives.toml |
 
 A primitive refuses, with a ValueError that names the parameter, the value and the rule, what
 the kit cannot draw or simulate. Sizes must be finite, on the 5 nm grid and within the least
 sizes of the rules and the largest that the kit's model bins cover (read from
-`libs.tech/combined/continuous/models_fet.spice`), and contact_mid must be a bool.
+`libs.tech/combined/continuous/models_fet.spice`), and contact_mid must be a bool. The
+constructors and Cell's drawing calls refuse in the same way, before any view is written, a
+wrong type, NaN, a coordinate off the grid, a GuardRing box under 0.27 um inside (difftap.3) and
+a rail that is not a plain net name or is one of the array's own ports.
+
+Magic's full rules ask for every n diffusion within 15 um of a p-tap contact (LU.2) and every p
+diffusion within 15 um of an n-tap contact (LU.3). Where the ring alone would leave diffusion
+out of that reach, MirrorArray and DiffPair draw tap strips of the rail's kind between rows, or
+between columns when the rows are taller than about 28.5 um, mirrored about the array's middle
+so that a common centroid keeps its centroid. A StackedPair whose diffusion between its gates
+no tap outside it can reach is refused with a message that names LU.2 or LU.3. The six `_lu_`
+test cells hold both to Magic's full rules, with the strips adding at most 1.1 % to an array's
+area.
 
 `make check-rings` runs the project's own layout check (nipstack/checks/guard_rings.py) on every
 built GDS. It passes only where a closed, contacted tap ring of the right kind surrounds each
