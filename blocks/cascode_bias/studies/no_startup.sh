@@ -6,7 +6,8 @@
 # product keeps no switch for it.  Prints the ramp_check bench at tt, 27 C, 3.3 V.
 set -euo pipefail
 cd "$(dirname "$0")/../../.."
-python=${PYTHON:-python3}
+root=$PWD
+python=${PYTHON:-$root/build/venv/bin/python}
 copy=build/study/no_startup
 
 # copy and patch
@@ -14,6 +15,8 @@ rm -rf "$copy"
 mkdir -p "$copy"
 git archive HEAD | tar -x -C "$copy"
 patch -d "$copy" -p1 --quiet < tests/faults/no_startup.patch
+mkdir -p "$copy/build"
+ln -s "$root/build/venv" "$copy/build/venv"
 
 # build and run
 cd "$copy"
