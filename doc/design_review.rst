@@ -36,10 +36,13 @@ The findings, with their severity, fix and cover, are listed below.
        caught.
      - high
      - A leg whose final current is under 2 uA has not started, and its settle_us is the whole
-       time after the ramp. no_startup is aimed at startup_1us. It is not built yet, because the
-       ramp benches come with the block's schematic.
-     - Nothing has run yet. Step 5 brings ramp_1us and ramp_1ms with the locked settle_us
-       definition, and the ramp bench's tests just under and over 2 uA and 90 % at 50 us.
+       time after the ramp. blocks/cascode_bias/benches/settle.py measures it so for ramp_1us
+       and ramp_1ms. no_startup is aimed at startup_1us and is not built yet (step 7).
+     - tests/test_settle.py (34 tests): legs ending at 1.99 and 2.01 uA, crossings 49.9 and
+       50.1 us after the ramp, a second crossing after a fall, unequal legs in both orders, and
+       missing or garbled files. ``blocks/cascode_bias/studies/no_startup.sh`` ran ramp_check on
+       a copy without the kick device at tt, 27 °C, 3.3 V (commit 22836ac): every leg ended at
+       8.1 pA and settle_us came out 200 us against the 50 us row (doc/cascode_bias.md, 3.7).
    * - R2
      - The V_CAS replica could not set its own V_DS. A copy of the mirror device with its gate
        on vbn is saturated at any V_DS ≥ V_ov1 and sets a current, not a voltage. Its drain
@@ -47,9 +50,11 @@ The findings, with their severity, fix and cover, are listed below.
        ss_rlow, 125 °C.
      - high
      - A self-cascode replica is used. The copy's gate is on vcas, so it works in triode, and it
-       is sized for V_DS - V_DSAT ≥ 100 mV at both ends of the current. It is not built yet.
-     - Nothing has run yet. Step 5 brings the replica and a bench that prints each leg's
-       V_DS - V_DSAT margin.
+       is sized for V_DS - V_DSAT ≥ 100 mV at both ends of the current. The copy is 2.2/5.3 um
+       under a 2.2/1 um cascode, against the legs' 13.2/5.3 um unit.
+     - The study bench margins, ``signoff sim signoff/cascode_bias.toml margins --schematic``
+       at 81 points: the least mirror margin is 110 mV (fs_rhigh, -40 °C, 2.97 V) and the least
+       cascode margin at 0.8 V is 243 mV (sf_rlow, 125 °C, 3.63 V) (doc/cascode_bias.md, 3.2).
    * - R3
      - Mismatch sizing took too small an A_VT. The kit's A_VT for nfet_g5v0d10v5 is 8.2 mV·um,
        and a Monte Carlo of 200 pairs of 20/2.5 (50 um²) gave σ(ΔI/I) of 1.65 % at 27 °C and
@@ -60,8 +65,12 @@ The findings, with their severity, fix and cover, are listed below.
        has 260 um².
      - The rows mirror_n_mismatch_01 to _03 of ``signoff run signoff/primitives.toml`` (issue
        3), 30 samples of mirror_n after extraction at tt, -40 °C, gave σ of 1.088, 1.010 and
-       1.087 % against 1.2 % (doc/mirror_array.md). There g_m/I_D is 12.2 /V, over the 10 /V
-       that the fix sets for the block's legs, which the block's sizing (step 5) must meet.
+       1.087 % against 1.2 % (doc/mirror_array.md). The block's legs have 279.8 um² of gate
+       each; the 10 /V bound on g_m/I_D was dropped by the plan's later review (R21), and the
+       area follows from the worst g_m/I_D, 16.9 /V, which asks 265 um². ``signoff run
+       signoff/cascode_bias.toml`` gave σ of at most 1.09, 0.95 and 1.15 % for legs 1 to 3
+       after extraction (sf_rhigh, -40 °C, 30 samples at each of 27 points), against 2 %, and
+       1.17 % by hand there (doc/cascode_bias.md, 3.5 and 4).
    * - R4
      - Shorting one cascode unit was no clear catch. A leg of four units with one cascode
        shorted keeps three cascoded units beside one bare unit, about 19 to 28 MΩ, within a few
@@ -102,17 +111,21 @@ The findings, with their severity, fix and cover, are listed below.
      - medium
      - The rows cascode_bias:faults:short_cascode, vcas_copy_width, no_startup and
        no_guard_ring were added to the locked list, and the four stay on the pending list.
-     - ``signoff/pending`` holds the four rows. No fault has run yet, and the faults come in
-       step 7.
+     - No fault has run yet; the faults come in step 7. Until then signoff/cascode_bias.toml
+       lists no [[fault]], so its faults check is not applicable and the four
+       cascode_bias:faults rows would fail as rows under which nothing fails. They are off the
+       project's copy, and the rows nipstack:fault:NAME hold the four faults open.
    * - R8
      - The overhead budget counted three branches of four. MP1/MN1, MP2/MN2, the
        reference-stack copy and the V_CAS copy are four, and the reference current is 1.79
        times its typical value at ss_rlow, 125 °C (probe, kit corners).
      - medium
      - The budget is 2 uA a branch, which gives 4 × 3.6 + 1 ≈ 15.4 uA at the worst corner,
-       against 25 uA. It is not built yet.
-     - Nothing has run yet. Step 5 brings the dc bench's overhead_ua against the 15.4 uA
-       budget.
+       against 25 uA. The block runs its four branches at 2.5 uA, and the start-up draws at
+       most 0.63 uA, so its own estimate is 4 × 2.5 × 1.6 + 0.6 ≈ 16.6 uA.
+     - The dc bench in ``signoff run signoff/cascode_bias.toml``: 16.39 uA at most after
+       extraction (ff_rlow, 125 °C, 3.63 V), against 25 uA; over the 15.4 uA of the first
+       budget, as the branch current is 2.5 uA.
    * - R9
      - CI on a 2-core machine ran past 60 minutes. With 7 s of model loading a run (measured
        with ``.lib``), 7 corners and faults that start only after every other check, it took
@@ -146,7 +159,11 @@ The findings, with their severity, fix and cover, are listed below.
      - medium
      - R_out is 1 / Re(Y) at 1 Hz from an AC analysis at the operating point.
      - ``blocks/primitives/benches/rout_n.sp`` and ``rout_p.sp``. In ``signoff run
-       signoff/primitives.toml`` the n stack gave 1,922 to 4,470 MΩ over 18 runs.
+       signoff/primitives.toml`` the n stack gave 1,922 to 4,470 MΩ over 18 runs. The block's
+       dc bench reads each leg's R_out at 2.0 and 0.8 V the same way: after extraction, at
+       least 274.9 MΩ and 96.0 MΩ over 81 points (``signoff run signoff/cascode_bias.toml``),
+       and at tt, 27 °C, 3.3 V the schematic's 404.7 MΩ lies 0.3 % over (g_m2 + g_mb2) r_o2 r_o1
+       of the four units from their own operating point (doc/cascode_bias.md, 3.3).
    * - R13
      - vcas_copy_width could not fail the compliance row. A V_CAS set too high puts the
        cascode in triode at 0.8 V, but the mirror device stays saturated, so compliance stays
@@ -157,7 +174,8 @@ The findings, with their severity, fix and cover, are listed below.
        row. vcas_copy_width is aimed at rout_08, and the locked compliance row stays as it is.
        The rule is in the block's description, ``blocks/cascode_bias/README.md``.
      - The study on one unit's schematic (section 3) shows rout_08 catching the fault with a
-       factor of 2.7 to spare. Nothing has run on the block, which has no schematic yet. The
+       factor of 2.7 to spare. On the block, ``signoff run signoff/cascode_bias.toml`` holds
+       rout_08 after extraction at every point, 96.0 MΩ at least (fs_rlow, 125 °C, 3.63 V). The
        fault comes in step 7, and its open item is the row ``nipstack:fault:vcas_copy_width``
        of ``signoff/pending``.
    * - R14

@@ -81,8 +81,8 @@ capacitance, input pole, the V_CAS bound and square-law sizing), held by tests/t
 to the worked example of Cascode circuits, section 2.3, and to a small-signal ngspice deck of
 the same stages (doc/analysis.md).
 
-The rest (the cascode bias generator and its views, and the next release's blocks) is listed in
-`signoff/pending`.
+The block's views (symbol, LEF, Verilog-A model, datasheet), its planted faults and the next
+release's blocks are listed in `signoff/pending`.
 
 The figures of the test cells come from `signoff run signoff/primitives.toml`.
 `doc/primitives.md` gives the run, its commit and every figure, and `doc/stacked_pair.md` and
@@ -98,6 +98,29 @@ hand values beside the simulations.
 | res_array_mismatch: one sigma of 100 (R_4 - R_3) / R_3, 30 samples | ≤ 4.5 % | 2.73 % | tt, 27 °C, 3.3 V |
 | diffpair_n_offset, diffpair_p_offset: one sigma of the input offset, 30 samples | ≤ 3.4 mV, ≤ 7.0 mV | 2.26 mV, 5.08 mV | tt, 27 °C, 3.3 V |
 
+### 3.1 The cascode bias generator
+
+cascode_bias (blocks/cascode_bias/design.py) sinks four 10 uA cascode legs at 3.3 V from a
+beta multiplier on res_xhigh_po, with a self-cascode replica for V_CAS and a start-up circuit.
+It is built from the primitives alone: the legs and the reference stack are one 2-D
+common-centroid MirrorArray, the PMOS mirror another, and the core, the replica, the resistor
+and the start-up are StackedPair, Device and ResArray cells. nipstack/route.py runs their pins
+up on metal 3 to a metal-2 channel above four ringed regions. doc/cascode_bias.md is the design
+note. `signoff run signoff/cascode_bias.toml` gives the rows below after R and C extraction at
+the nine corners, -40, 27 and 125 °C and 2.97, 3.3 and 3.63 V (doc/cascode_bias_figures.md).
+
+| row | limit | worst after extraction | where |
+|---|---|---|---|
+| rout: R_out of each leg at 2.0 V | ≥ 20 MΩ | 274.9 MΩ | fs_rlow, -40 °C, 3.63 V |
+| rout_08 (project's own): R_out of each leg at 0.8 V | ≥ 20 MΩ | 96.0 MΩ | fs_rlow, 125 °C, 3.63 V |
+| compliance | ≤ 2 % | 0.087 % | fs_rhigh, -40 °C, 2.97 V |
+| overhead | ≤ 25 uA | 16.39 uA | ff_rlow, 125 °C, 3.63 V |
+| mismatch_01 to _03: one sigma, 30 samples | ≤ 2 % | 1.15 % (leg 3) | sf_rhigh, -40 °C |
+| startup_1us, startup_1ms | ≤ 50 us | 0.16 us, 0 us | ss_rlow, 125 °C, 2.97 V |
+| area | ≤ 20,000 um² | 8,515 um² | |
+| current (stretch) | 7.5 to 12.5 uA | 6.50 to 16.05 uA, missed | |
+| line (stretch) | ≤ 1 %/V | 4.36 %/V, missed | fs_rhigh, -40 °C |
+
 ## 4. Layout of the repository
 
 The folders and main files are given below.
@@ -108,16 +131,19 @@ The folders and main files are given below.
 | nipstack/analysis.py | hand analysis of the cascode, pure Python |
 | nipstack/kit.py | the largest length and width of each device's model bins, read from the kit |
 | nipstack/tcl.py | the Magic Tcl writer (Cell: box, path, label, port, use); every coordinate on the 5 nm grid |
+| nipstack/route.py | a block's routing: via stacks, the staircase that spreads an array's columns, the metal-2 channel |
 | nipstack/magic.py | runs Magic in batch; a Magic error, a missing tool or a missing output is an error |
 | nipstack/spice.py, nipstack/templates/ | the Jinja2 environment (StrictUndefined) and the SPICE templates |
 | nipstack/primitives/ | one module a primitive, and unit_array.py, the placement and wiring that MirrorArray and DiffPair share |
 | nipstack/checks/guard_rings.py | the ring check of `make check-rings` |
 | blocks/primitives/ | the test cells (design.py) and their benches |
+| blocks/cascode_bias/ | the block: design.py (sizes, circuit, layout), benches/ (and settle.py), studies/ |
 | signoff/ | the configurations, the locked limits (copy of `../shared/lock`) and `pending` |
-| doc/ | design notes (stacked_pair.md, mirror_array.md, diff_pair.md, res_array.md, analysis.md) and the figures of the runs written by doc/figures.py (primitives.md) |
+| doc/ | design notes (stacked_pair.md, mirror_array.md, diff_pair.md, res_array.md, analysis.md, cascode_bias.md), the figures of the runs written by doc/figures.py (primitives.md, cascode_bias_figures.md), the block's plots and layout picture in doc/img/ (doc/cascode_bias_plots.py, doc/layout_picture.py) |
 | doc/design_review.rst | the design-review table, one row a finding with its severity, fix and the test or run that covers it |
 | tests/ | pytest; tests/cases/ (inputs written here), tests/fixtures/ (files from elsewhere), tests/faults/ (planted-fault patches) |
 
 `python -m nipstack build primitives` writes build/primitives/ with each test cell's netlist
-(CELL.spice), its Tcl, the .mag of every cell it uses, and CELL.gds. Nothing under build/ is
+(CELL.spice), its Tcl, the .mag of every cell it uses, and CELL.gds, and `python -m nipstack
+build cascode_bias` writes the block's into build/cascode_bias/. Nothing under build/ is
 committed.

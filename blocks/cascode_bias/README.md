@@ -1,18 +1,42 @@
-# cascode_bias: description of the block (not built yet)
+# cascode_bias: cascode bias generator
 
-The block is specified by the locked table, `signoff/cascode_bias.limits.toml`, and planned in
-`../shared/architecture.md`, section 6. Nothing of it is built yet; its open items are the
-`cascode_bias:` and `nipstack:block:cascode_bias` rows of `signoff/pending`. This page holds the
-rules that the project has added to the plan since, each with the case that brought it.
+The block is specified by the locked table, `signoff/cascode_bias.limits.toml`, and signed off
+by `signoff/cascode_bias.toml`. `blocks/cascode_bias/design.py` holds its sizes, its circuit
+and its layout, and `python -m nipstack build cascode_bias` writes build/cascode_bias/. The
+design note is `doc/cascode_bias.md`. The rows still open are those of `signoff/pending`.
 
-## Rows of the project's own, to be written into signoff/cascode_bias.toml with the block
+## Rows of the project's own
+
+The row below is written into `signoff/cascode_bias.toml` beside the locked ones.
 
 | row | figure | limit | corners and conditions | why |
 |---|---|---|---|---|
-| rout_08 | dc.rout08_mohm: each leg's small-signal R_out at OUTk = 0.8 V, others at 2.0 V, by AC (1 / Re Y at low frequency) | at least 20 MΩ | every corner, temp -40, 27, 125 °C by vdd 2.97, 3.3, 3.63 V, as the locked rout row | second review, case 1 (doc/design_review.rst): a V_CAS set too high leaves the compliance row met, since the mirror device stays saturated; R_out at 0.8 V falls by a factor of 6.5 a unit once V_CAS is 0.4 V high |
+| rout_08 | dc.rout08_mohm: each leg's small-signal R_out at OUTk = 0.8 V, others at 2.0 V, by AC (1 / Re Y at 1 Hz) | at least 20 MΩ | every corner, temp -40, 27, 125 °C by vdd 2.97, 3.3, 3.63 V, as the locked rout row | second review, case 1 (doc/design_review.rst): a V_CAS set too high leaves the compliance row met, since the mirror device stays saturated; R_out at 0.8 V falls by a factor of 6.5 a unit once V_CAS is 0.4 V high |
+
+## Benches
+
+The benches in `benches/` are listed below; the first five serve rows, the others are studies
+run by hand with `signoff sim signoff/cascode_bias.toml NAME --schematic`.
+
+| bench | prints |
+|---|---|
+| dc | rout_mohm, rout08_mohm, compliance_pct, ileg_ua (one a leg), overhead_ua |
+| line | line_pct_per_v, one a leg |
+| mc | mismatch_01_pct to _03_pct, one Monte Carlo sample a run |
+| ramp_1us, ramp_1ms | settle_us and final_ua (one a leg), by settle.py from the legs' waveforms |
+| margins | V_DS - V_DSAT of a leg's devices, V_CAS against its bound, predicted sigma, hand R_out and reference current |
+| ramp_check | ramp_1us with ngspice's own measure of each leg's crossing |
+| iv | leg 0's current against V(OUT0), for the design note's plot |
+
+`studies/no_startup.sh` runs ramp_check on a copy of HEAD without the start-up's kick device.
 
 ## Faults
+
+The faults below are planned and not built yet; each is a row of `signoff/pending`.
 
 | fault | fails | change from the plan |
 |---|---|---|
 | vcas_copy_width | spec:rout_08 | the plan aimed it at spec:compliance, which one unit's run shows it cannot fail (compliance under 0.5 % with V_CAS 1.0 V high, ss_rlow, 125 °C); the compliance row itself stays |
+| short_cascode | spec:rout | as planned |
+| no_startup | spec:startup_1us | as planned; `tests/faults/no_startup.patch` already serves the start-up study |
+| no_guard_ring | the command `make check-rings` | as planned |
