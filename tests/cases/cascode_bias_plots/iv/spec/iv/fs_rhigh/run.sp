@@ -1,0 +1,3 @@
+* run at fs, 3.3 V, 27 C, res high, cap high
+.temp 27
+.end

@@ -1,0 +1,2 @@
+iv: case bench
+.end

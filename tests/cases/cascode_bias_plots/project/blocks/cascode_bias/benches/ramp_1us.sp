@@ -1,0 +1,2 @@
+ramp_1us: case bench
+.end
