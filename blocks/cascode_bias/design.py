@@ -205,12 +205,18 @@ def bridge(cell: Cell, dev: StackedPair, gate: str, x: int, y: int) -> None:
         cell.box("metal1", x + d.x0, y + d.y1 - 300, x + d.x1, y + g.y1)
 
 
-def ringed(name: str, content: Cell, kind: str, net: str) -> Region:
+def ringed(name: str, content: Cell, kind: str, net: str, direct: list[Pin],
+           columns: list[Pin] | None = None, array: MirrorArray | None = None) -> Region:
+    """The content in its ring, an array's first dummies strapped to it, and the ring's riser."""
     ring = GuardRing.around(content, kind, net=net)
     cell = Cell(name)
     cell.use(ring.cell(), 0, 0, name="xring")
     cell.use(content, 0, 0, name="xcontent")
-    return Region(cell, ring)
+    region = Region(cell, ring, list(direct), list(columns or []))
+    if array is not None:
+        rail_straps(cell, ring, array, 0, 0)
+    ring_pin(region)
+    return region
 
 
 def ring_pin(region: Region) -> None:
@@ -266,12 +272,7 @@ def legs_region(c: Circuit) -> Region:
     direct = [Pin(nets["S"], *transform(use, (s.x0 + s.x1) // 2 // 5 * 5, s.y1 - 160)),
               Pin(nets["D"], *transform(use, (d.x0 + d.x1) // 2 // 5 * 5, d.y0 + 160))]
 
-    region = ringed("cascode_bias_nmos_ring", content, "p", "VSS")
-    rail_straps(region.cell, region.ring, array, 0, 0)
-    region.direct += direct
-    region.columns = columns
-    ring_pin(region)
-    return region
+    return ringed("cascode_bias_nmos_ring", content, "p", "VSS", direct, columns, array)
 
 
 def pmos_region(c: Circuit) -> Region:
@@ -287,12 +288,7 @@ def pmos_region(c: Circuit) -> Region:
     content.use(stack_p.cell(), 0, py, name="xpullup")
     direct = device_pins(content, stack_p, nets_of(pullup), 0, py)
 
-    region = ringed("cascode_bias_pmos_ring", content, "n", "VDD")
-    rail_straps(region.cell, region.ring, array, 0, 0)
-    region.direct += direct
-    region.columns = columns
-    ring_pin(region)
-    return region
+    return ringed("cascode_bias_pmos_ring", content, "n", "VDD", direct, columns, array)
 
 
 def core_region(c: Circuit) -> Region:
@@ -309,23 +305,21 @@ def core_region(c: Circuit) -> Region:
         else:
             direct += device_pins(content, dev, nets_of(p), x, 0)
         x += dev.length + DEVICE_GAP
-    region = ringed("cascode_bias_core_ring", content, "p", "VSS")
-    region.direct += direct
-    ring_pin(region)
-    return region
+    return ringed("cascode_bias_core_ring", content, "p", "VSS", direct)
 
 
 def res_region(c: Circuit) -> Region:
     """R in its p ring; A_N strapped up to the ring, the dummies to its sides."""
     p = part(c, "Xres")
     array = p.primitive
-    nets = nets_of(p)
     content = Cell("cascode_bias_res")
     content.use(array.cell(), 0, 0, name="xres")
-    region = ringed("cascode_bias_res_ring", content, "p", "VSS")
-    ring = region.ring
-    X0, _, X1, Y1 = ring.outer
-    inset = ring.m1_inset
+    # A_P rises from its head; the ring's riser keeps clear of that x, where A_N's strap runs
+    x0, y0, x1, y1 = array.terminal("A_P")
+    pin = Pin(nets_of(p)["A_P"], (x0 + x1) // 2, (y0 + y1) // 2)
+    region = ringed("cascode_bias_res_ring", content, "p", "VSS", [pin])
+    X0, _, X1, Y1 = region.ring.outer
+    inset = region.ring.m1_inset
 
     # A_N to the ring's top side, the dummies to its left and right sides
     x0, y0, x1, y1 = array.terminal("A_N")
@@ -336,12 +330,6 @@ def res_region(c: Circuit) -> Region:
             region.cell.box("metal1", X0 + inset, middle, dx1, middle + 200)
         else:
             region.cell.box("metal1", dx0, middle, X1 - inset, middle + 200)
-    x0, y0, x1, y1 = array.terminal("A_P")
-    region.direct.append(Pin(nets["A_P"], (x0 + x1) // 2, (y0 + y1) // 2))
-    # the ring's riser clear of A_N's strap, which shares A_P's x
-    region.direct.append(Pin("VSS", (x0 + x1) // 2, 0))
-    ring_pin(region)
-    del region.direct[-1]
     return region
 
 
