@@ -199,9 +199,11 @@ doc/cascode_bias_figures.md), both at commit 5550105.
 | line (stretch) | ≤ 1 %/V | 4.33 %/V | 4.36 %/V | fs_rhigh, -40 °C | missed |
 
 Extraction moves only startup_1us by more than 10 %, from 0.053 to 0.156 us, 0.3 % of its
-limit. The extracted netlist adds 665 fF of wiring capacitance and 1,514 wiring resistors
-(the run's pex item), and the bias nodes rise later by that charge; no run separated the
-resistance's share from the capacitance's.
+limit. The extracted netlist adds 665 fF of wiring capacitance and 1,514 wiring resistors (the
+run's pex item). The capacitance does it: the same point extracted with capacitance alone
+(`signoff sim signoff/cascode_bias.toml ramp_1us --corner ss_rlow --at temp=125 --at vdd=2.97
+-D parasitics=c`, commit c26a550 with the configuration's parasitics made a variable) settles in
+0.156 us, as with R and C.
 
 The mismatch rows hold with about 0.9 points to spare at the worst of 27 estimates. The hand
 value at the worst point, 1.17 % (section 3.5), lies within the spread of the three legs'
