@@ -348,12 +348,25 @@ The wall time of CI on a clean clone is given below for each machine.
      - 8 cores
      - 132 s
      - 132 s
+   * - Clean clone at commit 2c81c8e (issues 13 to 15: the block's schematic, layout and every
+       row after extraction in ``make check``), empty HOME, 2026-12-25
+     - 8 cores
+     - 225 s, of which 100 s in the block's spec check
+     - 225 s
+   * - Clean clone at commit c26a550, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 501 s, of which 341 s in the block's spec check
+     - 500 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
-With all five primitives, twenty test cells, 97 ngspice runs and one fault, that phase takes
-about 40 s of ``signoff run`` on 8 cores, within the plan's 100 runs. The whole of CI takes two
-minutes on two cores, against its limit of 60.
+With all five primitives, 26 test cells, 97 ngspice runs and one fault, that phase's spec check
+took 54 s on two cores in the run of commit c26a550. The plan budgets about 2,100 core-seconds
+for the block's spec phase (1,080 runs); on the extracted netlist its 1,080 runs took 341 s on
+two cores, about 680 core-seconds, since the benches load the kit through signoff's own header
+and solve with KLU. The block's faults are not built yet and the plan budgets about 700
+core-seconds for them. CI took 8.4 minutes on two cores against its limit of 60, and the plan's
+table puts the whole, faults included, at about 33 minutes.
 A row is added to the table at each issue.
 
 3. Compliance with a V_CAS set too high (R13)

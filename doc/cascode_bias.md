@@ -202,7 +202,7 @@ Extraction moves only startup_1us by more than 10 %, from 0.053 to 0.156 us, 0.3
 limit. The extracted netlist adds 665 fF of wiring capacitance and 1,514 wiring resistors (the
 run's pex item). The capacitance does it: the same point extracted with capacitance alone
 (`signoff sim signoff/cascode_bias.toml ramp_1us --corner ss_rlow --at temp=125 --at vdd=2.97
--D parasitics=c`, commit c26a550 with the configuration's parasitics made a variable) settles in
+-D parasitics=c`, run on the tree of commit fe53940) settles in
 0.156 us, as with R and C.
 
 The mismatch rows hold with about 0.9 points to spare at the worst of 27 estimates. The hand
