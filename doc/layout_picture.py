@@ -8,7 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -88,11 +88,6 @@ def staircase(cell: Cell, pins: list[Pin], floor: int, spread_x0: int) -> list[R
     return risers
 
 
-def staircase_top(count: int, floor: int) -> int:
-    """The highest jog's via2 pad edge of a staircase of count pins."""
-    return floor + (count - 1) * JOG_PITCH + VIA2_PAD // 2
-
-
 def channel(cell: Cell, risers: list[Riser], tracks: list[str], base: int,
             right_edge: dict[str, int] | None = None) -> dict[str, tuple[int, int, int, int]]:
     """Each net's m2 track from base up, TRACK_PITCH apart, and every riser up to it.

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from nipstack import magic
 from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
-from nipstack.route import Pin, Riser, TRACK_PITCH, channel, stack, staircase, staircase_top
+from nipstack.route import Pin, Riser, channel, stack, staircase
 from nipstack.tcl import Cell, _transform as transform
 
 NAME = "cascode_bias"
