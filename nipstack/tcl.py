@@ -269,3 +269,9 @@ def _transform(u: Use, x: int, y: int) -> tuple[int, int]:
     else:  # W
         tx, ty = -y, x
     return u.x + tx, u.y + ty
+
+
+def transform(use: Use, x: int, y: int) -> tuple[int, int]:
+    """A point of a used cell in the coordinates of the cell that uses it."""
+    return _transform(use, x, y)
+

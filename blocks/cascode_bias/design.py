@@ -16,7 +16,7 @@ from pathlib import Path
 from nipstack import magic
 from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
 from nipstack.route import Pin, Riser, channel, stack, staircase
-from nipstack.tcl import Cell, _transform as transform
+from nipstack.tcl import Cell, transform
 
 NAME = "cascode_bias"
 PORTS = ["VDD", "VSS"]
@@ -31,7 +31,7 @@ REPLICA = {"w": 2.2, "l": 5.3, "lc": 1}
 # PMOS mirror: MP1 (core), MP3 (reference stack), MP4 (replica), MP2 (diode); two units each.
 PMOS_UNIT = {"w": 4, "l": 8}
 PMOS_PATTERN = ["D 01R2 D", "D 2R10 D"]
-# Beta multiplier: MN1 one device, MN2 K of them, in weak inversion (W/L = 8 at 2.5 uA).
+# Beta multiplier: MN1 one device, MN2 K of them, in moderate inversion (W/L = 8 at 2.5 uA).
 CORE = {"w": 16, "l": 2}
 K = 4
 RES = {"w": 0.35, "l": 3.1, "pattern": "D A D", "series": 1}
