@@ -357,6 +357,14 @@ The wall time of CI on a clean clone is given below for each machine.
      - 2 cores
      - 501 s, of which 341 s in the block's spec check
      - 500 s
+   * - Clean clone at commit 4167cf4, empty HOME, usual PATH (python3 3.11.7)
+     - 8 cores
+     - 220 s
+     - 220 s
+   * - The same with PATH cut to the system folders, Debian python3 3.13.5
+     - 8 cores
+     - 221 s
+     - 221 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
