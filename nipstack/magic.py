@@ -87,6 +87,16 @@ def run_tcl(tcl_file: Path, workdir: Path, magic: str = "magic", kit: str = KIT)
     return out
 
 
+def fresh_folder(folder: Path) -> Path:
+    """An empty build folder, so that every cell is written fresh: Magic's `load` paints over
+    an old .mag of the same name."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict[str, Path]:
     """Draw cell and its children fresh in outdir; write NAME.mag for each, NAME.gds for the top."""
     outdir = Path(outdir).resolve()

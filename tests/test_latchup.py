@@ -261,3 +261,16 @@ def test_strip_between_n_diffusion_keeps_hvntm_spacing_in_both_orders():
         assert array._strip_room(clear, pitch)[0] == 70
     assert array._strip_room([(0, 0, 0, pitch - 1070), (0, 0, 0, 0)], pitch)[0] == 0
     assert array._strip_room([(0, 0, 0, pitch - 1065), (0, 0, 0, 0)], pitch)[0] == 10
+
+
+def test_ring_ties_reach_every_side_a_strip_needs():
+    from nipstack.primitives import GuardRing
+    rows = MirrorArray(Device("n", w=10, l=5), ["D 0110 D", "D 1001 D", "D 0110 D"], legs=2)
+    columns = MirrorArray(Device("n", w=30, l=4), ["D 0101 1010 D"], legs=2)
+    for array, vertical in ((rows, 0), (columns, 2 * len(columns.rail_columns()))):
+        ring = GuardRing.around(array.cell(), "p", net="VSS")
+        ties = array.ring_ties(ring, 1000, 2000)
+        left = ring.outer[0] + ring.m1_inset
+        assert sum(t[0] == left for t in ties) == len(array.rail_plates())
+        assert len(ties) - len(array.rail_plates()) == vertical
+    assert columns.rail_columns()

@@ -9,7 +9,6 @@ The netlist and the layout are drawn from the same parts.
 """
 from __future__ import annotations
 
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -214,7 +213,8 @@ def ringed(name: str, content: Cell, kind: str, net: str, direct: list[Pin],
     cell.use(content, 0, 0, name="xcontent")
     region = Region(cell, ring, list(direct), list(columns or []))
     if array is not None:
-        rail_straps(cell, ring, array, 0, 0)
+        for tie in array.ring_ties(ring):
+            cell.box("metal1", *tie)
     ring_pin(region)
     return region
 
@@ -236,19 +236,17 @@ def ring_pin(region: Region) -> None:
     raise ValueError(f"no place on the ring of {region.cell.name} for its riser")
 
 
-def rail_straps(cell: Cell, ring: GuardRing, array: MirrorArray, x: int, y: int) -> None:
-    """The first dummy of each row to the ring's left side, as ringed_array does."""
-    rx0 = ring.outer[0] + ring.m1_inset
-    for x0, y0, _, y1 in array.rail_plates():
-        cell.box("metal1", rx0, y + y0, x + x0 + 10, y + y1)
+def array_content(name: str, p: Part) -> tuple[Cell, MirrorArray, list[Pin]]:
+    """A region's content with an array at its origin, and the array's column pins."""
+    content = Cell(name)
+    content.use(p.primitive.cell(), 0, 0, name=p.name.lower())
+    return content, p.primitive, column_pins(content, p.primitive, nets_of(p), 0, 0)
 
 
 def legs_region(c: Circuit) -> Region:
-    legs, replica = part(c, "Xlegs"), part(c, "Xreplica")
-    array, rep = legs.primitive, replica.primitive
-    content = Cell("cascode_bias_nmos")
-    content.use(array.cell(), 0, 0, name="xlegs")
-    columns = column_pins(content, array, nets_of(legs), 0, 0)
+    replica = part(c, "Xreplica")
+    rep = replica.primitive
+    content, array, columns = array_content("cascode_bias_nmos", part(c, "Xlegs"))
 
     # The replica stands turned on end at the array's left, between the rows' rail straps, so
     # that the ring stays within the ring check's 5 um of the array and LU.2's reach of its rows.
@@ -276,11 +274,9 @@ def legs_region(c: Circuit) -> Region:
 
 
 def pmos_region(c: Circuit) -> Region:
-    pmos, pullup = part(c, "Xpmos"), part(c, "Xpullup")
-    array, stack_p = pmos.primitive, pullup.primitive
-    content = Cell("cascode_bias_pmos")
-    content.use(array.cell(), 0, 0, name="xpmos")
-    columns = column_pins(content, array, nets_of(pmos), 0, 0)
+    pullup = part(c, "Xpullup")
+    stack_p = pullup.primitive
+    content, array, columns = array_content("cascode_bias_pmos", part(c, "Xpmos"))
 
     # the pull-up above the array, left of its columns
     _, _, _, top = array.cell().bbox()
@@ -371,10 +367,7 @@ def layout(c: Circuit) -> Cell:
 
 
 def build(out: Path) -> None:
-    out = Path(out)
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
+    out = magic.fresh_folder(out)
     c = circuit()
     (out / f"{NAME}.spice").write_text(c.spice())
     magic.build(layout(c), out, gds=True)

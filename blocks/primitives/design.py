@@ -7,7 +7,6 @@
 """
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 from nipstack import magic
@@ -120,16 +119,9 @@ def ringed_array(cell_name: str, array: UnitArray) -> tuple[Cell, str]:
     top.use(ring.cell(), 0, 0, name="xring")
     top.use(array.cell(), 0, 0, name="xarray")
 
-    # first dummy of each row to the ring
-    rx0 = ring.outer[0] + ring.m1_inset
-    for x0, y0, x1, y1 in array.rail_plates():
-        top.box("metal1", rx0, y0, x0 + 10, y1)
-
-    # strips between columns to the ring's bottom and top
-    _, ry0, _, ry1 = ring.outer
-    for x0, y0, x1, y1 in array.rail_columns():
-        top.box("metal1", x0, ry0 + ring.m1_inset, x1, y0 + 10)
-        top.box("metal1", x0, y1 - 10, x1, ry1 - ring.m1_inset)
+    # first dummy of each row and every strip to the ring
+    for tie in array.ring_ties(ring):
+        top.box("metal1", *tie)
 
     # ports on the right-hand columns, rail on the ring
     ports = [p for p in array.ports if p in array.right_nets]
@@ -254,11 +246,7 @@ def cells() -> dict[str, tuple[Cell, str]]:
 
 
 def build(out: Path) -> None:
-    # every cell written fresh: Magic's load paints over an old .mag
-    out = Path(out)
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
+    out = magic.fresh_folder(out)
     built = cells()
 
     # one drawing a cell name across every test cell

@@ -462,6 +462,17 @@ class UnitArray:
         """Metal 1 of each strip between columns, to tie to the ring's bottom and top sides."""
         return self.strip_plates() if self.strip_axis == "x" else []
 
+    def ring_ties(self, ring: GuardRing, x: int = 0, y: int = 0) -> list[tuple[int, int, int, int]]:
+        """Metal 1 from the ring to the array placed at (x, y): the rail plates to its left
+        side, the strips between columns to its bottom and top."""
+        inset = ring.m1_inset
+        rx0, ry0, _, ry1 = ring.outer
+        out = [(rx0 + inset, y + y0, x + x0 + 10, y + y1) for x0, y0, _, y1 in self.rail_plates()]
+        for x0, y0, x1, y1 in self.rail_columns():
+            out.append((x + x0, ry0 + inset, x + x1, y + y0 + 10))
+            out.append((x + x0, y + y1 - 10, x + x1, ry1 - inset))
+        return out
+
     def _dummy_ties(self, x: int, y: int) -> list[tuple[int, int, int, int]]:
         """m1 that joins every node of a dummy: a strap across its columns at the dummy net's
         track, and each gate head bent onto the nearer column; no piece over 3 um wide (m1.3ab)."""
