@@ -3,72 +3,151 @@ dc: output resistance, compliance, overhead and current of every leg of cascode_
 * dc.sp  R_out at 2.0 and 0.8 V, compliance, overhead, leg currents
 * ------------------------------------------------------------------------------------------------
 * The bench is no signed-off block: its sources are ideal.
-* Each leg k is measured with the other legs held at 2.0 V.  R_out = 1 / Re(Y) at 1 Hz with 1 V
-* of AC on OUTk alone (design-review row R12); compliance is the largest |I(V) - I(2.0 V)| as
-* OUTk moves from 0.8 to 2.0 V, in % of I(2.0 V).  Every leg sinks from its own source,
-* so the supply current is the overhead.
+* One transient from the unpowered state sets every state that is measured.  The supply ramps
+* from 0 V in 1 us and the legs stand at 2.0 V until 20 us (overhead and leg currents).  Then each
+* leg k in turn falls to 0.8 V, holds for 20 us (its state for R_out at 0.8 V) and ramps back to
+* 2.0 V in 1 ms, while the other legs stay at 2.0 V; compliance is the largest |I(V) - I(2.0 V)|
+* over that ramp in % of I(2.0 V).  A 1 pF output draws 1.2 nA on the ramp, 0.01 % of a leg.
+* R_out = 1 / Re(Y) at 1 Hz with 1 V of AC on OUTk alone (design-review row R12).  Its operating
+* point is the transient's state, held through a 1 ohm pin on every labelled net but vbn: an
+* operating point solved afresh from nodesets can land on a state that no powered block reaches.
+* With vbp and vcas held, the reference stack's current and so vbn follow, and vbn stays free
+* because a pin there grounds a 5 pS path from the outputs and reads R_out 0.8 % high.  Each pin
+* is open (1 Tohm) during the transient.  guard.py checks that the pins carry almost nothing,
+* that vbn lands where the run left it (shift_mv) and every net of the run, and prints the
+* figures from measured.txt.
 .param vhold = 2.0
-.csparam vhold = 2.0
-.csparam vlow = 0.8
+.param vlow = 0.8
+.param settle = 20u
+.param hold = 20u
+.param ramp = 1m
+.param period = {1u + hold + ramp + settle}
+.param t0 = {settle}
+.param t1 = {settle + period}
+.param t2 = {settle + 2 * period}
+.param t3 = {settle + 3 * period}
+.param stop = {settle + 4 * period}
+.csparam vhold = {vhold}
+.csparam vlow = {vlow}
+.csparam settle = {settle}
+.csparam hold = {hold}
+.csparam ramp = {ramp}
+.csparam period = {period}
+.csparam stop = {stop}
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
-VDD VDD 0 {vdd}
+VDD VDD 0 DC {vdd} PWL(0 0 1u {vdd})
 VSS VSS 0 0
-VOUT0 OUT0 0 DC {vhold} AC 0
-VOUT1 OUT1 0 DC {vhold} AC 0
-VOUT2 OUT2 0 DC {vhold} AC 0
-VOUT3 OUT3 0 DC {vhold} AC 0
-.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0 v(Xdut.vr)=0.05
-.control
-op
-let overhead = -i(VDD) * 1e6
-echo "overhead_ua = $&overhead"
-let ileg = vector(4)
-let ileg[0] = -i(VOUT0) * 1e6
-let ileg[1] = -i(VOUT1) * 1e6
-let ileg[2] = -i(VOUT2) * 1e6
-let ileg[3] = -i(VOUT3) * 1e6
-foreach k 0 1 2 3
-  let value = ileg[$k]
-  echo "ileg_ua = $&value"
-end
-echo "vbn_v = $&v(Xdut.vbn)"
-echo "vcas_v = $&v(Xdut.vcas)"
-echo "vbp_v = $&v(Xdut.vbp)"
-echo "vst_v = $&v(Xdut.vst)"
+VOUT0 OUT0 0 DC {vhold} AC 0 PWL(0 {vhold} {t0} {vhold} {t0 + 1u} {vlow} {t0 + 1u + hold} {vlow} {t0 + 1u + hold + ramp} {vhold})
+VOUT1 OUT1 0 DC {vhold} AC 0 PWL(0 {vhold} {t1} {vhold} {t1 + 1u} {vlow} {t1 + 1u + hold} {vlow} {t1 + 1u + hold + ramp} {vhold})
+VOUT2 OUT2 0 DC {vhold} AC 0 PWL(0 {vhold} {t2} {vhold} {t2 + 1u} {vlow} {t2 + 1u + hold} {vlow} {t2 + 1u + hold + ramp} {vhold})
+VOUT3 OUT3 0 DC {vhold} AC 0 PWL(0 {vhold} {t3} {vhold} {t3 + 1u} {vlow} {t3 + 1u + hold} {vlow} {t3 + 1u + hold + ramp} {vhold})
 
-* R_out of each leg at 2.0 V
+* pins, open until the AC analyses
+Vpin_vcas pin_vcas 0 0
+Rpin_vcas Xdut.vcas pin_vcas 1e12
+Vpin_vbp pin_vbp 0 0
+Rpin_vbp Xdut.vbp pin_vbp 1e12
+Vpin_vbr pin_vbr 0 0
+Rpin_vbr Xdut.vbr pin_vbr 1e12
+Vpin_vr pin_vr 0 0
+Rpin_vr Xdut.vr pin_vr 1e12
+Vpin_vst pin_vst 0 0
+Rpin_vst Xdut.vst pin_vst 1e12
+
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u $&stop 0 10u
+let vdd = v(VDD)
+let vbn = v(Xdut.vbn)
+let vcas = v(Xdut.vcas)
+let vbp = v(Xdut.vbp)
+let vbr = v(Xdut.vbr)
+let vr = v(Xdut.vr)
+let vst = v(Xdut.vst)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let supply = -i(VDD)
+meas tran overhead_a find supply at=$&settle
+let overhead = overhead_a * 1e6
+echo "overhead_ua = $&overhead" > measured.txt
+
+* leg currents and the nets with every leg at 2.0 V
+foreach k 0 1 2 3
+  let current = -i(VOUT$k)
+  meas tran ileg_a find current at=$&settle
+  let ileg = ileg_a * 1e6
+  echo "ileg_ua = $&ileg" >> measured.txt
+  echo "leg_ua = $&ileg" >> measured.txt
+end
+foreach net vbn vcas vbp vbr vr vst
+  meas tran at2_$net find $net at=$&settle
+end
+
+* each leg's compliance ramp, and the nets at the end of its hold at 0.8 V
+foreach k 0 1 2 3
+  let start = settle + $k * period + 1u + hold
+  let finish = start + ramp
+  let current = -i(VOUT$k)
+  meas tran ref find current at=$&finish
+  meas tran most max current from=$&start to=$&finish
+  meas tran least min current from=$&start to=$&finish
+  let worst = 100 * (most - ref) / ref
+  let other = 100 * (ref - least) / ref
+  if other > worst
+    let worst = other
+  end
+  echo "compliance_pct = $&worst" >> measured.txt
+  meas tran low_a find current at=$&start
+  let low = low_a * 1e6
+  echo "leg_ua = $&low" >> measured.txt
+  foreach net vbn vcas vbp vbr vr vst
+    meas tran at08_$net$k find $net at=$&start
+  end
+end
+
+* R_out at 2.0 V from the held state
+foreach net vcas vbp vbr vr vst
+  let value = tran1.at2_$net
+  alter Vpin_$net dc = $&value
+  alter Rpin_$net = 1
+end
+op
+foreach net vcas vbp vbr vr vst
+  let pin = i(Vpin_$net) * 1e6
+  echo "pin_ua = $&pin" >> measured.txt
+end
+let shift = 1000 * (v(Xdut.vbn) - tran1.at2_vbn)
+echo "shift_mv = $&shift" >> measured.txt
 foreach k 0 1 2 3
   alter VOUT$k acmag = 1
   ac lin 1 1 1
   let rout = 1 / real(-i(VOUT$k)) / 1e6
-  echo "rout_mohm = $&rout"
+  echo "rout_mohm = $&rout" >> measured.txt
   alter VOUT$k acmag = 0
 end
 
-* R_out of each leg at 0.8 V, the project's row rout_08
+* R_out at 0.8 V, the project's row rout_08, from each leg's held state
 foreach k 0 1 2 3
   alter VOUT$k dc = $&vlow
-  alter VOUT$k acmag = 1
+  foreach net vcas vbp vbr vr vst
+    let value = tran1.at08_$net$k
+    alter Vpin_$net dc = $&value
+  end
   op
+  foreach net vcas vbp vbr vr vst
+    let pin = i(Vpin_$net) * 1e6
+    echo "pin_ua = $&pin" >> measured.txt
+  end
+  let shift = 1000 * (v(Xdut.vbn) - tran1.at08_vbn$k)
+  echo "shift_mv = $&shift" >> measured.txt
+  alter VOUT$k acmag = 1
   ac lin 1 1 1
   let rout = 1 / real(-i(VOUT$k)) / 1e6
-  echo "rout08_mohm = $&rout"
+  echo "rout08_mohm = $&rout" >> measured.txt
   alter VOUT$k acmag = 0
   alter VOUT$k dc = $&vhold
-end
-
-* compliance of each leg: OUTk ramps from 0.8 to 2.0 V in 1 ms, so slowly that a 1 pF output
-* draws 1.2 nA (0.01 % of a leg); a transient steps from each solution to the next, where a DC
-* sweep of the extracted netlist could fall back to stepping from zero and land on a false point
-foreach k 0 1 2 3
-  alter VOUT$k pwl = [ 0 $&vlow 1m $&vhold ]
-  tran 10u 1m 0 10u
-  let current = -i(VOUT$k)
-  let last = length(current) - 1
-  let ref = current[last]
-  let worst = 100 * vecmax(abs(current - ref)) / ref
-  echo "compliance_pct = $&worst"
-  alter VOUT$k pwl = [ 0 $&vhold 1m $&vhold ]
 end
 .endc
 .end

@@ -4,29 +4,53 @@ line: line sensitivity of every leg of cascode_bias
 * ------------------------------------------------------------------------------------------------
 * The bench is no signed-off block: its sources are ideal.  Legs at 2.0 V.
 * line = |I(1.1 vdd) - I(0.9 vdd)| / (I(vdd) 0.2 vdd), in %/V.
-* The supply ramps from 0.9 to 1.1 vdd in 2 ms from the operating point at 0.9 vdd, and the legs
-* are read at 0, 1 and 2 ms; a transient steps from each solution to the next, where separate
-* operating points of the extracted netlist once landed on a false state (ff_rhigh, -40 C).
-* The bias nodes' few pF draw about 1 nA at 0.33 V/ms, under 0.05 % of a leg.
+* The supply ramps from 0 V to 0.9 vdd in 1 us, holds for 20 us, then ramps on to 1.1 vdd in
+* 2 ms, and the legs are read at the start, middle and end of that ramp.  A transient from the
+* unpowered state reaches the state of a powered block, where separate operating points of the
+* extracted netlist once landed on a false state (ff_rhigh, -40 C).  The bias nodes' few pF draw
+* about 1 nA at 0.33 V/ms, under 0.05 % of a leg.  guard.py checks the legs and every net of
+* the run, and prints the figures from measured.txt.
 .param vhold = 2.0
 .csparam supply = {vdd}
+.csparam low_at = 21u
+.csparam middle_at = 1.021m
+.csparam high_at = 2.021m
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
-VDD VDD 0 PWL(0 {0.9 * vdd} 2m {1.1 * vdd})
+VDD VDD 0 PWL(0 0 1u {0.9 * vdd} 21u {0.9 * vdd} 2.021m {1.1 * vdd})
 VSS VSS 0 0
 VOUT0 OUT0 0 {vhold}
 VOUT1 OUT1 0 {vhold}
 VOUT2 OUT2 0 {vhold}
 VOUT3 OUT3 0 {vhold}
-.nodeset v(Xdut.vbp)={0.9 * vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0 v(Xdut.vr)=0.05
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.option method=gear
 .control
-tran 20u 2m 0 20u
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 2.021m 0 20u
+let vdd = v(VDD)
+let vbn = v(Xdut.vbn)
+let vcas = v(Xdut.vcas)
+let vbp = v(Xdut.vbp)
+let vbr = v(Xdut.vbr)
+let vr = v(Xdut.vr)
+let vst = v(Xdut.vst)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let last = length(time) - 1
+echo "supply_v = $&supply" > measured.txt
 foreach k 0 1 2 3
   let current = -i(VOUT$k)
-  meas tran low find current at=0
-  meas tran middle find current at=1m
-  meas tran high find current at=2m
+  meas tran low find current at=$&low_at
+  meas tran middle find current at=$&middle_at
+  let high = current[last]
   let line = 100 * abs(high - low) / (middle * 0.2 * supply)
-  echo "line_pct_per_v = $&line"
+  echo "line_pct_per_v = $&line" >> measured.txt
+  let low_ua = low * 1e6
+  let middle_ua = middle * 1e6
+  let high_ua = high * 1e6
+  echo "leg_ua = $&low_ua" >> measured.txt
+  echo "leg_ua = $&middle_ua" >> measured.txt
+  echo "leg_ua = $&high_ua" >> measured.txt
 end
 .endc
 .end

@@ -6,6 +6,9 @@ margins: saturation margins, V_CAS bound, predicted mismatch and hand values of 
 * devices' operating points by their schematic names.  Leg 0's first unit stands for every unit.
 * Margins are V_DS - V_DSAT of the mirror device (M1) and the cascode (M2) with OUT0 at 2.0 V and
 * at 0.8 V, the other legs at 2.0 V.  The V_CAS bound is analysis.vcas_min = V_th2 + V_ov1 + V_ov2.
+* Each state is one a powered block reaches: the supply ramps from 0 V, the legs stand at 2.0 V until
+* 20 us and leg 0 then falls to 0.8 V until 41 us.  Each operating point holds the run's state
+* through 1 ohm pins, as in the dc bench, and guard.py prints the figures from measured.txt.
 * sigma_pred = sqrt(2) (g_m/I_D) A_VT / sqrt(W L) of one leg, A_VT = 8.2 mV um, W L = 4 x 13.2 x 5.3.
 * startup_static is the pull-up's current once the reference runs, the start-up's whole draw.
 * Hand R_out of a leg: g_m2 r_o2 r_o1 of one unit over the four units in parallel, and with
@@ -14,12 +17,13 @@ margins: saturation margins, V_CAS bound, predicted mismatch and hand values of 
 * (K' (W/L)_1 R^2), K' = mu C_ox from the slope of sqrt(I_D) of a copy of MN1 (XK) at V_GS 1.8 to
 * 2.2 V, and against the weak-inversion form n U_T ln(K) / R with n = 1 / (U_T g_m/I_D of MN1).
 .param vhold = 2.0
-.csparam vlow = 0.8
+.param vlow = 0.8
+.csparam vlow = {vlow}
 .csparam vhold = 2.0
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
-VDD VDD 0 {vdd}
+VDD VDD 0 DC {vdd} PWL(0 0 1u {vdd})
 VSS VSS 0 0
-VOUT0 OUT0 0 DC {vhold} AC 1
+VOUT0 OUT0 0 DC {vhold} AC 1 PWL(0 {vhold} 20u {vhold} 21u {vlow})
 VOUT1 OUT1 0 {vhold}
 VOUT2 OUT2 0 {vhold}
 VOUT3 OUT3 0 {vhold}
@@ -27,9 +31,59 @@ XK KD KG 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2
 VKD KD 0 3.3
 VKG KG 0 1.8
 BTEMP TEMP 0 V = temper
-.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0 v(Xdut.vr)=0.05
+
+* pins, open until the operating points
+Vpin_vcas pin_vcas 0 0
+Rpin_vcas Xdut.vcas pin_vcas 1e12
+Vpin_vbp pin_vbp 0 0
+Rpin_vbp Xdut.vbp pin_vbp 1e12
+Vpin_vbr pin_vbr 0 0
+Rpin_vbr Xdut.vbr pin_vbr 1e12
+Vpin_vr pin_vr 0 0
+Rpin_vr Xdut.vr pin_vr 1e12
+Vpin_vst pin_vst 0 0
+Rpin_vst Xdut.vst pin_vst 1e12
+
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.option method=gear
 .control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 41u 0 0.1u
+let vdd = v(VDD)
+let vbn = v(Xdut.vbn)
+let vcas = v(Xdut.vcas)
+let vbp = v(Xdut.vbp)
+let vbr = v(Xdut.vbr)
+let vr = v(Xdut.vr)
+let vst = v(Xdut.vst)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let last = length(time) - 1
+foreach net vbn vcas vbp vbr vr vst
+  meas tran at2_$net find $net at=20u
+  let trace = $net
+  let at08_$net = trace[last]
+end
+let current = -i(VOUT0)
+meas tran leg_a find current at=20u
+let leg = leg_a * 1e6
+echo "leg_ua = $&leg" > measured.txt
+let leg = current[last] * 1e6
+echo "leg_ua = $&leg" >> measured.txt
+
+* the run's state with every leg at 2.0 V, held
+foreach net vcas vbp vbr vr vst
+  let value = tran1.at2_$net
+  alter Vpin_$net dc = $&value
+  alter Rpin_$net = 1
+end
 op
+foreach net vcas vbp vbr vr vst
+  let pin = i(Vpin_$net) * 1e6
+  echo "pin_ua = $&pin" >> measured.txt
+end
+let shift = 1000 * (v(Xdut.vbn) - tran1.at2_vbn)
+echo "shift_mv = $&shift" >> measured.txt
 let m1vds = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds]
 let m1sat = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let m1vgs = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vgs]
@@ -54,24 +108,24 @@ let m2gmb = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
 let rout_hand = m2gm / m2gds / m1gds / 4 / 1e6
 let rout_hand_body = (m2gm + m2gmb) / m2gds / m1gds / 4 / 1e6
 let unit_ua = m1id * 1e6
-echo "unit_ua = $&unit_ua"
-echo "mirror_vds_v = $&m1vds"
-echo "mirror_vdsat_v = $&m1sat"
-echo "mirror_margin_v = $&mirror_margin"
-echo "cascode_vdsat_v = $&m2sat"
-echo "cascode_margin_v = $&cascode_margin"
-echo "gm_over_id = $&gmid"
-echo "sigma_pred_pct = $&sigma_pred"
+echo "unit_ua = $&unit_ua" >> measured.txt
+echo "mirror_vds_v = $&m1vds" >> measured.txt
+echo "mirror_vdsat_v = $&m1sat" >> measured.txt
+echo "mirror_margin_v = $&mirror_margin" >> measured.txt
+echo "cascode_vdsat_v = $&m2sat" >> measured.txt
+echo "cascode_margin_v = $&cascode_margin" >> measured.txt
+echo "gm_over_id = $&gmid" >> measured.txt
+echo "sigma_pred_pct = $&sigma_pred" >> measured.txt
 let startup_static = @m.xdut.xpullup.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
-echo "startup_static_ua = $&startup_static"
-echo "vcas_v = $&vcas"
-echo "vcas_min_v = $&vcas_min"
-echo "vcas_over_bound_v = $&vcas_over_bound"
-echo "rout_hand_mohm = $&rout_hand"
-echo "rout_hand_body_mohm = $&rout_hand_body"
+echo "startup_static_ua = $&startup_static" >> measured.txt
+echo "vcas_v = $&vcas" >> measured.txt
+echo "vcas_min_v = $&vcas_min" >> measured.txt
+echo "vcas_over_bound_v = $&vcas_over_bound" >> measured.txt
+echo "rout_hand_mohm = $&rout_hand" >> measured.txt
+echo "rout_hand_body_mohm = $&rout_hand_body" >> measured.txt
 ac lin 1 1 1
 let rout = 1 / real(-i(VOUT0)) / 1e6
-echo "rout_ac_mohm = $&rout"
+echo "rout_ac_mohm = $&rout" >> measured.txt
 
 * reference current and its two hand forms
 op
@@ -105,27 +159,33 @@ let square_ua = iref_square * 1e6
 let weak_ua = iref_weak * 1e6
 let square_ratio = iref_square / iref
 let weak_ratio = iref_weak / iref
-echo "iref_ua = $&iref_ua"
-echo "i_mn2_ua = $&i2_ua"
-echo "r_kohm = $&r_kohm"
-echo "kprime_ua_per_v2 = $&kprime_ua"
-echo "slope_factor_n = $&slope"
-echo "iref_square_law_ua = $&square_ua"
-echo "iref_weak_inversion_ua = $&weak_ua"
-echo "square_over_sim = $&square_ratio"
-echo "weak_over_sim = $&weak_ratio"
+echo "iref_ua = $&iref_ua" >> measured.txt
+echo "i_mn2_ua = $&i2_ua" >> measured.txt
+echo "r_kohm = $&r_kohm" >> measured.txt
+echo "kprime_ua_per_v2 = $&kprime_ua" >> measured.txt
+echo "slope_factor_n = $&slope" >> measured.txt
+echo "iref_square_law_ua = $&square_ua" >> measured.txt
+echo "iref_weak_inversion_ua = $&weak_ua" >> measured.txt
+echo "square_over_sim = $&square_ratio" >> measured.txt
+echo "weak_over_sim = $&weak_ratio" >> measured.txt
 alter VKG dc = 1.8
 
-* leg 0 at 0.8 V
+* leg 0 at 0.8 V, the run's state at its end, held
 alter VOUT0 dc = $&vlow
+foreach net vcas vbp vbr vr vst
+  let value = tran1.at08_$net
+  alter Vpin_$net dc = $&value
+end
 op
+let shift = 1000 * (v(Xdut.vbn) - tran1.at08_vbn)
+echo "shift_mv = $&shift" >> measured.txt
 let m1vds = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds]
 let m1sat = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let m2vds = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]
 let m2sat = @m.xdut.xlegs.xout0_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let mirror_margin = m1vds - m1sat
 let cascode_margin = m2vds - m2sat
-echo "mirror_margin08_v = $&mirror_margin"
-echo "cascode_margin08_v = $&cascode_margin"
+echo "mirror_margin08_v = $&mirror_margin" >> measured.txt
+echo "cascode_margin08_v = $&cascode_margin" >> measured.txt
 .endc
 .end

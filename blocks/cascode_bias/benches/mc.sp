@@ -3,28 +3,52 @@ mc: leg-to-leg mismatch of cascode_bias, one Monte Carlo sample a run
 * mc.sp  leg currents against leg 0, legs at 2.0 V
 * ------------------------------------------------------------------------------------------------
 * The bench is no signed-off block: its sources are ideal.
+* The sample's state is the end of a supply ramp from 0 V: the supply rises in 1 us and the legs
+* are read at the end of the run, 20 us later.  An operating point solved afresh from nodesets landed on states that no
+* powered block reaches (3 of 810 samples).  drift_pct is each leg's change over the last 5 us;
+* guard.py checks it, the legs and every net of the run, and prints the figures from measured.txt.
 .param vhold = 2.0
+.csparam before = 16u
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
-VDD VDD 0 {vdd}
+VDD VDD 0 PWL(0 0 1u {vdd})
 VSS VSS 0 0
 VOUT0 OUT0 0 {vhold}
 VOUT1 OUT1 0 {vhold}
 VOUT2 OUT2 0 {vhold}
 VOUT3 OUT3 0 {vhold}
-.nodeset v(Xdut.vbp)={vdd - 1.3} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.2 v(Xdut.vbr)=0.7 v(Xdut.vst)=0 v(Xdut.vr)=0.05
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.option method=gear
 .control
-op
-let i0 = -i(VOUT0)
-let i1 = -i(VOUT1)
-let i2 = -i(VOUT2)
-let i3 = -i(VOUT3)
-let i0_ua = i0 * 1e6
-let mismatch_01 = 100 * (i1 - i0) / i0
-let mismatch_02 = 100 * (i2 - i0) / i0
-let mismatch_03 = 100 * (i3 - i0) / i0
-echo "i0_ua = $&i0_ua"
-echo "mismatch_01_pct = $&mismatch_01"
-echo "mismatch_02_pct = $&mismatch_02"
-echo "mismatch_03_pct = $&mismatch_03"
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 21u 0 0.1u
+let vdd = v(VDD)
+let vbn = v(Xdut.vbn)
+let vcas = v(Xdut.vcas)
+let vbp = v(Xdut.vbp)
+let vbr = v(Xdut.vbr)
+let vr = v(Xdut.vr)
+let vst = v(Xdut.vst)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let last = length(time) - 1
+foreach k 0 1 2 3
+  let current = -i(VOUT$k)
+  let leg$k = current[last]
+  meas tran early$k find current at=$&before
+end
+let i0_ua = leg0 * 1e6
+let mismatch_01 = 100 * (leg1 - leg0) / leg0
+let mismatch_02 = 100 * (leg2 - leg0) / leg0
+let mismatch_03 = 100 * (leg3 - leg0) / leg0
+echo "i0_ua = $&i0_ua" > measured.txt
+echo "mismatch_01_pct = $&mismatch_01" >> measured.txt
+echo "mismatch_02_pct = $&mismatch_02" >> measured.txt
+echo "mismatch_03_pct = $&mismatch_03" >> measured.txt
+foreach k 0 1 2 3
+  let leg = leg$k * 1e6
+  let drift = 100 * (leg$k - early$k) / leg$k
+  echo "leg_ua = $&leg" >> measured.txt
+  echo "drift_pct = $&drift" >> measured.txt
+end
 .endc
 .end

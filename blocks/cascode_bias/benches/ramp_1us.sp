@@ -4,10 +4,12 @@ ramp_1us: start-up of cascode_bias after a 1us supply ramp from 0 V
 * ------------------------------------------------------------------------------------------------
 * The bench is no signed-off block: its sources are ideal.  Legs at 2.0 V.
 * At t = 0 the bias nodes are held at 0 V by .ic (no uic, so the extracted net pieces follow).
-* The run lasts 200 us past the ramp's end; settle.py reads legs.dat and prints settle_us.
+* The run lasts 200 us past the ramp's end; settle.py reads legs.dat and prints settle_us once
+* guard.py has found every net of the run within its bounds (nets.dat).  A dead reference is a
+* real state, so the legs have no lower bound here.
 * Gear integration and a bounded step: with trapezoidal steps the kit's res_xhigh_po body, whose
 * voltage coefficient turns its resistance negative past about 50 V across it, was driven to a
-* false state at 19 kV in one run (ff_rhigh, 27 C, 2.97 V; doc/cascode_bias.md, section 5).
+* false state at 19 kV in one run (ff_rhigh, 27 C, 2.97 V; doc/cascode_bias.md, section 6.1).
 .param vhold = 2.0
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
 VDD VDD 0 PWL(0 0 1u {vdd})
@@ -16,7 +18,7 @@ VOUT0 OUT0 0 {vhold}
 VOUT1 OUT1 0 {vhold}
 VOUT2 OUT2 0 {vhold}
 VOUT3 OUT3 0 {vhold}
-.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
 .option method=gear
 .control
 set wr_singlescale
@@ -27,5 +29,13 @@ let leg1 = -i(VOUT1)
 let leg2 = -i(VOUT2)
 let leg3 = -i(VOUT3)
 wrdata legs.dat leg0 leg1 leg2 leg3
+let vdd = v(VDD)
+let vbn = v(Xdut.vbn)
+let vcas = v(Xdut.vcas)
+let vbp = v(Xdut.vbp)
+let vbr = v(Xdut.vbr)
+let vr = v(Xdut.vr)
+let vst = v(Xdut.vst)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst
 .endc
 .end

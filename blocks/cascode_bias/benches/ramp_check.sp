@@ -9,7 +9,7 @@ ramp_check: settle_us of the 1 us ramp beside ngspice's own measure of the same 
 * Study bench, no row; a leg with no rise after t = 0 voids this run only.
 * Gear integration and a bounded step: with trapezoidal steps the kit's res_xhigh_po body, whose
 * voltage coefficient turns its resistance negative past about 50 V across it, was driven to a
-* false state at 19 kV in one run (ff_rhigh, 27 C, 2.97 V; doc/cascode_bias.md, section 5).
+* false state at 19 kV in one run (ff_rhigh, 27 C, 2.97 V; doc/cascode_bias.md, section 6.1).
 .param vhold = 2.0
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
 VDD VDD 0 PWL(0 0 1u {vdd})
@@ -18,7 +18,7 @@ VOUT0 OUT0 0 {vhold}
 VOUT1 OUT1 0 {vhold}
 VOUT2 OUT2 0 {vhold}
 VOUT3 OUT3 0 {vhold}
-.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
 .option method=gear
 .control
 set wr_singlescale
@@ -29,6 +29,14 @@ let leg1 = -i(VOUT1)
 let leg2 = -i(VOUT2)
 let leg3 = -i(VOUT3)
 wrdata legs.dat leg0 leg1 leg2 leg3
+let vdd = v(VDD)
+let vbn = v(Xdut.vbn)
+let vcas = v(Xdut.vcas)
+let vbp = v(Xdut.vbp)
+let vbr = v(Xdut.vbr)
+let vr = v(Xdut.vr)
+let vst = v(Xdut.vst)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst
 let worst = 0
 foreach k 0 1 2 3
   meas tran final$k find leg$k at=201u

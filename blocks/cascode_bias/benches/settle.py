@@ -9,23 +9,24 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
-import re
 import sys
 from pathlib import Path
+
+# the shared reader sits beside this script, also when a test or the plots load it by path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wrdata  # noqa: E402
 
 LEGS       = 4
 FRACTION   = 0.9      # of the final current
 DEAD       = 2e-6     # A, a leg under this at the end has not started
 RUN_AFTER  = 200e-6   # s, least run past the ramp's end
-NUMBER     = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # Printed times carry nine digits and subtract inexactly in binary (1.2 ms less 1 ms
 # is under 200 us), so the run's length is compared within this share of the run.
 TIME_TOLERANCE = 1e-8
 
 
-class SettleError(Exception):
+class SettleError(wrdata.DataError):
     pass
 
 
@@ -34,47 +35,17 @@ class SettleError(Exception):
 # ---------------------------------------------------------------------------
 def read_wrdata(path: Path, legs: int = LEGS):
     """Times and one current list per leg from a single-scale wrdata file with names."""
-    if not path.is_file():
-        raise SettleError(f"no file {path}")
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SettleError(f"{path} cannot be read: {error}") from None
-    if not lines:
-        raise SettleError(f"{path} is empty")
-
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise SettleError(f"{path}:1: no header starting with 'time' "
-                          "(the deck must set wr_vecnames)")
-    if "time" in header[1:]:
-        raise SettleError(f"{path}:1: time is repeated (the deck must set wr_singlescale)")
-    if len(header) != legs + 1:
-        raise SettleError(f"{path}:1: {len(header) - 1} currents where {legs} legs are expected")
-
-    times, currents = [], [[] for _ in range(legs)]
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            raise SettleError(f"{path}:{number}: blank line")
-        if len(fields) != legs + 1:
-            raise SettleError(f"{path}:{number}: {len(fields)} columns, {legs + 1} expected")
-        if not all(NUMBER.fullmatch(field) for field in fields):
-            if any(field.lstrip("+-").lower() in ("nan", "inf") for field in fields):
-                raise SettleError(f"{path}:{number}: not finite in '{line.strip()}'")
-            raise SettleError(f"{path}:{number}: not a number in '{line.strip()}'")
-        values = [float(field) for field in fields]
-        if not all(math.isfinite(value) for value in values):
-            raise SettleError(f"{path}:{number}: not finite in '{line.strip()}'")
-        if times and values[0] <= times[-1]:
-            raise SettleError(f"{path}:{number}: time {values[0]:g} does not increase")
-        times.append(values[0])
-        for leg, value in enumerate(values[1:]):
-            currents[leg].append(value)
-
+        columns = wrdata.read(path)
+    except wrdata.DataError as error:
+        raise SettleError(str(error)) from None
+    names = list(columns)
+    if len(names) != legs + 1:
+        raise SettleError(f"{path}:1: {len(names) - 1} currents where {legs} legs are expected")
+    times = columns["time"]
     if len(times) < 2:
         raise SettleError(f"{path}: fewer than two time points")
-    return times, currents
+    return times, [columns[name] for name in names[1:]]
 
 
 # ---------------------------------------------------------------------------
@@ -134,9 +105,7 @@ def main(argv=None):
     parser.add_argument("file", metavar="FILE")
     arguments = parser.parse_args(argv)
 
-    path = Path(arguments.file)
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    path = wrdata.resolve(arguments.file)
 
     try:
         if arguments.legs < 1:

@@ -1,0 +1,247 @@
+# ---------------------------------------------------------------------------
+# test_guard.py  state check of the cascode_bias benches
+# ---------------------------------------------------------------------------
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "blocks" / "cascode_bias" / "benches" / "guard.py"
+
+spec = importlib.util.spec_from_file_location("guard", SCRIPT)
+guard = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(guard)
+
+VDD = 3.3
+TYPICAL = {"vbn": 0.92, "vcas": 1.2, "vbp": 1.92, "vbr": 0.83, "vr": 0.056, "vst": 0.006}
+LEGS_OK = ["leg_ua = 9.87"] * 4
+
+
+# ---------------------------------------------------------------------------
+# case writers
+# ---------------------------------------------------------------------------
+def write_nets(folder: Path, points: list[dict], scale: str = "time") -> Path:
+    """A wrdata table of vdd and the nets, one row a point, each point over TYPICAL."""
+    names = ["vdd", *guard.NETS]
+    lines = ["  ".join([scale, *names])]
+    for index, point in enumerate(points):
+        row = {"vdd": VDD, **TYPICAL, **point}
+        lines.append("  ".join(f"{value:.10e}" for value in [index * 1e-6, *(row[n] for n in names)]))
+    path = folder / "nets.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_measured(folder: Path, lines: list[str]) -> Path:
+    path = folder / "measured.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(capsys, *argv):
+    code = guard.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def judge(tmp_path, capsys, points, measured=LEGS_OK, legs=True):
+    nets = write_nets(tmp_path, [{}] + points + [{}])
+    lines = write_measured(tmp_path, list(measured) + ["rout_mohm = 400.2"])
+    flags = ["--legs"] if legs else []
+    return run(capsys, *flags, nets, lines)
+
+
+# ---------------------------------------------------------------------------
+# nets against the rails and vr
+# ---------------------------------------------------------------------------
+# vr has its own bound at 1 V, far below the upper rail
+RAIL_CASES = [(net, volts, passes) for net in guard.NETS
+              for volts, passes in [(-0.29, True), (-0.31, False), (VDD + 0.29, True),
+                                    (VDD + 0.31, False)]
+              if net != "vr" or volts < 0]
+
+
+@pytest.mark.parametrize("net, volts, passes", RAIL_CASES)
+def test_net_against_the_rails(tmp_path, capsys, net, volts, passes):
+    code, out, err = judge(tmp_path, capsys, [{net: volts}])
+    assert (code == 0) is passes
+    assert ("rout_mohm = 400.2" in out) is passes
+    if not passes:
+        assert net in err and out == ""
+
+
+def test_rail_follows_the_supply_at_each_point(tmp_path, capsys):
+    # 1.2 V passes with the supply at 1.0 V, but not with it at 0.8 V
+    code, _, _ = judge(tmp_path, capsys, [{"vdd": 1.0, "vbp": 1.2}])
+    assert code == 0
+    code, _, err = judge(tmp_path, capsys, [{"vdd": 0.8, "vbp": 1.2}])
+    assert code == 1 and "vbp at 1.2 V with the supply at 0.8 V" in err
+
+
+@pytest.mark.parametrize("volts, passes", [(0.99, True), (1.01, False)])
+def test_vr_under_one_volt(tmp_path, capsys, volts, passes):
+    code, out, err = judge(tmp_path, capsys, [{"vr": volts}])
+    assert (code == 0) is passes
+    if not passes:
+        assert "vr at 1.01 V" in err and out == ""
+
+
+@pytest.mark.parametrize("order", [(-0.4, -0.5), (-0.5, -0.4)])
+def test_lowest_point_is_named_in_either_order(tmp_path, capsys, order):
+    code, _, err = judge(tmp_path, capsys, [{"vbp": order[0]}, {"vbp": order[1]}])
+    assert code == 1 and "vbp at -0.5 V" in err
+
+
+@pytest.mark.parametrize("order", [(2.0, 3.0), (3.0, 2.0)])
+def test_highest_vr_is_named_in_either_order(tmp_path, capsys, order):
+    code, _, err = judge(tmp_path, capsys, [{"vr": order[0]}, {"vr": order[1]}])
+    assert code == 1 and "vr at 3 V" in err
+
+
+@pytest.mark.parametrize("order", [(3.7, 3.9), (3.9, 3.7)])
+def test_highest_excess_is_named_in_either_order(tmp_path, capsys, order):
+    code, _, err = judge(tmp_path, capsys, [{"vcas": order[0]}, {"vcas": order[1]}])
+    assert code == 1 and "vcas at 3.9 V" in err
+
+
+# ---------------------------------------------------------------------------
+# the false states that were seen
+# ---------------------------------------------------------------------------
+def test_negative_supply_state_fails(tmp_path, capsys):
+    # fs_rlow, 27 C, sample 1 of the mc bench's operating point at a2c66b3 (extracted)
+    state = {"vbn": 2.024, "vcas": 2.827, "vbp": -4.892, "vbr": 1.821, "vr": -6.666, "vst": -0.213}
+    code, out, err = judge(tmp_path, capsys, [state], measured=["leg_ua = 663.8"] * 4)
+    assert code == 1 and out == ""
+    assert "vbp at -4.892 V" in err and "vr at -6.666 V" in err and "663.8 uA" in err
+
+
+def test_kilovolt_resistor_state_fails(tmp_path, capsys):
+    code, out, err = judge(tmp_path, capsys, [{"vr": 23.7e3}], measured=["leg_ua = 0.668"] * 4)
+    assert code == 1 and out == ""
+    assert "vr at 23700 V" in err and "0.668 uA" in err
+
+
+# ---------------------------------------------------------------------------
+# legs, pins, shifts and drift
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("current, passes", [(1.99, False), (2.01, True), (39.9, True),
+                                             (40.1, False)])
+def test_leg_bounds(tmp_path, capsys, current, passes):
+    code, out, err = judge(tmp_path, capsys, [], measured=LEGS_OK + [f"leg_ua = {current}"])
+    assert (code == 0) is passes
+    if not passes:
+        assert f"a leg at {current:g} uA" in err and out == ""
+
+
+def test_dead_legs_pass_where_the_block_may_be_off(tmp_path, capsys):
+    code, out, _ = judge(tmp_path, capsys, [], measured=["leg_ua = 0.0001"] * 4, legs=False)
+    assert code == 0 and "leg_ua = 0.0001" in out
+
+
+def test_legs_asked_but_none_measured_fails(tmp_path, capsys):
+    code, out, err = judge(tmp_path, capsys, [], measured=["rout_mohm = 1"])
+    assert code == 1 and out == "" and "no leg_ua line" in err
+
+
+def test_legs_asked_without_measured_file_fails(tmp_path, capsys):
+    code, out, err = run(capsys, "--legs", write_nets(tmp_path, [{}, {}]))
+    assert code == 2 and out == "" and "--legs needs" in err
+
+
+@pytest.mark.parametrize("name, bound", [("pin_ua", guard.PIN_UA), ("shift_mv", guard.SHIFT_MV),
+                                         ("drift_pct", guard.DRIFT_PCT)])
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False), (-0.99, True),
+                                           (-1.01, False)])
+def test_held_state_bounds(tmp_path, capsys, name, bound, share, passes):
+    code, out, err = judge(tmp_path, capsys, [], measured=LEGS_OK + [f"{name} = {share * bound}"])
+    assert (code == 0) is passes
+    if not passes:
+        assert out == "" and f"{share * bound:g}" in err
+
+
+# ---------------------------------------------------------------------------
+# what passes is printed for signoff
+# ---------------------------------------------------------------------------
+def test_every_measured_line_is_printed(tmp_path, capsys):
+    code, out, err = judge(tmp_path, capsys, [])
+    assert code == 0 and err == ""
+    assert out.splitlines() == LEGS_OK + ["rout_mohm = 400.2"]
+
+
+def test_nets_alone_print_nothing(tmp_path, capsys):
+    code, out, _ = run(capsys, write_nets(tmp_path, [{}, {}]))
+    assert code == 0 and out == ""
+
+
+def test_other_scale_by_option(tmp_path, capsys):
+    nets = write_nets(tmp_path, [{}, {}], scale="v-sweep")
+    assert run(capsys, "--scale", "v-sweep", nets)[0] == 0
+    assert run(capsys, nets)[0] == 2
+
+
+def test_script_as_signoff_runs_it(tmp_path):
+    write_nets(tmp_path, [{}, {"vbp": -0.31}, {}])
+    write_measured(tmp_path, LEGS_OK)
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT.relative_to(ROOT)), "--legs", "nets.dat", "measured.txt"],
+        cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+        capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "vbp at -0.31 V" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# inputs that must fail
+# ---------------------------------------------------------------------------
+def nets_text(tmp_path):
+    return write_nets(tmp_path, [{}, {}]).read_text()
+
+
+BROKEN_NETS = [
+    ("missing",      None,                                          "no file"),
+    ("empty",        "",                                            "is empty"),
+    ("no_vr",        lambda text: text.replace(" vr ", " vx ", 1), "no column for vr"),
+    ("garbled",      lambda text: text.replace("e-01", "e-0l", 1), "not a number"),
+    ("nan",          lambda text: text.replace("9.2000000000e-01", "nan", 1), "not finite"),
+    ("short_row",    lambda text: text.rsplit("  ", 1)[0] + "\n",  "7 columns, 8 expected"),
+    ("no_header",    lambda text: text.split("\n", 1)[1],          "no header"),
+]
+
+
+@pytest.mark.parametrize("name, edit, message", BROKEN_NETS, ids=[c[0] for c in BROKEN_NETS])
+def test_broken_nets_fail(tmp_path, capsys, name, edit, message):
+    text = nets_text(tmp_path)
+    path = tmp_path / "nets.dat"
+    if edit is None:
+        path.unlink()
+    else:
+        path.write_text(edit(text) if callable(edit) else edit)
+    code, out, err = run(capsys, "--legs", path, write_measured(tmp_path, LEGS_OK))
+    assert code == 2 and out == ""
+    assert message in err
+
+
+BROKEN_MEASURED = [
+    ("missing",   None,                      "no file"),
+    ("empty",     "",                        "is empty"),
+    ("garbled",   "leg_ua = 9.8x\n",         "not 'name = number'"),
+    ("no_value",  "leg_ua =\n",              "not 'name = number'"),
+    ("nan",       "leg_ua = nan\n",          "not 'name = number'"),
+    ("prose",     "the legs are fine\n",     "not 'name = number'"),
+]
+
+
+@pytest.mark.parametrize("name, text, message", BROKEN_MEASURED,
+                         ids=[c[0] for c in BROKEN_MEASURED])
+def test_broken_measured_fails(tmp_path, capsys, name, text, message):
+    nets = write_nets(tmp_path, [{}, {}])
+    path = tmp_path / "measured.txt"
+    if text is not None:
+        path.write_text(text)
+    code, out, err = run(capsys, "--legs", nets, path)
+    assert code == 2 and out == ""
+    assert message in err
