@@ -7,6 +7,7 @@ import pytest
 
 from nipstack import rules
 from nipstack.primitives import Device, DiffPair, GuardRing, MirrorArray, ResArray, StackedPair
+from nipstack.primitives import guard_ring
 from nipstack.rules import um_text
 from nipstack.tcl import Cell
 
@@ -435,8 +436,9 @@ def test_least_ring_box_is_taken_and_one_step_under_is_refused(kind, width):
 
 @pytest.mark.parametrize("raised", ["li.3", "m1.2", "licon.2", "ct.2"])
 def test_least_ring_box_follows_whichever_rule_needs_most(monkeypatch, raised):
-    # a pitch clear of the raised licon.2
+    # a pitch clear of the raised licon.2, and a contact gap that allows it
     monkeypatch.setitem(rules.RULES, raised, 2000)
+    monkeypatch.setattr(guard_ring, "CONTACT_GAP", 10_000)
     ring = GuardRing("p", (0, 0, 5000, 5000), pitch=3)
     side, name = ring.least_side()
     assert name == raised and side > rules.RULES["difftap.3"]

@@ -7,7 +7,8 @@ The tap carries licon, li, mcon and a metal-1 loop, so the ring is also the rail
 encloses. `GuardRing.around(cell, kind)` places the ring at the least legal distance from what
 the cell, or a primitive's own cell, draws. Every side of the box must be 0.27 um or more, the
 tap spacing across the opening (difftap.3), which the ring's li, metal 1 and cuts also clear at
-the least width.
+the least width. A side is at most 2,000 um and the tap at most 2 um wide. The licon pitch is at
+most 1.66 um, so that no stretch of the ring, corners included, runs over 2 um without licon.
 
 The table below gives the rule that sets the ring's distance for each enclosed layer.
 
@@ -40,6 +41,19 @@ M1_LAYERS = {"metal1", "mcon", "via"}
 # facing shapes across the ring's opening, by the rule that spaces them
 ACROSS = {"difftap.3": "tap to tap", "li.3": "li to li", "m1.2": "metal 1 to metal 1",
           "licon.2": "licon to licon", "ct.2": "mcon to mcon"}
+
+# ---- bounds ------------------------------------------------------------------------------
+# The largest side is twice the widest device the kit's models bin (1,010 um), so that every
+# single device has its ring, and 22 times the largest ring a block draws (90.965 um). A 2 mm
+# ring is already some 92,000 lines of Tcl.
+BOX_MAX = 2_000_000
+# Each side has one licon row down the middle of its tap, so a 2 um tap keeps its edges within
+# 1 um of the row, the reach the ring check keeps along the ring.
+WIDTH_MAX = 2000
+# Licon gap along the ring that nipstack.checks.guard_rings allows (RING_CONTACT_GAP_UM). A
+# side's contacts start licon.1 + licon.2 in from the corner, so at a corner the two rows stand
+# up to a pitch plus that apart. LU.2 and LU.3 reach 15 um from a contact and ask far less.
+CONTACT_GAP = 2000
 
 
 def _up(value: int) -> int:
@@ -75,6 +89,16 @@ class GuardRing:
         if self.pitch < c1 + rule("licon.2"):
             raise ValueError(f"pitch = {pitch} um is under {(c1 + rule('licon.2')) / 1000} um "
                              f"(licon.1 + licon.2)")
+        if self.width > WIDTH_MAX:
+            raise ValueError(f"width = {width} um is over {um_text(WIDTH_MAX)} um: the ring's one "
+                             f"licon row runs down the middle of its tap, and a wider tap leaves "
+                             f"its edges over {um_text(WIDTH_MAX // 2)} um from the row")
+        most = self.most_pitch()
+        if self.pitch > most:
+            raise ValueError(f"pitch = {pitch} um is over {um_text(most)} um: at a corner the ring "
+                             f"could run over {um_text(CONTACT_GAP)} um without licon, more than "
+                             f"the ring check allows (nipstack.checks.guard_rings), which is "
+                             f"stricter than the {um_text(rule('LU.2'))} um reach of LU.2 and LU.3")
         check_net("net", net)
         self.net = net
         self.box = self._checked_box(box)
@@ -97,7 +121,16 @@ class GuardRing:
                 f"{um_text(least)} um for a ring {um_text(self.width)} um wide: {name} "
                 f"({ACROSS[name]} across the opening) sets it, and {', '.join(others[:-1])} and "
                 f"{others[-1]} ask less")
+        if max(x1 - x0, y1 - y0) > BOX_MAX:
+            raise ValueError(f"box = {tuple(box)} is {x1 - x0} x {y1 - y0} nm inside, over the "
+                             f"largest side of {um_text(BOX_MAX)} um that a ring takes")
         return x0, y0, x1, y1
+
+    @staticmethod
+    def most_pitch() -> int:
+        """Longest licon pitch in nm that keeps every stretch of the ring without licon within
+        CONTACT_GAP, corners included."""
+        return CONTACT_GAP - rule("licon.1") - rule("licon.2")
 
     def least_side(self) -> tuple[int, str]:
         """Least inner side of the box in nm, and the rule that sets it.

@@ -5,7 +5,8 @@
 
 A pattern row holds one character a unit: a digit k for a unit of leg k (drain on OUTk), R for
 a reference unit (drain on REF) and D for a dummy. Every unit shares the gates and the source S,
-and a dummy is tied to S. The placement and wiring are UnitArray's.
+and a dummy is tied to S. The placement and wiring are UnitArray's. With common_centroid, each
+leg is centred on the middle of the array and the reference as near it as its units can stand.
 """
 from __future__ import annotations
 
@@ -54,6 +55,11 @@ class MirrorArray(UnitArray):
             self._refuse("; ".join(parts))
         if self.common_centroid:
             self._check_centroids([str(leg) for leg in range(self.legs)], rows, "leg", "")
+
+            # A single reference unit over two rows stands half a row off the centre at best,
+            # so the reference is held to the nearest place its count reaches.
+            if any(REFERENCE in row for row in rows):
+                self._check_centroids([REFERENCE], rows, "reference", "", nearest=True)
 
     def symbols(self) -> list[str]:
         return [str(k) for k in range(self.legs)] + ([REFERENCE] if self.has_reference else [])

@@ -16,9 +16,9 @@ from __future__ import annotations
 import hashlib
 import string
 
-from ..rules import GRID, rule, um_to_nm
+from ..rules import GRID, rule, um_text, um_to_nm
 from ..spice import render
-from ..tcl import Cell, check_net, size_tag
+from ..tcl import Cell, check_net, shown, size_tag
 
 DUMMY = "D"
 MODEL = "sky130_fd_pr__res_xhigh_po"
@@ -35,6 +35,14 @@ LINE = 260              # m2 track and via area (via.4a, m2.4)
 LINE_PITCH = 400
 STRAP = 200             # metal 1 of a dummy's tie
 FIRST_TRACK = 700       # first track's centre beyond the head's outer end
+
+# ---- bounds --------------------------------------------------------------------------------
+# The kit's res_xhigh_po models are not binned and Magic's generator sets no lmax, so the
+# longest l is the library's own: 50 times the longest unit a block draws (10 um), some 3 Mohm
+# at 0.35 um. A pattern, dummies counted, holds at most 100 times the units of the largest a
+# block draws, and 1,000 of the narrowest units already span 1 mm.
+L_MAX = 500_000
+UNITS_MAX = 1000
 
 
 def parse_pattern(pattern: str) -> str:
@@ -54,6 +62,9 @@ class ResArray:
         self.l = um_to_nm(l, "l")
         if self.l < L_MIN:
             raise ValueError(f"l = {l} um is under the least length of {MODEL}, {L_MIN / 1000} um")
+        if self.l > L_MAX:
+            raise ValueError(f"l = {l} um is over {um_text(L_MAX)} um, the longest body a ResArray "
+                             f"draws: the kit's {MODEL} models set no lmax of their own")
         if isinstance(series, bool) or not isinstance(series, int) or series < 1:
             raise ValueError(f"series = {series!r} is not a whole number of units, 1 or more")
         self.series = series
@@ -87,6 +98,9 @@ class ResArray:
         p = self.pattern
         if not p:
             self._refuse("holds no unit")
+        if len(p) > UNITS_MAX:
+            raise ValueError(f"pattern = {shown(self.text)} holds {len(p)} units, over the "
+                             f"{UNITS_MAX} that a pattern may hold")
         bad = sorted({ch for ch in p if ch not in string.ascii_uppercase})
         if bad:
             self._refuse(f"holds {''.join(bad)!r}: a unit is a capital letter (its resistor) or D (dummy)")

@@ -41,6 +41,10 @@ ROW_SPACE = 600         # between the outermost shapes of two rows
 PAD_GROW = LINE - 230   # a gate head (0.23 um of m1) grows outward to take its via
 MIRRORED_SEARCH = 10    # pairs of gaps up to which every mirrored set of strips is tried
 
+# A pattern, dummies counted, holds at most 40 times the units of the largest array a block
+# draws (24), some 15,000 lines of Tcl.
+UNITS_MAX = 1000
+
 
 @dataclass(frozen=True)
 class Role:
@@ -134,6 +138,13 @@ def _greedy_strips(pieces: list[list[tuple[int, int]]], origins: list[int], firs
     return gaps
 
 
+def least_offset(centre: Fraction, count: int) -> Fraction:
+    """Least distance from centre that the mean of count whole positions can reach: none when
+    count is even or centre whole, else half a pitch over count."""
+    excess = centre * count % 1
+    return min(excess, 1 - excess) / count
+
+
 def diffusion_spans(unit: StackedPair) -> list[tuple[int, int]]:
     """x spans of a unit's diffusion outside its gates."""
     gates = sorted(span for _, span, _ in unit.gates())
@@ -162,6 +173,10 @@ class UnitArray:
         if not self.rows:
             raise ValueError(f"pattern = {pattern!r} holds no row: each row is a string of units")
         self.text = " / ".join(self.rows)
+        units = sum(len(row) for row in self.rows)
+        if units > UNITS_MAX:
+            raise ValueError(f"pattern = {shown(self.text)} holds {units} units, over the "
+                             f"{UNITS_MAX} that a pattern may hold")
 
     # ------------------------------------------------------------------------------------------
     # pattern
@@ -187,18 +202,26 @@ class UnitArray:
         if len(lengths) > 1:
             self._refuse(f"rows are of unequal length {[len(r) for r in self.rows]}")
 
-    def _check_centroids(self, symbols: list[str], rows: list[str], what: str, where: str) -> None:
-        """Refuse a symbol whose units are not centred on the centre of rows."""
+    def _check_centroids(self, symbols: list[str], rows: list[str], what: str, where: str,
+                         nearest: bool = False) -> None:
+        """Refuse a symbol whose units are not centred on the centre of rows, or, with nearest,
+        not as near it as their count allows."""
         centre = (Fraction(len(rows) - 1, 2), Fraction(len(rows[0]) - 1, 2))
         for symbol in symbols:
             places = [(r, c) for r, row in enumerate(rows) for c, ch in enumerate(row) if ch == symbol]
             mean = (Fraction(sum(p[0] for p in places), len(places)),
                     Fraction(sum(p[1] for p in places), len(places)))
-            if mean != centre:
+            least = [least_offset(c, len(places)) if nearest else 0 for c in centre]
+            if any(abs(m - c) > d for m, c, d in zip(mean, centre, least)):
                 theirs = "their" if where else "the array's"
+                count = f"{len(places)} unit" + ("s" if len(places) > 1 else "")
+                within = " and ".join(f"{float(d):.4g} {axis}"
+                                      for d, axis in zip(least, ("row", "column")) if d)
+                near = f", nor within {within} of it, as near as its {count} can stand"
                 self._refuse(f"{what} {symbol} is centred at row {float(mean[0]):.4g}, column "
                              f"{float(mean[1]):.4g}{where}, not at {theirs} centre, row "
-                             f"{float(centre[0]):.4g}, column {float(centre[1]):.4g}: "
+                             f"{float(centre[0]):.4g}, column {float(centre[1]):.4g}"
+                             f"{near if within else ''}: "
                              f"not common-centroid")
 
     def units(self, symbol: str) -> list[tuple[int, int]]:
@@ -317,7 +340,11 @@ class UnitArray:
         self.tap_kind = "p" if self.kind == "n" else "n"
         self.latchup_rule, reach = latchup(self.kind)
         drawn = self.cell()
-        ring = GuardRing.around(drawn, self.tap_kind)
+        try:
+            ring = GuardRing.around(drawn, self.tap_kind)
+        except ValueError as error:
+            raise ValueError(f"{self.what} {shown(self.text)} of {self.unit.name}: "
+                             f"{error}") from None
         self.strip_width, self.strip_li, self.strip_m1 = ring.width, ring.li_inset, ring.m1_inset
         left, bottom, right, top = ring.contact_lines()
         flat = [r for r in drawn.flat() if r.layer != "metal2" and r.x0 < self.right_x0]

@@ -20,6 +20,7 @@ The refusals are given below, each with a message naming the pattern or the para
 | with common_centroid, a side whose centroid over the pair rows is not their centre | `D ABAB D` |
 | a character that is not A, B, T or D; a row without dummy ends; rows of unequal length; an empty row | `D ABCA D`, `ABBA D` |
 | a tail row above a pair row, or tail and pair units in one row | `D TTTT D / D ABBA D` |
+| a pattern of over 1,000 units, dummies counted | 20,000 units |
 | a unit that is not a Device, or of a size the Device refuses | a StackedPair; l = 0.45 um; w = inf |
 | a strip too narrow for its four tracks (B, S, DA, DB) | w = 1 um |
 

@@ -22,6 +22,8 @@ of one length. The refusals are given below, each with its message naming the pa
 | an empty row | `""` or spaces only |
 | a row without a dummy at each end | `0123 R 3210 D` |
 | with common_centroid, a leg whose centroid is not the array's centre | `D 1023 R 3210 D / D 3210 D 0123 D` |
+| with common_centroid, a reference not as near the array's centre as its units can stand (half a row off for one unit over two rows) | `D R 0110 D D` |
+| a pattern of over 1,000 units, dummies counted | 20,000 units |
 | a strip too narrow for its m2 tracks | w = 2.35 um with six tracks |
 
 ## 2. Test cells

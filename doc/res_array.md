@@ -16,10 +16,11 @@ The refusals are given below, each with a message that names the parameter or th
 | refused | example |
 |---|---|
 | a width that is not one of the kit's | w = 0.345 or 0.355 um |
-| a length under the kit's least, 0.5 um | l = 0.495 um |
+| a length under the kit's least, 0.5 um, or over 500 um, the library's own bound since the kit's models set none | l = 0.495 um, l = 500.005 um |
 | a resistor whose unit count is not a whole number of strings | `D AAA D` with series = 2 |
 | a character that is not a capital letter | `D AA1A D` |
 | a pattern without a dummy at each end, with no resistor, or empty | `AAAA D`, `D D`, `""` |
+| a pattern of over 1,000 units, dummies counted | 20,000 units |
 | a series count that is not a whole number of 1 or more | 0, 2.0, True |
 
 ## 2. Layout

@@ -94,6 +94,19 @@ The ring has 0.29 um of tap, which is a 0.17 um licon with licon.5c's 0.06 um on
 contacts lie at a 0.34 um pitch (licon.1 + licon.2) under li 0.17 um wide, and metal 1 0.23 um
 wide lies over its mcon cuts. The n ring's nwell lies difftap.19's 0.33 um outside the tap.
 
+GuardRing refuses a ring past the bounds below with a ValueError that names the parameter, the
+value and the bound.
+
+| parameter | largest | reason |
+|---|---|---|
+| width | 2 um | one licon row runs down the middle of the tap, so its edges stay within 1 um of it |
+| pitch | 1.66 um | at a corner the rows of two sides stand up to a pitch plus 0.34 um apart, and the ring check (nipstack.checks.guard_rings) allows 2 um of ring without licon |
+| box side | 2,000 um | twice the widest device the kit's models bin (1,010 um) |
+
+At a pitch of 1.66 um the ring check measures at most 1.99 um without licon over every box size
+of one pitch, and the exact limit at widths of 0.29 and 0.5 um is 1.675 um. LU.2 and LU.3, at
+15 um from a contact, ask far less.
+
 The ring draws each mcon cut as its own 0.17 um square at a 0.36 um pitch (ct.1 + ct.2). An
 mcon strip would be cut by Magic on that pitch, centred with the residue split between the
 ends, and the metal-1 loop covers a strip's end by only m1.4's 0.03 um, so at one ring size in
