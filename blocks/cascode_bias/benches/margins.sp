@@ -136,6 +136,22 @@ let gmid1 = @m.xdut.xmn1.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] / iref
 let ut = 8.617e-5 * (v(TEMP) + 273.15)
 let slope = 1 / (ut * gmid1)
 let ika = @m.xk.msky130_fd_pr__nfet_g5v0d10v5[id]
+* line sensitivity by hand: MP3 sets the legs' copy, and the core's current moves with MP1's and
+* MN2's conductance through the loop V_GS1 = V_GS2 + I_2 R, whose small-signal form gives
+* d ln I_2 / dV = ((g_ds/I)_MP1 / (g_m/I)_1 + (g_ds/I)_MN2 / (g_m/I)_2) / (V_R + 1/(g_m/I)_2 - 1/(g_m/I)_1)
+let p1 = @m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds] / abs(@m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let p3 = @m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds] / abs(@m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let n2 = @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] / @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid2 = @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] / @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let core = (p1 / gmid1 + n2 / gmid2) / (v(Xdut.vr) + 1 / gmid2 - 1 / gmid1)
+let line_hand = 100 * (p3 + core)
+let p1_pct = 100 * p1
+let p3_pct = 100 * p3
+let n2_pct = 100 * n2
+echo "gds_over_id_mp1_pct_per_v = $&p1_pct" >> measured.txt
+echo "gds_over_id_mp3_pct_per_v = $&p3_pct" >> measured.txt
+echo "gds_over_id_mn2_pct_per_v = $&n2_pct" >> measured.txt
+echo "line_hand_pct_per_v = $&line_hand" >> measured.txt
 * each op starts a new plot, so the first point's values are carried in variables
 set carried = ( $&iref $&i2 $&resistance $&ut $&slope $&ika )
 alter VKG dc = 2.2
