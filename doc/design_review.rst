@@ -9,8 +9,9 @@ was reviewed before any work was filed. That review, Design review of the archit
 the twelve failing cases R1 to R12, and the plan was changed for each. The second review of the
 plan (issue 7) adds case 1 as R13, and its study is given in section 3. R14 to R16 were found on
 commit 03a79b3 by using the library as a new user would (issue 9). R17 to R20 are the failing
-cases of issue 12, repaired in commit 1677595. A case of the second review that did not hold is
-not entered here, and the closing note of its issue says so.
+cases of issue 12, repaired in commit 1677595. R23 is the plan's review of commit a2c66b3, and
+R29 the bad inputs that it found, both repaired in issue 18. A case of the second review that
+did not hold is not entered here, and the closing note of its issue says so.
 
 Severity is high where the block would miss its rows or a row or fault could pass with the
 block broken, medium where a check, a budget or the time of CI comes out wrong, and low where
@@ -276,6 +277,46 @@ The findings, with their severity, fix and cover, are listed below.
        and are not held.
      - tests/test_figures.py (25 tests, all passed on commit 1677595). The primitives' run on a
        clean clone of commit 1677595 gave a page that names 1677595.
+
+   * - R23
+     - The benches took a false operating point without a word (the plan's review of commit
+       a2c66b3). The mc bench solved each sample's operating point afresh from nodesets, and 3
+       of the 810 fixed-seed samples (fs_rlow, 27 °C, samples 1 and 20; ss_rhigh, 27 °C, sample
+       8) sat at a state with vbp near -4.7 V and every leg near 660 uA. A fresh-seed run held
+       another with vr at 23.7 kV and the legs near 0.6 uA. Their mismatch figures looked
+       normal, so the sigma rows took them in.
+     - high
+     - Every bench reaches its state from the unpowered state on a supply ramp, and the AC and
+       margins operating points hold the run's state through 1 Ω pins (doc/cascode_bias.md,
+       6.2). blocks/cascode_bias/benches/guard.py checks every labelled net within -0.3 V and
+       the supply + 0.3 V at every time point, vr under 1 V, each leg within 2 to 40 uA in dc,
+       line and mc, the pins' current and the free vbn of a held state, and prints no figure
+       from a run outside them, so signoff voids it.
+     - tests/test_guard.py (73 tests): each net at -0.29 and -0.31 V and at the supply + 0.29
+       and + 0.31 V, vr at 0.99 and 1.01 V, a leg at 1.99, 2.01, 39.9 and 40.1 uA, the two false
+       states as seen, unequal excursions in both orders, and missing or garbled files. Two
+       whole runs of ``signoff run signoff/cascode_bias.toml`` at commit b03b682 voided no run
+       of the 1,080 (counted as runs whose guard.py failed), where the old mc bench gave 3 false
+       samples of 810 with the same seeds on the same build. Fresh seeds (``--seed 2027``, 300
+       samples at each of three points) are counted in doc/cascode_bias.md, 6.3.
+   * - R29
+     - Bad inputs still accepted (issue 18). A common-centroid MirrorArray took its reference
+       2.5 columns off the centre, since only the legs' digits were checked, and nothing
+       bounded ResArray's l (100 mm), a GuardRing's box (100 mm square, 4.6 M lines of Tcl),
+       its width, its contact pitch (1e5 um left one contact a side) or a pattern's length
+       (20,000 units).
+     - medium
+     - The reference must stand as near the centre as its unit count allows (exactly on it but
+       for half a row or column where the count cannot reach it). A ring's box side is at most
+       2,000 um, twice the widest device the kit's models bin, its width at most 2 um, and its
+       licon pitch at most 1.66 um, so that no stretch of the ring runs over the 2 um without
+       licon that the ring check allows, far inside LU.2's 15 um. ResArray's l is at most
+       500 um (the kit's res_xhigh_po models set no lmax) and a pattern holds at most 1,000
+       units. Each refusal names the parameter, the value and the bound or rule.
+     - tests/test_bounds.py (42 tests), each bound just inside and just past, the review's
+       cases, and the ring check run on rings at the pitch bound (1.66 um passes, 1.68 um
+       fails); the Tcl of every test cell and of the block was byte-identical before and after
+       (compared for all 52 cells).
 
 2. CI time
 ----------

@@ -4,8 +4,10 @@ nipstack is a library of layout primitives for the sky130 thick-oxide devices
 (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 at 3.3 V,
 sky130_fd_pr__res_xhigh_po), built around the cascode. Each primitive is one Python parameter
 object that writes two views, a Jinja2 SPICE subcircuit (`.spice()`) and the Magic Tcl that
-draws it (`.tcl()`). The first block will be a cascode bias generator. The plan is
-`../shared/architecture.md`, and the open items are listed in `signoff/pending`.
+draws it (`.tcl()`). The first block, a cascode bias generator with four 10 uA sink legs, is
+built from the primitives alone and meets every binding row of its specification after R and C
+extraction (section 3.1). The plan is `../shared/architecture.md`, and the open items are
+listed in `signoff/pending`.
 
 ## 1. The two commands
 
@@ -120,6 +122,14 @@ the nine corners, -40, 27 and 125 °C and 2.97, 3.3 and 3.63 V (doc/cascode_bias
 | area | ≤ 20,000 um² | 8,515 um² | |
 | current (stretch) | 7.5 to 12.5 uA | 6.50 to 16.05 uA, missed | |
 | line (stretch) | ≤ 1 %/V | 4.36 %/V, missed | fs_rhigh, -40 °C |
+
+Every bench reaches its state from the unpowered block on a supply ramp, and
+blocks/cascode_bias/benches/guard.py prints a run's figures only when every labelled net stayed
+within the rails by 0.3 V, vr under 1 V and each leg between 2 and 40 uA, since ngspice can land
+on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
+each with its reason, are those of `signoff/pending`: the LEF with the LVS port order that signoff
+reads from it, the four planted faults, the symbol, Verilog-A model and datasheet, and the two
+stretch rows.
 
 ## 4. Layout of the repository
 

@@ -263,25 +263,103 @@ build/cascode_bias/cascode_bias.gds at commit 8d31d60.
 
 ## 6. Hazards
 
+### 6.1 False operating points
+
 The kit's res_xhigh_po body carries a voltage coefficient: its resistance is the sheet value
 times 1.1228 - 0.1228 √(1 + (1.304 V E_fac)²), with E_fac = 0.1335 /um for a 0.35 × 3.1 um
 body, so it turns negative once about 52 V stand across the body. On that branch the resistor
 is a source of power, and ngspice can land on it in one Newton step: a false state with vr at
 tens of volts or kilovolts, in which MN2 conducts backwards and the legs carry about 0.5 uA.
-It was seen four ways, each of which the benches now keep away from.
+It was seen four ways before the benches were changed (section 6.2).
 
-| seen | run | measure taken |
+| seen | run | measure taken then |
 |---|---|---|
 | 1 us ramp, trapezoidal steps, schematic, ff_rhigh, 27 °C, 2.97 V: vr at 19.6 kV | exploration outside the benches | Gear integration, a step of at most 0.1 us (1 ms ramp: 1 us) |
 | 1 us ramp, Gear, extracted, ff_rhigh, -40 °C, 2.97 V: vr at 20.5 kV | `signoff run` at commit 774e599 | a weak kick device, 0.42/4 um in place of 1/1.2 um, so the first rush of current is small |
 | DC sweep of OUT1, extracted, sf_rhigh, -40 °C, 3.63 V: one point at 917 uA | the same run | compliance read on a 1 ms transient ramp, and itl2 = 200 |
 | operating point from the nodesets, extracted, tt, -40 °C, 3.3 V: vr at 45 V | exploration on the netlist of that run | vr = 0.05 V in every bench's nodeset, and line read on a 2 ms supply ramp |
 
-An off PMOS clamp on vr, tried between these steps, did not help: the false state then held
-the clamp's drain junction 24 V forward and the resistor supplied its 26 mA. The run of
-section 4 met every row with these measures; a fault run or a new corner can still meet the
-false state, and a leg current near 0.5 uA, or a compliance or line figure in the thousands of
-percent, is its mark.
+A second false state has nothing to do with the resistor's branch. The operating point of the
+mc bench, solved from nodesets on every labelled net, landed in 3 of the 810 samples of
+`signoff run` at commit a2c66b3 on a state with vbp at -4.69 V, vr at -6.4 V, the bodies of the
+core's n devices near -4 V and every leg near 660 uA. A fresh-seed run of 300 samples at tt,
+27 °C in the review of that commit (R23) held 2 such samples, one of each kind. The mismatch of such a sample looks normal (1.43 %
+and -0.13 %), so the sigma rows took them in. Under signoff's own ngspice settings the state is
+repeatable: sample 1 of the mc bench at fs_rlow, 27 °C, extracted at commit a2c66b3, gave vbp = -4.892 V, vr = -6.666 V and leg 0 at 663.8 uA on
+each of three runs, and the same deck with ngspice's default settings gave the powered state
+(11.35 uA). No powered circuit reaches either state, since each needs a net far outside the
+rails.
+
+### 6.2 How the benches reach the powered state
+
+Every bench now reaches its state the way a powered block does. Each run starts at t = 0 with
+the supply at 0 V and every labelled net held at 0 V by `.ic`, a state with no other solution,
+since no source is on. The supply then ramps up, and Gear integration with a bounded step
+carries the solution from each time point to the next, so that the run follows the block's own
+power-up and its start-up circuit. The mc bench reads the legs 20 us after a 1 us ramp. The dc
+bench holds the legs at 2.0 V for 20 us after the ramp and then takes each leg in turn down to
+0.8 V and back on a 1 ms ramp within the same run. The line bench ramps to 0.9 vdd and then on
+to 1.1 vdd in 2 ms.
+
+The AC analyses of R_out and the margins bench's operating points need an operating point,
+which ngspice solves afresh. They hold the run's state instead. A 1 Ω pin from a source at the
+run's value holds vcas, vbp, vbr, vr and vst. With vbp and vcas fixed the reference stack's
+current and so vbn follow, and vbn stays free, because a pin there grounds a path of about 5 pS
+from the outputs and reads R_out 0.8 % high. The pins are open (1 TΩ) during the transient.
+
+guard.py (blocks/cascode_bias/benches/) checks every run before any figure is printed. The deck
+writes its figures to measured.txt and every labelled net over the whole run to nets.dat, and
+guard.py prints the figures only when the state passes the bounds below. A run outside them
+prints no figure, so signoff voids it and the row fails. The ramp benches have no bound on the
+legs, because a dead reference is a real state that the start-up rows must fail through
+settle_us.
+
+| bound | value | benches |
+|---|---|---|
+| every labelled net, at every time point | -0.3 V to the supply at that point + 0.3 V | all |
+| vr, at every time point | under 1 V | all |
+| each leg at each measured state | 2 to 40 uA | dc, line, mc, margins |
+| each pin's current in a held state | at most 0.01 uA | dc, margins, iv |
+| vbn in a held state against the run | within 1 mV | dc, margins, iv |
+| each leg's change over the last 5 us | at most 0.01 % | mc |
+
+The held state and the ramp's end agree with the operating point wherever that point is the
+powered one. At tt, 27 °C, 3.3 V on the extracted netlist, the old dc bench (free operating
+point) and the new one gave R_out of 400.09 to 400.25 MΩ against 400.26 to 400.41 MΩ, R_out at
+0.8 V of 153.97 to 154.24 against 154.26 to 154.32 MΩ, overhead of 10.1267 against 10.1268 uA
+and compliance of 0.0436 to 0.0461 % against 0.0435 to 0.0461 %. Five Monte Carlo samples of the
+mc bench at tt, 27 °C gave the same three mismatch figures by both to five digits. The pins
+carried at most 55 pA and vbn moved by under 0.001 mV. These comparisons are runs of the two
+decks on one extracted netlist, outside the project's benches (not committed).
+
+The runs of section 7 give the margins to the bounds over all 1,080 runs of the block's rows:
+the lowest net stood at -4.3 mV, the highest 0.123 V over the supply (vst at 0.31 ms of the 1 ms
+ramp at fs_rlow, -40 °C, 3.63 V, with the supply at 1.11 V and the outputs already at 2.0 V) and
+vr at most 0.156 V. The legs of the mc runs lay between 6.12 and 18.10 uA.
+
+### 6.3 False states counted
+
+The false states were counted before and after the change on the extracted netlist of one build
+of commit a2c66b3's circuit. Before, a sample is false where the old mc bench's leg 0 lay outside
+2 to 40 uA. After, a run is false where guard.py refused it. The fresh seeds are signoff's
+`--seed 2027`, 300 samples at each point.
+
+| runs | before (operating point from nodesets) | after (supply ramp, guard) |
+|---|---|---|
+| CI's fixed seeds, 810 mc samples | 3 (fs_rlow, 27 °C, samples 1 and 20 at 664 and 672 uA; ss_rhigh, 27 °C, sample 8 at 636 uA) | 0 in each of two whole runs of `signoff run`, 1,080 runs each |
+| fresh seeds, sf_rhigh, -40 °C | 0 of 300 | 0 of 300 |
+| fresh seeds, tt, 27 °C | 1 of 300 (leg 0 at 0.61 uA) | 0 of 300 |
+| fresh seeds, ff_rlow, 125 °C | 0 of 300 | 0 of 300 |
+
+The fresh-seed Monte Carlo after the change gives the sigma of each leg against leg 0 below,
+with its one-sided 95 % upper bound (chi-square, 299 degrees of freedom, 1.0725 times the
+estimate). It is a score and gates nothing.
+
+| point | leg 1 | leg 2 | leg 3 |
+|---|---|---|---|
+| sf_rhigh, -40 °C | 1.123 % (1.204 %) | 1.131 % (1.213 %) | 1.132 % (1.214 %) |
+| tt, 27 °C | 0.798 % (0.856 %) | 0.804 % (0.862 %) | 0.804 % (0.863 %) |
+| ff_rlow, 125 °C | 0.536 % (0.575 %) | 0.539 % (0.578 %) | 0.539 % (0.579 %) |
 
 ## 7. Runs
 
@@ -290,6 +368,9 @@ The figures of this note come from the runs below.
 | run | command | commit |
 |---|---|---|
 | extracted, every row | `signoff run signoff/cascode_bias.toml` (figures in doc/cascode_bias_figures.md) | 5550105 |
+| false states after the change, section 6.3 (twice) | `signoff run signoff/cascode_bias.toml` | b03b682 |
+| false states before, section 6.3 | `signoff sim` of the mc bench of commit a2c66b3 on that commit's build, fixed seeds and `--samples 300 --seed 2027` | a2c66b3 |
+| fresh seeds after, section 6.3 | `signoff sim signoff/cascode_bias.toml mc --corner CORNER --at temp=T --samples 300 --seed 2027` | 56ce5a3 |
 | schematic, every row | `signoff sim signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms --schematic --out build/signoff/cascode_bias.schematic` | 5550105 |
 | margins and hand values | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63` | 5550105 |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
