@@ -45,16 +45,26 @@ def test_no_multiplier_on_own_subcircuits():
     assert " m=" not in design.circuit().spice()
 
 
-def test_mn2_is_k_instances_of_mn1():
+def test_mn2_is_k_cascoded_copies_of_mn1():
     parts = {p.name: p for p in design.circuit().parts}
+    mn1 = parts["Xmn1"].primitive
     mn2 = [p for name, p in parts.items() if name.startswith("Xmn2_")]
     assert len(mn2) == design.K
-    assert all(p.primitive.name == parts["Xmn1"].primitive.name for p in mn2)
+    for p in mn2:
+        assert (p.primitive.kind, p.primitive.w, p.primitive.l) == (mn1.kind, mn1.w, mn1.l)
+        assert dict(zip(p.primitive.ports, p.nets))["G2"] == "vcas"
+
+
+def test_every_pmos_copy_is_cascoded_from_vbpc():
+    parts = {p.name: p for p in design.circuit().parts}
+    pmos = parts["Xpmos"]
+    nets = dict(zip(pmos.primitive.ports, pmos.nets))
+    assert nets["G2"] == "vbpc" and nets["G1"] == nets["REF"] == "vbp"
 
 
 def test_named_inner_nets():
     nets = {n for p in design.circuit().parts for n in p.nets}
-    assert {"vbn", "vcas", "vbp", "vst"} <= nets
+    assert {"vbn", "vcas", "vbp", "vst", "vbpc"} <= nets
 
 
 @pytest.mark.parametrize("legs, leg_ua", [(0, 10.0), (11, 10.0), (True, 10.0), (4, 7.5),

@@ -16,7 +16,8 @@ guard = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(guard)
 
 VDD = 3.3
-TYPICAL = {"vbn": 0.92, "vcas": 1.2, "vbp": 1.92, "vbr": 0.83, "vr": 0.056, "vst": 0.006}
+TYPICAL = {"vbn": 0.92, "vcas": 1.2, "vbp": 1.92, "vbr": 0.83, "vr": 0.056, "vst": 0.006,
+           "vbpc": 1.4}
 LEGS_OK = ["leg_ua = 9.87"] * 4
 
 
@@ -75,9 +76,9 @@ def test_net_against_the_rails(tmp_path, capsys, net, volts, passes):
 
 def test_rail_follows_the_supply_at_each_point(tmp_path, capsys):
     # 1.2 V passes with the supply at 1.0 V, but not with it at 0.8 V
-    code, _, _ = judge(tmp_path, capsys, [{"vdd": 1.0, "vbp": 1.2}])
+    code, _, _ = judge(tmp_path, capsys, [{"vdd": 1.0, "vbp": 1.2, "vbpc": 0.5}])
     assert code == 0
-    code, _, err = judge(tmp_path, capsys, [{"vdd": 0.8, "vbp": 1.2}])
+    code, _, err = judge(tmp_path, capsys, [{"vdd": 0.8, "vbp": 1.2, "vbpc": 0.5}])
     assert code == 1 and "vbp at 1.2 V with the supply at 0.8 V" in err
 
 
@@ -207,7 +208,7 @@ BROKEN_NETS = [
     ("no_vr",        lambda text: text.replace(" vr ", " vx ", 1), "no column for vr"),
     ("garbled",      lambda text: text.replace("e-01", "e-0l", 1), "not a number"),
     ("nan",          lambda text: text.replace("9.2000000000e-01", "nan", 1), "not finite"),
-    ("short_row",    lambda text: text.rsplit("  ", 1)[0] + "\n",  "7 columns, 8 expected"),
+    ("short_row",    lambda text: text.rsplit("  ", 1)[0] + "\n",  "8 columns, 9 expected"),
     ("no_header",    lambda text: text.split("\n", 1)[1],          "no header"),
 ]
 

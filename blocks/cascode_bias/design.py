@@ -27,21 +27,31 @@ UNIT_UA = 2.5
 # V_CAS replica: the copy device in triode under a diode-connected cascode, both gates on vcas.
 # Its width sets the mirror devices' V_DS (doc/cascode_bias.md, section 3).
 REPLICA = {"w": 2.2, "l": 5.3, "lc": 1}
-# PMOS mirror: MP1 (core), MP3 (reference stack), MP4 (replica), MP2 (diode); two units each.
-PMOS_UNIT = {"w": 4, "l": 8}
+# PMOS mirror: MP1 (core), MP3 (reference stack), MP4 (replica), MP2 (diode, wide-swing); two
+# stacked units each, so that every copy stands at one V_SD whatever the supply.
+PMOS_UNIT = {"w": 4, "l": 8, "lc": 1}
 PMOS_PATTERN = ["D 01R2 D", "D 2R10 D"]
-# Beta multiplier: MN1 one device, MN2 K of them, in moderate inversion (W/L = 8 at 2.5 uA).
+# PMOS cascode bias: a copy of MN1 sinks I_ref from a weak p diode, whose V_SG sets the copies'
+# V_SD to about V_DSAT + 0.2 V.
+BIAS_P = {"w": 1, "l": 5}
+# Beta multiplier: MN1 one device, MN2 K of them, in moderate inversion (W/L = 8 at 2.5 uA). Each
+# MN2 device stands under its own cascode, gate on vcas, so that its V_DS no longer follows VDD.
+# The cascode is 1.5 um long so that its gate riser stands 0.89 um clear of the drain's.
 CORE = {"w": 16, "l": 2}
+CORE_CASCODE = 1.5
 K = 4
 RES = {"w": 0.35, "l": 3.1, "pattern": "D A D", "series": 1}
 # Start-up: a weak p stack and the sense device make an inverter of vbn; its output vst gates the
-# kick device, which pulls vbp down while the reference is off.
+# kick devices, which pull vbp and the PMOS cascodes' gate vbpc down while the reference is off.
 PULLUP = {"w": 0.42, "l": 20, "lc": 20}
 # The sense gate is 1.2 um long so that its riser stands 0.7 um clear of the drain's and source's.
 # The kick device is weak (W/L 0.1), so that the first rush of current stays small: a strong kick
 # let ngspice jump vr onto the false branch of the resistor's model (doc/cascode_bias.md, 6).
 SENSE = {"w": 5, "l": 1.2}
 KICK = {"w": 0.42, "l": 4}
+# The cascodes' kick is weaker still: with 0.42/4 its rush lifted vcas to 1.7 V within 50 ns of a
+# start at full supply and coupled vst 0.3 V over the supply (fs_rlow, -40 C, 3.63 V).
+KICK_CASCODE = {"w": 0.42, "l": 10}
 
 
 @dataclass
@@ -121,15 +131,21 @@ def circuit(legs: int = 4, leg_ua: float = 10.0) -> Circuit:
     replica = StackedPair("n", **REPLICA)
     c.add("Xreplica", replica, D="vcas", G2="vcas", G1="vcas", S="VSS", B="VSS")
 
-    # PMOS mirror
-    pmos = MirrorArray(Device("p", **PMOS_UNIT), PMOS_PATTERN, legs=3, common_centroid=True)
-    c.add("Xpmos", pmos, OUT0="vbr", OUT1="vbn", OUT2="vcas", REF="vbp", G="vbp", S="VDD", B="VDD")
+    # PMOS mirror, cascoded, the diode wide-swing as the reference stack is
+    pmos = MirrorArray(StackedPair("p", **PMOS_UNIT), PMOS_PATTERN, legs=3, common_centroid=True)
+    c.add("Xpmos", pmos, OUT0="vbr", OUT1="vbn", OUT2="vcas", REF="vbp", G2="vbpc", G1="vbp",
+          S="VDD", B="VDD")
 
-    # beta multiplier: MN1 diode, MN2 of K devices over R
+    # beta multiplier: MN1 diode, MN2 of K cascoded devices over R
     core = Device("n", **CORE)
     c.add("Xmn1", core, D="vbr", G="vbr", S="VSS", B="VSS")
     for i in range(K):
-        c.add(f"Xmn2_{i}", core, D="vbp", G="vbr", S="vr", B="VSS")
+        c.add(f"Xmn2_{i}", StackedPair("n", **CORE, lc=CORE_CASCODE), D="vbp", G2="vcas",
+              G1="vbr", S="vr", B="VSS")
+
+    # PMOS cascode bias
+    c.add("Xmnb", core, D="vbpc", G="vbr", S="VSS", B="VSS")
+    c.add("Xmpb", Device("p", **BIAS_P), D="vbpc", G="vbpc", S="VDD", B="VDD")
     res = ResArray(**RES)
     c.add("Xres", res, A_P="vr", A_N="VSS", B="VSS")
 
@@ -137,6 +153,7 @@ def circuit(legs: int = 4, leg_ua: float = 10.0) -> Circuit:
     c.add("Xpullup", StackedPair("p", **PULLUP), D="vst", G2="vbn", G1="vbn", S="VDD", B="VDD")
     c.add("Xsense", Device("n", **SENSE), D="vst", G="vbn", S="VSS", B="VSS")
     c.add("Xkick", Device("n", **KICK), D="vbp", G="vst", S="VSS", B="VSS")
+    c.add("Xkickc", Device("n", **KICK_CASCODE), D="vbpc", G="vst", S="VSS", B="VSS")
     return c
 
 
@@ -150,7 +167,7 @@ STACK_GAP = 2000         # a stack beside or above an array
 REPLICA_GAP = 1000       # the replica to the legs' array and to the rail straps
 RING_PIN_IN = 800        # a ring's riser, this far in from the ring's corner
 CHANNEL_GAP = 1000       # highest riser foot to the first track
-TRACKS = ["VSS", "VDD", "vbn", "vcas", "vbp", "vbr", "vr", "vst"]
+TRACKS = ["VSS", "VDD", "vbn", "vcas", "vbp", "vbr", "vr", "vst", "vbpc"]
 
 
 @dataclass
@@ -278,20 +295,26 @@ def pmos_region(c: Circuit) -> Region:
     stack_p = pullup.primitive
     content, array, columns = array_content("cascode_bias_pmos", part(c, "Xpmos"))
 
-    # the pull-up above the array, left of its columns
+    # the pull-up and the cascode bias's p diode above the array, left of its columns
     _, _, _, top = array.cell().bbox()
     py = top + STACK_GAP - stack_p.terminal("G1").y0
     content.use(stack_p.cell(), 0, py, name="xpullup")
     direct = device_pins(content, stack_p, nets_of(pullup), 0, py)
+    diode = part(c, "Xmpb")
+    dx = stack_p.length + DEVICE_GAP
+    dy = top + STACK_GAP - diode.primitive.terminal("G").y0
+    content.use(diode.primitive.cell(), dx, dy, name="xmpb")
+    bridge(content, diode.primitive, "G", dx, dy)
+    direct += device_pins(content, diode.primitive, nets_of(diode), dx, dy, skip=("G",))
 
     return ringed("cascode_bias_pmos_ring", content, "n", "VDD", direct, columns, array)
 
 
 def core_region(c: Circuit) -> Region:
-    """MN1, MN2 and the start-up's n devices in one row."""
+    """MN1, the MN2 stacks, the cascode bias's sink and the start-up's n devices in one row."""
     content = Cell("cascode_bias_core")
     direct, x = [], 0
-    for name in ["Xmn1"] + [f"Xmn2_{i}" for i in range(K)] + ["Xsense", "Xkick"]:
+    for name in ["Xmn1"] + [f"Xmn2_{i}" for i in range(K)] + ["Xmnb", "Xsense", "Xkick", "Xkickc"]:
         p = part(c, name)
         dev = p.primitive
         content.use(dev.cell(), x, 0, name=name.lower())

@@ -53,8 +53,10 @@ Vpin_vr pin_vr 0 0
 Rpin_vr Xdut.vr pin_vr 1e12
 Vpin_vst pin_vst 0 0
 Rpin_vst Xdut.vst pin_vst 1e12
+Vpin_vbpc pin_vbpc 0 0
+Rpin_vbpc Xdut.vbpc pin_vbpc 1e12
 
-.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0 v(Xdut.vbpc)=0
 .option method=gear
 .control
 set wr_singlescale
@@ -67,7 +69,8 @@ let vbp = v(Xdut.vbp)
 let vbr = v(Xdut.vbr)
 let vr = v(Xdut.vr)
 let vst = v(Xdut.vst)
-wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let vbpc = v(Xdut.vbpc)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst vbpc
 let supply = -i(VDD)
 meas tran overhead_a find supply at=$&settle
 let overhead = overhead_a * 1e6
@@ -81,7 +84,7 @@ foreach k 0 1 2 3
   echo "ileg_ua = $&ileg" >> measured.txt
   echo "leg_ua = $&ileg" >> measured.txt
 end
-foreach net vbn vcas vbp vbr vr vst
+foreach net vbn vcas vbp vbr vr vst vbpc
   meas tran at2_$net find $net at=$&settle
 end
 
@@ -102,19 +105,19 @@ foreach k 0 1 2 3
   meas tran low_a find current at=$&start
   let low = low_a * 1e6
   echo "leg_ua = $&low" >> measured.txt
-  foreach net vbn vcas vbp vbr vr vst
+  foreach net vbn vcas vbp vbr vr vst vbpc
     meas tran at08_$net$k find $net at=$&start
   end
 end
 
 * R_out at 2.0 V from the held state
-foreach net vcas vbp vbr vr vst
+foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.at2_$net
   alter Vpin_$net dc = $&value
   alter Rpin_$net = 1
 end
 op
-foreach net vcas vbp vbr vr vst
+foreach net vcas vbp vbr vr vst vbpc
   let pin = i(Vpin_$net) * 1e6
   echo "pin_ua = $&pin" >> measured.txt
 end
@@ -131,12 +134,12 @@ end
 * R_out at 0.8 V, the project's row rout_08, from each leg's held state
 foreach k 0 1 2 3
   alter VOUT$k dc = $&vlow
-  foreach net vcas vbp vbr vr vst
+  foreach net vcas vbp vbr vr vst vbpc
     let value = tran1.at08_$net$k
     alter Vpin_$net dc = $&value
   end
   op
-  foreach net vcas vbp vbr vr vst
+  foreach net vcas vbp vbr vr vst vbpc
     let pin = i(Vpin_$net) * 1e6
     echo "pin_ua = $&pin" >> measured.txt
   end

@@ -22,7 +22,7 @@ import wrdata  # noqa: E402
 # ---------------------------------------------------------------------------
 # bounds of a state that a powered block reaches
 # ---------------------------------------------------------------------------
-NETS        = ("vbn", "vcas", "vbp", "vbr", "vr", "vst")
+NETS        = ("vbn", "vcas", "vbp", "vbr", "vr", "vst", "vbpc")
 BEYOND_RAIL = 0.3          # V, below VSS or above the supply at the same instant
 VR_MAX      = 1.0          # V, the top of R
 LEG_UA      = (2.0, 40.0)  # each leg of a running block

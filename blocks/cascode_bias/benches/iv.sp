@@ -27,8 +27,10 @@ Vpin_vr pin_vr 0 0
 Rpin_vr Xdut.vr pin_vr 1e12
 Vpin_vst pin_vst 0 0
 Rpin_vst Xdut.vst pin_vst 1e12
+Vpin_vbpc pin_vbpc 0 0
+Rpin_vbpc Xdut.vbpc pin_vbpc 1e12
 
-.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0 v(Xdut.vbpc)=0
 .option method=gear
 .control
 set wr_singlescale
@@ -41,13 +43,14 @@ let vbp = v(Xdut.vbp)
 let vbr = v(Xdut.vbr)
 let vr = v(Xdut.vr)
 let vst = v(Xdut.vst)
-wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let vbpc = v(Xdut.vbpc)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst vbpc
 let last = length(time) - 1
-foreach net vbn vcas vbp vbr vr vst
+foreach net vbn vcas vbp vbr vr vst vbpc
   let trace = $net
   let held_$net = trace[last]
 end
-foreach net vcas vbp vbr vr vst
+foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.held_$net
   alter Vpin_$net dc = $&value
   alter Rpin_$net = 1
@@ -58,7 +61,7 @@ let leg0 = -i(VOUT0)
 wrdata iv.dat leg0
 let at2 = leg0[100] * 1e6
 echo "i_at_2v_ua = $&at2" > measured.txt
-foreach net vcas vbp vbr vr vst
+foreach net vcas vbp vbr vr vst vbpc
   let pin = vecmax(abs(i(Vpin_$net))) * 1e6
   echo "pin_ua = $&pin" >> measured.txt
 end

@@ -43,8 +43,10 @@ Vpin_vr pin_vr 0 0
 Rpin_vr Xdut.vr pin_vr 1e12
 Vpin_vst pin_vst 0 0
 Rpin_vst Xdut.vst pin_vst 1e12
+Vpin_vbpc pin_vbpc 0 0
+Rpin_vbpc Xdut.vbpc pin_vbpc 1e12
 
-.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0 v(Xdut.vbpc)=0
 .option method=gear
 .control
 set wr_singlescale
@@ -57,9 +59,10 @@ let vbp = v(Xdut.vbp)
 let vbr = v(Xdut.vbr)
 let vr = v(Xdut.vr)
 let vst = v(Xdut.vst)
-wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let vbpc = v(Xdut.vbpc)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst vbpc
 let last = length(time) - 1
-foreach net vbn vcas vbp vbr vr vst
+foreach net vbn vcas vbp vbr vr vst vbpc
   meas tran at2_$net find $net at=20u
   let trace = $net
   let at08_$net = trace[last]
@@ -72,13 +75,13 @@ let leg = current[last] * 1e6
 echo "leg_ua = $&leg" >> measured.txt
 
 * the run's state with every leg at 2.0 V, held
-foreach net vcas vbp vbr vr vst
+foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.at2_$net
   alter Vpin_$net dc = $&value
   alter Rpin_$net = 1
 end
 op
-foreach net vcas vbp vbr vr vst
+foreach net vcas vbp vbr vr vst vbpc
   let pin = i(Vpin_$net) * 1e6
   echo "pin_ua = $&pin" >> measured.txt
 end
@@ -138,10 +141,21 @@ let slope = 1 / (ut * gmid1)
 let ika = @m.xk.msky130_fd_pr__nfet_g5v0d10v5[id]
 * line sensitivity by hand: MP3 sets the legs' copy, and the core's current moves with MP1's and
 * MN2's conductance through the loop V_GS1 = V_GS2 + I_2 R, whose small-signal form gives
-* d ln I_2 / dV = ((g_ds/I)_MP1 / (g_m/I)_1 + (g_ds/I)_MN2 / (g_m/I)_2) / (V_R + 1/(g_m/I)_2 - 1/(g_m/I)_1)
-let p1 = @m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds] / abs(@m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
-let p3 = @m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds] / abs(@m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
-let n2 = @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] / @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+* d ln I_2 / dV = ((g/I)_MP1 / (g_m/I)_1 + (g/I)_MN2 / (g_m/I)_2) / (V_R + 1/(g_m/I)_2 - 1/(g_m/I)_1).
+* Each of them is a stack, so g is its output conductance
+* g_ds1 g_ds2 / (g_ds1 + g_ds2 + g_m2 + g_mb2), the inverse of the cascode's R_out.
+let g1 = @m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let g2 = @m.xdut.xpmos.xout0_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let m2 = @m.xdut.xpmos.xout0_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xdut.xpmos.xout0_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
+let p1 = g1 * g2 / (g1 + g2 + m2) / abs(@m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let g1 = @m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let g2 = @m.xdut.xpmos.xout1_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let m2 = @m.xdut.xpmos.xout1_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xdut.xpmos.xout1_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
+let p3 = g1 * g2 / (g1 + g2 + m2) / abs(@m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let g1 = @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let g2 = @m.xdut.xmn2_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let m2 = @m.xdut.xmn2_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xdut.xmn2_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs]
+let n2 = g1 * g2 / (g1 + g2 + m2) / @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
 let gmid2 = @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] / @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
 let core = (p1 / gmid1 + n2 / gmid2) / (v(Xdut.vr) + 1 / gmid2 - 1 / gmid1)
 let line_hand = 100 * (p3 + core)
@@ -152,6 +166,29 @@ echo "gds_over_id_mp1_pct_per_v = $&p1_pct" >> measured.txt
 echo "gds_over_id_mp3_pct_per_v = $&p3_pct" >> measured.txt
 echo "gds_over_id_mn2_pct_per_v = $&n2_pct" >> measured.txt
 echo "line_hand_pct_per_v = $&line_hand" >> measured.txt
+
+* saturation margins of the core's cascodes and the PMOS copies, V_DS - V_DSAT
+let copy = abs(@m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let cascode = abs(@m.xdut.xpmos.xout0_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xout0_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "pmos_copy_margin_v = $&copy" >> measured.txt
+echo "pmos_cascode_margin_v = $&cascode" >> measured.txt
+let copy = abs(@m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xout1_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let cascode = abs(@m.xdut.xpmos.xout1_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xout1_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "pmos_copy_margin_v = $&copy" >> measured.txt
+echo "pmos_cascode_margin_v = $&cascode" >> measured.txt
+let copy = abs(@m.xdut.xpmos.xout2_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xout2_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let cascode = abs(@m.xdut.xpmos.xout2_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xout2_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "pmos_copy_margin_v = $&copy" >> measured.txt
+echo "pmos_cascode_margin_v = $&cascode" >> measured.txt
+let copy = abs(@m.xdut.xpmos.xref_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xref_0.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let cascode = abs(@m.xdut.xpmos.xref_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xpmos.xref_0.xm2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "pmos_copy_margin_v = $&copy" >> measured.txt
+echo "pmos_cascode_margin_v = $&cascode" >> measured.txt
+let mn2_margin = @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xmn2_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mn2c_margin = @m.xdut.xmn2_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xmn2_0.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+echo "mn2_margin_v = $&mn2_margin" >> measured.txt
+echo "mn2_cascode_margin_v = $&mn2c_margin" >> measured.txt
+
 * each op starts a new plot, so the first point's values are carried in variables
 set carried = ( $&iref $&i2 $&resistance $&ut $&slope $&ika )
 alter VKG dc = 2.2
@@ -188,7 +225,7 @@ alter VKG dc = 1.8
 
 * leg 0 at 0.8 V, the run's state at its end, held
 alter VOUT0 dc = $&vlow
-foreach net vcas vbp vbr vr vst
+foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.at08_$net
   alter Vpin_$net dc = $&value
 end

@@ -18,7 +18,7 @@ VOUT0 OUT0 0 {vhold}
 VOUT1 OUT1 0 {vhold}
 VOUT2 OUT2 0 {vhold}
 VOUT3 OUT3 0 {vhold}
-.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0
+.ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0 v(Xdut.vbpc)=0
 .option method=gear
 .control
 set wr_singlescale
@@ -36,6 +36,7 @@ let vbp = v(Xdut.vbp)
 let vbr = v(Xdut.vbr)
 let vr = v(Xdut.vr)
 let vst = v(Xdut.vst)
-wrdata nets.dat vdd vbn vcas vbp vbr vr vst
+let vbpc = v(Xdut.vbpc)
+wrdata nets.dat vdd vbn vcas vbp vbr vr vst vbpc
 .endc
 .end
