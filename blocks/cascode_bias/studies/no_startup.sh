@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------------------------
-# no_startup.sh  1 us ramp of a copy without its start-up device
+# no_startup.sh  start-up benches of a copy without its kick devices
 # ----------------------------------------------------------------------------------------------
 # The copy is the committed tree at HEAD with tests/faults/no_startup.patch applied, so the
-# product keeps no switch for it.  Prints the ramp_check bench at tt, 27 C, 3.3 V.
+# product keeps no switch for it.  Prints the ramp_check bench at tt, 27 C, 3.3 V, and the
+# start_full bench at the points of the row startup_full, where every leg must stay under 2 uA.
 set -euo pipefail
 cd "$(dirname "$0")/../../.."
 root=$PWD
@@ -22,3 +23,4 @@ ln -s "$root/build/venv" "$copy/build/venv"
 cd "$copy"
 "$python" -m nipstack build cascode_bias
 signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3
+signoff sim signoff/cascode_bias.toml start_full --schematic --out build/signoff/no_startup_full
