@@ -296,7 +296,7 @@ def load_mismatch(run_dir: Path, rows: list[dict]) -> Mismatch:
 
     samples = {name: [] for name in MISMATCH_ROWS}
     for _, folder in folders:
-        for name, value in read_samples(folder / "run.log").items():
+        for name, value in read_samples(folder / "post.log").items():
             samples[name].append(value)
 
     for name in MISMATCH_ROWS:

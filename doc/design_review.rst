@@ -10,7 +10,9 @@ the twelve failing cases R1 to R12, and the plan was changed for each. The secon
 plan (issue 7) adds case 1 as R13, and its study is given in section 3. R14 to R16 were found on
 commit 03a79b3 by using the library as a new user would (issue 9). R17 to R20 are the failing
 cases of issue 12, repaired in commit 1677595. R23 is the plan's review of commit a2c66b3, and
-R29 the bad inputs that it found, both repaired in issue 18. A case of the second review that
+R29 the bad inputs that it found, both repaired in issue 18. R24 is the plan's case of a
+start-up bench that could not fail, met by the bench start_full in issue 19, and R30 to R32 the
+cases that the cascoded core of issue 19 raised. A case of the second review that
 did not hold is not entered here, and the closing note of its issue says so.
 
 Severity is high where the block would miss its rows or a row or fault could pass with the
@@ -299,6 +301,55 @@ The findings, with their severity, fix and cover, are listed below.
        of the 1,080 (counted as runs whose guard.py failed), where the old mc bench gave 3 false
        samples of 810 with the same seeds on the same build. Fresh seeds (``--seed 2027``, 300
        samples at each of three points) are counted in doc/cascode_bias.md, 6.3.
+   * - R24
+     - A start at full supply forced by the ramp benches' .ic could not fail (the plan's review
+       of commit a2c66b3). With VDD at 3.3 V from t = 0, .ic vbp = 0 turns every PMOS copy on,
+       so the .ic itself is the kick: with no_startup applied, leg 0 reached 9.95 uA by 1 us.
+     - high
+     - The bench start_full (blocks/cascode_bias/benches/start_full.sp) and the project's row
+       startup_full start at full supply from the off state forced by .ic: vbp and vbpc at
+       VDD, vbn, vcas, vbr, vr and vst at 0 V. The row runs at every corner, -40 and 125 °C,
+       2.97 and 3.63 V (36 points). blocks/cascode_bias/studies/no_startup.sh runs the copy with
+       tests/faults/no_startup.patch (both kick devices deleted) through the same bench as its
+       negative case.
+     - ``signoff run signoff/cascode_bias.toml`` at commit f1fddfa: startup_full 0.097 to
+       0.273 us after extraction. no_startup.sh at commit f1fddfa: settle_us 200 us at all 36
+       points, every leg at 7.9 to 58.4 pA, under the 2 uA of the locked definition.
+   * - R30
+     - The cascoded PMOS mirror's kick let the power-up ramp land on a false state (issue 19,
+       seen while the circuit was drawn). With vbpc kicked by a 0.42/4 um device and ngspice's
+       default trtol of 7, about 15 of about 2,000 schematic ramp runs over the corners were
+       refused by the guard: vbr rose 1 V over the supply within the ramp, and vr then went to
+       about 20 kV, the resistor's false branch. The counts are of the guard's refusals in
+       exploration runs of the project's benches on uncommitted netlists.
+     - high
+     - trtol = 1 in [spice] of signoff/cascode_bias.toml, so that each step follows the
+       truncation error more closely, and the cascodes' kick made weak (R31).
+       (doc/cascode_bias.md, 6.4)
+     - ``signoff run signoff/cascode_bias.toml`` at commit f1fddfa: no run of the 1,116 of the
+       block's rows refused by the guard (SIGNOFF OPEN, the spec check 12 of 12).
+   * - R31
+     - The cascodes' kick coupled the start-up node over the supply (issue 19). In start_full,
+       with the cascodes' kick at 0.42/4 um, vcas rose to 1.7 V within 50 ns and vst stood
+       0.3 V over the supply at fs_rlow, -40 °C, 3.63 V, through the gate-drain capacitance of
+       the sense and pull-up devices, whose gates are on vbn; the guard refused the run.
+     - medium
+     - The cascodes' kick is 0.42/10 um, weaker than the mirror's 0.42/4 um
+       (blocks/cascode_bias/design.py, KICK_CASCODE).
+     - ``signoff run signoff/cascode_bias.toml`` at commit f1fddfa: startup_full met at all 36
+       points with every net within the guard's bounds.
+   * - R32
+     - A kick on vbp alone does not start the cascoded mirror (issue 19). With vbpc at VDD every
+       PMOS cascode stays off whatever vbp does, so the core keeps a zero-current state that
+       the mirror's kick cannot leave: the legs stayed under 2 uA and settle_us came out 200 us
+       in the schematic exploration runs with no cascodes' kick.
+     - high
+     - A second kick device (Xkickc) on vbpc, gated by vst as the first is.
+       tests/faults/no_startup.patch deletes both, so the fault's copy cannot start through
+       either.
+     - ``signoff run signoff/cascode_bias.toml`` at commit f1fddfa: startup_1us, startup_1ms
+       and startup_full met at every point; no_startup.sh at commit f1fddfa fails every point
+       of start_full (R24).
    * - R29
      - Bad inputs still accepted (issue 18). A common-centroid MirrorArray took its reference
        2.5 columns off the centre, since only the legs' digits were checked, and nothing

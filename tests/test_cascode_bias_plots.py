@@ -40,9 +40,9 @@ def make_root(tmp_path):
     (root / plots.NETLIST).parent.mkdir(parents=True)
     shutil.copy(CASE / "netlist.spice", root / plots.NETLIST)
 
-    # The project ignores *.log, so the case keeps each sample's log as run.log.txt.
-    for log in (root / plots.RUN_DIR).rglob("run.log.txt"):
-        log.rename(log.with_name("run.log"))
+    # The project ignores *.log, so the case keeps each sample's guard log as post.log.txt.
+    for log in (root / plots.RUN_DIR).rglob("post.log.txt"):
+        log.rename(log.with_name("post.log"))
 
     (root / ".gitignore").write_text("build/\n")
     git(root, "init", "-q")
@@ -135,7 +135,7 @@ def test_case_runs_load(tmp_path):
 @pytest.mark.parametrize("missing", [
     "spec/values.csv",
     "spec/ramp_1us/ss_rhigh_temp_-40_vdd_2.97/legs.dat",
-    "spec/mc/tt_temp_27_sample_2/run.log",
+    "spec/mc/tt_temp_27_sample_2/post.log",
 ])
 def test_missing_run_file_fails(tmp_path, missing):
     root = make_root(tmp_path)
@@ -171,9 +171,9 @@ def test_missing_row_fails(tmp_path, row):
     ("spec/values.csv", "rout,tt temp=27 vdd=3.3,300.5,MOhm,schematic", "rout,tt", "2 fields"),
     ("spec/ramp_1us/ss_rhigh_temp_-40_vdd_2.97/legs.dat", "5.5e-06 9.0e-06", "5.5e-06 9.0e-0x",
      "not a number"),
-    ("spec/mc/tt_temp_27_sample_3/run.log", "mismatch_02_pct = 0", "mismatch_02_pct = 0.0.1",
+    ("spec/mc/tt_temp_27_sample_3/post.log", "mismatch_02_pct = 0", "mismatch_02_pct = 0.0.1",
      "not a number"),
-    ("spec/mc/tt_temp_27_sample_1/run.log", "mismatch_03_pct = 0.5\n", "", "0 values"),
+    ("spec/mc/tt_temp_27_sample_1/post.log", "mismatch_03_pct = 0.5\n", "", "0 values"),
 ])
 def test_garbled_run_line_fails(tmp_path, file, old, new, message):
     root = make_root(tmp_path)
@@ -215,7 +215,7 @@ def test_iv_of_another_netlist_fails(tmp_path):
 
 def test_samples_of_another_sigma_fail(tmp_path):
     root = make_root(tmp_path)
-    edit(run_dir(root) / "spec/mc/tt_temp_27_sample_3/run.log", "mismatch_01_pct = 1",
+    edit(run_dir(root) / "spec/mc/tt_temp_27_sample_3/post.log", "mismatch_01_pct = 1",
          "mismatch_01_pct = 1.1")
     with pytest.raises(plots.PlotError, match="give sigma"):
         plots.load_mismatch(run_dir(root), values(root))

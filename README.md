@@ -105,7 +105,7 @@ hand values beside the simulations.
 cascode_bias (blocks/cascode_bias/design.py) sinks four 10 uA cascode legs at 3.3 V from a
 beta multiplier on res_xhigh_po, with a self-cascode replica for V_CAS and a start-up circuit.
 It is built from the primitives alone: the legs and the reference stack are one 2-D
-common-centroid MirrorArray, the PMOS mirror another, and the core, the replica, the resistor
+common-centroid MirrorArray, the PMOS mirror another, of cascoded units, and the core, the replica, the resistor
 and the start-up are StackedPair, Device and ResArray cells. nipstack/route.py runs their pins
 up on metal 3 to a metal-2 channel above four ringed regions. doc/cascode_bias.md is the design
 note. `signoff run signoff/cascode_bias.toml` gives the rows below after R and C extraction at
@@ -113,23 +113,25 @@ the nine corners, -40, 27 and 125 °C and 2.97, 3.3 and 3.63 V (doc/cascode_bias
 
 | row | limit | worst after extraction | where |
 |---|---|---|---|
-| rout: R_out of each leg at 2.0 V | ≥ 20 MΩ | 274.9 MΩ | fs_rlow, -40 °C, 3.63 V |
-| rout_08 (project's own): R_out of each leg at 0.8 V | ≥ 20 MΩ | 96.0 MΩ | fs_rlow, 125 °C, 3.63 V |
-| compliance | ≤ 2 % | 0.087 % | fs_rhigh, -40 °C, 2.97 V |
-| overhead | ≤ 25 uA | 16.39 uA | ff_rlow, 125 °C, 3.63 V |
-| mismatch_01 to _03: one sigma, 30 samples | ≤ 2 % | 1.15 % (leg 3) | sf_rhigh, -40 °C |
-| startup_1us, startup_1ms | ≤ 50 us | 0.16 us, 0 us | ss_rlow, 125 °C, 2.97 V |
-| area | ≤ 20,000 um² | 8,515 um² | |
-| current (stretch) | 7.5 to 12.5 uA | 6.50 to 16.05 uA, missed | |
-| line (stretch) | ≤ 1 %/V | 4.36 %/V, missed | fs_rhigh, -40 °C |
+| rout: R_out of each leg at 2.0 V | ≥ 20 MΩ | 279.8 MΩ | fs_rlow, -40 °C, 3.3 V |
+| rout_08 (project's own): R_out of each leg at 0.8 V | ≥ 20 MΩ | 102.1 MΩ | fs_rlow, 125 °C, 3.63 V |
+| compliance | ≤ 2 % | 0.090 % | fs_rhigh, -40 °C, 2.97 V |
+| overhead | ≤ 25 uA | 19.55 uA | ff_rlow, 125 °C, 3.63 V |
+| mismatch_01 to _03: one sigma, 30 samples | ≤ 2 % | 1.27 % (leg 2) | sf_rhigh, -40 °C |
+| startup_1us, startup_1ms | ≤ 50 us | 0.27 us, 0 us | ss_rlow, 125 °C, 2.97 V |
+| startup_full (project's own): from the off state at full supply | ≤ 50 us | 0.27 us | ss_rlow, 125 °C, 2.97 V |
+| area | ≤ 20,000 um² | 10,011 um² | |
+| current (stretch) | 7.5 to 12.5 uA | 6.14 to 15.34 uA, missed | |
+| line (stretch) | ≤ 1 %/V | 0.054 %/V, met | ff_rhigh, -40 °C |
 
 Every bench reaches its state from the unpowered block on a supply ramp, and
 blocks/cascode_bias/benches/guard.py prints a run's figures only when every labelled net stayed
 within the rails by 0.3 V, vr under 1 V and each leg between 2 and 40 uA, since ngspice can land
 on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
 each with its reason, are those of `signoff/pending`: the LEF with the LVS port order that signoff
-reads from it, the four planted faults, the symbol, Verilog-A model and datasheet, and the two
-stretch rows.
+reads from it, the four planted faults, the symbol, Verilog-A model and datasheet, and the
+stretch row current, out of reach for a beta multiplier on this resistor (doc/cascode_bias.md,
+section 3.1).
 
 ## 4. Layout of the repository
 

@@ -26,20 +26,32 @@ benches' `.ic` reaches them on the extracted netlist.
 |---|---|
 | vbn | gate of every leg's mirror device, drain of the reference stack |
 | vcas | gate of every cascode, drain of the replica |
-| vbp | gate of the PMOS mirror, drain of MN2 |
+| vbp | gate of the PMOS mirror devices, drain of MN2's cascodes and of the diode's cascode |
+| vbpc | gate of every PMOS cascode, drain of the cascode bias branch |
 | vbr | gate and drain of MN1 |
 | vr | source of MN2, top of R |
-| vst | start-up node, gate of the kick device |
+| vst | start-up node, gate of both kick devices |
 
 ## 2. Circuit
 
 The beta multiplier holds MN1 and MN2, K = 4 copies of MN1 with R in their common source, and a
 PMOS mirror whose diode MP2 carries MN2's current. The PMOS mirror also feeds the core's MN1
 (MP1), the reference stack (MP3) and the replica (MP4), each with two units of one common-centroid
-array. The reference stack is one unit of the legs' array, wired wide-swing: its mirror gate is
-on its cascode's drain, so its mirror device sees the same V_DS as every leg's. Each leg holds
-four units in parallel, and the sixteen leg units and the reference stand in one 2-D
-common-centroid array with dummies at both ends (pattern `D 0123 R 3210 D / D 3210 D 0123 D`).
+array. Every unit of that array is a StackedPair, a mirror device under a cascode, with all the
+cascode gates on vbpc; the diode is wired wide-swing, its mirror gate vbp on its cascode's drain.
+Each MN2 device stands under a cascode of its own with its gate on vcas. With these cascodes no
+branch that sets a current has a drain that follows VDD, which is what the line row asks
+(section 3.8).
+
+The cascode bias branch makes vbpc: a copy of MN1 (Xmnb, gate on vbr) sinks I_ref from a weak p
+diode (Xmpb, 1/5 um), so that vbpc = VDD - V_SG of that diode. A PMOS copy's mirror device then
+stands at V_SD = V_SG,diode - V_SG,cascode, which is V_DSAT plus 156 mV or more at every point
+(section 3.2). The branch adds I_ref to the overhead.
+
+The reference stack is one unit of the legs' array, wired wide-swing: its mirror gate is on its
+cascode's drain, so its mirror device sees the same V_DS as every leg's. Each leg holds four
+units in parallel, and the sixteen leg units and the reference stand in one 2-D common-centroid
+array with dummies at both ends (pattern `D 0123 R 3210 D / D 3210 D 0123 D`).
 
 The replica is a StackedPair of its own with both gates and its drain on vcas. Its lower device,
 the copy, works in triode, and its upper device is diode-connected, so that V_CAS = V_DS,copy +
@@ -47,59 +59,101 @@ V_GS2,replica. A leg's cascode stands at the same V_CAS, so a leg's mirror devic
 V_DS1 = V_DS,copy + V_GS2,replica - V_GS2,leg. The copy's width sets this V_DS.
 
 The start-up is a CMOS inverter of vbn, a weak p stack (0.42/20 under 0.42/20 um, both gates on
-vbn) over the sense device, whose output vst drives the kick device. While the reference is
-off, vbn is at 0 V, vst follows VDD and the kick device pulls vbp down, which turns the PMOS
-mirror on. Once the legs' mirror runs, the sense device holds vst at a few mV and the kick device
-is off; only the p stack's current remains.
+vbn) over the sense device, whose output vst drives two kick devices. While the reference is
+off, vbn is at 0 V and vst follows VDD. The kick device (0.42/4 um) pulls vbp down, which turns
+the PMOS mirror devices on, and the cascodes' kick (0.42/10 um) pulls vbpc down, which turns the
+PMOS cascodes on. Both are needed: with vbpc at VDD the cascodes stay off whatever vbp does
+(section 6.4). Once the legs' mirror runs, the sense device holds vst at a few mV and both kick
+devices are off; only the p stack's current remains.
 
-The sizes and the operating point of each device at tt, 27 °C, 3.3 V, legs at 2.0 V, are given
-below (schematic; an operating point of `build/cascode_bias/cascode_bias.spice` run by hand
-with the kit's models, outside the project's benches; the netlist then differed from commit
-5550105 only in the kick device, 1/1.2 um, which is off at this point).
+The devices are given below. The margins of section 3.2 give each one's bias over the 81
+points.
 
-| part | primitive | W/L (um) | units | I_D (uA) | V_DS (V) | V_DSAT (V) | g_m/I_D (1/V) | region |
-|---|---|---|---|---|---|---|---|---|
-| leg mirror device | StackedPair n | 13.2/5.3 | 4 a leg | 2.48 | 0.293 | 0.128 | 11.8 | saturated, moderate inversion |
-| leg cascode | same | 13.2/1 | 4 a leg | 2.48 | 1.707 | 0.068 | 18.9 | saturated, weak inversion |
-| reference stack | same | 13.2/5.3, 13.2/1 | 1 | 2.48 | 0.291, 0.624 | 0.128, 0.069 | 11.8 | as a leg's |
-| replica copy | StackedPair n | 2.2/5.3 | 1 | 2.47 | 0.204 | 0.319 | 3.6 | triode |
-| replica cascode | same | 2.2/1 | 1 | 2.47 | 1.000 | 0.121 | 12.5 | saturated (diode) |
-| MP1 to MP4 | MirrorArray of Device p | 4/8 | 2 each | 1.24 a unit | 1.39 to 2.47 | 0.325 | 4.9 | saturated, strong inversion |
-| MN1 | Device n | 16/2 | 1 | 2.49 | 0.833 | 0.075 | 16.5 | saturated (diode), moderate inversion |
-| MN2 | Device n | 16/2 | 4 | 0.61 each | 1.859 | 0.050 | 18.8 | saturated, weak inversion |
-| R | ResArray, res_xhigh_po | 0.35 x 3.1 | 1, dummy each side | | | | | 22.65 kΩ |
-| p stack (pull-up) | StackedPair p | 0.42/20, 0.42/20 | 1 | 0.32 | 0.35, 2.94 | | | triode under saturated |
-| sense | Device n | 5/1.2 | 1 | 0.32 | 0.006 | | | triode |
-| kick | Device n | 0.42/4 | 1 | 0 | 1.915 | | | off |
+| part | primitive | W/L (um) | units | function |
+|---|---|---|---|---|
+| leg mirror device, leg cascode | StackedPair n, in the legs' MirrorArray | 13.2/5.3 under 13.2/1 | 4 a leg | sinks 2.5 uA a unit at tt, 27 °C |
+| reference stack | the same unit | 13.2/5.3 under 13.2/1 | 1 | sets vbn, wide-swing |
+| dummies of the legs' array | the same unit | 13.2/5.3 under 13.2/1 | 5 | ends and middle of the rows |
+| replica | StackedPair n | 2.2/5.3 under 2.2/1 | 1 | sets vcas |
+| MP1 to MP4 | StackedPair p, in the PMOS MirrorArray | 4/8 under 4/1 | 2 each, 4 dummies | PMOS mirror, cascoded; MP2 the diode |
+| MN1 | Device n | 16/2 | 1 | the core's diode |
+| MN2 | StackedPair n | 16/2 under 16/1.5 | 4 | the core's K devices, cascoded |
+| R | ResArray, res_xhigh_po | 0.35 x 3.1 | 1, a dummy each side | 22.65 kΩ at tt, 27 °C |
+| cascode bias sink | Device n (Xmnb) | 16/2 | 1 | a copy of MN1 |
+| cascode bias diode | Device p (Xmpb) | 1/5 | 1 | sets vbpc |
+| p stack (pull-up) | StackedPair p | 0.42/20 under 0.42/20 | 1 | the start-up inverter's load |
+| sense | Device n | 5/1.2 | 1 | the start-up inverter's input |
+| kick | Device n | 0.42/4 | 1 | pulls vbp down while the reference is off |
+| cascodes' kick | Device n (Xkickc) | 0.42/10 | 1 | pulls vbpc down while the reference is off |
 
 ## 3. Sizing
 
 Each figure below names its run. "margins" is the study bench
 `blocks/cascode_bias/benches/margins.sp`, run as `signoff sim signoff/cascode_bias.toml margins
---schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63` (81 points) at commit 5550105.
+--schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins19` (81
+points) at commit f1fddfa.
 
-### 3.1 Reference current
+### 3.1 Reference current and its spread (stretch row current)
 
 The leg current is four units of the reference stack's current, so I_ref = 2.5 uA. The core runs
-MN1 at W/L = 8 and 2.5 uA, in moderate inversion. Near weak inversion the current follows
+MN1 at W/L = 8 and about 2.4 uA, in moderate inversion. Near weak inversion the current follows
 n U_T ln K / R and rises with temperature only as U_T / R does, while in strong inversion it
-follows 1 / (K' R²), and K' and R both fall as the temperature rises. An exploration run outside
-the project's benches (not committed) of a core in strong inversion, MN1 2/8 um with R 12 um
-long, spread the leg current by 4.3 times over the corners and temperatures at 3.3 V, against
-2.4 times for this design.
+follows 1 / (K' R²), and K' and R both fall as the temperature rises.
 
 The square law of Cascode circuits gives I_ref = 2 (1 - 1/√K)² / (K' (W/L)₁ R²). At tt, 27 °C,
 3.3 V the margins bench reads K' = 72.0 uA/V² (the slope of √I_D of a 16/2 nfet between V_GS =
 1.8 and 2.2 V), R = 22.65 kΩ (V_R over MN2's current) and W/L = 8:
 2 × 0.25 / (72.0e-6 × 8 × 22.65e3²) = 1.69 uA. The weak-inversion form n U_T ln K / R, with n =
-2.35 from MN1's own g_m/I_D, gives 3.71 uA. The simulation gives 2.49 uA, between the two (0.68
-and 1.49 times it), as a core in moderate inversion must. Over the 81 points the ratios stay
-within 0.53 to 0.93 and 1.42 to 1.58.
+2.32 from MN1's own g_m/I_D, gives 3.68 uA. The simulation gives 2.35 uA, between the two (0.72
+and 1.56 times it), as a core in moderate inversion must. Over the 81 points the ratios stay
+within 0.58 to 0.95 and 1.53 to 1.62.
+
+The stretch row asks 7.5 to 12.5 uA a leg at every point, a spread of 1.67 times. At its best a
+beta multiplier follows U_T / R: U_T rises 1.71 times from -40 to 125 °C (233 to 398 K), and R's
+own corners move it by ±15 %, 1.35 times, so a core in weak inversion spreads about 1.71 × 1.35 =
+2.31 times, and a core in strong inversion more, since K' falls about as T^-1.5 as well. The
+issue asked for three attempts; each is given below with its run.
+
+| attempt | core | leg current, least to most | most / least | run |
+|---|---|---|---|---|
+| 1 | the built core, MN1 16/2 um, R 3.1 um, moderate inversion | 6.14 to 15.34 uA (extracted), 6.17 to 15.47 uA (schematic) | 2.50 | `signoff run signoff/cascode_bias.toml`, commit f1fddfa |
+| 2 | a strong-inversion core, MN1 4/8 um, R 6.355 um | 5.14 to 23.39 uA (schematic) | 4.55 | current_spread.py on the tree of commit f1fddfa |
+| 3 | MN1's W/L swept from 1/8 to 128 at 10 uA a leg | least spread at 64/1 um, R 2.855 um: 6.62 to 15.62 uA (schematic) | 2.36 | the same run |
+
+`blocks/cascode_bias/studies/current_spread.py` sets MN1's W/L (MN2, the cascode bias's sink and
+the copies follow), finds by secant steps the resistor length that gives 10 uA a leg within 1 %
+at tt, 27 °C, 3.3 V, and runs the dc bench at the row's 81 points on the schematic. Its table,
+run as `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py`, is given below. It checks no margin of the variants: the strong-inversion cores stand at a V_GS
+near 2 V, and MN2's cascode, whose gate is on vcas, squeezes MN2's V_DS there, so their spread
+holds a loss of saturation as well as the law above. The row is out of reach at every inversion
+level tried, and the weak-inversion bound of 2.31 times says why; no variant was built, and
+`nipstack:stretch:current` holds the best figure.
+
+| variant | MN1 W/L (um) | R length (um) | tt, 27 °C, 3.3 V (uA) | least (uA) | most (uA) | most / least |
+|---|---|---|---|---|---|---|
+| built | 16/2 | 2.955 | 9.935 | 6.502 | 16.379 | 2.519 |
+| wl64 | 64/1 | 2.855 | 9.913 | 6.620 | 15.620 | 2.359 |
+| wl128 | 64/0.5 | 2.45 | 9.923 | 4.407 | 21.089 | 4.785 |
+| wl32 | 32/1 | 2.81 | 9.915 | 6.614 | 15.679 | 2.371 |
+| wl2 | 8/4 | 3.775 | 10.007 | 6.021 | 18.764 | 3.117 |
+| wl1 | 4/4 | 4.77 | 9.998 | 5.558 | 21.101 | 3.796 |
+| wl0p5 | 4/8 | 6.355 | 9.950 | 5.138 | 23.385 | 4.551 |
+| wl0p25 | 2/8 | 7.305 | 9.992 | 4.961 | 22.849 | 4.606 |
+| wl0p125 | 1/8 | 5.95 | 10.000 | 4.257 | 23.610 | 5.546 |
+
+The table's runs used the tree of commit f1fddfa, with the script then stepping on I against
+R. For wl0p125 that step reached 0.5 um, where the guard voided the run, so its line comes from a
+second run of that variant alone with the script as committed after f1fddfa, which steps on log
+I against log R. The built core at 16/2 um with R at 2.955 um (10 uA at tt) spreads as the built
+one at 3.1 um (9.41 uA at tt) does, 2.52 against 2.51 times. The 64/0.5 um core, the shortest
+channel of the sweep, spreads twice as much as the 64/1 um core; why was not studied.
 
 ### 3.2 V_CAS and the saturation margins (R2, R21)
 
-The replica sets V_DS1 = V_DS,copy + V_GS2,replica - V_GS2,leg. At tt, 27 °C, 3.3 V:
-0.204 + 1.000 - 0.911 = 0.293 V, and the simulation reads 0.293 V. The copy's width, 2.2 um,
+The replica sets V_DS1 = V_DS,copy + V_GS2,replica - V_GS2,leg. At tt, 27 °C, 3.3 V, in an
+operating point of commit 5550105's netlist run by hand outside the project's benches:
+0.204 + 1.000 - 0.911 = 0.293 V, and that simulation read 0.293 V; the margins run of commit
+f1fddfa reads 0.287 V, the core's current being 6 % lower. The copy's width, 2.2 um,
 was chosen from an exploration run outside the project's benches (not committed) over the nine
 corners at -40 and 125 °C: 2.5 um left 96 mV of
 mirror margin at fs_rhigh, -40 °C, 2.97 V, and 2.0 um left 212 mV of cascode margin at 0.8 V at
@@ -109,51 +163,68 @@ The margins V_DS - V_DSAT over the 81 points are given below (margins run).
 
 | margin | least | where | at least |
 |---|---|---|---|
-| leg mirror device, OUT at 2.0 V | 110.2 mV | fs_rhigh, -40 °C, 2.97 V | 100 mV |
-| leg mirror device, OUT at 0.8 V | 108.2 mV | fs_rhigh, -40 °C, 2.97 V | 100 mV |
-| leg cascode, OUT at 2.0 V | 1.441 V | sf_rlow, 125 °C, 3.63 V | 100 mV |
-| leg cascode, OUT at 0.8 V | 243.0 mV | sf_rlow, 125 °C, 3.63 V | 100 mV |
+| leg mirror device, OUT at 2.0 V | 108.5 mV | fs_rhigh, -40 °C, 2.97 V | 100 mV |
+| leg mirror device, OUT at 0.8 V | 106.4 mV | fs_rhigh, -40 °C, 2.97 V | 100 mV |
+| leg cascode, OUT at 2.0 V | 1.450 V | sf_rlow, 125 °C, 3.63 V | 100 mV |
+| leg cascode, OUT at 0.8 V | 251.9 mV | sf_rlow, 125 °C, 3.63 V | 100 mV |
+| PMOS mirror devices, MP1 to MP4 (one unit of each) | 156.3 mV (MP2), 157.9 to 158.7 mV (MP1, MP3, MP4) | sf_rhigh, -40 °C, 2.97 V | 100 mV |
+| MP2's cascode (drain on vbp) | 183.4 mV | fs_rlow, 125 °C, 3.63 V | 100 mV |
+| MP4's cascode (drain on vcas) | 464 mV | fs_rlow, 125 °C, 2.97 V | 100 mV |
+| MP3's cascode (drain on vbn) | 926 mV | ss_rlow, 125 °C, 2.97 V | 100 mV |
+| MP1's cascode (drain on vbr) | 1.029 V | fs_rlow, 125 °C, 2.97 V | 100 mV |
+| MN2 (one of the four) | 157.6 mV | ff_rhigh, -40 °C, 2.97 V | 100 mV |
+| MN2's cascode | 912 mV | sf_rlow, 125 °C, 2.97 V | 100 mV |
+
+The diode's cascode, MP2's, has the least room of the new cascodes: its drain is vbp, so its
+V_SD is the mirror device's V_SG less the mirror device's V_SD, set by vbpc; 183 mV remain at
+fs_rlow, 125 °C, 3.63 V. Each of the new devices keeps the 100 mV that the issue asks at all 81
+points.
 
 V_CAS against analysis.vcas_min(V_th2, V_ov1, V_ov2) = V_th2 + V_ov1 + V_ov2: at tt, 27 °C, 3.3 V,
-0.923 + 0.118 - 0.012 = 1.029 V, against V_CAS = 1.204 V, 175 mV above the bound. Over the 81
-points V_CAS stands 125 to 257 mV above it. The issue asked for at most 200 mV above, and the 27
-points at 125 °C stand 219 to 257 mV above. The mirror margin grows with the current from 110 mV
-cold to 258 mV hot, and no copy width or cascode length in that exploration (ten sizes) brought the
+at commit 5550105's operating point 0.923 + 0.118 - 0.012 = 1.029 V, against V_CAS = 1.204 V,
+175 mV above the bound; the margins run of commit f1fddfa gives 1.020 V against 1.194 V, 174 mV
+above. Over the 81 points V_CAS stands 125 to 255 mV above it. The issue asked for at most 200 mV
+above, and the 27 points at 125 °C stand 219 to 255 mV above. The mirror margin grows with the
+current from 109 mV cold to 255 mV hot, and no copy width or cascode length in that exploration (ten sizes) brought the
 spread under 128 mV while keeping 100 mV cold. This is listed as `nipstack:miss:vcas_bound_hot`.
 
 ### 3.3 Output resistance (rout, rout_08, R12)
 
 R_out of a leg is four units in parallel, each g_m2 r_o2 r_o1 with the cascode's body effect,
 (g_m2 + g_mb2) r_o2 r_o1 (Cascode circuits, section 2.2). At tt, 27 °C, 3.3 V the margins bench
-gives 403.5 MΩ from the devices' own g_m, g_mb and g_ds, against 404.7 MΩ by AC (-0.3 %); without
-the body effect the formula gives 301.0 MΩ. Over the 81 points the hand value with the body
-effect lies 0.1 to 0.6 % under the AC value. The rows ask 20 MΩ at 2.0 V and at 0.8 V.
+gives 409.9 MΩ from the devices' own g_m, g_mb and g_ds, against 411.1 MΩ by AC (-0.3 %); without
+the body effect the formula gives 305.4 MΩ. Over the 81 points the hand value with the body
+effect lies 0.15 to 0.65 % under the AC value (margins run). The rows ask 20 MΩ at 2.0 V and at 0.8 V.
 
 ### 3.4 Compliance
 
 With the mirror device held at its V_DS by the cascode, a leg's current moves with V_OUT only
-through R_out: 1.2 V over 279 MΩ is 4.3 nA, 0.04 % of 10 uA, against the row's 2 %. The dc bench
+through R_out: 1.2 V over 280 MΩ is 4.3 nA, 0.04 % of 10 uA, against the row's 2 %. The dc bench
 ramps each leg from 0.8 to 2.0 V in 1 ms and reads the largest deviation from the end value;
 a 1 pF output draws 1.2 nA at that rate, 0.01 % of a leg. At tt, 27 °C, 3.3 V the schematic
-gives 0.043 % by the ramp (schematic run of section 7) against 0.041 % by a DC sweep in 10 mV
-steps (the dc bench as it stood at commit 5f23d2d), and 1.2 V / 404.7 MΩ / 9.94 uA = 0.030 % by
-hand from R_out at 2.0 V alone, which falls to 154 MΩ at 0.8 V; the ramp reads 0.002 % high,
-the output's charging current.
+of commit 5550105 gave 0.043 % by the ramp against 0.041 % by a DC sweep in 10 mV steps (the dc
+bench as it stood at commit 5f23d2d), and 1.2 V / 404.7 MΩ / 9.94 uA = 0.030 % by hand from R_out
+at 2.0 V alone, which falls to 154 MΩ at 0.8 V; the ramp read 0.002 % high, the output's charging
+current. The schematic run of commit f1fddfa gives 0.044 % there, and 1.2 V / 411.1 MΩ /
+9.41 uA = 0.031 % by the same hand rule.
 
 ### 3.5 Mismatch (R3)
 
 σ(100 (I_k - I_0) / I_0) = √2 (g_m/I_D) A_VT / √(W L) of one leg, A_VT = 8.2 mV·um, W L = 4 ×
-13.2 × 5.3 = 279.8 um². The largest g_m/I_D of the 81 points is 16.86 /V at sf_rhigh, -40 °C,
-2.97 V, which gives √2 × 16.86 × 8.2 mV·um / 16.73 um = 1.169 %. The gate area that the R3 rule
-asks there is (√2 × 16.86 × 8.2 / 1.2)² = 265.4 um², under the 279.8 um² drawn and over the
-250 um² floor. The Monte Carlo rows are in section 4.
+13.2 × 5.3 = 279.8 um². The largest g_m/I_D of the 81 points is 17.15 /V at ff_rhigh, -40 °C,
+2.97 V (margins run), which gives √2 × 17.15 × 8.2 mV·um / 16.73 um = 1.189 %. The gate area that
+the R3 rule asks there is (√2 × 17.15 × 8.2 / 1.2)² = 274.6 um², under the 279.8 um² drawn and
+over the 250 um² floor. The leg current fell by 6 % with the cascoded core, which moved the
+largest g_m/I_D up from 16.86 /V at commit 5550105. The Monte Carlo rows are in section 4.
 
 ### 3.6 Overhead (R8)
 
-The generator draws four branches at I_ref and the start-up's p stack. At tt, 27 °C, 3.3 V:
-4 × 2.49 + 0.32 = 10.28 uA, against 10.21 uA by the dc bench. The branches carry 2.5 uA, not the
-2 uA of the R8 budget, so the worst corner's estimate is 4 × 2.5 × 1.6 + 0.6 = 16.6 uA rather
-than 15.4 uA; the dc bench gives 16.56 uA at ff_rlow, 125 °C, 3.63 V, against the row's 25 uA.
+The generator draws five branches at I_ref (MN1, MN2, the reference stack, the replica and the
+cascode bias branch) and the start-up's p stack. At tt, 27 °C, 3.3 V: 5 × 2.352 + 0.322 =
+12.08 uA (margins run), against 12.10 uA by the dc bench (schematic run). The worst corner's
+estimate is 5 × 2.5 × 1.6 + 0.6 = 20.6 uA; the dc bench gives 19.78 uA at ff_rlow, 125 °C,
+3.63 V (19.55 uA extracted), against the row's 25 uA. The bias branch is the 4 uA at the worst
+corner that the issue foresaw.
 
 ### 3.7 Start-up (R1)
 
@@ -162,10 +233,26 @@ The p stack's static current, the start-up's whole draw once the reference runs,
 1 uA allowed. The sense device is 5/1.2 um, W/L 4.2 against the leg unit's 2.5, so it sinks 1.7
 units' current at vbn and always overpowers the p stack.
 
-Without the kick device the reference does not start. `blocks/cascode_bias/studies/no_startup.sh`
-builds a copy of HEAD with `tests/faults/no_startup.patch` applied and runs the bench ramp_check
-at tt, 27 °C, 3.3 V: at commit a23d80b every leg ended at 8.1 pA, under the 2 uA of the locked
-definition, and settle_us came out 200 us, the whole run after the ramp, against the 50 us row.
+Without the kick devices the reference does not start. `blocks/cascode_bias/studies/no_startup.sh`
+builds a copy of HEAD with `tests/faults/no_startup.patch` applied (it deletes both kick devices
+from both views) and runs the bench ramp_check at tt, 27 °C, 3.3 V and the bench start_full at
+the 36 points of the row startup_full. At commit f1fddfa every leg ended at 8.4 pA in
+ramp_check and at 7.9 to 58.4 pA in start_full, under the 2 uA of the locked definition, and
+settle_us came out 200 us, the whole run, at every point, against the 50 us row.
+
+start_full (R24) starts at full supply from the off state, forced by `.ic` at t = 0: vbp and
+vbpc at VDD, which holds every PMOS device and cascode off, and vbn, vcas, vbr, vr and vst at
+0 V. The supply itself is on from t = 0. A start from vbp at 0 V with VDD up would be a kick of
+its own, so that the bench would pass with no start-up device (the plan's review, R24); the
+copy above shows that this bench does not. The row startup_full runs it at every corner, -40
+and 125 °C, 2.97 and 3.63 V, 36 points: every leg settles within 0.080 to 0.226 us on the
+schematic and 0.097 to 0.273 us after extraction (the slowest at ss_rlow, 125 °C, 2.97 V).
+No second stable state of the core showed there: every point of the clean design reached its
+powered state, and the guard passed every run.
+
+The cascodes' kick is weaker than the mirror's kick (0.42/10 against 0.42/4 um). With 0.42/4
+um it lifted vcas to 1.7 V within 50 ns of a start at full supply, and vst coupled 0.3 V over
+the supply at fs_rlow, -40 °C, 3.63 V (section 6.4).
 
 Two readings of one run check settle_us. ramp_check adds ngspice's own `meas` of each leg's last
 rise through 90 % of its final current to the ramp_1us deck: at tt, 27 °C, 3.3 V it read the
@@ -174,52 +261,74 @@ crossing at 0.891 us, before the ramp's end at 1 us, so settle_us is 0 by both r
 vdd=3.3`, commit 5550105). No point of the corners settles late enough for the two readings to
 differ by more than nothing; settle.py's own tests hold its interpolation (tests/test_settle.py).
 
+### 3.8 Line sensitivity (stretch row line)
+
+A leg's current is four units of the reference stack's, which is MP3's copy of the core's
+current. The core's current moves with VDD through the output conductance of every branch that
+sets it: MP1 (the core's ratio of MN1 to MN2 currents), MN2 and MP3. Around the loop of the
+beta multiplier, d ln I / dV = ((g_ds/I_D)_P1 / (g_m/I_D)_1 + (g_ds/I_D)_N2 / (g_m/I_D)_2) /
+(V_R + 1 / (g_m/I_D)_2 - 1 / (g_m/I_D)_1), and MP3 adds its own (g_ds/I_D)_P3 to the leg. The
+margins bench reads each g_ds/I_D from the devices' operating points, where a cascoded copy's is
+the stack's g_ds/I_D seen at its drain.
+
+Before the second pass (commit 56ce5a3, circuit of a2c66b3, schematic) the hand figure lay 1.27
+to 1.35 times over the simulated one: 5.50 against 4.33 %/V at fs_rhigh, -40 °C, the worst
+point, and 4.24 against 3.28 %/V at tt, 27 °C. The long PMOS copies' g_ds/I_D of about 0.04 /V
+and MN2's drain, 1 V above MN1's, made most of it.
+
+After it (commit f1fddfa, margins run at 3.3 V against the schematic run) the hand figure lies
+1.08 to 1.18 times over the simulated one: 0.0485 against 0.0432 %/V at ff_rhigh, -40 °C, the
+worst simulated point, and 0.0273 against 0.0241 %/V at tt, 27 °C. Both comparisons lie within
+the factor of 2 that the issue asks. The cascodes cut the figure by about 100 times. After
+extraction the line row gives 0.0214 to 0.0543 %/V (ff_rhigh, -40 °C the most), against
+1 %/V, so it is met with 18 times to spare and `nipstack:stretch:line` has left the pending
+list.
+
 ## 4. Results over corners
 
-Every row holds at every point on the extracted netlist, and the two stretch rows miss. The
-table below gives each row's worst value on the schematic and after extraction, with its point
-and the margin to the limit. The schematic column is `signoff sim signoff/cascode_bias.toml dc
-line mc ramp_1us ramp_1ms --schematic --out build/signoff/cascode_bias.schematic` and the
-extracted column `signoff run signoff/cascode_bias.toml` (SIGNOFF OPEN, every figure in
-doc/cascode_bias_figures.md), both at commit 5550105.
+Every row holds at every point on the extracted netlist, the line row is met, and the current
+row misses. The table below gives each row's worst value on the schematic and after extraction,
+with its point and the margin to the limit. The schematic column is `signoff sim
+signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms start_full --schematic --out
+build/signoff/cascode_bias.schematic` and the extracted column `signoff run
+signoff/cascode_bias.toml` (SIGNOFF OPEN, every figure in doc/cascode_bias_figures.md), both at
+commit f1fddfa. The last column gives the first layout's extracted figure (commit 5550105), before
+the second pass.
 
-| row | limit | schematic, worst | extracted, worst | where (extracted) | margin (extracted) |
-|---|---|---|---|---|---|
-| rout | ≥ 20 MΩ | 278.7 MΩ | 274.9 MΩ | fs_rlow, -40 °C, 3.63 V | 13.7 times |
-| rout_08 | ≥ 20 MΩ | 98.0 MΩ | 96.0 MΩ | fs_rlow, 125 °C, 3.63 V | 4.8 times |
-| compliance | ≤ 2 % | 0.082 % | 0.087 % | fs_rhigh, -40 °C, 2.97 V | 1.91 points |
-| overhead | ≤ 25 uA | 16.56 uA | 16.39 uA | ff_rlow, 125 °C, 3.63 V | 8.6 uA |
-| mismatch_01 | σ ≤ 2 % | 1.101 % | 1.089 % | sf_rhigh, -40 °C | 0.91 points |
-| mismatch_02 | σ ≤ 2 % | 1.005 % | 0.951 % | sf_rhigh, -40 °C | 1.05 points |
-| mismatch_03 | σ ≤ 2 % | 1.125 % | 1.154 % | sf_rhigh, -40 °C | 0.85 points |
-| startup_1us | ≤ 50 us | 0.053 us | 0.156 us | ss_rlow, 125 °C, 2.97 V | 49.8 us |
-| startup_1ms | ≤ 50 us | 0 us | 0 us | every point | 50 us |
-| area | ≤ 20,000 um² | | 8,515 um² | | 11,485 um² |
-| current (stretch) | 7.5 to 12.5 uA | 6.54 to 16.18 uA | 6.50 to 16.05 uA | ss_rhigh, -40 °C, 2.97 V; fs_rlow, 125 °C, 3.63 V | missed |
-| line (stretch) | ≤ 1 %/V | 4.33 %/V | 4.36 %/V | fs_rhigh, -40 °C | missed |
+| row | limit | schematic, worst | extracted, worst | where (extracted) | margin (extracted) | extracted at 5550105 |
+|---|---|---|---|---|---|---|
+| rout | ≥ 20 MΩ | 283.3 MΩ | 279.8 MΩ | fs_rlow, -40 °C, 3.3 V | 14.0 times | 274.9 MΩ |
+| rout_08 | ≥ 20 MΩ | 104.2 MΩ | 102.1 MΩ | fs_rlow, 125 °C, 3.63 V | 5.1 times | 96.0 MΩ |
+| compliance | ≤ 2 % | 0.085 % | 0.090 % | fs_rhigh, -40 °C, 2.97 V | 1.91 points | 0.087 % |
+| overhead | ≤ 25 uA | 19.78 uA | 19.55 uA | ff_rlow, 125 °C, 3.63 V | 5.45 uA | 16.39 uA |
+| mismatch_01 | σ ≤ 2 % | 1.112 % | 1.006 % | sf_rhigh, -40 °C | 0.99 points | 1.089 % |
+| mismatch_02 | σ ≤ 2 % | 1.015 % | 1.268 % | sf_rhigh, -40 °C | 0.73 points | 0.951 % |
+| mismatch_03 | σ ≤ 2 % | 1.141 % | 1.035 % | sf_rhigh, -40 °C | 0.97 points | 1.154 % |
+| startup_1us | ≤ 50 us | 0.115 us | 0.266 us | ss_rlow, 125 °C, 2.97 V | 49.7 us | 0.156 us |
+| startup_1ms | ≤ 50 us | 0 us | 0 us | every point | 50 us | 0 us |
+| startup_full (project's own) | ≤ 50 us | 0.226 us | 0.273 us | ss_rlow, 125 °C, 2.97 V | 49.7 us | not run |
+| area | ≤ 20,000 um² | | 10,011 um² | | 9,989 um² | 8,515 um² |
+| current (stretch) | 7.5 to 12.5 uA | 6.17 to 15.47 uA | 6.14 to 15.34 uA | fs_rhigh, -40 °C, 2.97 V; ss_rlow, 125 °C, 3.63 V | missed | 6.50 to 16.05 uA |
+| line (stretch) | ≤ 1 %/V | 0.043 %/V | 0.054 %/V | ff_rhigh, -40 °C | 0.95 %/V | 4.36 %/V |
 
-Extraction moves only startup_1us by more than 10 %, from 0.053 to 0.156 us, 0.3 % of its
-limit. The extracted netlist adds 665 fF of wiring capacitance and 1,514 wiring resistors (the
-run's pex item). The capacitance does it: the same point extracted with capacitance alone
-(`signoff sim signoff/cascode_bias.toml ramp_1us --corner ss_rlow --at temp=125 --at vdd=2.97
--D parasitics=c`, run on the tree of commit fe53940) settles in
-0.156 us, as with R and C.
+Extraction moves startup_1us most, from 0.115 to 0.266 us, 0.5 % of its limit; at commit
+fe53940 the same move was traced to the wiring capacitance alone (a run of ramp_1us at ss_rlow,
+125 °C, 2.97 V with `-D parasitics=c`). The mismatch rows move by up to 0.25 points between the
+schematic and the extracted run: each is a sigma of 30 samples, whose own 95 % interval runs
+from 0.80 to 1.34 times the estimate (chi-square, 29 degrees of freedom), and the worst of 27
+such estimates is what the row reads.
 
-The mismatch rows hold with about 0.9 points to spare at the worst of 27 estimates. The hand
-value at the worst point, 1.17 % (section 3.5), lies within the spread of the three legs'
-estimates there, 0.95 to 1.15 %. The histogram of that point is given below
-(doc/img/cascode_bias_mismatch.png, made by `python3 doc/cascode_bias_plots.py` from the
-extracted run).
+The mismatch rows hold with at least 0.73 points to spare at the worst of 27 estimates. The hand
+value at -40 °C, 1.19 % at sf_rhigh and ff_rhigh, 3.3 V (margins run; section 3.5), lies within
+the spread of the three legs' estimates at both points, 1.00 to 1.27 %. The histogram of that point is given below
+(doc/img/cascode_bias_mismatch.png, made by `build/venv/bin/python doc/cascode_bias_plots.py`
+from the extracted run).
 
 ![mismatch](img/cascode_bias_mismatch.png)
 
 The current spreads 2.5 times over the corners and temperatures, against 1.67 times for the
-stretch row. R's own corners move it by ±15 % and U_T / R by 1.7 times from -40 to 125 °C
-(section 3.1), so a plain beta multiplier misses; the row is listed as
-`nipstack:stretch:current`. Line sensitivity misses because MN2's drain and the PMOS copies'
-drains follow VDD with no cascode: at tt, 27 °C MN2 stands at V_DS = 1.86 V against MN1's
-0.83 V, and its drain-induced shift of V_th moves the core's current. A cascoded PMOS mirror
-is the next release's PMOS-source bias tree; the row is listed as `nipstack:stretch:line`.
+stretch row; section 3.1 gives the analysis and the three attempts, and the row is listed as
+`nipstack:stretch:current`.
 
 The plots below show leg 0's current against its output voltage at the nine corners (schematic,
 27 °C, 3.3 V, `signoff sim signoff/cascode_bias.toml iv --schematic`) and the start-up at the
@@ -232,34 +341,36 @@ slowest point of startup_1us (extracted run).
 ## 5. Layout
 
 The block is four ringed regions side by side under a routing channel. From left to right they
-hold the resistor, the core and the start-up's n devices, the PMOS mirror with the start-up's
-p stack above it, and the legs' array with the replica turned on end at its left, inside the
+hold the resistor, the core (MN1, the four MN2 stacks, the cascode bias's sink) and the
+start-up's n devices, the PMOS mirror with the start-up's p stack and the cascode bias's p diode
+above it, and the legs' array with the replica turned on end at its left, inside the
 same p ring (R22). Each pin rises on metal 3 from a via stack, or from a metal-2 staircase that
 spreads an array's columns to the metal-3 pitch, to its net's metal-2 track in the channel.
 VDD and VSS are tracks of the channel and their rings rise to them; OUT0 to OUT3 run on metal 2
-to the cell's right edge. DRC (the KLayout deck and Magic's full rules), LVS (56 devices and 6
-ports) and extraction pass in the run of section 4, and `make check-rings` finds both arrays
-inside their rings (the legs' ring 0.59 to 4.49 um from the array's diffusion).
+to the cell's right edge. DRC (the KLayout deck and Magic's full rules), LVS (71 devices and 6
+ports) and extraction (789 fF and 1,906 resistors of wiring) pass in the run of section 4, and
+`make check-rings` at commit f1fddfa finds both arrays inside their rings (the legs' p ring 0.59
+to 4.49 um from the array's diffusion, the PMOS array's n ring 0.27 to 4.20 um).
 
-The regions' sizes are given below (the Tcl's own bounding boxes, at commit 8d31d60).
+The regions' sizes are given below (the Tcl's own bounding boxes, at commit f1fddfa; the first
+layout's, at commit 8d31d60, in the last column).
 
-| region | holds | size (um) | area (um²) |
-|---|---|---|---|
-| resistor | R, a dummy each side, p ring | 4.0 × 10.5 | 42 |
-| core | MN1, MN2 (4), sense, kick, p ring | 26.2 × 17.5 | 460 |
-| PMOS | MP1 to MP4 (2 each), dummies, p stack, n ring | 57.7 × 14.7 | 848 |
-| legs | 16 leg units, the reference, 5 dummies, the replica, p ring | 91.5 × 30.4 | 2,786 |
-| block | | 195.1 × 43.6 | 8,515 (GDS bounding box, the area row) |
+| region | holds | size (um) | area (um²) | at 8d31d60 (um²) |
+|---|---|---|---|---|
+| resistor | R, a dummy each side, p ring | 4.0 × 10.5 | 42 | 42 |
+| core | MN1, MN2 (4 stacks), cascode bias sink, sense, both kicks, p ring | 48.3 × 17.8 | 858 | 460 |
+| PMOS | MP1 to MP4 (2 stacks each), 4 dummies, p stack, p diode, n ring | 65.7 × 15.7 | 1,030 | 848 |
+| legs | 16 leg units, the reference, 5 dummies, the replica, p ring | 91.5 × 30.4 | 2,786 | 2,786 |
+| block | | 225.2 × 44.5 | 10,011 (GDS bounding box, the area row) | 8,515 |
 
-The devices hold 1,868 um² of gate, 21.9 % of the bounding box, and the legs' array alone
-1,414 um². The aim of the issue, 5,000 um², is missed: the channel and the staircases stand
-above the tallest region, the legs', and the lower regions leave empty space under the
-channel. A second row of regions above the channel would recover most of it.
+The 86 transistors of the extracted netlist hold 2,597 um² of gate with the arrays' dummies
+(2,037 um² without), 25.9 % of the bounding box. The cascodes of the second pass widened the core
+and the PMOS regions, and the block grew by 1,496 um². The redrawn floorplan is the next issue's.
 
 ![layout](img/cascode_bias_layout.png)
 
-The picture is made by `python3 doc/layout_picture.py cascode_bias` from
-build/cascode_bias/cascode_bias.gds at commit 8d31d60.
+The picture is made by `build/venv/bin/python doc/layout_picture.py cascode_bias` from
+build/cascode_bias/cascode_bias.gds at commit f1fddfa.
 
 ## 6. Hazards
 
@@ -303,7 +414,7 @@ to 1.1 vdd in 2 ms.
 
 The AC analyses of R_out and the margins bench's operating points need an operating point,
 which ngspice solves afresh. They hold the run's state instead. A 1 Ω pin from a source at the
-run's value holds vcas, vbp, vbr, vr and vst. With vbp and vcas fixed the reference stack's
+run's value holds vcas, vbp, vbpc, vbr, vr and vst. With vbp and vcas fixed the reference stack's
 current and so vbn follow, and vbn stays free, because a pin there grounds a path of about 5 pS
 from the outputs and reads R_out 0.8 % high. The pins are open (1 TΩ) during the transient.
 
@@ -332,7 +443,7 @@ mc bench at tt, 27 °C gave the same three mismatch figures by both to five digi
 carried at most 55 pA and vbn moved by under 0.001 mV. These comparisons are runs of the two
 decks on one extracted netlist, outside the project's benches (not committed).
 
-The runs of section 7 give the margins to the bounds over all 1,080 runs of the block's rows:
+The two runs of commit b03b682 (section 7) gave the margins to the bounds over all 1,080 runs of the block's rows:
 the lowest net stood at -4.3 mV, the highest 0.123 V over the supply (vst at 0.31 ms of the 1 ms
 ramp at fs_rlow, -40 °C, 3.63 V, with the supply at 1.11 V and the outputs already at 2.0 V) and
 vr at most 0.156 V. The legs of the mc runs lay between 6.12 and 18.10 uA.
@@ -361,20 +472,35 @@ estimate). It is a score and gates nothing.
 | tt, 27 °C | 0.798 % (0.856 %) | 0.804 % (0.862 %) | 0.804 % (0.863 %) |
 | ff_rlow, 125 °C | 0.536 % (0.575 %) | 0.539 % (0.578 %) | 0.539 % (0.579 %) |
 
+### 6.4 Power-up of the cascoded mirror
+
+The second pass (section 2) raised three cases, each seen on the schematic while the circuit was
+drawn, in exploration runs of the project's benches on uncommitted netlists; the counts below
+are those of the guard's refusals in those runs, which are not committed.
+
+| seen | what it was | measure taken |
+|---|---|---|
+| with vbpc kicked by a 0.42/4 um device and ngspice's default trtol (7), about 15 of about 2,000 ramp runs over the corners were refused by the guard: vbr rose 1 V over the supply within the ramp, and vr then went to about 20 kV | a time step too long for the kick's first rush of current, after which the solution landed on the resistor's false branch (section 6.1) | trtol = 1 in [spice] of signoff/cascode_bias.toml, so that the step follows the truncation error more closely; no ramp run was refused after it, in the exploration runs and in the run of section 4 |
+| in start_full, with the cascodes' kick at 0.42/4 um, vcas rose to 1.7 V within 50 ns and vst stood 0.3 V over the supply at fs_rlow, -40 °C, 3.63 V; the guard refused the run | the fast rise of vbn and vcas coupled into vst through the gate-drain capacitance of the sense and pull-up devices, whose gates are on vbn: a physical overshoot of a strong kick, not a numerical one | the cascodes' kick made weaker, 0.42/10 um; the run of section 4 shows every net within the bounds |
+| with vbpc not kicked, the reference did not start: vbpc at VDD holds every PMOS cascode off whatever vbp does, so the core's second zero state outlives the mirror's kick (legs under 2 uA, settle_us 200 us) | a zero-current state of the cascoded mirror that the first kick cannot leave | the cascodes' kick on vbpc; tests/faults/no_startup.patch deletes both kicks, and the copy fails every start-up bench (section 3.7) |
+
 ## 7. Runs
 
 The figures of this note come from the runs below.
 
 | run | command | commit |
 |---|---|---|
-| extracted, every row | `signoff run signoff/cascode_bias.toml` (figures in doc/cascode_bias_figures.md) | 5550105 |
+| extracted, every row | `signoff run signoff/cascode_bias.toml` (figures in doc/cascode_bias_figures.md) | f1fddfa |
+| extracted, first layout, before the second pass | `signoff run signoff/cascode_bias.toml` | 5550105 |
 | false states after the change, section 6.3 (twice) | `signoff run signoff/cascode_bias.toml` | b03b682 |
 | false states before, section 6.3 | `signoff sim` of the mc bench of commit a2c66b3 on that commit's build, fixed seeds and `--samples 300 --seed 2027` | a2c66b3 |
 | fresh seeds after, section 6.3 | `signoff sim signoff/cascode_bias.toml mc --corner CORNER --at temp=T --samples 300 --seed 2027` | 56ce5a3 |
-| schematic, every row | `signoff sim signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms --schematic --out build/signoff/cascode_bias.schematic` | 5550105 |
-| margins and hand values | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63` | 5550105 |
+| schematic, every row | `signoff sim signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms start_full --schematic --out build/signoff/cascode_bias.schematic` | f1fddfa |
+| margins and hand values | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins19` | f1fddfa |
+| line by hand before the second pass, section 3.8 | the margins run and `signoff sim signoff/cascode_bias.toml line --schematic` | 56ce5a3 |
+| current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | the tree of f1fddfa (wl0p125 with the script committed after it) |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
-| start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | a23d80b |
-| I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | 5550105 |
-| plots | `python3 doc/cascode_bias_plots.py` | a23d80b, whose inputs of the runs equal 5550105's |
-| layout picture | `python3 doc/layout_picture.py cascode_bias` | 8d31d60 |
+| start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | f1fddfa |
+| I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | f1fddfa |
+| plots | `build/venv/bin/python doc/cascode_bias_plots.py` | f1fddfa |
+| layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | f1fddfa |
