@@ -141,10 +141,11 @@ level tried, and the weak-inversion bound of 2.31 times says why; no variant was
 | wl0p25 | 2/8 | 7.305 | 9.992 | 4.961 | 22.849 | 4.606 |
 | wl0p125 | 1/8 | 5.95 | 10.000 | 4.257 | 23.610 | 5.546 |
 
-The table's runs used the tree of commit f1fddfa, with the script then stepping on I against
-R. For wl0p125 that step reached 0.5 um, where the guard voided the run, so its line comes from a
-second run of that variant alone with the script as committed after f1fddfa, which steps on log
-I against log R. The built core at 16/2 um with R at 2.955 um (10 uA at tt) spreads as the built
+The table's runs used the design of commit f1fddfa with an earlier, uncommitted form of the
+script that stepped on I against R. For wl0p125 that step reached 0.5 um, where the guard voided
+the run, so its line comes from a second run of that variant alone with the script as committed
+in f1fddfa, which steps on log I against log R; the other lines would step differently but end
+within the same 1 % of 10 uA. The built core at 16/2 um with R at 2.955 um (10 uA at tt) spreads as the built
 one at 3.1 um (9.41 uA at tt) does, 2.52 against 2.51 times. The 64/0.5 um core, the shortest
 channel of the sweep, spreads twice as much as the 64/1 um core; why was not studied.
 
@@ -498,7 +499,7 @@ The figures of this note come from the runs below.
 | schematic, every row | `signoff sim signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms start_full --schematic --out build/signoff/cascode_bias.schematic` | f1fddfa |
 | margins and hand values | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins19` | f1fddfa |
 | line by hand before the second pass, section 3.8 | the margins run and `signoff sim signoff/cascode_bias.toml line --schematic` | 56ce5a3 |
-| current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | the tree of f1fddfa (wl0p125 with the script committed after it) |
+| current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | f1fddfa (the other variants with an earlier form of the script, section 3.1) |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
 | start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | f1fddfa |
 | I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | f1fddfa |
