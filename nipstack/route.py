@@ -1,14 +1,16 @@
 # ----------------------------------------------------------------------------------------------
 # route.py  channel routing between ringed regions
 # ----------------------------------------------------------------------------------------------
-"""Channel routing of a block whose regions stand side by side under one channel.
+"""Channel routing of a block whose regions stand in two rows, one on each side of a channel.
 
 Every pin is a point on metal 1 inside a region. A pin that lies far enough from the others
 rises straight to the channel on metal 3 through a via stack; a group of close pins (the m1
 columns of an array, 0.4 um apart) first climbs a staircase of metal-2 jogs that spreads them
 to the metal-3 pitch. In the channel each net has a metal-2 track, and each metal-3 riser
 meets its track with a via2. Metal 2 and metal 3 cross nothing but each other, and the rings
-hold only metal 1, so risers leave every ring freely.
+hold only metal 1, so risers leave every ring freely. A riser from the row below and one from
+the row above may stand closer than the metal-3 pitch only where the upper one's track lies
+above the lower one's, so that the two never overlap; order_tracks finds such an order.
 """
 from __future__ import annotations
 
@@ -26,7 +28,7 @@ M3_WIRE = 340       # covers a via2 with met3.4's 0.025 um each side
 M3_PITCH = 700      # riser to riser: M3_WIRE, then met3.2's 0.3 um and a margin
 JOG_PITCH = 500     # staircase jogs: M2_WIRE, then a via2 pad's overhang and m2.2
 TRACK_WIDTH = 400
-TRACK_PITCH = 800
+TRACK_PITCH = 650     # met3.2 0.3 um between the pads of a close pair on adjacent tracks
 
 
 @dataclass(frozen=True)
@@ -88,21 +90,75 @@ def staircase(cell: Cell, pins: list[Pin], floor: int, spread_x0: int) -> list[R
     return risers
 
 
-def channel(cell: Cell, risers: list[Riser], tracks: list[str], base: int,
-            right_edge: dict[str, int] | None = None) -> dict[str, tuple[int, int, int, int]]:
-    """Each net's m2 track from base up, TRACK_PITCH apart, and every riser up to it.
+def close_pairs(risers: list[Riser], base: int) -> list[tuple[Riser, Riser]]:
+    """(lower, upper) for every riser from below and riser from above closer than M3_PITCH."""
+    below = [r for r in risers if r.y < base]
+    above = [r for r in risers if r.y >= base]
+    return [(b, a) for b in below for a in above if abs(a.x - b.x) < M3_PITCH]
 
-    right_edge names nets whose track runs on to an x (a port on the cell's edge). Returns the
-    m2 rectangle of each track.
+
+def order_tracks(risers: list[Riser], base: int, preferred: list[str]) -> list[str]:
+    """Tracks from the lowest up: preferred's order, bent where a close pair needs it.
+
+    Risers under base come from below, the others from above. Raises ValueError where a close
+    pair holds one net, or where the pairs ask for a cycle.
+    """
+    after: dict[str, set[str]] = {net: set() for net in preferred}
+    for lower, upper in close_pairs(risers, base):
+        for net in (lower.net, upper.net):
+            if net not in after:
+                raise ValueError(f"riser of {net} has no track among {preferred}")
+        if lower.net == upper.net:
+            raise ValueError(f"risers of {lower.net} at x = {lower.x} and {upper.x} nm meet "
+                             f"from both sides closer than {M3_PITCH} nm")
+        after[lower.net].add(upper.net)
+
+    # Kahn's order, the earliest preferred net first
+    order: list[str] = []
+    waiting = {net: sum(net in later for later in after.values()) for net in preferred}
+    while len(order) < len(preferred):
+        ready = [net for net in preferred if net not in order and waiting[net] == 0]
+        if not ready:
+            left = [net for net in preferred if net not in order]
+            raise ValueError(f"the close risers ask for a cycle among {left}")
+        order.append(ready[0])
+        for later in after[ready[0]]:
+            waiting[later] -= 1
+    return order
+
+
+def channel(cell: Cell, risers: list[Riser], tracks: list[str], base: int,
+            right_edge: dict[str, int] | None = None,
+            left_edge: dict[str, int] | None = None) -> dict[str, tuple[int, int, int, int]]:
+    """Each net's m2 track from base up, TRACK_PITCH apart, and every riser on to it.
+
+    A riser under base rises to its track, one over the top track falls to it, and one between
+    is refused. right_edge and left_edge name nets whose track runs on to an x (a port on the
+    cell's edge). Returns the m2 rectangle of each track.
     """
     right_edge = right_edge or {}
-    xs = sorted(r.x for r in risers)
-    for a, b in zip(xs, xs[1:]):
-        if b - a < M3_PITCH and b != a:
-            raise ValueError(f"risers at x = {a} and {b} nm are closer than {M3_PITCH} nm")
-    if len(set(xs)) != len(xs):
-        raise ValueError("two risers stand at one x")
+    left_edge = left_edge or {}
     y_of = {net: base + i * TRACK_PITCH for i, net in enumerate(tracks)}
+    top = base + (len(tracks) - 1) * TRACK_PITCH
+    for r in risers:
+        if base <= r.y <= top:
+            raise ValueError(f"riser of {r.net} at x = {r.x} nm starts inside the channel")
+
+    # spacing of the risers, each side apart, then the close pairs across
+    for side in ([r for r in risers if r.y < base], [r for r in risers if r.y > top]):
+        xs = sorted(r.x for r in side)
+        for a, b in zip(xs, xs[1:]):
+            if b - a < M3_PITCH and b != a:
+                raise ValueError(f"risers at x = {a} and {b} nm are closer than {M3_PITCH} nm")
+        if len(set(xs)) != len(xs):
+            raise ValueError("two risers stand at one x")
+    for lower, upper in close_pairs(risers, base):
+        if lower.net not in y_of or upper.net not in y_of:
+            continue
+        if y_of[upper.net] <= y_of[lower.net]:
+            raise ValueError(f"risers of {lower.net} and {upper.net} at x = {lower.x} and "
+                             f"{upper.x} nm overlap: {upper.net}'s track is not above")
+
     out = {}
     for net in tracks:
         mine = [r for r in risers if r.net == net]
@@ -110,12 +166,11 @@ def channel(cell: Cell, risers: list[Riser], tracks: list[str], base: int,
             raise ValueError(f"track {net} has no riser")
         y = y_of[net]
         for r in mine:
-            if r.y >= y:
-                raise ValueError(f"riser of {net} at x = {r.x} nm starts above its track")
-            cell.box("metal3", r.x - M3_WIRE // 2, r.y - M3_WIRE // 2, r.x + M3_WIRE // 2, y)
+            cell.box("metal3", r.x - M3_WIRE // 2, min(r.y, y) - M3_WIRE // 2 * (r.y < y),
+                     r.x + M3_WIRE // 2, max(r.y, y) + M3_WIRE // 2 * (r.y > y))
             via2(cell, r.x, y)
-        x0 = min(r.x for r in mine) - VIA2_PAD // 2
-        x1 = max([r.x + VIA2_PAD // 2 for r in mine] + [right_edge.get(net, 0)])
+        x0 = min([r.x - VIA2_PAD // 2 for r in mine] + [left_edge.get(net, 10**12)])
+        x1 = max([r.x + VIA2_PAD // 2 for r in mine] + [right_edge.get(net, -10**12)])
         out[net] = (x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
         cell.box("metal2", *out[net])
     unknown = sorted({r.net for r in risers} - set(tracks))

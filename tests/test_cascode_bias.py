@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from nipstack.route import M3_PITCH, Pin, Riser, channel, staircase
+from nipstack.route import M3_PITCH, M3_WIRE, TRACK_PITCH, Pin, Riser, channel, order_tracks, staircase
 from nipstack.tcl import Cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,9 +109,53 @@ def test_channel_refuses_risers_just_too_close():
     channel(Cell("t"), [Riser("a", 0, 0), Riser("b", M3_PITCH, 0)], ["a", "b"], 5000)
 
 
-def test_channel_refuses_a_riser_above_its_track():
-    with pytest.raises(ValueError, match="above its track"):
-        channel(Cell("t"), [Riser("a", 0, 6000)], ["a"], 5000)
+def test_channel_refuses_a_riser_inside_the_channel():
+    with pytest.raises(ValueError, match="inside the channel"):
+        channel(Cell("t"), [Riser("a", 0, 0), Riser("b", 2000, 5000 + TRACK_PITCH)], ["a", "b"],
+                5000)
+    channel(Cell("t"), [Riser("a", 0, 0), Riser("b", 2000, 5005 + TRACK_PITCH)], ["a", "b"], 5000)
+
+
+def test_channel_brings_a_riser_from_above_down_to_its_track():
+    cell = Cell("t")
+    channel(cell, [Riser("a", 0, 9000)], ["a"], 5000)
+    m3 = [r for r in cell.shapes("metal3") if r.y1 - r.y0 > 1000]
+    assert [(r.y0, r.y1) for r in m3] == [(5000, 9000 + M3_WIRE // 2)]
+
+
+def test_channel_lets_close_risers_cross_only_below_the_upper_track():
+    below, above = Riser("a", 0, 0), Riser("b", M3_PITCH - 5, 9000)
+    channel(Cell("t"), [below, above], ["a", "b"], 5000)
+    with pytest.raises(ValueError, match="overlap"):
+        channel(Cell("t"), [below, above], ["b", "a"], 5000)
+    channel(Cell("t"), [below, Riser("b", M3_PITCH, 9000)], ["b", "a"], 5000)
+
+
+def test_channel_runs_supplies_to_the_left_edge():
+    tracks = channel(Cell("t"), [Riser("a", 5000, 0)], ["a"], 5000, left_edge={"a": -300})
+    assert tracks["a"][0] == -300
+
+
+def test_order_tracks_keeps_the_preferred_order_where_nothing_is_close():
+    risers = [Riser("a", 0, 0), Riser("b", M3_PITCH, 9000)]
+    assert order_tracks(risers, 5000, ["b", "a"]) == ["b", "a"]
+
+
+def test_order_tracks_lifts_the_upper_net_of_a_close_pair():
+    risers = [Riser("a", 0, 0), Riser("b", M3_PITCH - 5, 9000)]
+    assert order_tracks(risers, 5000, ["b", "a", "c"]) == ["a", "b", "c"]
+    risers = [Riser("b", 0, 0), Riser("a", M3_PITCH - 5, 9000)]
+    assert order_tracks(risers, 5000, ["b", "a", "c"]) == ["b", "a", "c"]
+
+
+def test_order_tracks_refuses_a_cycle_and_one_net_from_both_sides():
+    risers = [Riser("a", 0, 0), Riser("b", 100, 9000), Riser("b", 5000, 0), Riser("a", 5100, 9000)]
+    with pytest.raises(ValueError, match="cycle"):
+        order_tracks(risers, 5000, ["a", "b"])
+    with pytest.raises(ValueError, match="both sides"):
+        order_tracks([Riser("a", 0, 0), Riser("a", 100, 9000)], 5000, ["a"])
+    with pytest.raises(ValueError, match="no track"):
+        order_tracks([Riser("a", 0, 0), Riser("z", 100, 9000)], 5000, ["a"])
 
 
 def test_channel_refuses_a_net_without_track_or_riser():

@@ -14,7 +14,8 @@ from pathlib import Path
 
 from nipstack import magic
 from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
-from nipstack.route import Pin, Riser, channel, stack, staircase
+from nipstack.route import (M3_PITCH, TRACK_PITCH, Pin, Riser, channel, order_tracks, stack,
+                            staircase)
 from nipstack.tcl import Cell, transform
 
 NAME = "cascode_bias"
@@ -166,7 +167,9 @@ DEVICE_GAP = 1000        # strip to strip in a row of devices
 STACK_GAP = 2000         # a stack beside or above an array
 REPLICA_GAP = 1000       # the replica to the legs' array and to the rail straps
 RING_PIN_IN = 800        # a ring's riser, this far in from the ring's corner
-CHANNEL_GAP = 1000       # highest riser foot to the first track
+CHANNEL_GAP = 600        # riser foot to the nearest track
+SHIFT_LIMIT = 20000      # the upper row's search for an order of tracks
+EDGE_OVERHANG = 300      # a port's track past the rings, beyond their hvi
 TRACKS = ["VSS", "VDD", "vbn", "vcas", "vbp", "vbr", "vr", "vst", "vbpc"]
 
 
@@ -311,10 +314,11 @@ def pmos_region(c: Circuit) -> Region:
 
 
 def core_region(c: Circuit) -> Region:
-    """MN1, the MN2 stacks, the cascode bias's sink and the start-up's n devices in one row."""
+    """MN1, the MN2 stacks and the cascode bias's sink in one row; the start-up's small n devices
+    stacked in a column at its right, each shifted until its pins clear every other riser."""
     content = Cell("cascode_bias_core")
     direct, x = [], 0
-    for name in ["Xmn1"] + [f"Xmn2_{i}" for i in range(K)] + ["Xmnb", "Xsense", "Xkick", "Xkickc"]:
+    for name in ["Xmn1"] + [f"Xmn2_{i}" for i in range(K)] + ["Xmnb"]:
         p = part(c, name)
         dev = p.primitive
         content.use(dev.cell(), x, 0, name=name.lower())
@@ -324,6 +328,21 @@ def core_region(c: Circuit) -> Region:
         else:
             direct += device_pins(content, dev, nets_of(p), x, 0)
         x += dev.length + DEVICE_GAP
+
+    # small devices, longest at the bottom
+    column, y = x, None
+    for name in ["Xkickc", "Xkick", "Xsense"]:
+        p = part(c, name)
+        dev = p.primitive
+        _, dy0, _, dy1 = dev.cell().bbox()
+        y = (content.bbox()[1] - dy0) if y is None else y - dy0
+        x = column
+        while not all(abs(t.x - d.x) >= M3_PITCH
+                      for t in device_pins(Cell("trial"), dev, nets_of(p), x, y) for d in direct):
+            x += 50
+        content.use(dev.cell(), x, y, name=name.lower())
+        direct += device_pins(content, dev, nets_of(p), x, y)
+        y += dy1 + DEVICE_GAP
     return ringed("cascode_bias_core_ring", content, "p", "VSS", direct)
 
 
@@ -352,39 +371,95 @@ def res_region(c: Circuit) -> Region:
     return region
 
 
+def assembly(region: Region, name: str) -> tuple[Cell, list[Riser]]:
+    """A region at the origin with its via stacks and staircase, and its risers' feet."""
+    cell = Cell(name)
+    bx0, by0, _, _ = region.cell.bbox()
+    ox, oy = -bx0, -by0
+    cell.use(region.cell, ox, oy, name="xregion")
+    risers = [stack(cell, Pin(p.net, p.x + ox, p.y + oy)) for p in region.direct]
+    if region.columns:
+        moved = [Pin(p.net, p.x + ox, p.y + oy) for p in region.columns]
+        floor = max(p.y for p in moved) + 500
+        risers += staircase(cell, moved, floor, max(p.x for p in moved) + 700)
+    return cell, risers
+
+
+def placed(top: Cell, part_: tuple[Cell, list[Riser]], x: int, y: int, orient: str,
+           name: str) -> tuple[tuple[int, int, int, int], list[Riser]]:
+    """An assembly used in top, its box and its risers in top's coordinates."""
+    cell, risers = part_
+    use = top.use(cell, x, y, orient=orient, name=name)
+    x0, y0, x1, y1 = cell.bbox()
+    corners = [transform(use, x0, y0), transform(use, x1, y1)]
+    box = (min(p[0] for p in corners), min(p[1] for p in corners),
+           max(p[0] for p in corners), max(p[1] for p in corners))
+    return box, [Riser(r.net, *transform(use, r.x, r.y)) for r in risers]
+
+
 def layout(c: Circuit) -> Cell:
-    regions = [res_region(c), core_region(c), pmos_region(c), legs_region(c)]
-    top = Cell(NAME)
-    risers: list[Riser] = []
-    x = 0
-    for i, region in enumerate(regions):
-        # regions side by side, bottoms level
-        bx0, by0, bx1, _ = region.cell.bbox()
-        ox, oy = x - bx0, -by0
-        top.use(region.cell, ox, oy, name=f"xregion{i}")
-        for pin in region.direct:
-            risers.append(stack(top, Pin(pin.net, pin.x + ox, pin.y + oy)))
-        if region.columns:
-            moved = [Pin(p.net, p.x + ox, p.y + oy) for p in region.columns]
-            floor = max(p.y for p in moved) + 500
-            risers += staircase(top, moved, floor, max(p.x for p in moved) + 700)
-        x = ox + bx1 + REGION_GAP
-
-    # channel over every region, outputs on to the right edge
-    base = max(r.y for r in risers) + CHANNEL_GAP
+    """The legs' and the resistor's regions under the channel, the PMOS and the core's over it,
+    turned so that their pins face it; the legs' region mirrored, so that its staircase stands
+    at the left, clear of the PMOS region's at the right of the row above."""
     outs = [f"OUT{k}" for k in range(c.legs)]
-    edge = max(r.x for r in risers) + 2000
-    tracks = channel(top, risers, TRACKS + outs, base, right_edge={net: edge for net in outs})
+    nets = outs + TRACKS
+    legs = assembly(legs_region(c), "cascode_bias_legs")
+    res = assembly(res_region(c), "cascode_bias_resistor")
+    pmos = assembly(pmos_region(c), "cascode_bias_pmos_mirror")
+    core = assembly(core_region(c), "cascode_bias_core_row")
 
-    # ports in the subcircuit's order, inner nets by name
+    # row below the channel, left to right
+    top = Cell(NAME)
+    lx0, _, lx1, _ = legs[0].bbox()
+    legs_box, below = placed(top, legs, lx1, 0, "FN", "xlegs")
+    rx0, _, _, _ = res[0].bbox()
+    res_box, more = placed(top, res, legs_box[2] + REGION_GAP - rx0, 0, "N", "xres")
+    below += more
+    base = max(r.y for r in below) + CHANNEL_GAP
+    upper = base + (len(nets) - 1) * TRACK_PITCH
+
+    # row above, turned over, shifted right until the close risers allow an order of tracks
+    def above(shift: int) -> tuple[Cell, list, list[Riser], list[str]]:
+        trial = Cell(NAME)
+        boxes, risers, x = [], [], shift
+        for name, part_ in (("xpmos", pmos), ("xcore", core)):
+            cell, feet = part_
+            bx0, _, bx1, _ = cell.bbox()
+            y = upper + CHANNEL_GAP + max(r.y for r in feet)
+            box, moved = placed(trial, part_, x - bx0, y, "FS", name)
+            boxes.append(box)
+            risers += moved
+            x = box[2] + REGION_GAP
+        return trial, boxes, risers, order_tracks(below + risers, base, nets)
+
+    for shift in range(0, SHIFT_LIMIT, 50):
+        try:
+            trial, boxes, risers, tracks = above(shift)
+            break
+        except ValueError:
+            continue
+    else:
+        raise ValueError(f"no shift of the upper row under {SHIFT_LIMIT} nm gives an order of tracks")
+    for use in trial.uses:
+        top.use(use.cell, use.x, use.y, orient=use.orient, name=use.name)
+
+    # channel, supplies to the left edge and outputs to the right
+    every = [legs_box, res_box] + boxes
+    left = min(b[0] for b in every) - EDGE_OVERHANG
+    right = max(b[2] for b in every) + EDGE_OVERHANG
+    channel_tracks = channel(top, below + risers, tracks, base,
+                             right_edge={net: right for net in outs},
+                             left_edge={"VDD": left, "VSS": left})
+
+    # ports in the subcircuit's order, on the cell's edge; inner nets by name
     for index, net in enumerate(c.ports):
-        x0, y0, x1, y1 = tracks[net]
+        x0, y0, x1, y1 = channel_tracks[net]
         if net.startswith("OUT"):
             top.label(net, "metal2", x1 - 400, y0, x1, y1, port=index)
         else:
             top.label(net, "metal2", x0, y0, x0 + 400, y1, port=index)
     for net in TRACKS[2:]:
-        x0, y0, x1, y1 = tracks[net]
+        x0, y0, x1, y1 = channel_tracks[net]
         top.label(net, "metal2", x0, y0, x0 + 400, y1)
     return top
 
