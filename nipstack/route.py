@@ -69,21 +69,33 @@ def stack(cell: Cell, pin: Pin) -> Riser:
     return Riser(pin.net, pin.x, pin.y)
 
 
-def staircase(cell: Cell, pins: list[Pin], floor: int, spread_x0: int) -> list[Riser]:
+def staircase(cell: Cell, pins: list[Pin], floor: int, spread_x0: int,
+              exits: dict[str, int] | None = None) -> list[Riser]:
     """Close pins, left to right, each climbing on m2 to its own jog and across to its riser.
 
     The leftmost pin jogs highest, so every jog passes over the lower pins' ends and under the
-    higher jogs' via2 pads; the risers stand from spread_x0 on, M3_PITCH apart.
+    higher jogs' via2 pads; the risers stand from spread_x0 on, M3_PITCH apart. A net in exits
+    runs on along its jog to that x (a port on the cell's edge) with no riser, and its entry in
+    the list gives the jog's end.
     """
+    exits = exits or {}
     pins = sorted(pins, key=lambda p: p.x)
     if spread_x0 <= pins[-1].x:
         raise ValueError(f"the risers start at {spread_x0} nm, not right of the last pin at "
                          f"{pins[-1].x} nm")
+    last = spread_x0 + (len(pins) - 1) * M3_PITCH + VIA2_PAD // 2
+    for net, x in exits.items():
+        if x <= last:
+            raise ValueError(f"{net} exits at {x} nm, not right of the last riser's pad at {last} nm")
     risers = []
     for j, pin in enumerate(pins):
         height = floor + (len(pins) - 1 - j) * JOG_PITCH
         x = spread_x0 + j * M3_PITCH
         via1(cell, pin.x, pin.y)
+        if pin.net in exits:
+            cell.path("metal2", M2_WIRE, [(pin.x, pin.y), (pin.x, height), (exits[pin.net], height)])
+            risers.append(Riser(pin.net, exits[pin.net], height))
+            continue
         cell.path("metal2", M2_WIRE, [(pin.x, pin.y), (pin.x, height), (x, height)])
         via2(cell, x, height)
         risers.append(Riser(pin.net, x, height))

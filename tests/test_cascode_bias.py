@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from nipstack.route import M3_PITCH, M3_WIRE, TRACK_PITCH, Pin, Riser, channel, order_tracks, staircase
+from nipstack.route import (JOG_PITCH, M2_WIRE, M3_PITCH, M3_WIRE, TRACK_PITCH, VIA2_PAD, Pin, Riser,
+                            channel, order_tracks, staircase)
 from nipstack.tcl import Cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -176,6 +177,23 @@ def test_staircase_jogs_fall_from_left_to_right():
     assert [r.net for r in risers] == ["a", "b", "c"]
     assert [r.y for r in risers] == sorted((r.y for r in risers), reverse=True)
     assert [r.x for r in risers] == [1500, 1500 + M3_PITCH, 1500 + 2 * M3_PITCH]
+
+
+def test_staircase_runs_an_exit_to_the_edge_with_no_riser():
+    pins = [Pin("a", 0, 0), Pin("b", 400, 0)]
+    cell = Cell("t")
+    risers = staircase(cell, pins, 2000, 1500, exits={"a": 9000})
+    assert risers[0] == Riser("a", 9000, 2000 + JOG_PITCH)
+    assert len(cell.shapes("via2")) == 1
+    assert max(r.x1 for r in cell.shapes("metal2")) == 9000 + M2_WIRE // 2
+
+
+def test_staircase_refuses_an_exit_short_of_the_risers():
+    pins = [Pin("a", 0, 0), Pin("b", 400, 0)]
+    last = 1500 + M3_PITCH + VIA2_PAD // 2
+    with pytest.raises(ValueError, match="not right of the last riser"):
+        staircase(Cell("t"), pins, 2000, 1500, exits={"a": last})
+    staircase(Cell("t"), pins, 2000, 1500, exits={"a": last + 5})
 
 
 def test_staircase_refuses_risers_over_the_pins():

@@ -14,8 +14,8 @@ from pathlib import Path
 
 from nipstack import magic
 from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
-from nipstack.route import (M3_PITCH, TRACK_PITCH, Pin, Riser, channel, order_tracks, stack,
-                            staircase)
+from nipstack.route import (M2_WIRE, M3_PITCH, TRACK_PITCH, VIA2_PAD, Pin, Riser, channel,
+                            order_tracks, stack, staircase)
 from nipstack.tcl import Cell, transform
 
 NAME = "cascode_bias"
@@ -371,17 +371,22 @@ def res_region(c: Circuit) -> Region:
     return region
 
 
-def assembly(region: Region, name: str) -> tuple[Cell, list[Riser]]:
-    """A region at the origin with its via stacks and staircase, and its risers' feet."""
+def assembly(region: Region, name: str, exits: tuple[str, ...] = ()) -> tuple[Cell, list[Riser]]:
+    """A region at the origin with its via stacks and staircase, and its risers' feet. The
+    staircase's nets in exits run on past the region and the risers to the assembly's edge."""
     cell = Cell(name)
-    bx0, by0, _, _ = region.cell.bbox()
+    bx0, by0, bx1, _ = region.cell.bbox()
     ox, oy = -bx0, -by0
     cell.use(region.cell, ox, oy, name="xregion")
     risers = [stack(cell, Pin(p.net, p.x + ox, p.y + oy)) for p in region.direct]
     if region.columns:
         moved = [Pin(p.net, p.x + ox, p.y + oy) for p in region.columns]
         floor = max(p.y for p in moved) + 500
-        risers += staircase(cell, moved, floor, max(p.x for p in moved) + 700)
+        spread = max(p.x for p in moved) + 700
+        last = spread + (len(moved) - 1) * M3_PITCH + VIA2_PAD // 2
+        edge = max(last, bx1 + ox) + EDGE_OVERHANG
+        ends = {net: edge - M2_WIRE // 2 for net in exits}
+        risers += staircase(cell, moved, floor, spread, ends)
     return cell, risers
 
 
@@ -399,38 +404,39 @@ def placed(top: Cell, part_: tuple[Cell, list[Riser]], x: int, y: int, orient: s
 
 def layout(c: Circuit) -> Cell:
     """The legs' and the resistor's regions under the channel, the PMOS and the core's over it,
-    turned so that their pins face it; the legs' region mirrored, so that its staircase stands
-    at the left, clear of the PMOS region's at the right of the row above."""
+    turned so that their pins face it. The legs' region is mirrored, so that its staircase
+    stands at the cell's left edge, where the outputs leave it on their jogs."""
     outs = [f"OUT{k}" for k in range(c.legs)]
-    nets = outs + TRACKS
-    legs = assembly(legs_region(c), "cascode_bias_legs")
+    legs = assembly(legs_region(c), "cascode_bias_legs", exits=tuple(outs))
     res = assembly(res_region(c), "cascode_bias_resistor")
     pmos = assembly(pmos_region(c), "cascode_bias_pmos_mirror")
     core = assembly(core_region(c), "cascode_bias_core_row")
 
-    # row below the channel, left to right
+    # row below the channel, from the left edge at x = 0
     top = Cell(NAME)
-    lx0, _, lx1, _ = legs[0].bbox()
+    _, _, lx1, _ = legs[0].bbox()
     legs_box, below = placed(top, legs, lx1, 0, "FN", "xlegs")
+    exits = {r.net: r for r in below if r.net in outs}
+    below = [r for r in below if r.net not in outs]
     rx0, _, _, _ = res[0].bbox()
     res_box, more = placed(top, res, legs_box[2] + REGION_GAP - rx0, 0, "N", "xres")
     below += more
     base = max(r.y for r in below) + CHANNEL_GAP
-    upper = base + (len(nets) - 1) * TRACK_PITCH
+    upper = base + (len(TRACKS) - 1) * TRACK_PITCH
 
     # row above, turned over, shifted right until the close risers allow an order of tracks
     def above(shift: int) -> tuple[Cell, list, list[Riser], list[str]]:
         trial = Cell(NAME)
-        boxes, risers, x = [], [], shift
+        boxes, risers, x = [], [], EDGE_OVERHANG + shift
         for name, part_ in (("xpmos", pmos), ("xcore", core)):
             cell, feet = part_
-            bx0, _, bx1, _ = cell.bbox()
+            bx0, _, _, _ = cell.bbox()
             y = upper + CHANNEL_GAP + max(r.y for r in feet)
             box, moved = placed(trial, part_, x - bx0, y, "FS", name)
             boxes.append(box)
             risers += moved
             x = box[2] + REGION_GAP
-        return trial, boxes, risers, order_tracks(below + risers, base, nets)
+        return trial, boxes, risers, order_tracks(below + risers, base, TRACKS)
 
     for shift in range(0, SHIFT_LIMIT, 50):
         try:
@@ -443,21 +449,17 @@ def layout(c: Circuit) -> Cell:
     for use in trial.uses:
         top.use(use.cell, use.x, use.y, orient=use.orient, name=use.name)
 
-    # channel, supplies to the left edge and outputs to the right
-    every = [legs_box, res_box] + boxes
-    left = min(b[0] for b in every) - EDGE_OVERHANG
-    right = max(b[2] for b in every) + EDGE_OVERHANG
-    channel_tracks = channel(top, below + risers, tracks, base,
-                             right_edge={net: right for net in outs},
-                             left_edge={"VDD": left, "VSS": left})
+    # channel, supplies to the left edge
+    channel_tracks = channel(top, below + risers, tracks, base, left_edge={"VDD": 0, "VSS": 0})
 
-    # ports in the subcircuit's order, on the cell's edge; inner nets by name
+    # ports in the subcircuit's order, on the cell's left edge; inner nets by name
     for index, net in enumerate(c.ports):
-        x0, y0, x1, y1 = channel_tracks[net]
-        if net.startswith("OUT"):
-            top.label(net, "metal2", x1 - 400, y0, x1, y1, port=index)
+        if net in exits:
+            y = exits[net].y
+            top.label(net, "metal2", 0, y - M2_WIRE // 2, 400, y + M2_WIRE // 2, port=index)
         else:
-            top.label(net, "metal2", x0, y0, x0 + 400, y1, port=index)
+            _, y0, _, y1 = channel_tracks[net]
+            top.label(net, "metal2", 0, y0, 400, y1, port=index)
     for net in TRACKS[2:]:
         x0, y0, x1, y1 = channel_tracks[net]
         top.label(net, "metal2", x0, y0, x0 + 400, y1)
