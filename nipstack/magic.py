@@ -7,6 +7,7 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import struct
 import subprocess
 from pathlib import Path
 
@@ -35,6 +36,13 @@ ERROR_PATTERNS = [
 ]
 
 TIMEOUT_S = 600
+
+# GDS date stamp, 1970-01-01 00:00:00 with Magic run under TZ=UTC
+DATESTAMP = 0
+GDS_DATE = (70, 1, 1, 0, 0, 0)
+
+# GDS record types
+BGNLIB, ENDLIB, BGNSTR = 0x01, 0x04, 0x05
 
 
 def rcfile(kit: str = KIT) -> Path:
@@ -67,10 +75,12 @@ def run_tcl(tcl_file: Path, workdir: Path, magic: str = "magic", kit: str = KIT)
         "if {[catch {source " + str(tcl_file) + "} msg]} {\n"
         "  puts \"Error: $msg\"\n  quit -noprompt\n}\n"
         "puts \"NIPSTACK-DONE\"\nquit -noprompt\n")
+    # Magic turns a date stamp into local time, so TZ is fixed.
     try:
         proc = subprocess.run(
             [exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-            cwd=workdir, capture_output=True, text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
+            cwd=workdir, capture_output=True, text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
+            env={**os.environ, "TZ": "UTC"})
     except subprocess.TimeoutExpired:
         raise MagicError(f"Magic did not finish {tcl_file.name} in {TIMEOUT_S} s") from None
 
@@ -97,6 +107,34 @@ def fresh_folder(folder: Path) -> Path:
     return folder
 
 
+def fix_gds_dates(gds: Path) -> None:
+    """Write GDS_DATE into both dates of every BGNLIB and BGNSTR record of gds.
+
+    Magic 8.3 takes the first date (creation) from `gds datestamp` but always writes the time of
+    the run as the second (modification), so a build could never be repeated byte for byte.
+    """
+    data = bytearray(Path(gds).read_bytes())
+    stamp = struct.pack(">6h", *GDS_DATE) * 2
+    at = 0
+    while at + 4 <= len(data):
+        size, kind = struct.unpack_from(">HB", data, at)
+        if size < 4 or at + size > len(data):
+            raise MagicError(f"{gds}: broken GDS record at byte {at}")
+        if kind in (BGNLIB, BGNSTR):
+            if size != 28:
+                raise MagicError(f"{gds}: date record of {size} bytes at byte {at}")
+            if struct.unpack_from(">6h", data, at + 4) != GDS_DATE:
+                raise MagicError(f"{gds}: creation date at byte {at} is not the date stamp "
+                                 f"{GDS_DATE}; Magic ignored `gds datestamp`")
+            data[at + 4:at + 28] = stamp
+        if kind == ENDLIB:
+            break
+        at += size
+    else:
+        raise MagicError(f"{gds}: no ENDLIB record")
+    Path(gds).write_bytes(bytes(data))
+
+
 def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict[str, Path]:
     """Draw cell and its children fresh in outdir; write NAME.mag for each, NAME.gds for the top."""
     outdir = Path(outdir).resolve()
@@ -110,7 +148,7 @@ def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict
     body = cell.tcl() + f"load {cell.name}\nselect top cell\n"
     if gds:
         (outdir / f"{cell.name}.gds").unlink(missing_ok=True)
-        body += f"gds write {cell.name}.gds\n"
+        body += f"gds datestamp {DATESTAMP}\ngds write {cell.name}.gds\n"
     if lef:
         (outdir / f"{cell.name}.lef").unlink(missing_ok=True)
         body += f"lef write {cell.name}.lef\n"
@@ -130,4 +168,6 @@ def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict
             if not p.is_file() or p.stat().st_size == 0:
                 raise MagicError(f"Magic wrote no {p}")
             made[kind] = p
+    if gds:
+        fix_gds_dates(made["gds"])
     return made
