@@ -1,13 +1,20 @@
 # ----------------------------------------------------------------------------------------------
 # __main__.py  python -m nipstack build NAME
 # ----------------------------------------------------------------------------------------------
-"""python -m nipstack build NAME: build blocks/NAME/design.py into build/NAME/."""
+"""python -m nipstack build NAME: build blocks/NAME/design.py into build/NAME/.
+
+A block whose top cell bears its name (build/NAME/NAME.gds) gets a LEF too, NAME.lef beside the
+GDS and a copy in build/lef/.
+"""
 from __future__ import annotations
 
 import argparse
 import importlib.util
+import shutil
 import sys
 from pathlib import Path
+
+from . import magic
 
 
 def load_design(name: str, root: Path):
@@ -33,7 +40,20 @@ def main(argv: list[str] | None = None) -> int:
     root = Path(args.root).resolve()
     mod = load_design(args.name, root)
     out = Path(args.out) if args.out else root / "build" / args.name
+
+    # A study build (--out) leaves build/lef alone.
+    shared = None if args.out else root / "build" / "lef" / f"{args.name}.lef"
+    if shared:
+        shared.unlink(missing_ok=True)
+
     mod.build(out)
+
+    # LEF of the top cell
+    if (out / f"{args.name}.gds").is_file():
+        lef = magic.write_lef(args.name, out)
+        if shared:
+            shared.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(lef, shared)
     return 0
 
 

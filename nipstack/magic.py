@@ -11,7 +11,10 @@ import struct
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
+
 from .kit import KIT
+from .rules import GRID
 from .tcl import Cell
 
 
@@ -33,6 +36,7 @@ ERROR_PATTERNS = [
     re.compile(r"No label found", re.I),
     re.compile(r"not recognized", re.I),
     re.compile(r"^Usage:", re.I),
+    re.compile(r"^Box must be present"),
 ]
 
 TIMEOUT_S = 600
@@ -43,6 +47,14 @@ GDS_DATE = (70, 1, 1, 0, 0, 0)
 
 # GDS record types
 BGNLIB, ENDLIB, BGNSTR = 0x01, 0x04, 0x05
+
+# LEF direction and use of a port, by name; a port that no pattern matches is INOUT SIGNAL
+PIN_KINDS = [
+    (re.compile(r"VDD\w*|VPWR|VCC"), "inout", "power"),
+    (re.compile(r"VSS\w*|VGND|GND"), "inout", "ground"),
+    (re.compile(r"OUT\w*"), "output", "signal"),
+    (re.compile(r"IN\w*"), "input", "signal"),
+]
 
 
 def rcfile(kit: str = KIT) -> Path:
@@ -135,8 +147,96 @@ def fix_gds_dates(gds: Path) -> None:
     Path(gds).write_bytes(bytes(data))
 
 
+def gds_extent(gds: Path, cell: str) -> tuple[int, int, int, int]:
+    """Bounding box (x0, y0, x1, y1) in nm of cell in gds, every layer included."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise MagicError(f"no GDS {gds}")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(cell):
+        raise MagicError(f"{gds} holds no cell {cell}")
+    box = layout.cell(cell).bbox()
+    if box.empty():
+        raise MagicError(f"cell {cell} of {gds} is empty")
+    unit = layout.dbu * 1000
+    return tuple(round(v * unit) for v in (box.left, box.bottom, box.right, box.top))
+
+
+def port_names(mag: Path) -> list[str]:
+    """The port labels of a .mag file, in port index order."""
+    found = re.findall(r"^[fr]label .* (\S+)\nport (\d+)", Path(mag).read_text(), re.M)
+    return [text for text, _ in sorted(found, key=lambda pair: int(pair[1]))]
+
+
+def pin_kind(port: str) -> tuple[str, str]:
+    """LEF (direction, use) of a port, from PIN_KINDS."""
+    for pattern, direction, use in PIN_KINDS:
+        if pattern.fullmatch(port):
+            return direction, use
+    return "inout", "signal"
+
+
+def lef_box(lef: Path) -> tuple[int, int, int, int]:
+    """(x0, y0, x1, y1) in nm that a LEF's ORIGIN and SIZE give its first macro."""
+    text = Path(lef).read_text()
+    origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    if not origin or not size:
+        raise MagicError(f"{lef} gives no ORIGIN and SIZE")
+    ox, oy, width, height = (round(float(v) * 1000) for v in (*origin.groups(), *size.groups()))
+    return -ox, -oy, width - ox, height - oy
+
+
+def write_lef(name: str, folder: Path) -> Path:
+    """Write folder/NAME.lef from folder/NAME.mag, sized to folder/NAME.gds.
+
+    Ports become pins in their index order, each pin only its label, and every other piece of
+    metal an obstruction (`lef write -pinonly`).
+    """
+    folder = Path(folder).resolve()
+    mag = folder / f"{name}.mag"
+    if not mag.is_file():
+        raise MagicError(f"no {mag} to write a LEF from")
+    ports = port_names(mag)
+    if not ports:
+        raise MagicError(f"{mag} has no port, so its LEF would have no pin")
+    lef = folder / f"{name}.lef"
+    lef.unlink(missing_ok=True)
+
+    # Magic's own box leaves out the layers that grow on GDS output (the thick-oxide marker
+    # hvi), so the macro is given the GDS extent. FIXED_BBOX reads bare numbers in lambda,
+    # not in the internal units of `box values`, hence the um suffix.
+    extent = gds_extent(folder / f"{name}.gds", name)
+    corners = " ".join(f"{v / 1000:.3f}um" for v in extent)
+
+    # script
+    kinds = "\n".join(f"    {port} {{{' '.join(pin_kind(port))}}}" for port in ports)
+    tcl = folder / f"{name}_lef.tcl"
+    tcl.write_text(
+        f"load {name}\nselect top cell\n"
+        f"property FIXED_BBOX \"{corners}\"\n"
+        f"foreach {{port kind}} {{\n{kinds}\n}} {{\n"
+        "    port $port class [lindex $kind 0]\n"
+        "    port $port use [lindex $kind 1]\n"
+        "}\n"
+        f"lef write {lef} -pinonly\n")
+    run_tcl(tcl, folder)
+
+    # outcome
+    if not lef.is_file() or lef.stat().st_size == 0:
+        raise MagicError(f"Magic wrote no {lef}")
+    if any(abs(a - b) > GRID for a, b in zip(lef_box(lef), extent)):
+        raise MagicError(f"{lef}: ORIGIN and SIZE give {lef_box(lef)} nm, not the GDS extent "
+                         f"{extent} nm")
+    return lef
+
+
 def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict[str, Path]:
-    """Draw cell and its children fresh in outdir; write NAME.mag for each, NAME.gds for the top."""
+    """Draw cell and its children fresh in outdir; write NAME.mag for each, NAME.gds (and with
+    lef, NAME.lef) for the top."""
+    if lef and not gds:
+        raise ValueError("a LEF is sized to the GDS: lef=True needs gds=True")
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     # Old .mag files are removed first, because `load` would paint over them.
@@ -149,9 +249,6 @@ def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict
     if gds:
         (outdir / f"{cell.name}.gds").unlink(missing_ok=True)
         body += f"gds datestamp {DATESTAMP}\ngds write {cell.name}.gds\n"
-    if lef:
-        (outdir / f"{cell.name}.lef").unlink(missing_ok=True)
-        body += f"lef write {cell.name}.lef\n"
     tcl.write_text(body)
     run_tcl(tcl, outdir)
 
@@ -162,12 +259,12 @@ def build(cell: Cell, outdir: Path, gds: bool = True, lef: bool = False) -> dict
         if not p.is_file():
             raise MagicError(f"Magic wrote no {p}")
         made[c.name] = p
-    for kind, on in (("gds", gds), ("lef", lef)):
-        if on:
-            p = outdir / f"{cell.name}.{kind}"
-            if not p.is_file() or p.stat().st_size == 0:
-                raise MagicError(f"Magic wrote no {p}")
-            made[kind] = p
     if gds:
-        fix_gds_dates(made["gds"])
+        p = outdir / f"{cell.name}.gds"
+        if not p.is_file() or p.stat().st_size == 0:
+            raise MagicError(f"Magic wrote no {p}")
+        fix_gds_dates(p)
+        made["gds"] = p
+    if lef:
+        made["lef"] = write_lef(cell.name, outdir)
     return made

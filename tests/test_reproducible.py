@@ -41,8 +41,9 @@ def test_block_builds_twice_to_one_hash(tmp_path):
     folders = [tmp_path / "first", tmp_path / "second"]
     for folder in folders:
         assert main(["build", "cascode_bias", "--root", str(ROOT), "--out", str(folder)]) == 0
-    first, second = (folder / "cascode_bias.gds" for folder in folders)
-    assert sha256(first) == sha256(second)
+    for name in ("cascode_bias.gds", "cascode_bias.lef"):
+        first, second = (folder / name for folder in folders)
+        assert sha256(first) == sha256(second), name
     found = dates(folders[0] / "cascode_bias.gds")
     assert found and all(created == changed == magic.GDS_DATE for _, created, changed in found)
 
