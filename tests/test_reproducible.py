@@ -8,6 +8,7 @@ import pytest
 
 from nipstack import magic
 from nipstack.__main__ import main
+from nipstack.checks import lef
 from nipstack.tcl import Cell
 from tests.conftest import ROOT
 
@@ -46,6 +47,8 @@ def test_block_builds_twice_to_one_hash(tmp_path):
         assert sha256(first) == sha256(second), name
     found = dates(folders[0] / "cascode_bias.gds")
     assert found and all(created == changed == magic.GDS_DATE for _, created, changed in found)
+    built = [folders[0] / f"cascode_bias.{kind}" for kind in ("lef", "gds", "spice")]
+    assert lef.faults(*built) == []
 
 
 # ---- the date stamp --------------------------------------------------------------------------
