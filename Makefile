@@ -8,7 +8,7 @@ STAMP   := $(VENV)/.installed
 BLOCKS  := primitives cascode_bias
 CONFIGS := signoff/primitives.toml signoff/cascode_bias.toml
 
-.PHONY: all install build test signoff check check-rings clean
+.PHONY: all install build lef test signoff check check-rings clean
 
 all: build
 
@@ -34,6 +34,10 @@ install: $(STAMP)
 
 build: $(STAMP)
 	for b in $(BLOCKS); do $(PY) -m nipstack build $$b || exit 1; done
+
+# The committed LEF of each block is the one just built (signoff's [[rebuilt]] compares them).
+lef: build
+	mkdir -p lef && cp build/lef/*.lef lef/
 
 test: build
 	$(PY) -m pytest -q tests

@@ -23,6 +23,10 @@ installs the project into it, editable, with the test extras of `pyproject.toml`
 another interpreter made it. A Debian python3 needs the python3-venv package for this.
 `make clean` removes build/, the environment included.
 
+After a change to a block's layout, `make lef` copies the LEF just built (build/lef/NAME.lef)
+over the committed one in lef/, which is then committed with the change. The rebuilt check of
+`signoff run` fails while the two differ.
+
 Every target runs `build/venv/bin/python -m ...` from the project's root, and so does the
 fault's build in `signoff/primitives.toml`. The path is relative, so that a fault run uses the
 environment in signoff's copy of the project. With `-m` the root comes first on sys.path, ahead
@@ -39,8 +43,9 @@ The project uses the tools below as the machine has them installed.
 |---|---|
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction (R and C), the benches at every corner, faults and views. **Only a last line of `SIGNOFF PASS` is signed off.** SIGNOFF OPEN means that all that failed is on `signoff/pending`. |
 | Magic, netgen, ngspice, KLayout | drawing (Magic in batch), and the checks that `signoff` runs |
-| the sky130A kit in `$PDK_ROOT` | Magic's tech file and rcfile, and the models in `libs.tech/combined/` (their bins also bound the sizes a primitive accepts) |
-| Python 3.10 or newer, with its venv module | the environment build/venv, into which `make` installs Jinja2 (templates), pytest (tests) and the klayout module (geometry tests) from `pyproject.toml` |
+| OpenROAD | reading a block's LEF over the kit's technology LEF (nipstack/checks/lef.py, tests/test_lef.py) |
+| the sky130A kit in `$PDK_ROOT` | Magic's tech file and rcfile, the models in `libs.tech/combined/` (their bins also bound the sizes a primitive accepts), and the technology LEF `libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` |
+| Python 3.10 or newer, with its venv module | the environment build/venv, into which `make` installs Jinja2 (templates), the klayout module (GDS extent of a LEF, geometry checks) and pytest (tests) from `pyproject.toml` |
 | git | the commit that doc/figures.py names for a run, and its tests |
 
 ## 3. What is built
@@ -83,8 +88,8 @@ capacitance, input pole, the V_CAS bound and square-law sizing), held by tests/t
 to the worked example of Cascode circuits, section 2.3, and to a small-signal ngspice deck of
 the same stages (doc/analysis.md).
 
-The block's views (symbol, LEF, Verilog-A model, datasheet), its planted faults and the next
-release's blocks are listed in `signoff/pending`.
+The block's views still to be made (symbol, Verilog-A model, datasheet), its planted faults and
+the next release's blocks are listed in `signoff/pending`.
 
 The figures of the test cells come from `signoff run signoff/primitives.toml`.
 `doc/primitives.md` gives the run, its commit and every figure, and `doc/stacked_pair.md` and
@@ -128,10 +133,31 @@ Every bench reaches its state from the unpowered block on a supply ramp, and
 blocks/cascode_bias/benches/guard.py prints a run's figures only when every labelled net stayed
 within the rails by 0.3 V, vr under 1 V and each leg between 2 and 40 uA, since ngspice can land
 on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
-each with its reason, are those of `signoff/pending`: the LEF with the LVS port order that signoff
-reads from it, the four planted faults, the symbol, Verilog-A model and datasheet, and the
-stretch row current, out of reach for a beta multiplier on this resistor (doc/cascode_bias.md,
-section 3.1).
+each with its reason, are those of `signoff/pending`: the four planted faults, the symbol,
+Verilog-A model and datasheet, and the stretch row current, out of reach for a beta multiplier
+on this resistor (doc/cascode_bias.md, section 3.1).
+
+### 3.2 The block's LEF
+
+`python -m nipstack build NAME` writes a LEF for a block whose top cell bears the block's name,
+NAME.lef beside its GDS and a copy in build/lef/ (a study build with `--out` leaves build/lef/
+alone). Magic writes it with `lef write -pinonly`, so each pin is the label of a port, every other
+piece of metal is an obstruction and the labelled inner nets are no pins. The macro's box is the
+extent of the GDS, which is larger than Magic's own box by the hvi layer grown past the rings on
+GDS output (0.275 um on the left and bottom of cascode_bias). Each pin takes its direction and
+use from its port's name, as the table below gives.
+
+| port name | DIRECTION | USE |
+|---|---|---|
+| VDD..., VPWR, VCC | INOUT | POWER |
+| VSS..., VGND, GND | INOUT | GROUND |
+| OUT... | OUTPUT | SIGNAL |
+| IN... | INPUT | SIGNAL |
+| any other | INOUT | SIGNAL |
+
+`python -m nipstack.checks.lef LEF GDS --spice NETLIST` fails a LEF whose box is more than 5 nm
+off the GDS extent, whose pins differ from the ports in name or in the .subckt line's order, whose
+pin misses its label's metal or lies off its net, and whose metal is not all under a PIN or OBS.
 
 ## 4. Layout of the repository
 
@@ -144,10 +170,12 @@ The folders and main files are given below.
 | nipstack/kit.py | the largest length and width of each device's model bins, read from the kit |
 | nipstack/tcl.py | the Magic Tcl writer (Cell: box, path, label, port, use); every coordinate on the 5 nm grid |
 | nipstack/route.py | a block's routing: via stacks, the staircase that spreads an array's columns, the metal-2 channel |
-| nipstack/magic.py | runs Magic in batch; a Magic error, a missing tool or a missing output is an error |
+| nipstack/magic.py | runs Magic in batch; a Magic error, a missing tool or a missing output is an error; GDS with a fixed date stamp, and a block's LEF |
 | nipstack/spice.py, nipstack/templates/ | the Jinja2 environment (StrictUndefined) and the SPICE templates |
 | nipstack/primitives/ | one module a primitive, and unit_array.py, the placement and wiring that MirrorArray and DiffPair share |
 | nipstack/checks/guard_rings.py | the ring check of `make check-rings` |
+| nipstack/checks/lef.py | the LEF check: OpenROAD reads the LEF, and its box, pins and obstructions are compared with the GDS |
+| lef/ | the blocks' committed LEFs (lef/cascode_bias.lef), copied from build/lef/ by `make lef` |
 | blocks/primitives/ | the test cells (design.py) and their benches |
 | blocks/cascode_bias/ | the block: design.py (sizes, circuit, layout), benches/ (and settle.py), studies/ |
 | signoff/ | the configurations, the locked limits (copy of `../shared/lock`) and `pending` |
@@ -158,4 +186,5 @@ The folders and main files are given below.
 `python -m nipstack build primitives` writes build/primitives/ with each test cell's netlist
 (CELL.spice), its Tcl, the .mag of every cell it uses, and CELL.gds, and `python -m nipstack
 build cascode_bias` writes the block's into build/cascode_bias/. Nothing under build/ is
-committed.
+committed. Magic writes every GDS with a fixed date stamp, so one commit always builds to one GDS
+hash.
