@@ -158,12 +158,6 @@ def test_lost_power_use_fails(built, tmp_path):
     assert "PIN VDD is INOUT SIGNAL, not INOUT POWER" in faults(tmp_path, text)
 
 
-def test_uncovered_metal_fails(built, tmp_path):
-    text = re.sub(r"(?s)\n  OBS\n.*?\n  END\n", "\n", built)
-    assert "OBS" not in text
-    assert "under no PIN or OBS" in faults(tmp_path, text)
-
-
 # ---- a check that cannot run -----------------------------------------------------------------
 def test_missing_tech_lef_fails(built, tmp_path):
     with pytest.raises(check.LefError, match="no technology LEF"):

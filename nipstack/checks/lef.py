@@ -58,7 +58,6 @@ class Macro:
     kind: str
     box: tuple[int, int, int, int]
     pins: list[Pin]
-    obstructions: list[tuple[str, int, int, int, int]] = field(default_factory=list)
 
 
 @dataclass
@@ -97,9 +96,6 @@ foreach lib [[ord::get_db] getLibs] {
           puts "SHAPE [[$box getTechLayer] getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
         }
       }
-    }
-    foreach box [$master getObstructions] {
-      puts "OBS [[$box getTechLayer] getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
     }
   }
 }
@@ -147,12 +143,8 @@ def read_macro(lef: Path, cell: str, tech: Path | None = None, openroad: str = "
             macros.append(Macro(words[1], words[2], (-ox, -oy, width - ox, height - oy), []))
         elif words[0] == "PIN" and len(words) == 4 and macros:
             macros[-1].pins.append(Pin(words[1], words[2], words[3]))
-        elif words[0] in ("SHAPE", "OBS") and len(words) == 6 and macros:
-            shape = (words[1], *(round(int(v) * unit) for v in words[2:6]))
-            if words[0] == "OBS":
-                macros[-1].obstructions.append(shape)
-            elif macros[-1].pins:
-                macros[-1].pins[-1].shapes.append(shape)
+        elif words[0] == "SHAPE" and len(words) == 6 and macros and macros[-1].pins:
+            macros[-1].pins[-1].shapes.append((words[1], *(round(int(v) * unit) for v in words[2:6])))
     found = [m for m in macros if m.name == cell]
     if len(found) != 1:
         raise LefError(f"{lef} holds {len(found)} macros named {cell} "
@@ -216,14 +208,22 @@ class Nets:
 
     def __init__(self, layout: kdb.Layout, cell: str):
         self.unit = layout.dbu * 1000
-        self.tracer = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, layout.cell(cell), []))
+        # A net drawn wholly inside a turned subcell would come back in the subcell's own
+        # coordinates, so the cell is traced flat.
+        flat = kdb.Layout()
+        flat.dbu = layout.dbu
+        top = flat.create_cell(cell)
+        top.copy_tree(layout.cell(cell))
+        top.flatten(True)
+        self.flat = flat
+        self.tracer = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(flat, top, []))
         self.metals = {}
         below = None
         for number, metal in METALS.items():
-            self.metals[metal] = self.tracer.make_layer(layout.layer(number, DRAWING), metal)
+            self.metals[metal] = self.tracer.make_layer(flat.layer(number, DRAWING), metal)
             self.tracer.connect(self.metals[metal])
             if below is not None:
-                cut = self.tracer.make_layer(layout.layer(number - 1, CUT), f"cut{number}")
+                cut = self.tracer.make_layer(flat.layer(number - 1, CUT), f"cut{number}")
                 self.tracer.connect(below, cut)
                 self.tracer.connect(cut, self.metals[metal])
             below = self.metals[metal]
@@ -239,12 +239,6 @@ class Nets:
             return False
         area = kdb.Region(self.box(shape))
         return (area - self.tracer.shapes_of_net(net, self.metals[layer], True)).is_empty()
-
-    def bare(self, metal: str, shapes) -> list[tuple[int, int, int, int]]:
-        """Pieces of metal that no shape (nm) of that layer covers."""
-        cover = kdb.Region([self.box(shape) for layer, *shape in shapes if layer == metal])
-        pieces = (self.metals[metal] - cover).merged()
-        return [nm_box(piece.bbox(), self.unit) for piece in pieces.each()]
 
 
 # ----------------------------------------------------------------------------------------------
@@ -302,12 +296,6 @@ def faults(lef: Path, gds: Path, spice: Path | None = None, cell: str | None = N
         if (pin.direction, pin.use) != (direction, use):
             found.append(f"PIN {pin.name} is {pin.direction} {pin.use}, not {direction} {use}")
 
-    # Magic's -pinonly obstructions cover each piece exactly, so no gap is allowed.
-    shapes = macro.obstructions + [shape for pin in macro.pins for shape in pin.shapes]
-    for metal in nets.metals:
-        if bare := nets.bare(metal, shapes):
-            found.append(f"{len(bare)} pieces of {metal} under no PIN or OBS, the first at "
-                         f"{um(bare[0])} um")
     return found
 
 

@@ -144,7 +144,7 @@ NAME.lef beside its GDS and a copy in build/lef/ (a study build with `--out` lea
 alone). Magic writes it with `lef write -pinonly`, so each pin is the label of a port, every other
 piece of metal is an obstruction and the labelled inner nets are no pins. The macro's box is the
 extent of the GDS, which is larger than Magic's own box by the hvi layer grown past the rings on
-GDS output (0.275 um on the left and bottom of cascode_bias). Each pin takes its direction and
+GDS output (0.275 um at the rings' edges of cascode_bias). Each pin takes its direction and
 use from its port's name, as the table below gives.
 
 | port name | DIRECTION | USE |
@@ -155,9 +155,11 @@ use from its port's name, as the table below gives.
 | IN... | INPUT | SIGNAL |
 | any other | INOUT | SIGNAL |
 
-`python -m nipstack.checks.lef LEF GDS --spice NETLIST` fails a LEF whose box is more than 5 nm
-off the GDS extent, whose pins differ from the ports in name or in the .subckt line's order, whose
-pin misses its label's metal or lies off its net, and whose metal is not all under a PIN or OBS.
+`python -m nipstack.checks.lef LEF GDS --spice NETLIST` has OpenROAD read the LEF over the kit's
+technology LEF, and fails a macro whose box is more than 5 nm off the GDS extent, whose pins
+differ from the ports in name or in the .subckt line's order, or whose pin misses its label's
+metal, lies off its net or has the wrong direction or use. Whether all metal lies under a PIN or
+OBS is left to signoff's lef check.
 
 ## 4. Layout of the repository
 
