@@ -12,7 +12,9 @@ commit 03a79b3 by using the library as a new user would (issue 9). R17 to R20 ar
 cases of issue 12, repaired in commit 1677595. R23 is the plan's review of commit a2c66b3, and
 R29 the bad inputs that it found, both repaired in issue 18. R24 is the plan's case of a
 start-up bench that could not fail, met by the bench start_full in issue 19, and R30 to R32 the
-cases that the cascoded core of issue 19 raised. A case of the second review that
+cases that the cascoded core of issue 19 raised. R26 and R28 are the plan's cases on the LEF and
+the GDS, met in issue 20 with the second floorplan, and R33 to R35 the cases that floorplan
+raised. A case of the second review that
 did not hold is not entered here, and the closing note of its issue says so.
 
 Severity is high where the block would miss its rows or a row or fault could pass with the
@@ -315,6 +317,50 @@ The findings, with their severity, fix and cover, are listed below.
      - ``signoff run signoff/cascode_bias.toml`` at commit f1fddfa: startup_full 0.097 to
        0.273 us after extraction. no_startup.sh at commit f1fddfa: settle_us 200 us at all 36
        points, every leg at 7.9 to 58.4 pA, under the 2 uA of the locked definition.
+   * - R26
+     - Magic's LEF is smaller than the GDS (the plan's review of commit a2c66b3). `lef write`
+       gave SIZE 194.805 BY 43.375 from ORIGIN 0 0, while the GDS box ran from (-0.275,
+       -0.275), since hvi grows past the rings on GDS output; a neighbour abutted to the LEF
+       would sit 0.275 um inside the block's hvi.
+     - medium
+     - nipstack.magic.write_lef sets the top cell's FIXED_BBOX to the extent of the GDS just
+       written (read with the klayout module) before `lef write -pinonly`, and refuses a LEF
+       whose box differs from it by more than 5 nm. The LEF is committed under lef/ and held
+       equal to the built one by signoff's rebuilt check.
+     - tests/test_lef.py (24 tests): OpenROAD reads the kit's technology LEF and the block's;
+       the built LEF agrees with the GDS, and copies short of the GDS box by 10 nm, of Magic's
+       own box, missing, cut or garbled, or with a pin swapped, missing, added, off its net or
+       off its layer fail. ``signoff run signoff/cascode_bias.toml`` at commit 1383c48: lef
+       and rebuilt pass, SIZE 113.470 BY 57.995.
+   * - R28
+     - Two builds of one commit gave two GDS hashes (the plan's review), since Magic writes the
+       time into the GDS header; a datasheet's check of its run's commit could not rest on the
+       GDS.
+     - medium
+     - The GDS is written with `gds datestamp 0` under TZ=UTC, and nipstack.magic rewrites the
+       modification dates, which Magic 8.3 takes from the clock whatever the stamp, to the same
+       stamp; a GDS whose dates are not the stamp, or which is cut, is refused. The datasheet's
+       script that rebuilds a named commit is the datasheet issue's.
+     - tests/test_reproducible.py (5 tests): the block built twice gives one GDS hash and one
+       LEF hash, in any time zone; a GDS without the stamp and a cut GDS are refused.
+   * - R29
+     - Bad inputs still accepted (issue 18). A common-centroid MirrorArray took its reference
+       2.5 columns off the centre, since only the legs' digits were checked, and nothing
+       bounded ResArray's l (100 mm), a GuardRing's box (100 mm square, 4.6 M lines of Tcl),
+       its width, its contact pitch (1e5 um left one contact a side) or a pattern's length
+       (20,000 units).
+     - medium
+     - The reference must stand as near the centre as its unit count allows (exactly on it but
+       for half a row or column where the count cannot reach it). A ring's box side is at most
+       2,000 um, twice the widest device the kit's models bin, its width at most 2 um, and its
+       licon pitch at most 1.66 um, so that no stretch of the ring runs over the 2 um without
+       licon that the ring check allows, far inside LU.2's 15 um. ResArray's l is at most
+       500 um (the kit's res_xhigh_po models set no lmax) and a pattern holds at most 1,000
+       units. Each refusal names the parameter, the value and the bound or rule.
+     - tests/test_bounds.py (42 tests), each bound just inside and just past, the review's
+       cases, and the ring check run on rings at the pitch bound (1.66 um passes, 1.68 um
+       fails); the Tcl of every test cell and of the block was byte-identical before and after
+       (compared for all 52 cells).
    * - R30
      - The cascoded PMOS mirror's kick let the power-up ramp land on a false state (issue 19,
        seen while the circuit was drawn). With vbpc kicked by a 0.42/4 um device and ngspice's
@@ -350,24 +396,43 @@ The findings, with their severity, fix and cover, are listed below.
      - ``signoff run signoff/cascode_bias.toml`` at commit f1fddfa: startup_1us, startup_1ms
        and startup_full met at every point; no_startup.sh at commit f1fddfa fails every point
        of start_full (R24).
-   * - R29
-     - Bad inputs still accepted (issue 18). A common-centroid MirrorArray took its reference
-       2.5 columns off the centre, since only the legs' digits were checked, and nothing
-       bounded ResArray's l (100 mm), a GuardRing's box (100 mm square, 4.6 M lines of Tcl),
-       its width, its contact pitch (1e5 um left one contact a side) or a pattern's length
-       (20,000 units).
+   * - R33
+     - The start-up's small devices had no room for their risers under the core's row (issue
+       20). Every pin needs a metal-3 column of its own, 0.7 um clear of the others, and the
+       row's 21 pins left five single slots between them, against the nine pins of the sense
+       and kick devices; the layout code raised "no place under the core's row".
+     - low
+     - The small devices stand stacked in a column at the row's right (kick over the cascodes'
+       kick, the sense device over both), each moved right in 50 nm steps until its pins clear
+       every other riser. The core region is 40.0 um wide against 48.3 um in one row.
+     - ``signoff run signoff/cascode_bias.toml`` at commit 1383c48: DRC and LVS pass, every
+       row holds after extraction.
+   * - R34
+     - Two rows of regions on one channel let risers from both sides meet (issue 20). A riser
+       that falls from the upper row and one that rises from the lower row closer than the
+       metal-3 pitch overlap on metal 3 unless the upper one's track lies above the lower one's;
+       the first router refused every riser above its track, so it could not serve two rows.
+     - high
+     - nipstack.route.channel takes risers from both sides and refuses a riser inside the
+       channel, two risers of one side closer than the pitch, and a close pair across whose
+       upper track is not above the lower; order_tracks orders the tracks from the close pairs
+       and refuses a cycle or a net that meets itself. The block moves its upper row right
+       until an order exists. The tracks stand 0.65 um apart so that such a pair's via2 pads on
+       adjacent tracks keep met3.2's 0.3 um.
+     - tests/test_cascode_bias.py: a riser 5 nm inside the channel and 5 nm outside it, a falling
+       riser's metal 3, a close pair at M3_PITCH - 5 nm with the tracks in both orders and at
+       M3_PITCH, the preferred order kept and bent, a cycle, one net from both sides, an
+       unknown net; the staircase's exits. DRC of the block passes in the run at commit
+       1383c48.
+   * - R35
+     - The project's LEF check failed the block's correct LEF (issue 20). The outputs are drawn
+       wholly inside the legs' mirrored subcell, and the check, which traced the GDS with its
+       hierarchy through KLayout's net tracer, read each OUT pin as off its net. Traced flat,
+       the same GDS and LEF pass; why the hierarchical trace missed was not studied.
      - medium
-     - The reference must stand as near the centre as its unit count allows (exactly on it but
-       for half a row or column where the count cannot reach it). A ring's box side is at most
-       2,000 um, twice the widest device the kit's models bin, its width at most 2 um, and its
-       licon pitch at most 1.66 um, so that no stretch of the ring runs over the 2 um without
-       licon that the ring check allows, far inside LU.2's 15 um. ResArray's l is at most
-       500 um (the kit's res_xhigh_po models set no lmax) and a pattern holds at most 1,000
-       units. Each refusal names the parameter, the value and the bound or rule.
-     - tests/test_bounds.py (42 tests), each bound just inside and just past, the review's
-       cases, and the ring check run on rings at the pitch bound (1.66 um passes, 1.68 um
-       fails); the Tcl of every test cell and of the block was byte-identical before and after
-       (compared for all 52 cells).
+     - nipstack.checks.lef traces a flattened copy of the GDS.
+     - tests/test_lef.py::test_block_lef_agrees_with_its_gds on the block at commit 1383c48,
+       whose OUT pins lie in the turned subcell.
 
 2. CI time
 ----------

@@ -208,8 +208,8 @@ class Nets:
 
     def __init__(self, layout: kdb.Layout, cell: str):
         self.unit = layout.dbu * 1000
-        # A net drawn wholly inside a turned subcell would come back in the subcell's own
-        # coordinates, so the cell is traced flat.
+        # Nets drawn wholly inside a turned subcell read as off their pins when traced through
+        # the hierarchy, so the cell is traced flat.
         flat = kdb.Layout()
         flat.dbu = layout.dbu
         top = flat.create_cell(cell)

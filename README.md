@@ -112,22 +112,23 @@ beta multiplier on res_xhigh_po, with a self-cascode replica for V_CAS and a sta
 It is built from the primitives alone: the legs and the reference stack are one 2-D
 common-centroid MirrorArray, the PMOS mirror another, of cascoded units, and the core, the replica, the resistor
 and the start-up are StackedPair, Device and ResArray cells. nipstack/route.py runs their pins
-up on metal 3 to a metal-2 channel above four ringed regions. doc/cascode_bias.md is the design
+on metal 3 to a metal-2 channel between two rows of ringed regions, and every port leaves on
+metal 2 at the cell's left edge. doc/cascode_bias.md is the design
 note. `signoff run signoff/cascode_bias.toml` gives the rows below after R and C extraction at
 the nine corners, -40, 27 and 125 °C and 2.97, 3.3 and 3.63 V (doc/cascode_bias_figures.md).
 
 | row | limit | worst after extraction | where |
 |---|---|---|---|
-| rout: R_out of each leg at 2.0 V | ≥ 20 MΩ | 279.8 MΩ | fs_rlow, -40 °C, 3.3 V |
-| rout_08 (project's own): R_out of each leg at 0.8 V | ≥ 20 MΩ | 102.1 MΩ | fs_rlow, 125 °C, 3.63 V |
+| rout: R_out of each leg at 2.0 V | ≥ 20 MΩ | 281.5 MΩ | fs_rlow, -40 °C, 2.97 V |
+| rout_08 (project's own): R_out of each leg at 0.8 V | ≥ 20 MΩ | 104.0 MΩ | fs_rlow, 125 °C, 3.3 V |
 | compliance | ≤ 2 % | 0.090 % | fs_rhigh, -40 °C, 2.97 V |
-| overhead | ≤ 25 uA | 19.55 uA | ff_rlow, 125 °C, 3.63 V |
-| mismatch_01 to _03: one sigma, 30 samples | ≤ 2 % | 1.27 % (leg 2) | sf_rhigh, -40 °C |
-| startup_1us, startup_1ms | ≤ 50 us | 0.27 us, 0 us | ss_rlow, 125 °C, 2.97 V |
+| overhead | ≤ 25 uA | 19.40 uA | ff_rlow, 125 °C, 3.63 V |
+| mismatch_01 to _03: one sigma, 30 samples | ≤ 2 % | 1.28 % (leg 2) | sf_rhigh, -40 °C |
+| startup_1us, startup_1ms | ≤ 50 us | 0.23 us, 0 us | ss_rlow, 125 °C, 2.97 V |
 | startup_full (project's own): from the off state at full supply | ≤ 50 us | 0.27 us | ss_rlow, 125 °C, 2.97 V |
-| area | ≤ 20,000 um² | 10,011 um² | |
-| current (stretch) | 7.5 to 12.5 uA | 6.14 to 15.34 uA, missed | |
-| line (stretch) | ≤ 1 %/V | 0.054 %/V, met | ff_rhigh, -40 °C |
+| area | ≤ 20,000 um² | 6,581 um² | |
+| current (stretch) | 7.5 to 12.5 uA | 6.10 to 15.20 uA, missed | |
+| line (stretch) | ≤ 1 %/V | 0.040 %/V, met | sf_rhigh, -40 °C |
 
 Every bench reaches its state from the unpowered block on a supply ramp, and
 blocks/cascode_bias/benches/guard.py prints a run's figures only when every labelled net stayed

@@ -291,43 +291,45 @@ Every row holds at every point on the extracted netlist, the line row is met, an
 row misses. The table below gives each row's worst value on the schematic and after extraction,
 with its point and the margin to the limit. The schematic column is `signoff sim
 signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms start_full --schematic --out
-build/signoff/cascode_bias.schematic` and the extracted column `signoff run
-signoff/cascode_bias.toml` (SIGNOFF OPEN, every figure in doc/cascode_bias_figures.md), both at
-commit f1fddfa. The last column gives the first layout's extracted figure (commit 5550105), before
-the second pass.
+build/signoff/cascode_bias.schematic` at commit f1fddfa, whose circuit the later commits keep.
+The extracted column is `signoff run signoff/cascode_bias.toml` at commit 1383c48, the second
+floorplan (SIGNOFF PASS, every figure in doc/cascode_bias_figures.md). The last two columns give
+the extracted figures of the one-row floorplan of the cascoded circuit (commit f1fddfa) and of
+the first circuit (commit 5550105).
 
-| row | limit | schematic, worst | extracted, worst | where (extracted) | margin (extracted) | extracted at 5550105 |
-|---|---|---|---|---|---|---|
-| rout | ≥ 20 MΩ | 283.3 MΩ | 279.8 MΩ | fs_rlow, -40 °C, 3.3 V | 14.0 times | 274.9 MΩ |
-| rout_08 | ≥ 20 MΩ | 104.2 MΩ | 102.1 MΩ | fs_rlow, 125 °C, 3.63 V | 5.1 times | 96.0 MΩ |
-| compliance | ≤ 2 % | 0.085 % | 0.090 % | fs_rhigh, -40 °C, 2.97 V | 1.91 points | 0.087 % |
-| overhead | ≤ 25 uA | 19.78 uA | 19.55 uA | ff_rlow, 125 °C, 3.63 V | 5.45 uA | 16.39 uA |
-| mismatch_01 | σ ≤ 2 % | 1.112 % | 1.006 % | sf_rhigh, -40 °C | 0.99 points | 1.089 % |
-| mismatch_02 | σ ≤ 2 % | 1.015 % | 1.268 % | sf_rhigh, -40 °C | 0.73 points | 0.951 % |
-| mismatch_03 | σ ≤ 2 % | 1.141 % | 1.035 % | sf_rhigh, -40 °C | 0.97 points | 1.154 % |
-| startup_1us | ≤ 50 us | 0.115 us | 0.266 us | ss_rlow, 125 °C, 2.97 V | 49.7 us | 0.156 us |
-| startup_1ms | ≤ 50 us | 0 us | 0 us | every point | 50 us | 0 us |
-| startup_full (project's own) | ≤ 50 us | 0.226 us | 0.273 us | ss_rlow, 125 °C, 2.97 V | 49.7 us | not run |
-| area | ≤ 20,000 um² | | 10,011 um² | | 9,989 um² | 8,515 um² |
-| current (stretch) | 7.5 to 12.5 uA | 6.17 to 15.47 uA | 6.14 to 15.34 uA | fs_rhigh, -40 °C, 2.97 V; ss_rlow, 125 °C, 3.63 V | missed | 6.50 to 16.05 uA |
-| line (stretch) | ≤ 1 %/V | 0.043 %/V | 0.054 %/V | ff_rhigh, -40 °C | 0.95 %/V | 4.36 %/V |
+| row | limit | schematic, worst | extracted, worst | where (extracted) | margin (extracted) | f1fddfa | 5550105 |
+|---|---|---|---|---|---|---|---|
+| rout | ≥ 20 MΩ | 283.3 MΩ | 281.5 MΩ | fs_rlow, -40 °C, 2.97 V | 14.1 times | 279.8 MΩ | 274.9 MΩ |
+| rout_08 | ≥ 20 MΩ | 104.2 MΩ | 104.0 MΩ | fs_rlow, 125 °C, 3.3 V | 5.2 times | 102.1 MΩ | 96.0 MΩ |
+| compliance | ≤ 2 % | 0.085 % | 0.090 % | fs_rhigh, -40 °C, 2.97 V | 1.91 points | 0.090 % | 0.087 % |
+| overhead | ≤ 25 uA | 19.78 uA | 19.40 uA | ff_rlow, 125 °C, 3.63 V | 5.60 uA | 19.55 uA | 16.39 uA |
+| mismatch_01 | σ ≤ 2 % | 1.112 % | 1.097 % | sf_rhigh, -40 °C | 0.90 points | 1.006 % | 1.089 % |
+| mismatch_02 | σ ≤ 2 % | 1.015 % | 1.281 % | sf_rhigh, -40 °C | 0.72 points | 1.268 % | 0.951 % |
+| mismatch_03 | σ ≤ 2 % | 1.141 % | 1.075 % | sf_rhigh, -40 °C | 0.92 points | 1.035 % | 1.154 % |
+| startup_1us | ≤ 50 us | 0.115 us | 0.232 us | ss_rlow, 125 °C, 2.97 V | 49.8 us | 0.266 us | 0.156 us |
+| startup_1ms | ≤ 50 us | 0 us | 0 us | every point | 50 us | 0 us | 0 us |
+| startup_full (project's own) | ≤ 50 us | 0.226 us | 0.270 us | ss_rlow, 125 °C, 2.97 V | 49.7 us | 0.273 us | not run |
+| area | ≤ 20,000 um² | | 6,581 um² | | 13,419 um² | 10,011 um² | 8,515 um² |
+| current (stretch) | 7.5 to 12.5 uA | 6.17 to 15.47 uA | 6.10 to 15.20 uA | fs_rhigh, -40 °C, 2.97 V; ss_rlow, 125 °C, 3.63 V | missed | 6.14 to 15.34 uA | 6.50 to 16.05 uA |
+| line (stretch) | ≤ 1 %/V | 0.043 %/V | 0.040 %/V | sf_rhigh, -40 °C | 0.96 %/V | 0.054 %/V | 4.36 %/V |
 
-Extraction moves startup_1us most, from 0.115 to 0.266 us, 0.5 % of its limit; at commit
+Extraction moves startup_1us most, from 0.115 to 0.232 us, 0.5 % of its limit; at commit
 fe53940 the same move was traced to the wiring capacitance alone (a run of ramp_1us at ss_rlow,
-125 °C, 2.97 V with `-D parasitics=c`). The mismatch rows move by up to 0.25 points between the
-schematic and the extracted run: each is a sigma of 30 samples, whose own 95 % interval runs
+125 °C, 2.97 V with `-D parasitics=c`). The second floorplan's extraction holds 702 fF and 3,459
+resistors of wiring, against 789 fF and 1,906 for the one-row floorplan. The mismatch rows move
+by up to 0.27 points between the schematic and the extracted run: each is a sigma of 30 samples, whose own 95 % interval runs
 from 0.80 to 1.34 times the estimate (chi-square, 29 degrees of freedom), and the worst of 27
 such estimates is what the row reads.
 
-The mismatch rows hold with at least 0.73 points to spare at the worst of 27 estimates. The hand
+The mismatch rows hold with at least 0.72 points to spare at the worst of 27 estimates. The hand
 value at -40 °C, 1.19 % at sf_rhigh and ff_rhigh, 3.3 V (margins run; section 3.5), lies within
-the spread of the three legs' estimates at both points, 1.00 to 1.27 %. The histogram of that point is given below
+the spread of the three legs' estimates at sf_rhigh, 1.08 to 1.28 %, in the run at 1383c48. The histogram of that point is given below
 (doc/img/cascode_bias_mismatch.png, made by `build/venv/bin/python doc/cascode_bias_plots.py`
 from the extracted run).
 
 ![mismatch](img/cascode_bias_mismatch.png)
 
-The current spreads 2.5 times over the corners and temperatures, against 1.67 times for the
+The current spreads 2.49 times over the corners and temperatures, against 1.67 times for the
 stretch row; section 3.1 gives the analysis and the three attempts, and the row is listed as
 `nipstack:stretch:current`.
 
@@ -341,37 +343,74 @@ slowest point of startup_1us (extracted run).
 
 ## 5. Layout
 
-The block is four ringed regions side by side under a routing channel. From left to right they
-hold the resistor, the core (MN1, the four MN2 stacks, the cascode bias's sink) and the
-start-up's n devices, the PMOS mirror with the start-up's p stack and the cascode bias's p diode
-above it, and the legs' array with the replica turned on end at its left, inside the
-same p ring (R22). Each pin rises on metal 3 from a via stack, or from a metal-2 staircase that
-spreads an array's columns to the metal-3 pitch, to its net's metal-2 track in the channel.
-VDD and VSS are tracks of the channel and their rings rise to them; OUT0 to OUT3 run on metal 2
-to the cell's right edge. DRC (the KLayout deck and Magic's full rules), LVS (71 devices and 6
-ports) and extraction (789 fF and 1,906 resistors of wiring) pass in the run of section 4, and
-`make check-rings` at commit f1fddfa finds both arrays inside their rings (the legs' p ring 0.59
-to 4.49 um from the array's diffusion, the PMOS array's n ring 0.27 to 4.20 um).
+The block is four ringed regions in two rows, one on each side of a metal-2 routing channel.
+Under the channel stand the legs' array, with the replica turned on end at its right inside the
+same p ring (R22), and the resistor. Over it stand the PMOS mirror, with the start-up's p stack
+and the cascode bias's p diode beside each other under the array, and the core: MN1, the four
+MN2 stacks and the cascode bias's sink in one row, and the kick devices and the sense device
+stacked in a column at its right. The upper regions are turned over, so that their pins face the
+channel too. The legs' region is mirrored, so that the staircase that spreads its columns to the
+metal-3 pitch stands at the cell's left edge, clear of the PMOS region's staircase at the right
+of the row above.
 
-The regions' sizes are given below (the Tcl's own bounding boxes, at commit f1fddfa; the first
-layout's, at commit 8d31d60, in the last column).
+Each pin rises or falls on metal 3 from a via stack, or from a staircase, to its net's track in
+the channel. A riser from below and a riser from above may stand closer than the metal-3 pitch
+only where the upper one's track lies above the lower one's, so that their metal 3 never meets;
+nipstack.route.order_tracks orders the nine tracks so, and the upper row is moved right in
+50 nm steps until such an order exists (0.6 um for this block). The tracks stand 0.65 um apart,
+so that the via2 pads of such a pair on adjacent tracks keep met3.2's 0.3 um.
 
-| region | holds | size (um) | area (um²) | at 8d31d60 (um²) |
+Every port reaches the cell's left edge on metal 2. VDD and VSS are tracks of the channel that
+run on to the edge, and OUT0 to OUT3 leave the legs' staircase on their own jogs, so the channel
+holds no output track. The LEF (section 5.1) takes each port's label as its pin.
+
+DRC (the KLayout deck and Magic's full rules), LVS (71 devices and 6 ports) and extraction pass
+in the run of section 4, and `make check-rings` at commit 1383c48 finds both arrays inside their
+rings (the legs' p ring 0.59 to 4.49 um from the array's diffusion, the PMOS array's n ring 0.27
+to 4.20 um). The regions' sizes are given below (the Tcl's own bounding boxes, at commit
+1383c48), against the first floorplan's.
+
+| region | holds | size (um) | area (um²) | one row, f1fddfa (um²) |
 |---|---|---|---|---|
 | resistor | R, a dummy each side, p ring | 4.0 × 10.5 | 42 | 42 |
-| core | MN1, MN2 (4 stacks), cascode bias sink, sense, both kicks, p ring | 48.3 × 17.8 | 858 | 460 |
-| PMOS | MP1 to MP4 (2 stacks each), 4 dummies, p stack, p diode, n ring | 65.7 × 15.7 | 1,030 | 848 |
+| core | MN1, MN2 (4 stacks), cascode bias sink; sense and both kicks in a column; p ring | 40.0 × 17.8 | 711 | 858 |
+| PMOS | MP1 to MP4 (2 stacks each), 4 dummies, p stack, p diode, n ring | 65.7 × 15.7 | 1,030 | 1,030 |
 | legs | 16 leg units, the reference, 5 dummies, the replica, p ring | 91.5 × 30.4 | 2,786 | 2,786 |
-| block | | 225.2 × 44.5 | 10,011 (GDS bounding box, the area row) | 8,515 |
+| block | | 113.5 × 58.0 | 6,581 (GDS bounding box, the area row) | 10,011 |
 
-The 86 transistors of the extracted netlist hold 2,597 um² of gate with the arrays' dummies
-(2,037 um² without), 25.9 % of the bounding box. The cascodes of the second pass widened the core
-and the PMOS regions, and the block grew by 1,496 um². The redrawn floorplan is the next issue's.
+The 86 transistors of the extracted netlist hold 2,597 um² of gate with the arrays' dummies,
+39.5 % of the bounding box (2,037 um² and 31.0 % without them), against 25.9 % for the one-row
+floorplan. The aim of 5,000 um² is missed by 1,581 um², 32 %. The regions alone take 4,569 um².
+The channel band, 5.8 um high across the cell, takes 657 um², the legs' staircase 449 um², and
+the rest is the space that two rows of unequal width leave: the lower row is 103.4 um wide
+against the upper's 113.2 um, and the resistor is 10.5 um high beside the legs' 33.6 um. The
+other placements weighed from the regions' sizes, without drawing them, came out wider: the
+start-up's column in the resistor's region makes the lower row about 115 um wide, and the core
+under the channel beside the legs about 139 um. A smaller block needs smaller regions: the legs'
+array alone, 86.7 × 28.8 um, is 2,499 um².
 
 ![layout](img/cascode_bias_layout.png)
 
 The picture is made by `build/venv/bin/python doc/layout_picture.py cascode_bias` from
-build/cascode_bias/cascode_bias.gds at commit f1fddfa.
+build/cascode_bias/cascode_bias.gds at commit c2324d5, whose layout commit 1383c48 keeps.
+
+### 5.1 LEF
+
+`python -m nipstack build cascode_bias` writes build/lef/cascode_bias.lef with Magic's
+`lef write -pinonly`, after it has set the top cell's fixed bounding box to the extent of the
+GDS just written. Magic's own box leaves out the hvi layer that grows 0.275 um past the rings on
+GDS output (R26), so a LEF of Magic's box would let a neighbour sit inside the block's hvi. The
+macro is CLASS BLOCK, ORIGIN 0 0.275, SIZE 113.470 BY 57.995, with the six pins in the
+subcircuit's order on metal 2 at the left edge. `make lef` copies it to lef/, and signoff's
+rebuilt check holds the committed file equal to the built one.
+
+`python -m nipstack.checks.lef` has OpenROAD read the kit's technology LEF and the block's LEF,
+and compares the macro's box with the GDS extent within 5 nm and its pins with the ports, each on
+its label's layer and net (tests/test_lef.py, 24 tests: the built LEF, and copies missing, cut,
+garbled, short of the GDS box by 10 nm, of Magic's own box, with a pin swapped, missing, added,
+off its net or off its layer). The GDS is written with a fixed date stamp, so that one commit
+builds to one hash (tests/test_reproducible.py builds the block twice and compares the GDS and
+LEF hashes, R28).
 
 ## 6. Hazards
 
@@ -491,7 +530,8 @@ The figures of this note come from the runs below.
 
 | run | command | commit |
 |---|---|---|
-| extracted, every row | `signoff run signoff/cascode_bias.toml` (figures in doc/cascode_bias_figures.md) | f1fddfa |
+| extracted, every row, second floorplan | `signoff run signoff/cascode_bias.toml` (figures in doc/cascode_bias_figures.md) | 1383c48 |
+| extracted, every row, one-row floorplan of the cascoded circuit | `signoff run signoff/cascode_bias.toml` | f1fddfa |
 | extracted, first layout, before the second pass | `signoff run signoff/cascode_bias.toml` | 5550105 |
 | false states after the change, section 6.3 (twice) | `signoff run signoff/cascode_bias.toml` | b03b682 |
 | false states before, section 6.3 | `signoff sim` of the mc bench of commit a2c66b3 on that commit's build, fixed seeds and `--samples 300 --seed 2027` | a2c66b3 |
@@ -502,6 +542,7 @@ The figures of this note come from the runs below.
 | current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | f1fddfa (the other variants with an earlier form of the script, section 3.1) |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
 | start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | f1fddfa |
-| I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | f1fddfa |
-| plots | `build/venv/bin/python doc/cascode_bias_plots.py` | f1fddfa |
-| layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | f1fddfa |
+| I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | 1383c48 |
+| plots | `build/venv/bin/python doc/cascode_bias_plots.py` | 1383c48 |
+| layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | c2324d5, whose layout 1383c48 keeps |
+| LEF and rings | `make lef`, `make check-rings` | 1383c48 |
