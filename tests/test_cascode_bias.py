@@ -199,3 +199,11 @@ def test_staircase_refuses_an_exit_short_of_the_risers():
 def test_staircase_refuses_risers_over_the_pins():
     with pytest.raises(ValueError, match="not right of"):
         staircase(Cell("t"), [Pin("a", 0, 0), Pin("b", 400, 0)], 2000, 400)
+
+
+# ---- layout ----------------------------------------------------------------------------------
+def test_layout_routes_a_narrow_replica(monkeypatch):
+    """The fault vcas_copy_width cuts the replica's copy to 0.8 um; its risers must still fit."""
+    monkeypatch.setattr(design, "REPLICA", dict(design.REPLICA, w=0.8))
+    top = design.layout(design.circuit())
+    assert {label.text for label in top.labels} >= {"VDD", "VSS", "OUT0", "vcas"}

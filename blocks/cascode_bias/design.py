@@ -286,9 +286,16 @@ def legs_region(c: Circuit) -> Region:
     use = content.use(holder, X, Y, orient="E", name="xreplica")
     # S and D at opposite ends of their columns, which the turn lays along x
     nets = nets_of(replica)
-    s, d = rep.terminal("S"), rep.terminal("D")
+    s, d, g1 = rep.terminal("S"), rep.terminal("D"), rep.terminal("G1")
+    d_y = d.y0 + 160
+    if s.y1 - 160 - d_y < M3_PITCH:
+        # A narrow replica's columns are too short for two risers, so D rises from the end of
+        # G1's bridge, which runs the drain's metal 1 on past the gate head below.
+        if g1.y0 > 0:
+            raise ValueError("the replica's columns are too short for its risers")
+        d_y = g1.y0 + 160
     direct = [Pin(nets["S"], *transform(use, (s.x0 + s.x1) // 2 // 5 * 5, s.y1 - 160)),
-              Pin(nets["D"], *transform(use, (d.x0 + d.x1) // 2 // 5 * 5, d.y0 + 160))]
+              Pin(nets["D"], *transform(use, (d.x0 + d.x1) // 2 // 5 * 5, d_y))]
 
     return ringed("cascode_bias_nmos_ring", content, "p", "VSS", direct, columns, array)
 

@@ -110,6 +110,10 @@ foreach k 0 1 2 3
   end
 end
 
+* gmin stepping from the start of each held solve: the default first Newton pass once gave a
+* held state with pins carrying up to 70 mA and vbn 2.85 V off the run (fault short_cascode,
+* sf_rhigh, 125 C, 3.63 V, leg 3 at 0.8 V)
+option noopiter
 * R_out at 2.0 V from the held state
 foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.at2_$net

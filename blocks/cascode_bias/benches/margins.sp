@@ -12,7 +12,8 @@ margins: saturation margins, V_CAS bound, predicted mismatch and hand values of 
 * sigma_pred = sqrt(2) (g_m/I_D) A_VT / sqrt(W L) of one leg, A_VT = 8.2 mV um, W L = 4 x 13.2 x 5.3.
 * startup_static is the pull-up's current once the reference runs, the start-up's whole draw.
 * Hand R_out of a leg: g_m2 r_o2 r_o1 of one unit over the four units in parallel, and with
-* the cascode's body effect, (g_m2 + g_mb2) r_o2 r_o1.
+* the cascode's body effect, (g_m2 + g_mb2) r_o2 r_o1. With the cascode shorted (the fault
+* short_cascode) a leg is r_o1 / 4 at V_DS = V_OUT, read from the copies XS2 and XS08.
 * Reference current: the core's branch current against the square law 2 (1 - 1/sqrt(K))^2 /
 * (K' (W/L)_1 R^2), K' = mu C_ox from the slope of sqrt(I_D) of a copy of MN1 (XK) at V_GS 1.8 to
 * 2.2 V, and against the weak-inversion form n U_T ln(K) / R with n = 1 / (U_T g_m/I_D of MN1).
@@ -31,6 +32,12 @@ XK KD KG 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2
 VKD KD 0 3.3
 VKG KG 0 1.8
 BTEMP TEMP 0 V = temper
+* a leg's mirror unit with its cascode shorted stands at V_DS = V_OUT: copies at 2.0 and 0.8 V
+BSG SG 0 V = v(Xdut.vbn)
+VS2 SD2 0 {vhold}
+VS08 SD08 0 {vlow}
+XS2 SD2 SG 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=13.2 l=5.3
+XS08 SD08 SG 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=13.2 l=5.3
 
 * pins, open until the operating points
 Vpin_vcas pin_vcas 0 0
@@ -74,6 +81,10 @@ echo "leg_ua = $&leg" > measured.txt
 let leg = current[last] * 1e6
 echo "leg_ua = $&leg" >> measured.txt
 
+* gmin stepping from the start of each held solve: the default first Newton pass once gave a
+* held state with pins carrying up to 70 mA and vbn 2.85 V off the run (fault short_cascode,
+* sf_rhigh, 125 C, 3.63 V, leg 3 at 0.8 V)
+option noopiter
 * the run's state with every leg at 2.0 V, held
 foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.at2_$net
@@ -126,6 +137,10 @@ echo "vcas_min_v = $&vcas_min" >> measured.txt
 echo "vcas_over_bound_v = $&vcas_over_bound" >> measured.txt
 echo "rout_hand_mohm = $&rout_hand" >> measured.txt
 echo "rout_hand_body_mohm = $&rout_hand_body" >> measured.txt
+let rout_short = 1 / @m.xs2.msky130_fd_pr__nfet_g5v0d10v5[gds] / 4 / 1e6
+let rout08_short = 1 / @m.xs08.msky130_fd_pr__nfet_g5v0d10v5[gds] / 4 / 1e6
+echo "rout_short_hand_mohm = $&rout_short" >> measured.txt
+echo "rout08_short_hand_mohm = $&rout08_short" >> measured.txt
 ac lin 1 1 1
 let rout = 1 / real(-i(VOUT0)) / 1e6
 echo "rout_ac_mohm = $&rout" >> measured.txt
