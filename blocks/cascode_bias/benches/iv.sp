@@ -56,10 +56,6 @@ foreach net vcas vbp vbr vr vst vbpc
   alter Rpin_$net = 1
 end
 
-* gmin stepping from the start of each held solve: the default first Newton pass once gave a
-* held state with pins carrying up to 70 mA and vbn 2.85 V off the run (fault short_cascode,
-* sf_rhigh, 125 C, 3.63 V, leg 3 at 0.8 V)
-option noopiter
 dc VOUT0 0 3.0 0.02
 let leg0 = -i(VOUT0)
 wrdata iv.dat leg0

@@ -81,17 +81,37 @@ echo "leg_ua = $&leg" > measured.txt
 let leg = current[last] * 1e6
 echo "leg_ua = $&leg" >> measured.txt
 
-* gmin stepping from the start of each held solve: the default first Newton pass once gave a
-* held state with pins carrying up to 70 mA and vbn 2.85 V off the run (fault short_cascode,
-* sf_rhigh, 125 C, 3.63 V, leg 3 at 0.8 V)
-option noopiter
+* Each held solve that leaves the run's state is solved again by gmin stepping from the start.
+* Either way alone once left it, with pins carrying up to 74 mA: the default pass at sf_rhigh,
+* 125 C, 3.63 V (fault short_cascode; the resistor's body stood at 53 V, on its false branch)
+* and gmin stepping at sf_rlow, 27 C, 3.3 V (the clean block). The ac that follows solves the
+* same circuit under the same options, so it starts from the same state.
 * the run's state with every leg at 2.0 V, held
 foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.at2_$net
   alter Vpin_$net dc = $&value
   alter Rpin_$net = 1
 end
+option noopiter=0
 op
+let worst = 0
+foreach net vcas vbp vbr vr vst vbpc
+  let pin = abs(i(Vpin_$net))
+  if pin > worst
+    let worst = pin
+  end
+end
+let bad = 0
+if worst > 1e-8
+  let bad = 1
+end
+if abs(v(Xdut.vbn) - tran1.at2_vbn) > 1e-3
+  let bad = 1
+end
+if bad > 0
+  option noopiter=1
+  op
+end
 foreach net vcas vbp vbr vr vst vbpc
   let pin = i(Vpin_$net) * 1e6
   echo "pin_ua = $&pin" >> measured.txt
@@ -244,7 +264,26 @@ foreach net vcas vbp vbr vr vst vbpc
   let value = tran1.at08_$net
   alter Vpin_$net dc = $&value
 end
+option noopiter=0
 op
+let worst = 0
+foreach net vcas vbp vbr vr vst vbpc
+  let pin = abs(i(Vpin_$net))
+  if pin > worst
+    let worst = pin
+  end
+end
+let bad = 0
+if worst > 1e-8
+  let bad = 1
+end
+if abs(v(Xdut.vbn) - tran1.at08_vbn) > 1e-3
+  let bad = 1
+end
+if bad > 0
+  option noopiter=1
+  op
+end
 let shift = 1000 * (v(Xdut.vbn) - tran1.at08_vbn)
 echo "shift_mv = $&shift" >> measured.txt
 let m1vds = @m.xdut.xlegs.xout0_0.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds]
