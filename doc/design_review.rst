@@ -14,7 +14,8 @@ R29 the bad inputs that it found, both repaired in issue 18. R24 is the plan's c
 start-up bench that could not fail, met by the bench start_full in issue 19, and R30 to R32 the
 cases that the cascoded core of issue 19 raised. R26 and R28 are the plan's cases on the LEF and
 the GDS, met in issue 20 with the second floorplan, and R33 to R35 the cases that floorplan
-raised. A case of the second review that
+raised. R25 and R27 are the plan's cases on the faults, met in issue 21, and R36 the case that
+the faults' runs raised. A case of the second review that
 did not hold is not entered here, and the closing note of its issue says so.
 
 Severity is high where the block would miss its rows or a row or fault could pass with the
@@ -180,9 +181,10 @@ The findings, with their severity, fix and cover, are listed below.
        The rule is in the block's description, ``blocks/cascode_bias/README.md``.
      - The study on one unit's schematic (section 3) shows rout_08 catching the fault with a
        factor of 2.7 to spare. On the block, ``signoff run signoff/cascode_bias.toml`` holds
-       rout_08 after extraction at every point, 96.0 MΩ at least (fs_rlow, 125 °C, 3.63 V). The
-       fault comes in step 7, and its open item is the row ``nipstack:fault:vcas_copy_width``
-       of ``signoff/pending``.
+       rout_08 after extraction at every point, 96.0 MΩ at least (fs_rlow, 125 °C, 3.63 V). In
+       ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7 the fault, the copy cut to
+       0.8 um (tests/faults/vcas_copy_width.patch), fails rout_08 at 12 points at 125 °C, 7.12
+       MΩ at least, while compliance stays at 0.073 % (doc/cascode_bias.md, 7.2).
    * - R14
      - The GuardRing failed m1.5 at its four corners at one size in five (issue 9: 8 of 40
        StackedPair test cells of random legal sizes, both decks). The ring painted its mcon as
@@ -317,6 +319,19 @@ The findings, with their severity, fix and cover, are listed below.
      - ``signoff run signoff/cascode_bias.toml`` at commit f1fddfa: startup_full 0.097 to
        0.273 us after extraction. no_startup.sh at commit f1fddfa: settle_us 200 us at all 36
        points, every leg at 7.9 to 58.4 pA, under the 2 uA of the locked definition.
+   * - R25
+     - short_cascode barely fails rout, and the mechanism check was 30 times off (the plan's
+       review). With the cascode shorted, leg 0's mirror devices stand at V_DS = V_OUT, and
+       r_o1 at the clean leg's 0.29 V is about 30 times lower than at 2.0 V.
+     - medium
+     - The margins bench reads r_o1 / 4 from two copies of a leg unit at the run's vbn, at 2.0
+       and at 0.8 V. A second entry, short_cascode_08, plants the same patch and fails rout_08;
+       the points where the rout entry passes are listed (doc/cascode_bias.md, 7.1).
+     - ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7: short_cascode fails rout at
+       54 of 81 points (13.72 MΩ at least) and passes at 27 (20.93 to 23.50 MΩ, rhigh corners
+       and tt, all at -40 or 27 °C); short_cascode_08 fails rout_08 at all 81 (4.33 to 10.93
+       MΩ). Against r_o1 / 4 of the margins run at ec8a6e7, the extracted figures lie 0.1 to 1.0
+       % over at 2.0 V and 0.8 to 1.6 % over at 0.8 V, point by point.
    * - R26
      - Magic's LEF is smaller than the GDS (the plan's review of commit a2c66b3). `lef write`
        gave SIZE 194.805 BY 43.375 from ORIGIN 0 0, while the GDS box ran from (-0.275,
@@ -332,6 +347,16 @@ The findings, with their severity, fix and cover, are listed below.
        own box, missing, cut or garbled, or with a pin swapped, missing, added, off its net or
        off its layer fail. ``signoff run signoff/cascode_bias.toml`` at commit 1383c48: lef
        and rebuilt pass, SIZE 113.470 BY 57.995.
+   * - R27
+     - The faults were to be patched against code that the next two steps rewrote (the plan's
+       review): a patch that no longer applies is a crash, and a crash is no catch.
+     - medium
+     - The faults came after the cascoded core and the second floorplan (issue 21), each patch
+       made against that code; no_startup.patch was made again for the new core row.
+       vcas_copy_width is cut to 0.8 um, the widest of the copy_width study that brings rout_08
+       under 10 MΩ at its lowest point.
+     - ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7: all six faults caught
+       (faults 6 of 6), SIGNOFF PASS; every patch applies to that commit.
    * - R28
      - Two builds of one commit gave two GDS hashes (the plan's review), since Magic writes the
        time into the GDS header; a datasheet's check of its run's commit could not rest on the
@@ -433,6 +458,21 @@ The findings, with their severity, fix and cover, are listed below.
      - nipstack.checks.lef traces a flattened copy of the GDS.
      - tests/test_lef.py::test_block_lef_agrees_with_its_gds on the block at commit 1383c48,
        whose OUT pins lie in the turned subcell.
+   * - R36
+     - A held solve of the dc bench landed on a false state, on the clean block as well (issue
+       21). The pins do not make the solve unique on the extracted netlist: at sf_rhigh, 125 °C,
+       3.63 V of the fault short_cascode, ngspice's default solve put the resistor's body at 53 V,
+       on its false branch, with the pins carrying up to 70 mA; with gmin stepping from the
+       start, the clean block's held solve at sf_rlow, 27 °C, 3.3 V did the same (74 mA), in the
+       run of commit 401480d. The guard refused both, so the rows errored.
+     - high
+     - The dc and margins benches check each held solve in the deck by the guard's bounds and
+       solve it once more by gmin stepping where it fails; the AC that follows runs under the
+       same options (doc/cascode_bias.md, 6.2).
+     - The fault's point, run by ``signoff sim`` on the fault's copy: the retry holds the state,
+       and the AC's device currents equal the checked solve's to six digits (keepopinfo, a run
+       by hand). ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7: no run refused,
+       SIGNOFF PASS.
 
 2. CI time
 ----------

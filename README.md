@@ -134,9 +134,12 @@ Every bench reaches its state from the unpowered block on a supply ramp, and
 blocks/cascode_bias/benches/guard.py prints a run's figures only when every labelled net stayed
 within the rails by 0.3 V, vr under 1 V and each leg between 2 and 40 uA, since ngspice can land
 on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
-each with its reason, are those of `signoff/pending`: the four planted faults, the symbol,
-Verilog-A model and datasheet, and the stretch row current, out of reach for a beta multiplier
-on this resistor (doc/cascode_bias.md, section 3.1).
+each with its reason, are those of `signoff/pending`: the symbol, Verilog-A model and datasheet,
+and the stretch row current, out of reach for a beta multiplier on this resistor
+(doc/cascode_bias.md, section 3.1). Six planted faults (tests/faults/, the [[fault]] entries of
+signoff/cascode_bias.toml) show that the run sees a shorted cascode at 2.0 and at 0.8 V, a cut
+V_CAS replica, a missing start-up and either array without its guard ring (doc/cascode_bias.md,
+section 7).
 
 ### 3.2 The block's LEF
 

@@ -458,6 +458,20 @@ run's value holds vcas, vbp, vbpc, vbr, vr and vst. With vbp and vcas fixed the 
 current and so vbn follow, and vbn stays free, because a pin there grounds a path of about 5 pS
 from the outputs and reads R_out 0.8 % high. The pins are open (1 TΩ) during the transient.
 
+The pins do not make the held solve unique on the extracted netlist. The wiring resistors
+between the pinned vr label and the resistor's terminals leave room for the resistor's false
+branch (section 6.1), and two held solves landed there in the runs of issue 21, each with the
+pins carrying up to 74 mA and vbn more than 2 V off the run. ngspice's default solve did so at
+sf_rhigh, 125 °C, 3.63 V on the netlist of the fault short_cascode, where the resistor's body
+stood at 53 V; a solve by gmin stepping from the start did so at sf_rlow, 27 °C, 3.3 V on the
+clean block, in a run of commit 401480d. The dc and margins benches therefore check each held
+solve in the deck, by the guard's own bounds (every pin under 0.01 uA, vbn within 1 mV of the
+run), and solve it once more by gmin stepping where it fails. The AC analysis that follows
+solves the same circuit under the same options and starts from the same state: with ngspice's
+keepopinfo, a leg device's current after each of the four AC analyses of the fault's point
+equalled the checked solve's to six digits, the retried one among them (a run of that deck by
+hand, not committed). The guard still refuses a held state that both solves miss.
+
 guard.py (blocks/cascode_bias/benches/) checks every run before any figure is printed. The deck
 writes its figures to measured.txt and every labelled net over the whole run to nets.dat, and
 guard.py prints the figures only when the state passes the bounds below. A run outside them
@@ -524,7 +538,86 @@ are those of the guard's refusals in those runs, which are not committed.
 | in start_full, with the cascodes' kick at 0.42/4 um, vcas rose to 1.7 V within 50 ns and vst stood 0.3 V over the supply at fs_rlow, -40 °C, 3.63 V; the guard refused the run | the fast rise of vbn and vcas coupled into vst through the gate-drain capacitance of the sense and pull-up devices, whose gates are on vbn: a physical overshoot of a strong kick, not a numerical one | the cascodes' kick made weaker, 0.42/10 um; the run of section 4 shows every net within the bounds |
 | with vbpc not kicked, the reference did not start: vbpc at VDD holds every PMOS cascode off whatever vbp does, so the core's second zero state outlives the mirror's kick (legs under 2 uA, settle_us 200 us) | a zero-current state of the cascoded mirror that the first kick cannot leave | the cascodes' kick on vbpc; tests/faults/no_startup.patch deletes both kicks, and the copy fails every start-up bench (section 3.7) |
 
-## 7. Runs
+## 7. Faults
+
+Six planted faults show that the sign-off sees the failures that matter. Each is a patch under
+tests/faults/ that `signoff run` applies to a copy of the project, whose first lines say that it
+is a deliberate test bug, and a [[fault]] entry of signoff/cascode_bias.toml names the row or
+the command that must fail. A layout fault is simulated on the netlist extracted from its own
+layout. The run of commit ec8a6e7 (`signoff run signoff/cascode_bias.toml`, SIGNOFF PASS) caught
+all six, each through the figure it moves and at states that the guard passed; the table below
+gives them.
+
+| fault | planted as | fails | figure of the fault (extracted) | clean block (extracted, 1383c48) |
+|---|---|---|---|---|
+| short_cascode | layout only: the middle node of every unit of leg 0 contacted and strapped on metal 1 to its drain | rout, at 54 of 81 points | leg 0: 13.72 to 23.50 MΩ (ff_rlow, 125 °C, 3.63 V the least) | 281.5 MΩ at least |
+| short_cascode_08 | the same patch | rout_08, at all 81 points | leg 0: 4.33 to 10.93 MΩ (fs_rlow, 125 °C, 3.63 V the least) | 104.0 MΩ at least |
+| vcas_copy_width | the replica's copy 0.8 um wide in place of 2.2 um, both views | rout_08, at 12 of 81 points, all at 125 °C | 7.12 MΩ at least (ss_rlow, 125 °C, 3.63 V) | 104.0 MΩ at least |
+| no_startup | both kick devices deleted, both views | startup_1us, at 54 of 81 points | settle_us 200 us and every leg at 8.7 pA or less at 45 points; 101.6 to 196.6 us at 9 points at 27 °C | 0.232 us at most |
+| no_guard_ring | layout only: the legs' array drawn without its p ring | `make check-rings` | "no guard ring around nip_mirror_stack_n_w13p2_l5p3_lc1_2x11_38c2431c ... no closed ring: no p+ tap outside nwell closes around its diffusion" | both arrays in their rings |
+| no_guard_ring_pmos | layout only: the PMOS array drawn without its n ring | `make check-rings` | "no guard ring around nip_mirror_stack_p_w4_l8_lc1_2x6_e08d998b ... no n+ tap in nwell closes around its diffusion" | both arrays in their rings |
+
+### 7.1 The shorted cascode (R25)
+
+With its cascode shorted, a leg's mirror devices stand at V_DS = V_OUT, so leg 0's R_out falls
+to r_o1 / 4 at that bias. The margins bench reads r_o1 from two copies of a leg unit at the run's
+vbn, one at 2.0 V and one at 0.8 V: 13.59 to 23.47 MΩ and 4.28 to 10.81 MΩ over the 81 points
+(schematic, commit ec8a6e7). The fault's extracted figures lie 0.1 to 1.0 % over the first and
+0.8 to 1.6 % over the second, point by point: at tt, 27 °C, 3.3 V, 18.92 MΩ against 18.85 MΩ and
+7.56 MΩ against 7.47 MΩ. The plan's review had taken r_o1 at the clean leg's V_DS of 0.29 V,
+about 30 times lower.
+
+At 2.0 V the short leaves leg 0 just over the row's 20 MΩ at 27 points, at every supply: tt at
+-40 °C (20.93 MΩ), the four rhigh corners at 27 °C (21.32 to 21.41 MΩ) and the four rhigh
+corners at -40 °C (23.41 to 23.50 MΩ). The leg's current is lower there, and r_o1 grows as 1/I_D. The rout
+entry still fails at the other 54 points, and short_cascode_08 fails at every point, so the pair
+sees the short whatever the corner.
+
+### 7.2 The cut replica copy (R13, R27)
+
+`blocks/cascode_bias/studies/copy_width.py` replaces the copy's width on the schematic and runs
+the dc and margins benches at the 81 points. Its table, run on the tree of commit fe4e342 with
+the script as committed in 401480d, is given below. A narrower copy runs deeper in triode, its
+V_DS rises, and with it V_CAS, so that a leg's cascode leaves saturation near 0.8 V. The fault
+takes 0.8 um, the widest cut that brings R_out at 0.8 V under 10 MΩ, half the row's limit, at
+its lowest point; 1.0 um leaves 14.2 MΩ.
+
+| copy W (um) | least R_out at 0.8 V (MΩ) | where | most compliance (%) | V_CAS (V) | least cascode margin at 0.8 V (mV) |
+|---|---|---|---|---|---|
+| 2.2 (the design) | 104.18 | fs_rlow, 125 °C, 3.63 V | 0.0855 | 1.088 to 1.374 | 251.9 (sf_rlow, 125 °C, 3.63 V) |
+| 1.5 | 96.55 | ss_rlow, 125 °C, 3.63 V | 0.0437 | 1.148 to 1.525 | 138.5 |
+| 1.0 | 14.24 | ss_rlow, 125 °C, 3.63 V | 0.0335 | 1.231 to 1.728 | -20.9 |
+| 0.8 (the fault) | 6.86 | ss_rlow, 125 °C, 3.63 V | 0.0738 | 1.259 to 1.825 | -86.2 |
+| 0.6 | 4.54 | ss_rlow, 125 °C, 3.63 V | 0.2135 | 1.317 to 2.001 | -225.6 |
+| 0.5 | 4.34 | ss_rlow, 125 °C, 3.63 V | 0.3216 | 1.364 to 2.149 | -335.4 |
+| 0.42 | 4.28 | ss_rlow, 125 °C, 3.63 V | 0.4296 | 1.415 to 2.314 | -453.2 |
+
+Compliance does not fail: at 0.8 um it reaches 0.074 % on the schematic and 0.073 % in the fault's
+extracted run, against the row's 2 %. The cascode leaves saturation at 0.8 V, but the mirror
+device under it stays saturated, so the leg's current barely moves, as the second review's case 1
+(R13) found. The fault fails rout_08 only at 125 °C, where the leg's current and V_DSAT are
+highest; at -40 and 27 °C the cut leaves R_out at 0.8 V at 470.7 and 279.4 MΩ at least. After
+extraction the lowest point gives 7.12 MΩ, 1.04 times the schematic's.
+
+The layout of a replica this narrow needed one change: its columns are too short for two risers
+0.7 um apart, so its drain now rises from the end of G1's bridge when that is so (the test
+test_layout_routes_a_narrow_replica); the built 2.2 um replica is drawn as before.
+
+### 7.3 The start-up removed (R1, R24)
+
+Without both kick devices the block starts by leakage alone at 125 °C, within 5.0 to 22.7 us of
+the ramp's end at all 27 points there, inside the row's 50 us. At nine points at 27 °C (ff, fs,
+sf and tt at 3.63 V, ff at 3.3 V) it starts after 101.6 to 196.6 us, and at the other 45 points it does not
+start in the 200 us of the run: every leg stays at 8.7 pA or less. The row fails at those 54
+points through settle_us. The bench start_full, run by blocks/cascode_bias/studies/no_startup.sh,
+gives 200 us at all 36 of its points (section 3.7).
+
+### 7.4 Cost
+
+The faults check took 350 s of the 676 s of the run at commit ec8a6e7 on 8 cores. Each spec fault
+runs its one row at all 81 points in a single thread, and the four run side by side.
+
+## 8. Runs
 
 The figures of this note come from the runs below.
 
@@ -542,6 +635,9 @@ The figures of this note come from the runs below.
 | current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | f1fddfa (the other variants with an earlier form of the script, section 3.1) |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
 | start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | f1fddfa |
+| faults, section 7 | `signoff run signoff/cascode_bias.toml` | ec8a6e7 |
+| replica copy's width, section 7.2 | `build/venv/bin/python blocks/cascode_bias/studies/copy_width.py` | the tree of fe4e342, the script of 401480d |
+| shorted leg by hand, section 7.1 | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins21` | ec8a6e7 |
 | I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | 1383c48 |
 | plots | `build/venv/bin/python doc/cascode_bias_plots.py` | 1383c48 |
 | layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | c2324d5, whose layout 1383c48 keeps |
