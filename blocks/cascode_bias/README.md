@@ -28,15 +28,27 @@ run by hand with `signoff sim signoff/cascode_bias.toml NAME --schematic`.
 | ramp_check | ramp_1us with ngspice's own measure of each leg's crossing |
 | iv | leg 0's current against V(OUT0), for the design note's plot |
 
-`studies/no_startup.sh` runs ramp_check on a copy of HEAD without the start-up's kick device.
-
 ## Faults
 
-The faults below are planned and not built yet; each is a row of `signoff/pending`.
+The faults below are [[fault]] entries of `signoff/cascode_bias.toml`, each planted by a patch of
+`tests/faults/` in a copy of the project; the run of commit ec8a6e7 caught all six
+(doc/cascode_bias.md, section 7).
 
 | fault | fails | change from the plan |
 |---|---|---|
-| vcas_copy_width | spec:rout_08 | the plan aimed it at spec:compliance, which one unit's run shows it cannot fail (compliance under 0.5 % with V_CAS 1.0 V high, ss_rlow, 125 °C); the compliance row itself stays |
-| short_cascode | spec:rout | as planned |
-| no_startup | spec:startup_1us | as planned; `tests/faults/no_startup.patch` already serves the start-up study |
-| no_guard_ring | the command `make check-rings` | as planned |
+| short_cascode | spec:rout | as planned; it passes at 27 of 81 points, so short_cascode_08 plants the same patch |
+| short_cascode_08 | spec:rout_08 | added (plan's review, R25) |
+| vcas_copy_width | spec:rout_08 | the plan aimed it at spec:compliance, which it cannot fail (compliance 0.073 % with the copy cut to 0.8 um); the compliance row itself stays |
+| no_startup | spec:startup_1us | as planned; both kick devices go |
+| no_guard_ring | the command `make check-rings` | as planned, the legs' p ring |
+| no_guard_ring_pmos | the command `make check-rings` | added: the PMOS array's n ring |
+
+`studies/no_startup.sh` runs ramp_check and start_full on a copy of HEAD without the kick
+devices, and `studies/copy_width.py` chose the cut of vcas_copy_width.
+
+## Symbol
+
+`cascode_bias.sym` is the block's xschem symbol. Its pins are in the `.subckt`'s port order, and
+`spice_primitive` keeps xschem from writing a `.subckt` of its own. `tests/test_symbol.py`
+netlists `tests/cases/cascode_bias_symbol/tb_symbol.sch` and runs the legs through the symbol
+and directly.
