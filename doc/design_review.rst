@@ -562,6 +562,11 @@ The wall time of CI on a clean clone is given below for each machine.
      - 8 cores
      - 221 s
      - 221 s
+   * - Clean clone at commit abd2824 (issues 18 to 21: cascoded core, second floorplan, six
+       faults), empty HOME, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 2,124 s (35.4 min), of which 1,274 s in the block's spec check and 635 s in its faults
+     - 2,124 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
@@ -572,6 +577,13 @@ two cores, about 680 core-seconds, since the benches load the kit through signof
 and solve with KLU. The block's faults are not built yet and the plan budgets about 700
 core-seconds for them. CI took 8.4 minutes on two cores against its limit of 60, and the plan's
 table puts the whole, faults included, at about 33 minutes.
+
+At commit abd2824 the block's spec phase holds 1,116 runs, each from a supply ramp (issue 18),
+on a cascoded core and a second floorplan whose extraction holds 3,459 wiring resistors, and it
+took 1,274 s on two cores. The six faults took 635 s more, since each spec fault runs its row at
+81 points in one thread. CI took 35.4 minutes on two cores, against the 60 allowed. A whole
+``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7 took 676 s on eight cores (60.5
+core-minutes).
 A row is added to the table at each issue.
 
 3. Compliance with a V_CAS set too high (R13)

@@ -617,7 +617,35 @@ gives 200 us at all 36 of its points (section 3.7).
 The faults check took 350 s of the 676 s of the run at commit ec8a6e7 on 8 cores. Each spec fault
 runs its one row at all 81 points in a single thread, and the four run side by side.
 
-## 8. Runs
+## 8. Views
+
+### 8.1 Symbol
+
+blocks/cascode_bias/cascode_bias.sym is the block's xschem symbol: VDD on top, VSS at the
+bottom and OUT0 to OUT3 on the right, with its pins in the subcircuit's port order. The table
+below gives the pins.
+
+| pin | xschem dir | marking |
+|---|---|---|
+| VDD | inout | supply=power |
+| VSS | inout | supply=ground |
+| OUT0 to OUT3 | out | current sinks, as the LEF's OUTPUT |
+
+To place it, add blocks/cascode_bias to XSCHEM_LIBRARY_PATH in the xschemrc and include the
+block's netlist (build/cascode_bias/cascode_bias.spice, or the extracted one) in the
+simulation; the symbol is a `spice_primitive`, so xschem writes only the instance line
+(`x1 VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias`) and no `.subckt` of its own. The kit's xschem
+library is not needed.
+
+tests/test_symbol.py (14 tests) netlists tests/cases/cascode_bias_symbol/tb_symbol.sch with
+xschem in batch, in a HOME of its own, and compares the instance's pin order with the
+`.subckt` line. It then runs that netlist and a deck that instantiates the subcircuit directly
+at tt, 27 °C, 3.3 V, each from a supply ramp with the guard's checks, and the four legs agree
+to ten digits (9.4132856 uA). A copy of the symbol with OUT0 and OUT1 swapped
+(tests/faults/symbol_swapped_pins.patch) fails on the pin order. The legs alone cannot see that
+swap, since the four legs carry one current; a VDD and VSS swap fails both ways.
+
+## 9. Runs
 
 The figures of this note come from the runs below.
 
