@@ -7,8 +7,11 @@ PY      := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 BLOCKS  := primitives cascode_bias
 CONFIGS := signoff/primitives.toml signoff/cascode_bias.toml
+OPENVAF      ?= openvaf
+MODEL_SOURCE ?= blocks/cascode_bias/cascode_bias.va
+MODEL        ?= build/cascode_bias/cascode_bias.osdi
 
-.PHONY: all install build lef test signoff check check-rings clean
+.PHONY: all install build model lef test signoff check check-rings clean
 
 all: build
 
@@ -34,6 +37,15 @@ install: $(STAMP)
 
 build: $(STAMP)
 	for b in $(BLOCKS); do $(PY) -m nipstack build $$b || exit 1; done
+	$(MAKE) --no-print-directory model
+
+# The block's build empties build/cascode_bias, so build compiles the model after it. The old
+# file goes first, so a failed compile leaves none. openvaf's default CPU is the build machine's
+# own (native), hence generic.
+model:
+	rm -f $(MODEL)
+	mkdir -p $(dir $(MODEL))
+	$(OPENVAF) --target_cpu generic $(MODEL_SOURCE) -o $(MODEL)
 
 # The committed LEF of each block is the one just built (signoff's [[rebuilt]] compares them).
 lef: build
