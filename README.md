@@ -44,6 +44,9 @@ The project uses the tools below as the machine has them installed.
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction (R and C), the benches at every corner, faults and views. **Only a last line of `SIGNOFF PASS` is signed off.** SIGNOFF OPEN means that all that failed is on `signoff/pending`. |
 | Magic, netgen, ngspice, KLayout | drawing (Magic in batch), and the checks that `signoff` runs |
 | OpenROAD | reading a block's LEF over the kit's technology LEF (nipstack/checks/lef.py, tests/test_lef.py) |
+| xschem | netlisting a schematic that places the block's symbol (tests/test_symbol.py) |
+| OpenVAF | compiling the block's Verilog-A model into OSDI for ngspice, in `make` |
+| patch | planting a fault's patch in a test's copy |
 | the sky130A kit in `$PDK_ROOT` | Magic's tech file and rcfile, the models in `libs.tech/combined/` (their bins also bound the sizes a primitive accepts), and the technology LEF `libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` |
 | Python 3.10 or newer, with its venv module | the environment build/venv, into which `make` installs Jinja2 (templates), the klayout module (GDS extent of a LEF, geometry checks) and pytest (tests) from `pyproject.toml` |
 | git | the commit that doc/figures.py names for a run, and its tests |
@@ -88,8 +91,8 @@ capacitance, input pole, the V_CAS bound and square-law sizing), held by tests/t
 to the worked example of Cascode circuits, section 2.3, and to a small-signal ngspice deck of
 the same stages (doc/analysis.md).
 
-The block's views still to be made (symbol, Verilog-A model, datasheet), its planted faults and
-the next release's blocks are listed in `signoff/pending`.
+The block's view still to be made (the datasheet) and the next release's blocks are listed in
+`signoff/pending`.
 
 The figures of the test cells come from `signoff run signoff/primitives.toml`.
 `doc/primitives.md` gives the run, its commit and every figure, and `doc/stacked_pair.md` and
@@ -134,12 +137,18 @@ Every bench reaches its state from the unpowered block on a supply ramp, and
 blocks/cascode_bias/benches/guard.py prints a run's figures only when every labelled net stayed
 within the rails by 0.3 V, vr under 1 V and each leg between 2 and 40 uA, since ngspice can land
 on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
-each with its reason, are those of `signoff/pending`: the symbol, Verilog-A model and datasheet,
-and the stretch row current, out of reach for a beta multiplier on this resistor
+each with its reason, are those of `signoff/pending`: the datasheet, and the stretch row current, out of reach for a beta multiplier on this resistor
 (doc/cascode_bias.md, section 3.1). Six planted faults (tests/faults/, the [[fault]] entries of
 signoff/cascode_bias.toml) show that the run sees a shorted cascode at 2.0 and at 0.8 V, a cut
 V_CAS replica, a missing start-up and either array without its guard ring (doc/cascode_bias.md,
 section 7).
+
+The block has an xschem symbol, blocks/cascode_bias/cascode_bias.sym, and a Verilog-A model at
+tt, blocks/cascode_bias/cascode_bias.va, which `make` compiles with openvaf into
+build/cascode_bias/cascode_bias.osdi. blocks/cascode_bias/model/fit.py fits the model's
+parameters from the extracted netlist, and compare.py and tests/test_model.py hold it to the
+extracted block within 2 % (leg current), 25 % (R_out), 5 % (overhead) and 0.1 V (knee) at -40,
+27 and 125 °C (doc/cascode_bias.md, section 8).
 
 ### 3.2 The block's LEF
 

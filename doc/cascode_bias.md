@@ -645,6 +645,66 @@ to ten digits (9.4132856 uA). A copy of the symbol with OUT0 and OUT1 swapped
 (tests/faults/symbol_swapped_pins.patch) fails on the pin order. The legs alone cannot see that
 swap, since the four legs carry one current; a VDD and VSS swap fails both ways.
 
+### 8.2 Verilog-A model
+
+blocks/cascode_bias/cascode_bias.va is a behavioural model of the block at tt, for system
+simulation. `make` compiles it with OpenVAF into build/cascode_bias/cascode_bias.osdi (never
+committed), which ngspice loads with `osdi build/cascode_bias/cascode_bias.osdi` in a .control
+section (or `pre_osdi` in a .spiceinit); an instance then reads `N1 VDD VSS OUT0 OUT1 OUT2 OUT3
+cascode_bias`, with a `.model cascode_bias cascode_bias`. With dT = T - 27 °C, s = V(VDD) -
+3.3 V and Q(x) = x (1 + x_tc1 dT + x_tc2 dT²), each leg sinks
+
+I_k = (Q(ileg) (1 + ileg_line s) + (V_OUTk - 2.0 V) / Q(rout)) tanh(V_OUTk / Q(knee)),
+
+and VDD draws Q(overhead) (1 + overhead_line s). blocks/cascode_bias/model/fit.py runs the
+extracted netlist's dc bench and a knee bench (model/knee.sp, leg 0 swept from 0.1 to 3.0 V in
+10 mV steps from the held state) at tt, 3.3 V and -40, 0, 27, 85 and 125 °C, fits each quantity
+as a quadratic in dT, and with `--write` puts the values into the .va. The values below were
+fitted on the layout of commit abd2824.
+
+| quantity | value at 27 °C | tc1 (1/K) | tc2 (1/K²) | largest fit residual |
+|---|---|---|---|---|
+| ileg | 9.28188 uA | 3.58438e-3 | 7.99357e-7 | 0.019 % |
+| rout | 409.467 MΩ | 2.81454e-3 | -2.38294e-6 | 0.25 % |
+| knee (tanh scale) | 0.101194 V | 3.00562e-3 | 3.91141e-7 | 0.021 % |
+| overhead | 11.9137 uA | 3.45891e-3 | 9.07081e-7 | 0.011 % |
+
+The supply terms, ileg_line = 1.82e-4 /V and overhead_line = 0.0374 /V, come from runs at 2.97
+and 3.63 V. The model leaves out every corner but tt, the supply dependence beyond that linear
+term (its legs run at any VDD, even 0 V), the start-up and its zero state, mismatch and the
+coupling between legs, R_out's fall below 2.0 V (the block's R_out at 0.8 V is about 0.4 times
+that at 2.0 V), a leg driven under VSS, noise, capacitance and every dynamic effect.
+
+blocks/cascode_bias/model/compare.py runs the model and the extracted netlist at tt, 3.3 V and
+the three temperatures below, and compares each leg against the issue's tolerances (leg current
+2 %, R_out at 2.0 V 25 %, overhead 5 %, knee 0.1 V, the knee being where a leg falls 2 % under
+its 2.0 V current). The extracted figures come from `signoff sim` of the dc and knee benches,
+each read only where the guard passed; the model's from ngspice on the OSDI. The table gives
+the extracted figure (the mean of the four legs) and the model's deviation over the four legs,
+from the run of compare.py at commit 4a03f55.
+
+| T | leg current | R_out at 2.0 V | overhead | knee |
+|---|---|---|---|---|
+| -40 °C | 7.0853 uA, -0.007 to +0.025 % | 328.37 MΩ, -0.18 to -0.11 % | 9.2007 uA, +0.006 % | 0.18766 V, -1.1 mV |
+| 27 °C | 9.2826 uA, -0.025 to +0.006 % | 409.20 MΩ, +0.04 to +0.10 % | 11.9144 uA, -0.006 % | 0.23368 V, -0.9 mV |
+| 125 °C | 12.6146 uA, -0.025 to +0.006 % | 512.46 MΩ, +0.09 to +0.15 % | 16.0566 uA, -0.004 % | 0.30274 V, -0.7 mV |
+
+The three temperatures are among the five that the fit used, so the comparison holds the fit
+and not its prediction between them, and the tolerances on R_out and the knee are far wider than
+the agreement. tests/test_model.py (74 tests) runs the comparison at the three points against
+fresh extracted runs, compiles models moved just past each tolerance (leg current 3 %, R_out
+30 %, overhead 6 %, knee 1.5 times) and within it, each of which must fail its own figure, and
+feeds missing and garbled results, a missing OSDI, ngspice or signoff, and a garbled .va to make.
+
+One sweep of leg 0 from 0.1 to 3.0 V took 3.5 to 4.0 ms with the model and 18.4 to 43.8 s on the
+extracted netlist in the same run, a ratio of 5,200 to 11,000. Under signoff's ngspice settings
+12 to 112 of the 291 points of the extracted sweep fell back to gmin stepping; run by hand
+without them the same deck swept in 0.84 s, about 200 times the model's time.
+
+The study bench iv (leg 0 from 0 to 3.0 V) fails its guard on the extracted netlist at all three
+temperatures: below about 60 mV on OUT0 the pins carry 12 to 24 nA, over the guard's 10 nA. The
+knee bench starts its sweep at 0.1 V, well under the knees of 0.19 to 0.30 V, and keeps the guard.
+
 ## 9. Runs
 
 The figures of this note come from the runs below.
@@ -668,5 +728,8 @@ The figures of this note come from the runs below.
 | shorted leg by hand, section 7.1 | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins21` | ec8a6e7 |
 | I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | 1383c48 |
 | plots | `build/venv/bin/python doc/cascode_bias_plots.py` | 1383c48 |
+| Verilog-A model against the extracted netlist, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py` | 4a03f55 |
+| model parameters, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/fit.py --write` | abd2824 |
+| symbol, section 8.1 | `build/venv/bin/python -m pytest tests/test_symbol.py` | 7f392c5 |
 | layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | c2324d5, whose layout 1383c48 keeps |
 | LEF and rings | `make lef`, `make check-rings` | 1383c48 |
