@@ -649,9 +649,9 @@ swap, since the four legs carry one current; a VDD and VSS swap fails both ways.
 
 blocks/cascode_bias/cascode_bias.va is a behavioural model of the block at tt, for system
 simulation. `make` compiles it with OpenVAF into build/cascode_bias/cascode_bias.osdi (never
-committed), which ngspice loads with `osdi build/cascode_bias/cascode_bias.osdi` in a .control
-section (or `pre_osdi` in a .spiceinit); an instance then reads `N1 VDD VSS OUT0 OUT1 OUT2 OUT3
-cascode_bias`, with a `.model cascode_bias cascode_bias`. With dT = T - 27 °C, s = V(VDD) -
+committed), which ngspice loads with `osdi 'build/cascode_bias/cascode_bias.osdi'` in a
+.spiceinit, as compare.py does. An instance then reads `Ndut VDD VSS OUT0 OUT1 OUT2 OUT3
+cascode_bias_tt` under `.model cascode_bias_tt cascode_bias`. With dT = T - 27 °C, s = V(VDD) -
 3.3 V and Q(x) = x (1 + x_tc1 dT + x_tc2 dT²), each leg sinks
 
 I_k = (Q(ileg) (1 + ileg_line s) + (V_OUTk - 2.0 V) / Q(rout)) tanh(V_OUTk / Q(knee)),
