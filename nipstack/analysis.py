@@ -190,3 +190,102 @@ def gm_from_current(i, vov) -> float:
     i = _positive("i", i, "current in A")
     vov = _positive("vov", vov, "overdrive voltage in V")
     return _in_range("gm_from_current", 2 * (i / vov), i=i, vov=vov)
+
+
+# ----------------------------------------------------------------------------------------------
+# beta multiplier
+# ----------------------------------------------------------------------------------------------
+BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
+KELVIN = 273.15
+
+
+def thermal_voltage(temp_c) -> float:
+    """U_T = k T / q in V at a temperature in degrees C."""
+    temp_c = _number("temp_c", temp_c)
+    if not -273.15 < temp_c < math.inf:
+        raise ValueError(f"temp_c = {temp_c!r} is not a temperature above absolute zero")
+    return BOLTZMANN_OVER_Q * (temp_c + KELVIN)
+
+
+def _ratio(name, value) -> float:
+    number = _positive(name, value, "ratio of device sizes")
+    if number <= 1:
+        raise ValueError(f"{name} = {value!r} is not a ratio above 1: the beta multiplier needs "
+                         f"K > 1 to leave its zero state")
+    return number
+
+
+def beta_current_square_law(k, kprime, w_over_l, r) -> float:
+    """Beta multiplier current 2 (1 - 1/sqrt(K))^2 / (K' (W/L)_1 R^2) in A, strong inversion.
+
+    K is the ratio of MN2's width to MN1's, K' in A/V^2 and R in ohm.
+    """
+    k = _ratio("k", k)
+    kprime = _positive("kprime", kprime, "process transconductance in A/V^2")
+    w_over_l = _positive("w_over_l", w_over_l, "aspect ratio")
+    r = _positive("r", r, "resistance in ohm")
+    factor = 1 - 1 / math.sqrt(k)
+    current = 2 * factor * factor / kprime / w_over_l / r / r
+    return _in_range("beta_current_square_law", current, k=k, kprime=kprime, w_over_l=w_over_l,
+                     r=r)
+
+
+def beta_current_weak_inversion(n, k, r, temp_c) -> float:
+    """Beta multiplier current n U_T ln(K) / R in A, weak inversion, n the slope factor."""
+    n = _positive("n", n, "slope factor")
+    if n < 1:
+        raise ValueError(f"n = {n!r} is not a slope factor of 1 or more")
+    k = _ratio("k", k)
+    r = _positive("r", r, "resistance in ohm")
+    return _in_range("beta_current_weak_inversion", n * thermal_voltage(temp_c) * math.log(k) / r,
+                     n=n, k=k, r=r, temp_c=temp_c)
+
+
+def slope_factor(gm_over_id, temp_c) -> float:
+    """Slope factor n = 1 / (U_T g_m/I_D), the weak-inversion reading of a device's g_m/I_D."""
+    gm_over_id = _positive("gm_over_id", gm_over_id, "g_m/I_D in 1/V")
+    return _in_range("slope_factor", 1 / (thermal_voltage(temp_c) * gm_over_id),
+                     gm_over_id=gm_over_id, temp_c=temp_c)
+
+
+# ----------------------------------------------------------------------------------------------
+# output resistance with the body effect
+# ----------------------------------------------------------------------------------------------
+def cascode_rout_body(gm2, gmb2, ro1, ro2) -> float:
+    """Cascode R_out (g_m2 + g_mb2) r_o2 r_o1 in ohm, the cascode's body effect included.
+
+    Cascode circuits, section 2.2; the body transconductance may be zero, never negative.
+    """
+    gm2 = _positive("gm2", gm2, "transconductance in S")
+    gmb2 = _number("gmb2", gmb2)
+    if not 0 <= gmb2 < math.inf:
+        raise ValueError(f"gmb2 = {gmb2!r} is not a body transconductance of 0 S or more")
+    ro1 = _positive("ro1", ro1, "resistance in ohm")
+    ro2 = _positive("ro2", ro2, "resistance in ohm")
+    return _in_range("cascode_rout_body", (gm2 + gmb2) * ro2 * ro1,
+                     gm2=gm2, gmb2=gmb2, ro1=ro1, ro2=ro2)
+
+
+# ----------------------------------------------------------------------------------------------
+# mismatch
+# ----------------------------------------------------------------------------------------------
+def mismatch_sigma_pct(gm_over_id, avt_mv_um, area_um2) -> float:
+    """One sigma of 100 (I_k - I_0) / I_0 in % between two equal sinks,
+    sqrt(2) (g_m/I_D) A_VT / sqrt(W L), A_VT in mV um and W L the gate area of one sink in um^2.
+    """
+    gm_over_id = _positive("gm_over_id", gm_over_id, "g_m/I_D in 1/V")
+    avt_mv_um = _positive("avt_mv_um", avt_mv_um, "A_VT in mV um")
+    area_um2 = _positive("area_um2", area_um2, "gate area in um^2")
+    sigma = 100 * math.sqrt(2) * gm_over_id * (avt_mv_um * 1e-3) / math.sqrt(area_um2)
+    return _in_range("mismatch_sigma_pct", sigma, gm_over_id=gm_over_id, avt_mv_um=avt_mv_um,
+                     area_um2=area_um2)
+
+
+def gate_area_for_sigma(gm_over_id, avt_mv_um, sigma_pct) -> float:
+    """Least gate area W L in um^2 of one sink for a sigma in %, the inverse of mismatch_sigma_pct."""
+    gm_over_id = _positive("gm_over_id", gm_over_id, "g_m/I_D in 1/V")
+    avt_mv_um = _positive("avt_mv_um", avt_mv_um, "A_VT in mV um")
+    sigma_pct = _positive("sigma_pct", sigma_pct, "sigma in %")
+    root = 100 * math.sqrt(2) * gm_over_id * (avt_mv_um * 1e-3) / sigma_pct
+    return _in_range("gate_area_for_sigma", root * root, gm_over_id=gm_over_id,
+                     avt_mv_um=avt_mv_um, sigma_pct=sigma_pct)

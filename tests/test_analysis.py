@@ -423,3 +423,63 @@ def test_repeated_figure_fails(tmp_path):
                                 'echo "input_pole = 1"')
     with pytest.raises(DeckFailure, match="gain is printed twice"):
         run_deck(deck)
+
+
+# ---- the block's hand values -------------------------------------------------------------------
+def test_beta_current_by_both_laws_at_the_margins_point():
+    """tt, 27 C, 3.3 V of the margins run: K' 72.0 uA/V^2, R 22.65 kohm, n 2.324 (1.69, 3.68 uA)."""
+    assert analysis.beta_current_square_law(4, 72.0e-6, 8, 22.65e3) == pytest.approx(1.692e-6, rel=1e-3)
+    assert analysis.beta_current_weak_inversion(2.32433, 4, 22652.5, 27) == pytest.approx(3.679e-6, rel=1e-3)
+
+
+def test_beta_current_needs_k_above_one():
+    analysis.beta_current_square_law(1.001, 72e-6, 8, 22e3)
+    analysis.beta_current_weak_inversion(1, 1.001, 22e3, 27)
+    for k in (1, 0.999, -4):
+        with pytest.raises(ValueError, match="k = "):
+            analysis.beta_current_square_law(k, 72e-6, 8, 22e3)
+        with pytest.raises(ValueError, match="k = "):
+            analysis.beta_current_weak_inversion(2, k, 22e3, 27)
+
+
+def test_weak_inversion_needs_a_slope_factor_of_one_or_more():
+    with pytest.raises(ValueError, match="n = 0.999"):
+        analysis.beta_current_weak_inversion(0.999, 4, 22e3, 27)
+
+
+def test_thermal_voltage_and_slope_factor():
+    assert analysis.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+    assert analysis.slope_factor(1 / (1.5 * analysis.thermal_voltage(27)), 27) == pytest.approx(1.5)
+    analysis.thermal_voltage(-273.0)
+    for temp in (-273.15, -274, math.nan, "27"):
+        with pytest.raises(ValueError, match="temp_c"):
+            analysis.thermal_voltage(temp)
+
+
+def test_cascode_rout_body_adds_the_body_transconductance():
+    plain = analysis.cascode_rout(1e-4, 2e6, 3e6, full=False)
+    assert analysis.cascode_rout_body(1e-4, 0, 2e6, 3e6) == pytest.approx(plain)
+    assert analysis.cascode_rout_body(1e-4, 2e-5, 2e6, 3e6) == pytest.approx(1.2 * plain)
+    with pytest.raises(ValueError, match="gmb2"):
+        analysis.cascode_rout_body(1e-4, -1e-12, 2e6, 3e6)
+    with pytest.raises(ValueError, match="gmb2"):
+        analysis.cascode_rout_body(1e-4, None, 2e6, 3e6)
+
+
+def test_mismatch_sigma_and_the_area_it_asks_are_inverse():
+    """The worst g_m/I_D of the margins run, 17.15 /V: 1.189 % on 279.8 um^2, 274.7 um^2 for 1.2 %."""
+    area = 4 * 13.2 * 5.3
+    assert analysis.mismatch_sigma_pct(17.15, 8.2, area) == pytest.approx(1.1889, rel=1e-4)
+    asked = analysis.gate_area_for_sigma(17.15, 8.2, 1.2)
+    assert asked == pytest.approx(274.68, rel=1e-4)
+    assert analysis.mismatch_sigma_pct(17.15, 8.2, asked) == pytest.approx(1.2)
+    assert analysis.mismatch_sigma_pct(17.15, 8.2, asked * 0.999) > 1.2
+    assert analysis.mismatch_sigma_pct(17.15, 8.2, asked * 1.001) < 1.2
+
+
+def test_mismatch_refuses_bad_inputs():
+    for bad in (0, -1, math.inf, math.nan, "8.2", None, True):
+        with pytest.raises(ValueError):
+            analysis.mismatch_sigma_pct(17.15, bad, 280)
+        with pytest.raises(ValueError):
+            analysis.gate_area_for_sigma(17.15, 8.2, bad)

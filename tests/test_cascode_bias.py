@@ -207,3 +207,11 @@ def test_layout_routes_a_narrow_replica(monkeypatch):
     monkeypatch.setattr(design, "REPLICA", dict(design.REPLICA, w=0.8))
     top = design.layout(design.circuit())
     assert {label.text for label in top.labels} >= {"VDD", "VSS", "OUT0", "vcas"}
+
+
+def test_leg_gate_area_comes_from_the_hand_engine(monkeypatch):
+    """274.7 um^2 asked at 17.15 /V for 1.2 %; four units of 13.2 x 5.3 hold 279.8."""
+    design.circuit()
+    monkeypatch.setattr(design, "UNIT", dict(design.UNIT, l=5.2))
+    with pytest.raises(ValueError, match="under the 274.7 um"):
+        design.circuit()

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from nipstack import magic
+from nipstack.analysis import gate_area_for_sigma
 from nipstack.primitives import Device, GuardRing, MirrorArray, ResArray, StackedPair
 from nipstack.route import (M2_WIRE, M3_PITCH, TRACK_PITCH, VIA2_PAD, Pin, Riser, channel,
                             order_tracks, stack, staircase)
@@ -22,9 +23,13 @@ NAME = "cascode_bias"
 PORTS = ["VDD", "VSS"]
 
 # ---- sizes (um) --------------------------------------------------------------------------------
-# Leg unit: 70 um^2 of mirror gate, four a leg (280 um^2), for sigma <= 1.2 % at g_m/I_D = 17 /V.
+# Leg unit: 70 um^2 of mirror gate, four a leg (280 um^2). A leg's gate must hold sigma to
+# LEG_SIGMA_PCT at the largest g_m/I_D of the margins run (ff_rhigh, -40 C, 2.97 V).
 UNIT = {"w": 13.2, "l": 5.3, "lc": 1}
 UNIT_UA = 2.5
+LEG_SIGMA_PCT = 1.2
+GM_OVER_ID_WORST = 17.15     # 1/V
+AVT_MV_UM = 8.2
 # V_CAS replica: the copy device in triode under a diode-connected cascode, both gates on vcas.
 # Its width sets the mirror devices' V_DS (doc/cascode_bias.md, section 3).
 REPLICA = {"w": 2.2, "l": 5.3, "lc": 1}
@@ -120,6 +125,11 @@ def circuit(legs: int = 4, leg_ua: float = 10.0) -> Circuit:
     units = leg_ua / UNIT_UA
     if not units.is_integer() or units < 2 or units % 2:
         raise ValueError(f"leg_ua = {leg_ua!r}: a leg is an even number of {UNIT_UA} uA units")
+    least = gate_area_for_sigma(GM_OVER_ID_WORST, AVT_MV_UM, LEG_SIGMA_PCT)
+    if units * UNIT["w"] * UNIT["l"] < least:
+        raise ValueError(f"a leg of {units:g} units holds {units * UNIT['w'] * UNIT['l']:.1f} um^2 "
+                         f"of mirror gate, under the {least:.1f} um^2 that sigma <= "
+                         f"{LEG_SIGMA_PCT} % asks at g_m/I_D = {GM_OVER_ID_WORST} /V")
     c = Circuit(legs, leg_ua)
     sink = {f"OUT{k}": f"OUT{k}" for k in range(legs)}
 

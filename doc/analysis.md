@@ -17,6 +17,18 @@ sections of Cascode circuits they come from are given below.
 | pole_hz(r, c) | 1 / (2π R C) | 2.3 |
 | vcas_min(vth2, vov1, vov2), vout_min(vov1, vov2) | V_th2 + V_ov1 + V_ov2, V_ov1 + V_ov2 | 3.1 |
 | vov_from_current, w_over_l_from_gm_over_id, gm_from_current | square law, I = ½ K' (W/L) V_ov², g_m = 2 I / V_ov | |
+| beta_current_square_law(k, kprime, w_over_l, r) | 2 (1 - 1/√K)² / (K' (W/L) R²), K > 1 | the project's own |
+| beta_current_weak_inversion(n, k, r, temp_c), slope_factor(gm_over_id, temp_c), thermal_voltage(temp_c) | n U_T ln K / R, n = 1 / (U_T g_m/I_D), U_T = k T / q | the project's own |
+| cascode_rout_body(gm2, gmb2, ro1, ro2) | (g_m2 + g_mb2) r_o2 r_o1, g_mb2 ≥ 0 | 2.2, with the body effect |
+| mismatch_sigma_pct(gm_over_id, avt_mv_um, area_um2), gate_area_for_sigma(gm_over_id, avt_mv_um, sigma_pct) | √2 (g_m/I_D) A_VT / √(W L) and its inverse | the project's own |
+
+blocks/cascode_bias/design.py refuses a leg whose mirror gate is under gate_area_for_sigma at
+the largest g_m/I_D of the block's margins run, 17.15 /V, with A_VT = 8.2 mV·um and 1.2 %:
+274.7 um² asked against the 279.8 um² of four 13.2 × 5.3 um units. At tt, 27 °C, 3.3 V of the
+margins run of commit ec8a6e7 the beta multiplier's two laws give 1.69 uA (square law, K' 72.0
+uA/V², R 22.65 kΩ) and 3.68 uA (n = 2.32) against the simulated 2.35 uA (doc/cascode_bias.md,
+section 3.1), and cascode_rout_body gives 409.9 MΩ against 411.1 MΩ by AC (section 3.3); the
+tests of tests/test_analysis.py hold those numbers.
 
 ## 2. The worked example
 

@@ -100,7 +100,8 @@ MN1 at W/L = 8 and about 2.4 uA, in moderate inversion. Near weak inversion the 
 n U_T ln K / R and rises with temperature only as U_T / R does, while in strong inversion it
 follows 1 / (K' R²), and K' and R both fall as the temperature rises.
 
-The square law of Cascode circuits gives I_ref = 2 (1 - 1/√K)² / (K' (W/L)₁ R²). At tt, 27 °C,
+The square law gives the beta multiplier's I_ref = 2 (1 - 1/√K)² / (K' (W/L)₁ R²), where K is the
+ratio of MN2's width to MN1's. At tt, 27 °C,
 3.3 V the margins bench reads K' = 72.0 uA/V² (the slope of √I_D of a 16/2 nfet between V_GS =
 1.8 and 2.2 V), R = 22.65 kΩ (V_R over MN2's current) and W/L = 8:
 2 × 0.25 / (72.0e-6 × 8 × 22.65e3²) = 1.69 uA. The weak-inversion form n U_T ln K / R, with n =
