@@ -27,8 +27,9 @@ the largest g_m/I_D of the block's margins run, 17.15 /V, with A_VT = 8.2 mV·um
 274.7 um² asked against the 279.8 um² of four 13.2 × 5.3 um units. At tt, 27 °C, 3.3 V of the
 margins run of commit ec8a6e7 the beta multiplier's two laws give 1.69 uA (square law, K' 72.0
 uA/V², R 22.65 kΩ) and 3.68 uA (n = 2.32) against the simulated 2.35 uA (doc/cascode_bias.md,
-section 3.1), and cascode_rout_body gives 409.9 MΩ against 411.1 MΩ by AC (section 3.3); the
-tests of tests/test_analysis.py hold those numbers.
+section 3.1). The margins bench's own R_out with the body effect, the formula of
+cascode_rout_body, gives 409.9 MΩ against 411.1 MΩ by AC (section 3.3). tests/test_analysis.py
+holds the two currents, the sigma and the gate area above.
 
 ## 2. The worked example
 
