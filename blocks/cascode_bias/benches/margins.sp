@@ -157,6 +157,15 @@ echo "vcas_min_v = $&vcas_min" >> measured.txt
 echo "vcas_over_bound_v = $&vcas_over_bound" >> measured.txt
 echo "rout_hand_mohm = $&rout_hand" >> measured.txt
 echo "rout_hand_body_mohm = $&rout_hand_body" >> measured.txt
+* leg 0's first unit, for analysis.cascode_rout_body
+let m1gds_ns = m1gds * 1e9
+let m2gm_us = m2gm * 1e6
+let m2gmb_us = m2gmb * 1e6
+let m2gds_ns = m2gds * 1e9
+echo "mirror_gds_ns = $&m1gds_ns" >> measured.txt
+echo "cascode_gm_us = $&m2gm_us" >> measured.txt
+echo "cascode_gmb_us = $&m2gmb_us" >> measured.txt
+echo "cascode_gds_ns = $&m2gds_ns" >> measured.txt
 let rout_short = 1 / @m.xs2.msky130_fd_pr__nfet_g5v0d10v5[gds] / 4 / 1e6
 let rout08_short = 1 / @m.xs08.msky130_fd_pr__nfet_g5v0d10v5[gds] / 4 / 1e6
 echo "rout_short_hand_mohm = $&rout_short" >> measured.txt
