@@ -1,0 +1,671 @@
+# ---------------------------------------------------------------------------
+# cascode_bias_datasheet.py  datasheet of the cascode bias block
+# ---------------------------------------------------------------------------
+"""usage: build/venv/bin/python doc/cascode_bias_datasheet.py [--run DIR] [--commit REV]
+Reads the last `signoff run` and a margins run at tt, 27 C, 3.3 V, writes
+doc/cascode_bias_datasheet.md and doc/img/.
+"""
+from __future__ import annotations
+
+import argparse
+import functools
+import hashlib
+import importlib.util
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from nipstack import analysis  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# runs, rows and files
+# ---------------------------------------------------------------------------
+CONFIG          = "signoff/cascode_bias.toml"
+RUN_COMMAND     = f"signoff run {CONFIG}"
+RUN_DIR         = "build/signoff/cascode_bias"
+MARGINS_DIR     = "build/signoff/ds_margins"
+MARGINS_COMMAND = (f"signoff sim {CONFIG} margins --schematic --corner tt --at temp=27 "
+                   f"--at vdd=3.3 --out {MARGINS_DIR}")
+MARGINS_BENCH   = "blocks/cascode_bias/benches/margins.sp"
+PAGE            = "doc/cascode_bias_datasheet.md"
+COMMAND         = "build/venv/bin/python doc/cascode_bias_datasheet.py"
+DESIGN          = "blocks/cascode_bias/design.py"
+NETLIST         = "build/cascode_bias/cascode_bias.spice"
+BUILD           = ("-m", "nipstack", "build", "cascode_bias")
+REBUILT         = ("build/cascode_bias/cascode_bias.gds", "build/cascode_bias/cascode_bias.spice",
+                   "build/lef/cascode_bias.lef")
+
+# binding rows first, then stretch and the project's own, as the table lists them
+ROWS = ("rout", "compliance", "overhead", "mismatch_01", "mismatch_02", "mismatch_03",
+        "startup_1us", "startup_1ms", "area", "current", "line", "rout_08", "startup_full")
+TYPICAL = "tt temp=27 vdd=3.3"
+TYPICAL_TEMP = 27.0
+HAND_FACTOR = 2.0
+VDD_POINTS = (0.9, 1.0, 1.1)
+LEG_UA = 10.0                  # design.circuit's default
+
+VIEWS = (
+    ("layout (GDS)", "build/cascode_bias/cascode_bias.gds",
+     f"built by `python -m nipstack build cascode_bias`, not committed"),
+    ("abstract (LEF)", "lef/cascode_bias.lef", "committed, equal to the built one"),
+    ("symbol", "blocks/cascode_bias/cascode_bias.sym", "xschem symbol"),
+    ("behavioural model", "blocks/cascode_bias/cascode_bias.va", "Verilog-A, compiled by openvaf"),
+)
+
+MARGINS_KEYS = ("iref_ua", "r_kohm", "kprime_ua_per_v2", "slope_factor_n", "gm_over_id",
+                "startup_static_ua", "mirror_gds_ns", "cascode_gm_us", "cascode_gmb_us",
+                "cascode_gds_ns", "rout_ac_mohm", "rout_hand_body_mohm", "leg_ua")
+MEASURED = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*$")
+CAUGHT = re.compile(r"caught by spec:(\w+)")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def load(name: str, path: Path):
+    module_spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(module_spec)
+    sys.modules[name] = module  # dataclasses look their module up here
+    module_spec.loader.exec_module(module)
+    return module
+
+
+plots = load("cascode_bias_plots", ROOT / "doc" / "cascode_bias_plots.py")
+figures = plots.figures
+design = load("cascode_bias_design", ROOT / DESIGN)
+
+
+# ---------------------------------------------------------------------------
+# reading the run
+# ---------------------------------------------------------------------------
+def read_run(run_dir: Path) -> tuple[dict, list[dict], list[dict]]:
+    """Report, table rows by spec item, and values.csv with float values."""
+    try:
+        report, table, _ = figures.read_run(run_dir)
+    except figures.FiguresError as error:
+        raise DatasheetError(str(error)) from None
+    try:
+        values = plots.read_values(run_dir / "spec" / "values.csv")
+    except plots.PlotError as error:
+        raise DatasheetError(str(error)) from None
+
+    # checks the page needs
+    report_path = run_dir / "report.json"
+    for check in ("spec", "faults"):
+        result = report["checks"].get(check)
+        if not isinstance(result, dict) or not isinstance(result.get("items"), list):
+            raise DatasheetError(f"{report_path} has no items of the check {check!r}")
+    items = report["checks"]["spec"]["items"]
+
+    # The table lists every row in the configuration's order; report.json names the binding
+    # rows as items (with one item for the corners, which has no values) and the stretch rows
+    # in its notes only.
+    valued = {value["row"] for value in values}
+    binding = [(item.get("name"), str(item.get("text", ""))) for item in items
+               if item.get("name") in valued]
+    stretch = [(match[1], match[2]) for note in report["checks"]["spec"].get("notes", [])
+               if (match := re.match(r"stretch row (\w+), (.*)", note))]
+    lines = [line for line in table.splitlines()[2:] if line.startswith("|")]
+    columns = ("about", "limit", "worst", "unit", "where", "least", "greatest", "status")
+    rows = []
+    for line in lines:
+        cells = [cell.strip().replace("\\|", "|")
+                 for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(cells) != len(columns):
+            raise DatasheetError(f"{run_dir / 'spec' / 'table.md'}: {len(cells)} columns in "
+                                 f"{line[:40]!r}, {len(columns)} expected")
+        names = stretch if "(stretch)" in cells[-1] else binding
+        if not names:
+            raise DatasheetError(f"{run_dir / 'spec' / 'table.md'} holds a row that "
+                                 f"{report_path} does not name: {cells[0]!r}")
+        name, text = names.pop(0)
+        if f" at {cells[4]}" not in text:
+            raise DatasheetError(f"{run_dir / 'spec' / 'table.md'}: the row {cells[0]!r} is "
+                                 f"worst at {cells[4]}, but {report_path} gives {name} {text!r}")
+        rows.append({"name": name, **dict(zip(columns, cells))})
+    if binding or stretch:
+        raise DatasheetError(f"{run_dir / 'spec' / 'table.md'} has no line for "
+                             f"{', '.join(name for name, _ in binding + stretch)} of "
+                             f"{report_path}")
+
+    # every row, in report and values
+    named = {row["name"] for row in rows}
+    for name in ROWS:
+        if name not in named:
+            raise DatasheetError(f"row {name} is missing from {report_path}")
+        if name not in valued:
+            raise DatasheetError(f"row {name} is missing from {run_dir / 'spec' / 'values.csv'}")
+    return report, rows, values
+
+
+def typical(values: list[dict], name: str) -> tuple[float, float]:
+    """Least and greatest value of a row at tt, 27 C, 3.3 V, or at tt, 27 C where vdd is no axis."""
+    entries = [value for value in values if value["row"] == name]
+    for match in (lambda where: where == TYPICAL,
+                  lambda where: where == "tt temp=27",
+                  lambda where: where.startswith("tt temp=27,")):
+        found = [value["value"] for value in entries if match(value["where"])]
+        if found:
+            return min(found), max(found)
+    if len(entries) == 1:
+        return entries[0]["value"], entries[0]["value"]
+    return math.nan, math.nan
+
+
+def margin(row: dict) -> str:
+    worst = float(row["worst"])
+    least = re.search(r"at least (\S+)", row["limit"])
+    most = re.search(r"at most (\S+)", row["limit"])
+    gaps = []
+    if least:
+        gaps.append(worst - float(least[1].rstrip(",")))
+    if most:
+        gaps.append(float(most[1]) - worst)
+    if not gaps:
+        return ""
+    gap = min(gaps)
+    return f"{gap:.0f}" if abs(gap) >= 1e4 else f"{gap:.4g}"
+
+
+# ---------------------------------------------------------------------------
+# commit check
+# ---------------------------------------------------------------------------
+def git(root: Path, *args: str) -> bytes:
+    try:
+        done = subprocess.run(["git", *args], cwd=root, capture_output=True)
+    except OSError as error:
+        raise DatasheetError(f"git could not run: {error}") from None
+    if done.returncode:
+        raise DatasheetError(f"git {' '.join(args)} failed: {done.stderr.decode().strip()}")
+    return done.stdout
+
+
+def sha256(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def rebuild(root: Path, commit: str) -> dict[str, str]:
+    """sha256 of every rebuilt file, from the commit built in a clean worktree."""
+    temp = Path(tempfile.mkdtemp(prefix="datasheet_"))
+    tree = temp / "tree"
+    try:
+        git(root, "worktree", "add", "--detach", str(tree), commit)
+        done = subprocess.run([sys.executable, *BUILD], cwd=tree, capture_output=True, text=True,
+                              timeout=600)
+        if done.returncode:
+            raise DatasheetError(f"`python {' '.join(BUILD)}` failed on commit {commit[:7]}: "
+                                 + (done.stderr.strip().splitlines() or ["no message"])[-1])
+        digests = {}
+        for path in REBUILT:
+            if not (tree / path).is_file():
+                raise DatasheetError(f"the build of commit {commit[:7]} wrote no {path}")
+            digests[path] = sha256((tree / path).read_bytes())
+        return digests
+    finally:
+        subprocess.run(["git", "worktree", "remove", "--force", str(tree)], cwd=root,
+                       capture_output=True)
+        subprocess.run(["git", "worktree", "prune"], cwd=root, capture_output=True)
+        shutil.rmtree(temp, ignore_errors=True)
+
+
+def check_commit(report: dict, root: Path, commit: str = "HEAD",
+                 held: tuple = plots.RUN_UNRECORDED + (MARGINS_BENCH,)) -> str:
+    """The commit, short, whose committed and rebuilt files are every input the run read."""
+    full = git(root, "rev-parse", "--verify", f"{commit}^{{commit}}").decode().strip()
+    short = full[:7]
+    inputs = report["inputs"]
+
+    # files of the commit
+    blobs = {}
+    for entry in git(root, "ls-tree", "-r", "-z", full).decode().split("\0"):
+        meta, _, path = entry.partition("\t")
+        if meta.split()[1:2] == ["blob"]:
+            blobs[path] = meta.split()[2]
+
+    # a clean tree for the inputs
+    committed = sorted(path for path in inputs if path in blobs)
+    status = git(root, "status", "--porcelain", "--untracked-files=all", "--",
+                 *committed, *held).decode()
+    if dirty := [line[3:] for line in status.splitlines() if line.strip()]:
+        raise DatasheetError(f"the working tree differs from HEAD in {', '.join(dirty)}, "
+                             f"which the run read: commit or restore them first")
+
+    # committed inputs against the commit
+    for path in committed:
+        if sha256(git(root, "cat-file", "blob", blobs[path])) != inputs[path]:
+            raise DatasheetError(f"{path} of commit {short} is not the file the run read "
+                                 f"(sha256 differs): the run is of another commit")
+    for path in held:
+        if path in blobs and (root / path).is_file() and \
+                sha256((root / path).read_bytes()) != sha256(git(root, "cat-file", "blob",
+                                                                 blobs[path])):
+            raise DatasheetError(f"{path} differs from commit {short}")
+
+    # built inputs against a rebuild of the commit
+    built = sorted(path for path in inputs if path not in blobs)
+    if unknown := [path for path in built if path not in REBUILT]:
+        raise DatasheetError(f"the run read {', '.join(unknown)}, which commit {short} does "
+                             f"not hold and its build does not write")
+    rebuilt = rebuild(root, full)
+    for path in built:
+        if rebuilt[path] != inputs[path]:
+            raise DatasheetError(f"{path} built from commit {short} is not the file the run "
+                                 f"read (sha256 differs): the run is of another design")
+    return short
+
+
+# ---------------------------------------------------------------------------
+# hand values
+# ---------------------------------------------------------------------------
+def read_margins(margins_dir: Path, netlist: Path) -> dict[str, float]:
+    """First value of each figure of the margins run at tt, 27 C, 3.3 V."""
+    folders = sorted((margins_dir / "spec" / "margins").glob("tt_temp_27*_vdd_3.3"))
+    if len(folders) != 1:
+        raise DatasheetError(f"{margins_dir}/spec/margins holds {len(folders)} runs at tt, 27 C, "
+                             f"3.3 V, one expected: run `{MARGINS_COMMAND}`")
+    folder = folders[0]
+    title = plots.read_text(folder / "run.sp").splitlines()[:1]
+    if not title or not title[0].startswith("* run at tt, 3.3 V, 27 C"):
+        raise DatasheetError(f"{folder / 'run.sp'}:1: not a run at tt, 3.3 V, 27 C")
+    used = margins_dir / "netlists" / "cascode_bias.schematic.spice"
+    if plots.netlist_body(used) != plots.netlist_body(netlist):
+        raise DatasheetError(f"{used} is not the netlist {netlist} holds: run "
+                             f"`{MARGINS_COMMAND}` again")
+
+    found: dict[str, float] = {}
+    for line in plots.read_text(folder / "measured.txt").splitlines():
+        match = MEASURED.match(line)
+        if match and match[1] not in found:
+            found[match[1]] = plots.number(match[2], f"{folder / 'measured.txt'}")
+    if missing := [key for key in MARGINS_KEYS if key not in found]:
+        raise DatasheetError(f"{folder / 'measured.txt'} has no {', '.join(missing)}: "
+                             f"{MARGINS_BENCH} prints them")
+    return found
+
+
+def hand_values(margins: dict[str, float]) -> dict[str, dict]:
+    """Each row's hand value at tt, 27 C, 3.3 V, with the device values it used."""
+    units = LEG_UA / design.UNIT_UA
+    w_over_l = design.CORE["w"] / design.CORE["l"]
+    r = margins["r_kohm"] * 1e3
+
+    # leg current, both laws
+    square = units * analysis.beta_current_square_law(
+        design.K, margins["kprime_ua_per_v2"] * 1e-6, w_over_l, r)
+    weak = units * analysis.beta_current_weak_inversion(
+        margins["slope_factor_n"], design.K, r, TYPICAL_TEMP)
+
+    # leg R_out, four units in parallel
+    unit_rout = analysis.cascode_rout_body(margins["cascode_gm_us"] * 1e-6,
+                                           margins["cascode_gmb_us"] * 1e-6,
+                                           1 / (margins["mirror_gds_ns"] * 1e-9),
+                                           1 / (margins["cascode_gds_ns"] * 1e-9))
+    rout = unit_rout / units
+
+    # mismatch of two legs, overhead
+    area = units * design.UNIT["w"] * design.UNIT["l"]
+    sigma = analysis.mismatch_sigma_pct(margins["gm_over_id"], design.AVT_MV_UM, area)
+    overhead = 5 * margins["iref_ua"] + margins["startup_static_ua"]
+
+    return {
+        "current": {"value": square * 1e6, "high": weak * 1e6, "units": units,
+                    "how": f"{units:g} x the beta multiplier's I_ref, square law "
+                           f"{square * 1e6:.2f} uA to weak inversion {weak * 1e6:.2f} uA"},
+        "rout": {"value": rout / 1e6, "units": units,
+                 "how": f"(g_m2 + g_mb2) r_o2 r_o1 / {units:g} (analysis.cascode_rout_body)"},
+        "mismatch": {"value": sigma, "area": area,
+                     "how": f"sqrt(2) (g_m/I_D) A_VT / sqrt(W L), W L = {area:.1f} um2 "
+                            f"(analysis.mismatch_sigma_pct)"},
+        "overhead": {"value": overhead,
+                     "how": f"5 x I_ref + start-up, 5 x {margins['iref_ua']:.3f} + "
+                            f"{margins['startup_static_ua']:.3f} uA"},
+    }
+
+
+def hand_for(row: str, hands: dict) -> dict | None:
+    if row.startswith("mismatch_"):
+        return hands["mismatch"]
+    return hands.get(row)
+
+
+def finding(hand: dict, simulated: float) -> str | None:
+    """A factor-of-2 miss between a hand value and the run, in words, or None."""
+    low, high = hand["value"], hand.get("high", hand["value"])
+    for value in {low, high}:
+        ratio = value / simulated
+        if ratio > HAND_FACTOR or ratio < 1 / HAND_FACTOR:
+            return f"{value:.4g} is {ratio:.2f} times the run's {simulated:.4g}"
+    return None
+
+
+# ---------------------------------------------------------------------------
+# start-up overshoot and the supply plot
+# ---------------------------------------------------------------------------
+def overshoot(startup) -> tuple[int, float]:
+    """Leg of the largest peak over its final current, and that peak in % of the final."""
+    peaks = [100 * (max(values) / final - 1) for values, final in
+             zip(startup.currents, startup.final)]
+    leg = max(range(len(peaks)), key=lambda index: peaks[index])
+    return leg, peaks[leg]
+
+
+def read_line(run_dir: Path) -> dict[str, tuple[list[float], list[list[float]]]]:
+    """Supply points and every leg's current at each, of the line bench at 27 C."""
+    curves = {}
+    for corner in plots.CORNERS:
+        folder = run_dir / "spec" / "line" / f"{corner}_temp_27"
+        lines = plots.read_text(folder / "measured.txt").splitlines()
+        supply = [float(line.split("=")[1]) for line in lines if line.startswith("supply_v")]
+        legs = [float(line.split("=")[1]) for line in lines if line.startswith("leg_ua")]
+        if len(supply) != 1 or len(legs) != 3 * plots.LEGS:
+            raise DatasheetError(f"{folder / 'measured.txt'}: one supply_v and "
+                                 f"{3 * plots.LEGS} leg_ua expected")
+        points = [factor * supply[0] for factor in VDD_POINTS]
+        curves[corner] = (points, [legs[3 * leg:3 * leg + 3] for leg in range(plots.LEGS)])
+    return curves
+
+
+def draw_vdd(plt, curves: dict, source: str) -> bytes:
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True,
+                                          layout="constrained", height_ratios=(3, 2))
+    colours = plt.get_cmap("tab10")
+    for index, (corner, (points, legs)) in enumerate(curves.items()):
+        for leg, currents in enumerate(legs):
+            style = {"color": colours(index), "marker": "o", "markersize": 3, "linewidth": 1.0,
+                     "label": corner if leg == 0 else None}
+            upper.plot(points, currents, **style)
+            lower.plot(points, [100 * (value / currents[1] - 1) for value in currents], **style)
+    upper.axhspan(7.5, 12.5, color="tab:green", alpha=0.10,
+                  label="stretch row current, 7.5 to 12.5 uA")
+    upper.set_ylim(7, 14.5)
+    upper.set_ylabel("leg current (uA)")
+    upper.set_title("Leg currents at 0.9, 1.0 and 1.1 x 3.3 V, 27 C, legs at 2.0 V, nine corners\n"
+                    "line bench on the extracted netlist, four legs a corner", fontsize=9)
+    upper.legend(loc="upper right", ncol=2)
+    lower.set_xlabel("VDD (V)")
+    lower.set_ylabel("change from 3.3 V (%)")
+    return plots.png(plt, figure, source)
+
+
+def plot_images(root: Path, run_dir: Path, at: str) -> dict[str, bytes]:
+    """The three plots of cascode_bias_plots.py from this run, and the supply plot."""
+    rows = plots.read_values(run_dir / "spec" / "values.csv")
+    startup = plots.load_startup(run_dir, rows)
+    mismatch = plots.load_mismatch(run_dir, rows)
+    curves = plots.load_iv(root / plots.IV_DIR, root / plots.NETLIST)
+    line = read_line(run_dir)
+
+    run_at = plots.run_commit(root, run_dir)
+    iv_at = plots.iv_commit(root)
+    if run_at != at[:len(run_at)]:
+        raise DatasheetError(f"the plots name commit {run_at}, the page {at}")
+    shown = run_dir.relative_to(root) if run_dir.is_relative_to(root) else run_dir
+    run_source = f"data: {RUN_COMMAND} ({shown}/), commit {run_at}"
+    iv_source = f"data: {plots.IV_COMMAND} ({plots.IV_DIR}/), commit {iv_at}"
+
+    plt = plots.pyplot()
+    return {
+        "cascode_bias_iv.png": plots.draw_iv(plt, curves, iv_source),
+        "cascode_bias_startup.png": plots.draw_startup(plt, startup, run_source),
+        "cascode_bias_mismatch.png": plots.draw_mismatch(plt, mismatch, run_source),
+        "cascode_bias_vdd.png": draw_vdd(plt, line, f"data: {RUN_COMMAND} ({shown}/spec/line/), "
+                                                    f"commit {run_at}"),
+    }
+
+
+# ---------------------------------------------------------------------------
+# writing the page
+# ---------------------------------------------------------------------------
+def pending_rows(root: Path) -> list[tuple[str, str]]:
+    rows = []
+    for line in plots.read_text(root / "signoff" / "pending").splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows.append((key, reason.strip()))
+    return rows
+
+
+def cell(text: str) -> str:
+    return text.replace("|", "\\|")
+
+
+def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
+           margins: dict[str, float], at: str, margins_at: str, startup: dict | None,
+           pending: list[tuple[str, str]], arguments: str = "") -> str:
+    run_source = f"`{RUN_COMMAND}`, commit {at}"
+    margins_source = f"`{MARGINS_COMMAND}`, commit {margins_at}"
+    findings = []
+
+    out = [
+        "<!-- generated: do not edit -->",
+        f"<!-- written by `{COMMAND}{arguments}` -->",
+        "",
+        "# cascode_bias: cascode bias generator, datasheet",
+        "",
+        f"This page is generated by `{COMMAND}{arguments}` from {RUN_COMMAND} "
+        f"(report.json, spec/table.md, spec/values.csv of {RUN_DIR}, commit {at}, verdict "
+        f"SIGNOFF {report['verdict']}) and from {margins_source}. The design is described in "
+        f"doc/cascode_bias.md.",
+        "",
+        "## 1. Function and ports",
+        "",
+        "cascode_bias sinks four matched currents of about 10 uA from a 3.3 V supply, each "
+        "through a cascode, so that every leg keeps a high output resistance down to 0.8 V. A beta "
+        "multiplier on res_xhigh_po sets the reference, a replica sets the cascode gate and a "
+        "start-up circuit lifts the reference out of its zero-current state "
+        "(doc/cascode_bias.md, section 2).",
+        "",
+        "The subcircuit's ports are listed below in their order.",
+        "",
+        "| port | direction | function |",
+        "|---|---|---|",
+        "| VDD | supply | 2.97 to 3.63 V |",
+        "| VSS | ground | substrate and every p ring |",
+        "| OUT0 to OUT3 | sink | about 10 uA each, cascode drains, held from 0.8 to 2.0 V by the row compliance |",
+        "",
+        "## 2. Conditions",
+        "",
+        "Every row holds at each corner below, at -40, 27 and 125 C and at 2.97, 3.3 and 3.63 V "
+        "where the row has those axes, on the netlist extracted from the layout (R and C). The "
+        "typical point is tt, 27 C, 3.3 V.",
+        "",
+        "| corner | transistors | res_xhigh_po and capacitance |",
+        "|---|---|---|",
+    ]
+    for corner, (process, passives) in plots.CORNERS.items():
+        out.append(f"| {corner} | {process} | {passives} |")
+
+    # spec rows
+    out += [
+        "",
+        "## 3. Characteristics",
+        "",
+        "The table below gives every row of the run. Typical is the run's value at tt, 27 C, "
+        "3.3 V (the least to the greatest of the legs, none where the row has no such point), worst is the value furthest toward the limit "
+        "over every corner, and the margin is the worst value's distance from the limit in the "
+        "row's unit. The hand value is that of nipstack.analysis at the typical point, fed with "
+        f"the device values of {margins_source} (section 4).",
+        "",
+        "| row | limit | typical | worst | worst at | margin | unit | hand | status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        low, high = typical(values, row["name"])
+        shown = "none" if math.isnan(low) else (f"{low:.4g}" if math.isclose(low, high, rel_tol=5e-4)
+                                            else f"{low:.4g} to {high:.4g}")
+        hand = hand_for(row["name"], hands)
+        hand_text = ""
+        if hand:
+            hand_text = (f"{hand['value']:.3g} to {hand['high']:.3g}" if "high" in hand
+                         else f"{hand['value']:.3g}")
+            if not math.isnan(low):
+                if miss := finding(hand, (low + high) / 2):
+                    findings.append(f"{row['name']}: the hand value {miss}")
+        out.append(f"| {row['name']} | {cell(row['limit'])} | {shown} | {row['worst']} | "
+                   f"{cell(row['where'])} | {margin(row)} | {row['unit']} | {hand_text} | "
+                   f"{row['status']} |")
+    out += ["", "The rows' full names are listed below.", "", "| row | measures |", "|---|---|"]
+    out += [f"| {row['name']} | {cell(row['about'])} |" for row in rows]
+
+    # hand values
+    current = hands["current"]
+    leg_sim = typical(values, "current")
+    rout_sim = typical(values, "rout")
+    out += [
+        "",
+        "## 4. Hand values",
+        "",
+        f"Each hand value below is nipstack.analysis fed with the device values that "
+        f"{MARGINS_BENCH} prints at tt, 27 C, 3.3 V (leg 0's first unit stands for every unit), "
+        "beside the simulated value of the same margins run and the sign-off's extracted value.",
+        "",
+        "| quantity | hand | margins run (schematic) | sign-off run (extracted) | unit | formula |",
+        "|---|---|---|---|---|---|",
+        f"| leg current | {current['value']:.3f} to {current['high']:.3f} | "
+        f"{margins['leg_ua']:.3f} | {leg_sim[0]:.3f} to {leg_sim[1]:.3f} | uA | {current['how']} |",
+        f"| leg R_out at 2.0 V | {hands['rout']['value']:.1f} | {margins['rout_ac_mohm']:.1f} | "
+        f"{rout_sim[0]:.1f} to {rout_sim[1]:.1f} | MOhm | {hands['rout']['how']} |",
+        f"| mismatch, one sigma | {hands['mismatch']['value']:.3f} | "
+        f"{margins.get('sigma_pred_pct', math.nan):.3f} (bench's own hand form) | "
+        f"{typical(values, 'mismatch_01')[0]:.3f}, {typical(values, 'mismatch_02')[0]:.3f}, "
+        f"{typical(values, 'mismatch_03')[0]:.3f} | % | {hands['mismatch']['how']} |",
+        f"| overhead | {hands['overhead']['value']:.2f} | | "
+        f"{typical(values, 'overhead')[0]:.2f} | uA | {hands['overhead']['how']} |",
+        "",
+        f"The leg current takes K = {design.K}, (W/L)_1 = {design.CORE['w'] / design.CORE['l']:g}, "
+        f"K' = {margins['kprime_ua_per_v2']:.1f} uA/V2, R = {margins['r_kohm']:.2f} kOhm and "
+        f"n = {margins['slope_factor_n']:.2f}. The square law gives the lower bound and the "
+        "weak-inversion law n U_T ln K / R the upper, and the simulated leg lies between them "
+        "because MN1 runs in moderate inversion (doc/cascode_bias.md, section 3.1). R_out takes "
+        f"g_m2 = {margins['cascode_gm_us']:.2f} uS, g_mb2 = {margins['cascode_gmb_us']:.2f} uS, "
+        f"g_ds2 = {margins['cascode_gds_ns']:.2f} nS and g_ds1 = {margins['mirror_gds_ns']:.1f} nS "
+        f"(section 3.3), and the mismatch takes g_m/I_D = {margins['gm_over_id']:.2f} 1/V and "
+        f"A_VT = {design.AVT_MV_UM:g} mV um (section 3.5). The overhead counts five branches at "
+        "I_ref and the start-up's static current (section 3.6).",
+        "",
+    ]
+    between = leg_sim[0] >= current["value"] and leg_sim[1] <= current["high"]
+    if not between:
+        findings.append(f"current: the run's leg {leg_sim[0]:.3f} to {leg_sim[1]:.3f} uA does "
+                        f"not lie between the two laws")
+    if findings:
+        out.append("A hand value more than a factor of 2 from the run, or outside its bounds, "
+                   "is a finding. The findings are listed below.")
+        out.append("")
+        out += [f"- {text}" for text in findings]
+    else:
+        out.append("Every hand value lies within a factor of 2 of the run, and the simulated leg "
+                   "current lies between the two laws.")
+
+    # faults
+    out += ["", "## 5. Faults", "",
+            "Each fault below is planted by a patch in a copy of the project, rebuilt and run "
+            "again. It must fail the row named (doc/cascode_bias.md, section 7).", "",
+            "| fault | fails | status | result |", "|---|---|---|---|"]
+    for item in report["checks"]["faults"]["items"]:
+        caught = CAUGHT.search(item["text"])
+        fails = caught[1] if caught else "make check-rings"
+        out.append(f"| {item['name']} | {fails} | {item['status']} | {cell(item['text'])} |")
+
+    # views
+    gds = report["inputs"].get(REBUILT[0], "")
+    out += ["", "## 6. Views", "", "The block's views are listed below.", "",
+            "| view | file | note |", "|---|---|---|"]
+    for view, path, note in VIEWS:
+        extra = f", sha256 {gds[:16]} in the run" if path == REBUILT[0] and gds else ""
+        out.append(f"| {view} | {path} | {note}{extra} |")
+
+    # plots
+    out += ["", "## 7. Plots", "",
+            f"Figure 1 gives leg 0's output characteristic at the nine corners at 27 C, 3.3 V "
+            f"(`{plots.IV_COMMAND}`, commit {margins_at}).", "",
+            "![Leg 0 output characteristic](img/cascode_bias_iv.png)", ""]
+    if startup:
+        out += [f"Figure 2 gives the start-up after a 1 us supply ramp at the slowest point of "
+                f"startup_1us, {startup['where']} ({run_source}). Leg {startup['leg']} peaks "
+                f"{startup['overshoot']:.2f} % over its final current, the largest overshoot of "
+                f"the four legs at that point.", "",
+                "![Start-up](img/cascode_bias_startup.png)", ""]
+    out += [f"Figure 3 gives the leg mismatch of the Monte Carlo samples at the point of the "
+            f"largest sigma ({run_source}).", "",
+            "![Mismatch](img/cascode_bias_mismatch.png)", "",
+            f"Figure 4 gives every leg's current at 0.9, 1.0 and 1.1 times 3.3 V at 27 C, the "
+            f"three points that the line bench reads ({run_source}). The lines between them are "
+            f"straight and show no more than those points.", "",
+            "![Leg current against VDD](img/cascode_bias_vdd.png)", ""]
+
+    # open items
+    out += ["## 8. Open items", "",
+            "The open items of signoff/pending are listed below.", "",
+            "| item | reason |", "|---|---|"]
+    out += [f"| {key} | {cell(reason)} |" for key, reason in pending]
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="cascode_bias_datasheet.py")
+    parser.add_argument("--run", type=Path, default=ROOT / RUN_DIR,
+                        help=f"the signoff run's folder (default {RUN_DIR})")
+    parser.add_argument("--commit", default="HEAD", help="the commit to name (default HEAD)")
+    arguments = parser.parse_args(argv)
+    extra = ""
+    if arguments.run.resolve() != (ROOT / RUN_DIR).resolve():
+        extra += f" --run {arguments.run}"
+    if arguments.commit != "HEAD":
+        extra += f" --commit {arguments.commit}"
+
+    try:
+        report, rows, values = read_run(arguments.run)
+        at = check_commit(report, ROOT, arguments.commit)
+
+        # the working tree's netlist must be the run's, since the margins run reads it
+        netlist = ROOT / NETLIST
+        if not netlist.is_file() or sha256(netlist.read_bytes()) != report["inputs"].get(NETLIST):
+            raise DatasheetError(f"{NETLIST} is not the netlist the run read: run `make` first")
+
+        # margins run at the typical point
+        done = subprocess.run(["signoff", "sim", *MARGINS_COMMAND.split()[2:]], cwd=ROOT,
+                              capture_output=True, text=True, timeout=600)
+        if done.returncode:
+            raise DatasheetError(f"`{MARGINS_COMMAND}` failed: "
+                                 + (done.stdout + done.stderr).strip()[-400:])
+        margins = read_margins(ROOT / MARGINS_DIR, netlist)
+        hands = hand_values(margins)
+
+        # plots
+        images = plot_images(ROOT, arguments.run, at)
+        startup = plots.load_startup(arguments.run, plots.read_values(
+            arguments.run / "spec" / "values.csv"))
+        leg, peak = overshoot(startup)
+        text = render(report, rows, values, hands, margins, at, at,
+                      {"where": startup.where, "leg": leg, "overshoot": peak},
+                      pending_rows(ROOT), extra)
+    except (DatasheetError, plots.PlotError, ValueError) as error:
+        print(f"cascode_bias_datasheet: {error}", file=sys.stderr)
+        return 1
+
+    out = ROOT / plots.IMAGES
+    out.mkdir(parents=True, exist_ok=True)
+    for name, data in images.items():
+        (out / name).write_bytes(data)
+        print(f"{plots.IMAGES}/{name}  {len(data) / 1024:.0f} KB")
+    (ROOT / PAGE).write_text(text)
+    print(PAGE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

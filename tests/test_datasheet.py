@@ -1,0 +1,206 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py  datasheet generator against case runs
+# ---------------------------------------------------------------------------
+import hashlib
+import importlib.util
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "cascode_bias_datasheet"
+spec = importlib.util.spec_from_file_location("cascode_bias_datasheet",
+                                              ROOT / "doc" / "cascode_bias_datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+sys.modules[spec.name] = datasheet
+spec.loader.exec_module(datasheet)
+
+# the margins run at tt, 27 C, 3.3 V
+MARGINS = {
+    "iref_ua": 2.35244, "r_kohm": 22.6525, "kprime_ua_per_v2": 72.008, "slope_factor_n": 2.32433,
+    "gm_over_id": 12.0606, "startup_static_ua": 0.321844, "mirror_gds_ns": 395.703,
+    "cascode_gm_us": 44.6341, "cascode_gmb_us": 15.2636, "cascode_gds_ns": 92.3318,
+    "rout_ac_mohm": 411.133, "rout_hand_body_mohm": 409.854, "leg_ua": 9.4133,
+    "sigma_pred_pct": 0.836071,
+}
+
+
+def copy_case(tmp_path) -> Path:
+    run_dir = tmp_path / "cascode_bias"
+    shutil.copytree(CASE, run_dir)
+    return run_dir
+
+
+def edit_report(run_dir: Path, change) -> None:
+    path = run_dir / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
+def sha256(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()
+
+
+def head_inputs(report: dict) -> dict:
+    """The case's inputs with the hashes of HEAD's files and of this tree's build."""
+    inputs = {}
+    for path in report["inputs"]:
+        if path in datasheet.REBUILT:
+            built = ROOT / path
+            assert built.is_file(), f"no {path}: run `make` first"
+            inputs[path] = sha256(built.read_bytes())
+        else:
+            inputs[path] = sha256(subprocess.run(["git", "show", f"HEAD:{path}"], cwd=ROOT,
+                                                 capture_output=True, check=True).stdout)
+    return inputs
+
+
+# reading the run
+def test_good_case_reads_every_row(tmp_path):
+    report, rows, values = datasheet.read_run(copy_case(tmp_path))
+    assert [row["name"] for row in rows] == list(datasheet.ROWS)
+    assert rows[9]["status"] == "missed (stretch)"
+    assert datasheet.typical(values, "overhead") == (11.9144, 11.9144)
+
+
+def test_missing_report_fails(tmp_path):
+    run_dir = copy_case(tmp_path)
+    (run_dir / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no .*report.json"):
+        datasheet.read_run(run_dir)
+
+
+def test_bad_json_fails(tmp_path):
+    run_dir = copy_case(tmp_path)
+    (run_dir / "report.json").write_text('{"verdict": "PASS", ')
+    with pytest.raises(datasheet.DatasheetError, match="not JSON"):
+        datasheet.read_run(run_dir)
+
+
+@pytest.mark.parametrize("key", ["inputs", "checks", "verdict"])
+def test_missing_key_fails(tmp_path, key):
+    run_dir = copy_case(tmp_path)
+    edit_report(run_dir, lambda report: report.pop(key))
+    with pytest.raises(datasheet.DatasheetError, match=f"has no '{key}'"):
+        datasheet.read_run(run_dir)
+
+
+def test_missing_faults_check_fails(tmp_path):
+    run_dir = copy_case(tmp_path)
+    edit_report(run_dir, lambda report: report["checks"].pop("faults"))
+    with pytest.raises(datasheet.DatasheetError, match="no items of the check 'faults'"):
+        datasheet.read_run(run_dir)
+
+
+def test_missing_row_fails(tmp_path):
+    run_dir = copy_case(tmp_path)
+    edit_report(run_dir, lambda report: report["checks"]["spec"]["items"].pop(2))
+    table = run_dir / "spec" / "table.md"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
+                             if not line.startswith("| Supply current")))
+    values = run_dir / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("overhead,")))
+    with pytest.raises(datasheet.DatasheetError, match="row overhead is missing from"):
+        datasheet.read_run(run_dir)
+
+
+def test_table_out_of_step_with_report_fails(tmp_path):
+    run_dir = copy_case(tmp_path)
+    edit_report(run_dir, lambda report: report["checks"]["spec"]["items"].pop(2))
+    with pytest.raises(datasheet.DatasheetError, match="the row 'Supply current.* but .* gives mismatch_01"):
+        datasheet.read_run(run_dir)
+
+
+# commit check
+def test_report_of_another_commit_fails(tmp_path):
+    run_dir = copy_case(tmp_path)
+    report, _, _ = datasheet.read_run(run_dir)
+    report["inputs"] = head_inputs(report)
+    report["inputs"]["blocks/cascode_bias/benches/dc.sp"] = sha256(b"another dc.sp\n")
+    with pytest.raises(datasheet.DatasheetError,
+                       match="benches/dc.sp of commit .* is not the file the run read"):
+        datasheet.check_commit(report, ROOT)
+
+
+def test_input_the_commit_lacks_fails(tmp_path):
+    run_dir = copy_case(tmp_path)
+    report, _, _ = datasheet.read_run(run_dir)
+    report["inputs"] = head_inputs(report)
+    report["inputs"]["blocks/cascode_bias/benches/new.sp"] = sha256(b"")
+    with pytest.raises(datasheet.DatasheetError, match="new.sp, which commit .* does not hold"):
+        datasheet.check_commit(report, ROOT)
+
+
+def test_dirty_input_fails(tmp_path):
+    repository = tmp_path / "repository"
+    repository.mkdir()
+    (repository / "bench.sp").write_text("title\n")
+    for command in (["init", "-q"], ["add", "bench.sp"],
+                    ["-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qm", "one"]):
+        subprocess.run(["git", *command], cwd=repository, check=True, capture_output=True)
+    report = {"inputs": {"bench.sp": sha256(b"title\n")}}
+    (repository / "bench.sp").write_text("title\nedited\n")
+    with pytest.raises(datasheet.DatasheetError, match="differs from HEAD in bench.sp"):
+        datasheet.check_commit(report, repository, held=())
+
+
+# One real rebuild of HEAD, shared by the two cases below through rebuild's cache.
+def test_good_case_names_head(tmp_path):
+    report, _, _ = datasheet.read_run(copy_case(tmp_path))
+    report["inputs"] = head_inputs(report)
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert datasheet.check_commit(report, ROOT) == head[:7]
+    worktrees = subprocess.run(["git", "worktree", "list"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout
+    assert "datasheet_" not in worktrees
+
+
+def test_report_of_an_edited_design_fails(tmp_path):
+    report, _, _ = datasheet.read_run(copy_case(tmp_path))
+    report["inputs"] = head_inputs(report)
+    report["inputs"]["build/cascode_bias/cascode_bias.gds"] = sha256(b"another layout")
+    with pytest.raises(datasheet.DatasheetError,
+                       match="cascode_bias.gds built from commit .* is not the file the run read"):
+        datasheet.check_commit(report, ROOT)
+
+
+# hand values and the page
+def test_hand_values_bracket_the_leg():
+    hands = datasheet.hand_values(MARGINS)
+    assert hands["current"]["value"] == pytest.approx(6.766, rel=1e-3)
+    assert hands["current"]["high"] == pytest.approx(14.717, rel=1e-3)
+    assert hands["rout"]["value"] == pytest.approx(MARGINS["rout_hand_body_mohm"], rel=1e-4)
+    assert hands["mismatch"]["value"] == pytest.approx(MARGINS["sigma_pred_pct"], rel=1e-4)
+    assert hands["overhead"]["value"] == pytest.approx(12.084, rel=1e-3)
+
+
+def test_factor_of_two_is_a_finding(tmp_path):
+    report, rows, values = datasheet.read_run(copy_case(tmp_path))
+    margins = dict(MARGINS, cascode_gm_us=MARGINS["cascode_gm_us"] * 3)
+    text = datasheet.render(report, rows, values, datasheet.hand_values(margins), margins,
+                            "abc1234", "abc1234", None, [("nipstack:block:x", "not built")])
+    assert "- rout: the hand value" in text
+    assert "times the run's" in text
+
+
+def test_page_holds_every_section(tmp_path):
+    report, rows, values = datasheet.read_run(copy_case(tmp_path))
+    startup = {"where": "ss_rlow temp=125 vdd=2.97", "leg": 0, "overshoot": 12.5}
+    text = datasheet.render(report, rows, values, datasheet.hand_values(MARGINS), MARGINS,
+                            "abc1234", "abc1234", startup, [("nipstack:block:x", "not built")])
+    assert text.startswith("<!-- generated: do not edit -->\n<!-- written by `build/venv/bin/")
+    for heading in ("## 1. Function and ports", "## 2. Conditions", "## 3. Characteristics",
+                    "## 4. Hand values", "## 5. Faults", "## 6. Views", "## 7. Plots",
+                    "## 8. Open items"):
+        assert heading in text
+    assert "| short_cascode | rout | pass |" in text
+    assert "Every hand value lies within a factor of 2" in text
+    assert "peaks 12.50 % over its final current" in text
+    assert "img/cascode_bias_vdd.png" in text
