@@ -11,7 +11,6 @@ import argparse
 import functools
 import hashlib
 import importlib.util
-import json
 import math
 import re
 import shutil
@@ -62,7 +61,8 @@ VIEWS = (
 
 MARGINS_KEYS = ("iref_ua", "r_kohm", "kprime_ua_per_v2", "slope_factor_n", "gm_over_id",
                 "startup_static_ua", "mirror_gds_ns", "cascode_gm_us", "cascode_gmb_us",
-                "cascode_gds_ns", "rout_ac_mohm", "rout_hand_body_mohm", "leg_ua")
+                "cascode_gds_ns", "rout_ac_mohm", "rout_hand_body_mohm", "leg_ua",
+                "sigma_pred_pct")
 MEASURED = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*$")
 CAUGHT = re.compile(r"caught by spec:(\w+)")
 
@@ -351,12 +351,16 @@ def finding(hand: dict, simulated: float) -> str | None:
 # ---------------------------------------------------------------------------
 # start-up overshoot and the supply plot
 # ---------------------------------------------------------------------------
-def overshoot(startup) -> tuple[int, float]:
-    """Leg of the largest peak over its final current, and that peak in % of the final."""
+def overshoot(startup) -> dict:
+    """Leg of the largest peak over its final current, with the peak, its time and its %."""
     peaks = [100 * (max(values) / final - 1) for values, final in
              zip(startup.currents, startup.final)]
     leg = max(range(len(peaks)), key=lambda index: peaks[index])
-    return leg, peaks[leg]
+    values = startup.currents[leg]
+    top = max(range(len(values)), key=lambda index: values[index])
+    return {"where": startup.where, "leg": leg, "overshoot": peaks[leg],
+            "peak_ua": values[top] * 1e6, "final_ua": startup.final[leg] * 1e6,
+            "time_us": startup.times[top] * 1e6}
 
 
 def read_line(run_dir: Path) -> dict[str, tuple[list[float], list[list[float]]]]:
@@ -408,7 +412,8 @@ def plot_images(root: Path, run_dir: Path, at: str) -> dict[str, bytes]:
     run_at = plots.run_commit(root, run_dir)
     iv_at = plots.iv_commit(root)
     if run_at != at[:len(run_at)]:
-        raise DatasheetError(f"the plots name commit {run_at}, the page {at}")
+        raise DatasheetError(f"the plots and the margins run read this tree, at commit "
+                             f"{run_at}, not {at}: check {at} out to name it")
     shown = run_dir.relative_to(root) if run_dir.is_relative_to(root) else run_dir
     run_source = f"data: {RUN_COMMAND} ({shown}/), commit {run_at}"
     iv_source = f"data: {plots.IV_COMMAND} ({plots.IV_DIR}/), commit {iv_at}"
@@ -536,7 +541,7 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
         f"| leg R_out at 2.0 V | {hands['rout']['value']:.1f} | {margins['rout_ac_mohm']:.1f} | "
         f"{rout_sim[0]:.1f} to {rout_sim[1]:.1f} | MOhm | {hands['rout']['how']} |",
         f"| mismatch, one sigma | {hands['mismatch']['value']:.3f} | "
-        f"{margins.get('sigma_pred_pct', math.nan):.3f} (bench's own hand form) | "
+        f"{margins['sigma_pred_pct']:.3f} (the bench's own hand form) | "
         f"{typical(values, 'mismatch_01')[0]:.3f}, {typical(values, 'mismatch_02')[0]:.3f}, "
         f"{typical(values, 'mismatch_03')[0]:.3f} | % | {hands['mismatch']['how']} |",
         f"| overhead | {hands['overhead']['value']:.2f} | | "
@@ -593,8 +598,11 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
     if startup:
         out += [f"Figure 2 gives the start-up after a 1 us supply ramp at the slowest point of "
                 f"startup_1us, {startup['where']} ({run_source}). Leg {startup['leg']} peaks "
-                f"{startup['overshoot']:.2f} % over its final current, the largest overshoot of "
-                f"the four legs at that point.", "",
+                f"{startup['overshoot']:.2f} % over its final current"
+                + (f" ({startup['peak_ua']:.2f} uA, {startup['time_us']:.2f} us after the ramp's "
+                   f"start, against "
+                   f"{startup['final_ua']:.2f} uA)" if "peak_ua" in startup else "")
+                + ", the largest overshoot of the four legs at that point.", "",
                 "![Start-up](img/cascode_bias_startup.png)", ""]
     out += [f"Figure 3 gives the leg mismatch of the Monte Carlo samples at the point of the "
             f"largest sigma ({run_source}).", "",
@@ -649,9 +657,8 @@ def main(argv: list[str] | None = None) -> int:
         images = plot_images(ROOT, arguments.run, at)
         startup = plots.load_startup(arguments.run, plots.read_values(
             arguments.run / "spec" / "values.csv"))
-        leg, peak = overshoot(startup)
         text = render(report, rows, values, hands, margins, at, at,
-                      {"where": startup.where, "leg": leg, "overshoot": peak},
+                      overshoot(startup),
                       pending_rows(ROOT), extra)
     except (DatasheetError, plots.PlotError, ValueError) as error:
         print(f"cascode_bias_datasheet: {error}", file=sys.stderr)

@@ -204,3 +204,12 @@ def test_page_holds_every_section(tmp_path):
     assert "Every hand value lies within a factor of 2" in text
     assert "peaks 12.50 % over its final current" in text
     assert "img/cascode_bias_vdd.png" in text
+
+
+def test_overshoot_is_the_largest_peak():
+    startup = datasheet.plots.Startup("tt temp=27 vdd=3.3", 0.1, 1, 1, [0.0, 1e-6, 2e-6],
+                                      [[0.0, 11e-6, 10e-6], [0.0, 13e-6, 10e-6]], [10e-6, 10e-6])
+    found = datasheet.overshoot(startup)
+    assert found["leg"] == 1
+    assert found["overshoot"] == pytest.approx(30.0)
+    assert found["time_us"] == pytest.approx(1.0)
