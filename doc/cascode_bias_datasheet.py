@@ -476,7 +476,8 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
         "|---|---|---|",
         "| VDD | supply | 2.97 to 3.63 V |",
         "| VSS | ground | substrate and every p ring |",
-        "| OUT0 to OUT3 | sink | about 10 uA each, cascode drains, held from 0.8 to 2.0 V by the row compliance |",
+        "| OUT0 to OUT3 | sink | about 10 uA each, cascode drains, held from 0.8 to 2.0 V by "
+        "the row compliance |",
         "",
         "## 2. Conditions",
         "",
@@ -496,7 +497,8 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
         "## 3. Characteristics",
         "",
         "The table below gives every row of the run. Typical is the run's value at tt, 27 C, "
-        "3.3 V (the least to the greatest of the legs, none where the row has no such point), worst is the value furthest toward the limit "
+        "3.3 V (the least to the greatest of the legs, none where the row has no such point), "
+        "worst is the value furthest toward the limit "
         "over every corner, and the margin is the worst value's distance from the limit in the "
         "row's unit. The hand value is that of nipstack.analysis at the typical point, fed with "
         f"the device values of {margins_source} (section 4).",
@@ -506,8 +508,12 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
     ]
     for row in rows:
         low, high = typical(values, row["name"])
-        shown = "none" if math.isnan(low) else (f"{low:.4g}" if math.isclose(low, high, rel_tol=5e-4)
-                                            else f"{low:.4g} to {high:.4g}")
+        if math.isnan(low):
+            shown = "none"
+        elif math.isclose(low, high, rel_tol=5e-4):
+            shown = f"{low:.4g}"
+        else:
+            shown = f"{low:.4g} to {high:.4g}"
         hand = hand_for(row["name"], hands)
         hand_text = ""
         if hand:

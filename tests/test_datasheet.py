@@ -113,7 +113,8 @@ def test_missing_row_fails(tmp_path):
 def test_table_out_of_step_with_report_fails(tmp_path):
     run_dir = copy_case(tmp_path)
     edit_report(run_dir, lambda report: report["checks"]["spec"]["items"].pop(2))
-    with pytest.raises(datasheet.DatasheetError, match="the row 'Supply current.* but .* gives mismatch_01"):
+    with pytest.raises(datasheet.DatasheetError,
+                       match="the row 'Supply current.* but .* gives mismatch_01"):
         datasheet.read_run(run_dir)
 
 
@@ -142,7 +143,8 @@ def test_dirty_input_fails(tmp_path):
     repository.mkdir()
     (repository / "bench.sp").write_text("title\n")
     for command in (["init", "-q"], ["add", "bench.sp"],
-                    ["-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qm", "one"]):
+                    ["-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-qm",
+                     "one"]):
         subprocess.run(["git", *command], cwd=repository, check=True, capture_output=True)
     report = {"inputs": {"bench.sp": sha256(b"title\n")}}
     (repository / "bench.sp").write_text("title\nedited\n")
