@@ -567,6 +567,11 @@ The wall time of CI on a clean clone is given below for each machine.
      - 2 cores
      - 2,124 s (35.4 min), of which 1,274 s in the block's spec check and 635 s in its faults
      - 2,124 s
+   * - Clean clone at commit 064184f (issue 22 and the hand engine: symbol, Verilog-A model and
+       their tests), empty HOME
+     - 8 cores
+     - 889 s (14.8 min), of which 323 s in the block's spec check and 327 s in its faults
+     - 889 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
