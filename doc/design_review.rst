@@ -364,10 +364,15 @@ The findings, with their severity, fix and cover, are listed below.
      - medium
      - The GDS is written with `gds datestamp 0` under TZ=UTC, and nipstack.magic rewrites the
        modification dates, which Magic 8.3 takes from the clock whatever the stamp, to the same
-       stamp; a GDS whose dates are not the stamp, or which is cut, is refused. The datasheet's
-       script that rebuilds a named commit is the datasheet issue's.
+       stamp; a GDS whose dates are not the stamp, or which is cut, is refused.
+       doc/cascode_bias_datasheet.py refuses a working tree whose inputs differ from HEAD,
+       compares every committed input's hash with the named commit, and rebuilds that commit in
+       a temporary worktree to compare the GDS, netlist and LEF hashes (issue 23).
      - tests/test_reproducible.py (5 tests): the block built twice gives one GDS hash and one
-       LEF hash, in any time zone; a GDS without the stamp and a cut GDS are refused.
+       LEF hash, in any time zone; a GDS without the stamp and a cut GDS are refused. Two clean
+       clones of commit 064184f built the GDS de9b76a1... tests/test_datasheet.py (18 tests): a
+       missing or garbled report, a row missing, an input hash of another commit, an input edited
+       in the tree and a GDS hash that differs from the rebuild fail.
    * - R29
      - Bad inputs still accepted (issue 18). A common-centroid MirrorArray took its reference
        2.5 columns off the centre, since only the legs' digits were checked, and nothing

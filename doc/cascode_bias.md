@@ -732,5 +732,6 @@ The figures of this note come from the runs below.
 | Verilog-A model against the extracted netlist, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py` | 4a03f55 |
 | model parameters, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/fit.py --write` | abd2824 |
 | symbol, section 8.1 | `build/venv/bin/python -m pytest tests/test_symbol.py` | 7f392c5 |
+| datasheet, doc/cascode_bias_datasheet.md | `build/venv/bin/python doc/cascode_bias_datasheet.py` on the CI run of 064184f | 3fbb9a1 |
 | layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | c2324d5, whose layout 1383c48 keeps |
 | LEF and rings | `make lef`, `make check-rings` | 1383c48 |
