@@ -76,7 +76,7 @@ The findings, with their severity, fix and cover, are listed below.
        area follows from the worst g_m/I_D, 16.9 /V, which asks 265 um². ``signoff run
        signoff/cascode_bias.toml`` gave σ of at most 1.09, 0.95 and 1.15 % for legs 1 to 3
        after extraction (sf_rhigh, -40 °C, 30 samples at each of 27 points), against 2 %, and
-       1.17 % by hand there (doc/cascode_bias.md, 3.5 and 4).
+       1.17 % from the hand formula there (doc/cascode_bias.md, 3.5 and 4).
    * - R4
      - Shorting one cascode unit was no clear catch. A leg of four units with one cascode
        shorted keeps three cascoded units beside one bare unit, about 19 to 28 MΩ, within a few
@@ -476,7 +476,7 @@ The findings, with their severity, fix and cover, are listed below.
        same options (doc/cascode_bias.md, 6.2).
      - The fault's point, run by ``signoff sim`` on the fault's copy: the retry holds the state,
        and the AC's device currents equal the checked solve's to six digits (keepopinfo, a run
-       by hand). ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7: no run refused,
+       outside the project's benches). ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7: no run refused,
        SIGNOFF PASS.
 
 2. CI time

@@ -153,7 +153,7 @@ channel of the sweep, spreads twice as much as the 64/1 um core; why was not stu
 ### 3.2 V_CAS and the saturation margins (R2, R21)
 
 The replica sets V_DS1 = V_DS,copy + V_GS2,replica - V_GS2,leg. At tt, 27 °C, 3.3 V, in an
-operating point of commit 5550105's netlist run by hand outside the project's benches:
+operating point of commit 5550105's netlist, run outside the project's benches:
 0.204 + 1.000 - 0.911 = 0.293 V, and that simulation read 0.293 V; the margins run of commit
 f1fddfa reads 0.287 V, the core's current being 6 % lower. The copy's width, 2.2 um,
 was chosen from an exploration run outside the project's benches (not committed) over the nine
@@ -205,7 +205,7 @@ through R_out: 1.2 V over 280 MΩ is 4.3 nA, 0.04 % of 10 uA, against the row's 
 ramps each leg from 0.8 to 2.0 V in 1 ms and reads the largest deviation from the end value;
 a 1 pF output draws 1.2 nA at that rate, 0.01 % of a leg. At tt, 27 °C, 3.3 V the schematic
 of commit 5550105 gave 0.043 % by the ramp against 0.041 % by a DC sweep in 10 mV steps (the dc
-bench as it stood at commit 5f23d2d), and 1.2 V / 404.7 MΩ / 9.94 uA = 0.030 % by hand from R_out
+bench as it stood at commit 5f23d2d), and 1.2 V / 404.7 MΩ / 9.94 uA = 0.030 % from R_out
 at 2.0 V alone, which falls to 154 MΩ at 0.8 V; the ramp read 0.002 % high, the output's charging
 current. The schematic run of commit f1fddfa gives 0.044 % there, and 1.2 V / 411.1 MΩ /
 9.41 uA = 0.031 % by the same hand rule.
@@ -470,8 +470,8 @@ solve in the deck, by the guard's own bounds (every pin under 0.01 uA, vbn withi
 run), and solve it once more by gmin stepping where it fails. The AC analysis that follows
 solves the same circuit under the same options and starts from the same state: with ngspice's
 keepopinfo, a leg device's current after each of the four AC analyses of the fault's point
-equalled the checked solve's to six digits, the retried one among them (a run of that deck by
-hand, not committed). The guard still refuses a held state that both solves miss.
+equalled the checked solve's to six digits, the retried one among them (a run of that deck
+outside the project's benches, not committed). The guard still refuses a held state that both solves miss.
 
 guard.py (blocks/cascode_bias/benches/) checks every run before any figure is printed. The deck
 writes its figures to measured.txt and every labelled net over the whole run to nets.dat, and
@@ -699,7 +699,7 @@ feeds missing and garbled results, a missing OSDI, ngspice or signoff, and a gar
 
 One sweep of leg 0 from 0.1 to 3.0 V took 3.5 to 4.0 ms with the model and 18.4 to 43.8 s on the
 extracted netlist in the same run, a ratio of 5,200 to 11,000. Under signoff's ngspice settings
-12 to 112 of the 291 points of the extracted sweep fell back to gmin stepping; run by hand
+12 to 112 of the 291 points of the extracted sweep fell back to gmin stepping; run outside signoff,
 without them the same deck swept in 0.84 s, about 200 times the model's time.
 
 The study bench iv (leg 0 from 0 to 3.0 V) fails its guard on the extracted netlist at all three
@@ -720,13 +720,13 @@ The figures of this note come from the runs below.
 | fresh seeds after, section 6.3 | `signoff sim signoff/cascode_bias.toml mc --corner CORNER --at temp=T --samples 300 --seed 2027` | 56ce5a3 |
 | schematic, every row | `signoff sim signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms start_full --schematic --out build/signoff/cascode_bias.schematic` | f1fddfa |
 | margins and hand values | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins19` | f1fddfa |
-| line by hand before the second pass, section 3.8 | the margins run and `signoff sim signoff/cascode_bias.toml line --schematic` | 56ce5a3 |
+| line from the hand formula before the second pass, section 3.8 | the margins run and `signoff sim signoff/cascode_bias.toml line --schematic` | 56ce5a3 |
 | current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | f1fddfa (the other variants with an earlier form of the script, section 3.1) |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
 | start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | f1fddfa |
 | faults, section 7 | `signoff run signoff/cascode_bias.toml` | ec8a6e7 |
 | replica copy's width, section 7.2 | `build/venv/bin/python blocks/cascode_bias/studies/copy_width.py` | the tree of fe4e342, the script of 401480d |
-| shorted leg by hand, section 7.1 | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins21` | ec8a6e7 |
+| shorted leg from r_o1 / 4, section 7.1 | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins21` | ec8a6e7 |
 | I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | 1383c48 |
 | plots | `build/venv/bin/python doc/cascode_bias_plots.py` | 1383c48 |
 | Verilog-A model against the extracted netlist, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py` | 4a03f55 |

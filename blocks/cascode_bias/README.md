@@ -16,7 +16,7 @@ The row below is written into `signoff/cascode_bias.toml` beside the locked ones
 ## Benches
 
 The benches in `benches/` are listed below; the first five serve rows, the others are studies
-run by hand with `signoff sim signoff/cascode_bias.toml NAME --schematic`.
+run on demand with `signoff sim signoff/cascode_bias.toml NAME --schematic`.
 
 | bench | prints |
 |---|---|
