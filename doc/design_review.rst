@@ -14,8 +14,8 @@ R29 the bad inputs that it found, both repaired in issue 18. R24 is the plan's c
 start-up bench that could not fail, met by the bench start_full in issue 19, and R30 to R32 the
 cases that the cascoded core of issue 19 raised. R26 and R28 are the plan's cases on the LEF and
 the GDS, met in issue 20 with the second floorplan, and R33 to R35 the cases that floorplan
-raised. R25 and R27 are the plan's cases on the faults, met in issue 21, and R36 the case that
-the faults' runs raised. A case of the second review that
+raised. R25 and R27 are the plan's cases on the faults, met in issue 21, R36 the case that
+the faults' runs raised, and R37 a false state that CI met on two cores. A case of the second review that
 did not hold is not entered here, and the closing note of its issue says so.
 
 Severity is high where the block would miss its rows or a row or fault could pass with the
@@ -478,6 +478,19 @@ The findings, with their severity, fix and cover, are listed below.
        and the AC's device currents equal the checked solve's to six digits (keepopinfo, a run
        outside the project's benches). ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7: no run refused,
        SIGNOFF PASS.
+   * - R37
+     - A power-up ramp still jumped onto the resistor's false branch, once, and CI went red at
+       random (issue 22). CI on two cores at commit 064184f refused ramp_1ms at tt, 27 °C,
+       2.97 V: at 0.34 ms, with the supply at 1.01 V, vbr, vbp, vcas and vst stood over 2 V and
+       vr went to 23.6 kV. The same deck run outside signoff, on one and on two threads, and the
+       runs of that commit on eight and six cores, did not jump.
+     - high
+     - Every bench's transient is checked in the deck by the guard's bounds, and a run that
+       leaves them is run again with a step ten times shorter; guard.py judges the run that
+       stands (doc/cascode_bias.md, 6.4).
+     - The final CI on a clean clone (the closing note of the session gives its commit and
+       time). The retry path itself was run only in a small deck outside the benches, not on a
+       failing point of the block, since the jump did not recur.
 
 2. CI time
 ----------
@@ -577,6 +590,15 @@ The wall time of CI on a clean clone is given below for each machine.
      - 8 cores
      - 889 s (14.8 min), of which 323 s in the block's spec check and 327 s in its faults
      - 889 s
+   * - The same, held to two cores with ``taskset -c 0,1``
+     - 2 cores
+     - 2,036 s (33.9 min), red: one ramp_1ms run refused by the guard (R37)
+     - 2,036 s
+   * - Clean clone at commit 36cd541 (the datasheet), empty HOME, held to six cores with
+       ``taskset -c 2-7``
+     - 6 cores
+     - 919 s (15.3 min)
+     - 919 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.

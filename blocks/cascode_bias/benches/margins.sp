@@ -59,6 +59,25 @@ Rpin_vbpc Xdut.vbpc pin_vbpc 1e12
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 41u 0 0.1u
+* A run that leaves the rails, a numerical jump onto the resistor's false branch (seen once
+* in a 1 ms ramp at tt, 27 C, 2.97 V under CI on two cores), is run again with a step ten
+* times shorter; guard.py then judges the run that stands.
+let off = 0
+foreach net vbn vcas vbp vbr vr vst vbpc
+  if vecmax(v(Xdut.$net) - v(VDD)) > 0.3
+    let off = 1
+  end
+  if vecmin(v(Xdut.$net)) < -0.3
+    let off = 1
+  end
+end
+if vecmax(v(Xdut.vr)) > 1
+  let off = 1
+end
+if off > 0
+  destroy tran1
+  tran 0.1u 41u 0 0.01u
+end
 let vdd = v(VDD)
 let vbn = v(Xdut.vbn)
 let vcas = v(Xdut.vcas)

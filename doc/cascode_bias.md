@@ -537,6 +537,7 @@ are those of the guard's refusals in those runs, which are not committed.
 |---|---|---|
 | with vbpc kicked by a 0.42/4 um device and ngspice's default trtol (7), about 15 of about 2,000 ramp runs over the corners were refused by the guard: vbr rose 1 V over the supply within the ramp, and vr then went to about 20 kV | a time step too long for the kick's first rush of current, after which the solution landed on the resistor's false branch (section 6.1) | trtol = 1 in [spice] of signoff/cascode_bias.toml, so that the step follows the truncation error more closely; no ramp run was refused after it, in the exploration runs and in the run of section 4 |
 | in start_full, with the cascodes' kick at 0.42/4 um, vcas rose to 1.7 V within 50 ns and vst stood 0.3 V over the supply at fs_rlow, -40 °C, 3.63 V; the guard refused the run | the fast rise of vbn and vcas coupled into vst through the gate-drain capacitance of the sense and pull-up devices, whose gates are on vbn: a physical overshoot of a strong kick, not a numerical one | the cascodes' kick made weaker, 0.42/10 um; the run of section 4 shows every net within the bounds |
+| CI on two cores at commit 064184f: the 1 ms ramp at tt, 27 °C, 2.97 V jumped at 0.34 ms (supply 1.01 V) with vbr, vbp, vcas and vst over 2 V and vr to 23.6 kV; the guard refused the run | a numerical jump onto the resistor's false branch; the deck run outside signoff, and the other CI runs of that commit, did not jump | every bench's transient checked in the deck by the guard's bounds and run again with a step ten times shorter where it left them (R37) |
 | with vbpc not kicked, the reference did not start: vbpc at VDD holds every PMOS cascode off whatever vbp does, so the core's second zero state outlives the mirror's kick (legs under 2 uA, settle_us 200 us) | a zero-current state of the cascoded mirror that the first kick cannot leave | the cascodes' kick on vbpc; tests/faults/no_startup.patch deletes both kicks, and the copy fails every start-up bench (section 3.7) |
 
 ## 7. Faults
