@@ -489,8 +489,10 @@ The findings, with their severity, fix and cover, are listed below.
        leaves them is run again with a step ten times shorter; guard.py judges the run that
        stands (doc/cascode_bias.md, 6.4).
      - The final CI on a clean clone (the closing note of the session gives its commit and
-       time). The retry path itself was run only in a small deck outside the benches, not on a
-       failing point of the block, since the jump did not recur.
+       time). The retry path, forced in a copy of the dc bench's deck at tt, 27 °C, 3.3 V (its
+       threshold on vr made negative), ran both transients and gave R_out 411.14 MΩ against
+       411.13 MΩ without it; it was not run on a point that jumps, since the jump did not
+       recur.
 
 2. CI time
 ----------
