@@ -488,11 +488,11 @@ The findings, with their severity, fix and cover, are listed below.
      - Every bench's transient is checked in the deck by the guard's bounds, and a run that
        leaves them is run again with a step ten times shorter; guard.py judges the run that
        stands (doc/cascode_bias.md, 6.4).
-     - The final CI on a clean clone (the closing note of the session gives its commit and
-       time). The retry path, forced in a copy of the dc bench's deck at tt, 27 °C, 3.3 V (its
-       threshold on vr made negative), ran both transients and gave R_out 411.14 MΩ against
-       411.13 MΩ without it; it was not run on a point that jumps, since the jump did not
-       recur.
+     - CI on a clean clone at commit 0f984d2, eight cores: green (822 s). The same point of
+       ramp_1ms jumped again there; the deck ran it a second time with the shorter step, which
+       stayed within the rails (vr 54 mV at most) and settled at 0 us. The retry path, forced in
+       a copy of the dc bench's deck at tt, 27 °C, 3.3 V (its threshold on vr made negative),
+       ran both transients and gave R_out 411.14 MΩ against 411.13 MΩ without it.
 
 2. CI time
 ----------
