@@ -63,7 +63,6 @@ MARGINS_KEYS = ("iref_ua", "r_kohm", "kprime_ua_per_v2", "slope_factor_n", "gm_o
                 "startup_static_ua", "mirror_gds_ns", "cascode_gm_us", "cascode_gmb_us",
                 "cascode_gds_ns", "rout_ac_mohm", "rout_hand_body_mohm", "leg_ua",
                 "sigma_pred_pct")
-MEASURED = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*$")
 CAUGHT = re.compile(r"caught by spec:(\w+)")
 
 
@@ -82,6 +81,7 @@ def load(name: str, path: Path):
 plots = load("cascode_bias_plots", ROOT / "doc" / "cascode_bias_plots.py")
 figures = plots.figures
 design = load("cascode_bias_design", ROOT / DESIGN)
+guard = load("guard", ROOT / "blocks" / "cascode_bias" / "benches" / "guard.py")
 
 
 # ---------------------------------------------------------------------------
@@ -282,13 +282,16 @@ def read_margins(margins_dir: Path, netlist: Path) -> dict[str, float]:
         raise DatasheetError(f"{used} is not the netlist {netlist} holds: run "
                              f"`{MARGINS_COMMAND}` again")
 
+    # post.log holds only what guard.py printed, so a refused state gives no figure here
+    try:
+        printed = guard.read_printed(folder / "post.log")
+    except (guard.GuardError, guard.wrdata.DataError) as error:
+        raise DatasheetError(str(error)) from None
     found: dict[str, float] = {}
-    for line in plots.read_text(folder / "measured.txt").splitlines():
-        match = MEASURED.match(line)
-        if match and match[1] not in found:
-            found[match[1]] = plots.number(match[2], f"{folder / 'measured.txt'}")
+    for name, value in printed:
+        found.setdefault(name, value)
     if missing := [key for key in MARGINS_KEYS if key not in found]:
-        raise DatasheetError(f"{folder / 'measured.txt'} has no {', '.join(missing)}: "
+        raise DatasheetError(f"{folder / 'post.log'} has no {', '.join(missing)}: "
                              f"{MARGINS_BENCH} prints them")
     return found
 

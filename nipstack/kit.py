@@ -48,15 +48,19 @@ def um_text(value_nm: Decimal) -> str:
     return format((value_nm / 1000).normalize(), "f")
 
 
-def models_file(kit: str = KIT) -> Path:
+def kit_file(relative: Path | str, what: str, kit: str = KIT) -> Path:
+    """$PDK_ROOT/kit/relative, which must be a file; `what` names it in the errors."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError(f"PDK_ROOT is not set: the device bounds are read from "
-                       f"$PDK_ROOT/{kit}/{MODELS}")
-    path = Path(root) / kit / MODELS
+        raise KitError(f"PDK_ROOT is not set: the {what} is $PDK_ROOT/{kit}/{relative}")
+    path = Path(root) / kit / relative
     if not path.is_file():
-        raise KitError(f"no model file for kit {kit!r} at {path}")
+        raise KitError(f"no {what} for kit {kit!r} at {path}")
     return path
+
+
+def models_file(kit: str = KIT) -> Path:
+    return kit_file(MODELS, "model file", kit)
 
 
 def bins(device: str, kit: str = KIT) -> Bins:

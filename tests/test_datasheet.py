@@ -215,3 +215,36 @@ def test_overshoot_is_the_largest_peak():
     assert found["leg"] == 1
     assert found["overshoot"] == pytest.approx(30.0)
     assert found["time_us"] == pytest.approx(1.0)
+
+
+# the margins run's figures
+def margins_case(tmp_path, post: str) -> tuple[Path, Path]:
+    margins_dir = tmp_path / "ds_margins"
+    point = margins_dir / "spec" / "margins" / "tt_temp_27.0_vdd_3.3"
+    point.mkdir(parents=True)
+    (point / "run.sp").write_text("* run at tt, 3.3 V, 27 C\n")
+    (point / "post.log").write_text(post)
+    netlist = tmp_path / "cascode_bias.spice"
+    netlist.write_text(".subckt cascode_bias VDD VSS OUT0\n.ends cascode_bias\n")
+    (margins_dir / "netlists").mkdir()
+    shutil.copy(netlist, margins_dir / "netlists" / "cascode_bias.schematic.spice")
+    return margins_dir, netlist
+
+
+def test_margins_read_from_what_the_guard_printed(tmp_path):
+    post = "".join(f"{name} = {value}\n" for name, value in MARGINS.items())
+    assert datasheet.read_margins(*margins_case(tmp_path, post)) == MARGINS
+
+
+def test_margins_of_a_refused_run_fail(tmp_path):
+    post = "".join(f"{name} = {value}\n" for name, value in MARGINS.items())
+    post += "guard.py: a pin carries 74458.7 uA, more than 0.01 uA\n"
+    with pytest.raises(datasheet.DatasheetError, match="the guard refused the run"):
+        datasheet.read_margins(*margins_case(tmp_path, post))
+
+
+def test_margins_garbled_or_short_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not 'name = number'"):
+        datasheet.read_margins(*margins_case(tmp_path / "a", "iref_ua = two\n"))
+    with pytest.raises(datasheet.DatasheetError, match="has no r_kohm"):
+        datasheet.read_margins(*margins_case(tmp_path / "b", "iref_ua = 2.35\n"))

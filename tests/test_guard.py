@@ -246,3 +246,22 @@ def test_broken_measured_fails(tmp_path, capsys, name, text, message):
     code, out, err = run(capsys, "--legs", nets, path)
     assert code == 2 and out == ""
     assert message in err
+
+
+# ---- figures a post log holds ----------------------------------------------------------------
+def test_read_printed_gives_the_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("leg_ua = 9.41\nleg_ua = 9.40\nrout_mohm = 411.1\n")
+    assert guard.read_printed(log) == [("leg_ua", 9.41), ("leg_ua", 9.40), ("rout_mohm", 411.1)]
+
+
+def test_read_printed_refuses_a_refused_run_and_garbled_lines(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("leg_ua = 9.41\nguard.py: vr at 23566 V, not under 1.0 V (time = 0.001)\n")
+    with pytest.raises(guard.GuardError, match="post.log:2: the guard refused the run"):
+        guard.read_printed(log)
+    log.write_text("leg_ua = 9.4.1\n")
+    with pytest.raises(guard.GuardError, match="not 'name = number'"):
+        guard.read_printed(log)
+    with pytest.raises(Exception):
+        guard.read_printed(tmp_path / "missing.log")

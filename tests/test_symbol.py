@@ -95,7 +95,7 @@ def test_missing_symbol_fails(tmp_path):
 
 def test_missing_xschem_fails(tmp_path):
     with pytest.raises(symbol.SymbolError, match="not on PATH"):
-        symbol.netlist(SCHEMATIC, [SYMBOL.parent], tmp_path, xschem="/nonexistent/xschem")
+        symbol.netlist(SCHEMATIC, [SYMBOL.parent], tmp_path, xschem=str(tmp_path / "no-xschem"))
 
 
 def test_netlist_with_its_own_cards_is_refused():

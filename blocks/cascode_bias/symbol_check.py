@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "benches"))
 import guard  # noqa: E402
 
-from nipstack.kit import KIT  # noqa: E402
+from nipstack.kit import KIT, KitError, kit_file  # noqa: E402
 
 # ----------------------------------------------------------------------------------------------
 # bench
@@ -99,13 +99,10 @@ class BenchError(RuntimeError):
 # decks
 # ----------------------------------------------------------------------------------------------
 def models(kit: str = KIT) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError(f"PDK_ROOT is not set: the decks load $PDK_ROOT/{kit}/{MODELS}")
-    path = Path(root) / kit / MODELS
-    if not path.is_file():
-        raise BenchError(f"no model library for kit {kit!r} at {path}")
-    return path
+    try:
+        return kit_file(MODELS, "model library", kit)
+    except KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def circuit(netlist: str) -> str:

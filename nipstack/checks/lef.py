@@ -7,7 +7,6 @@ the check cannot run."""
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -18,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..kit import KIT
+from ..kit import KIT, KitError, kit_file
 from ..magic import pin_kind
 
 # ----------------------------------------------------------------------------------------------
@@ -71,13 +70,10 @@ class Port:
 # readers
 # ----------------------------------------------------------------------------------------------
 def tech_lef(kit: str = KIT) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LefError(f"PDK_ROOT is not set: the check needs $PDK_ROOT/{kit}/{TECH_LEF}")
-    path = Path(root) / kit / TECH_LEF
-    if not path.is_file():
-        raise LefError(f"no technology LEF for kit {kit!r} at {path}")
-    return path
+    try:
+        return kit_file(TECH_LEF, "technology LEF", kit)
+    except KitError as error:
+        raise LefError(str(error)) from None
 
 
 OPENROAD_SCRIPT = """\

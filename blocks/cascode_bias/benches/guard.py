@@ -61,6 +61,14 @@ def read_measured(path: Path) -> list[tuple[str, float]]:
     return measured
 
 
+def read_printed(path: Path) -> list[tuple[str, float]]:
+    """The figures this script printed into a post log; a refusal there is an error."""
+    for number, line in enumerate(wrdata.read_text(path), start=1):
+        if line.startswith("guard.py:"):
+            raise GuardError(f"{path}:{number}: the guard refused the run: {line}")
+    return read_measured(path)
+
+
 # ---------------------------------------------------------------------------
 # checks
 # ---------------------------------------------------------------------------

@@ -24,6 +24,7 @@ import reference  # noqa: E402
 
 ROOT   = reference.ROOT
 OSDI   = ROOT / "build" / "cascode_bias" / "cascode_bias.osdi"
+TIMEOUT_S = 120         # one model run takes milliseconds
 OUT    = ROOT / "build" / "signoff" / "cascode_bias_model_compare"
 TEMPS  = (-40, 27, 125)
 VDD    = 3.3
@@ -130,8 +131,11 @@ def run_model(osdi: Path, temp: float, folder: Path, vdd: float = VDD,
     deck = folder / "model.sp"
     deck.write_text(DECK.format(temp=temp, vdd=vdd, vhold=reference.VHOLD))
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([program, "-b", deck.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
+    try:
+        done = subprocess.run([program, "-b", deck.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CompareError(f"ngspice did not finish {deck} in {TIMEOUT_S} s") from None
     log = done.stdout + done.stderr
     (folder / "model.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]

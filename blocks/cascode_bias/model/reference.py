@@ -8,15 +8,14 @@ read under $SIGNOFF_DIR if set, else the cwd.
 """
 from __future__ import annotations
 
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "blocks" / "cascode_bias" / "benches"))
+import guard  # noqa: E402
 import wrdata  # noqa: E402
 
 CONFIG     = "blocks/cascode_bias/model/reference.toml"
@@ -25,8 +24,6 @@ FALL       = 0.02    # share under the current at VHOLD that marks the knee
 GRID       = 1e-6    # V, a sweep point counts as VHOLD within this
 DC_FIGURES = {"overhead_ua": 1, "ileg_ua": 4, "rout_mohm": 4}
 KNEE_FIGURES = {"i_at_2v_ua": 1, "knee_v": 1, "sweep_s": 1}
-
-LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 
 class ReferenceError(wrdata.DataError):
@@ -104,20 +101,12 @@ def read_figures(path: Path, expected: dict[str, int]) -> dict[str, list[float]]
 
     guard.py prints them only for a state that passed, so a missing name is a refused run."""
     try:
-        lines = wrdata.read_text(path)
-    except wrdata.DataError as error:
+        printed = guard.read_printed(path)
+    except (guard.GuardError, wrdata.DataError) as error:
         raise ReferenceError(str(error)) from None
     figures: dict[str, list[float]] = {}
-    for number, line in enumerate(lines, start=1):
-        if line.startswith("guard.py:"):
-            raise ReferenceError(f"{path}:{number}: the guard refused the run: {line}")
-        match = LINE.fullmatch(line)
-        if not match or not wrdata.NUMBER.fullmatch(match[2]):
-            raise ReferenceError(f"{path}:{number}: not 'name = number': '{line.strip()}'")
-        value = float(match[2])
-        if not math.isfinite(value):
-            raise ReferenceError(f"{path}:{number}: not finite: '{line.strip()}'")
-        figures.setdefault(match[1], []).append(value)
+    for name, value in printed:
+        figures.setdefault(name, []).append(value)
     for name, count in expected.items():
         found = len(figures.get(name, []))
         if found != count:
