@@ -28,6 +28,9 @@ ORIENTS = {"N": "", "S": "180", "FN": "h", "FS": "v", "E": "90", "W": "270"}
 # Names go bare into Tcl and SPICE, where a space, bracket, brace or $ would be read as syntax.
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+# Longest net name: far over the longest a block draws (5 characters), well under the 512
+# characters of a GDS text string
+NET_MAX = 64
 GDS_LIMIT = 2**31 - 1  # a GDS coordinate is a signed 32-bit count of the 1 nm database unit
 
 
@@ -60,7 +63,10 @@ def shown(value) -> str:
 
 
 def check_net(what: str, value: str) -> None:
-    """A net or label name: a letter, then letters, digits or underscores."""
+    """A net or label name: a letter, then letters, digits or underscores, NET_MAX at most."""
+    if isinstance(value, str) and len(value) > NET_MAX:
+        raise ValueError(f"{what} = {shown(value)} is {len(value)} characters long, over the "
+                         f"{NET_MAX} that a net name may have")
     if not isinstance(value, str) or not NET.fullmatch(value):
         raise ValueError(f"{what} = {value!r} is not a net name: a letter, then letters, "
                          f"digits or _")

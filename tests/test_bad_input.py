@@ -17,6 +17,7 @@ NOT_FINITE = "is not a finite size in um"
 OFF_GRID = "off the 5 nm grid (x.1b)"
 NOT_NM = "is not an integer number of nm"
 NOT_NET = "is not a net name: a letter, then letters, digits or _"
+PLAIN_SPACE = "only a plain space may group units"
 
 
 def refused(call, *words):
@@ -122,6 +123,12 @@ MIRROR = [
     ("pattern", lambda: 5, "pattern 5", "not a string or a list of strings"),
     ("pattern", lambda: ["D 01 D", 5], "pattern ['D 01 D', 5]", "not a string or a list of strings"),
     ("pattern", lambda: b"D 01 D", "pattern b'D 01 D'", "not a string or a list of strings"),
+    ("pattern", lambda: "D 01 D\nD 10 D", "pattern = 'D 01 D\\nD 10 D': row 0 holds '\\n' at "
+     "character 6", PLAIN_SPACE),
+    ("pattern", lambda: ["D 01 D", "D 10\tD"], "pattern = ['D 01 D', 'D 10\\tD']: row 1 holds "
+     "'\\t' at character 4", PLAIN_SPACE),
+    ("pattern", lambda: "D 01\xa0D", "pattern = 'D 01\\xa0D': row 0 holds '\\xa0' at character 4",
+     PLAIN_SPACE),
     ("legs", lambda: 0, "legs = 0", "whole number from 1 to 10"),
     ("legs", lambda: 11, "legs = 11", "whole number from 1 to 10"),
     ("legs", lambda: -1, "legs = -1", "whole number from 1 to 10"),
@@ -151,6 +158,10 @@ PAIR = [
     ("pattern", lambda: [], "pattern = []", "holds no row"),
     ("pattern", lambda: None, "pattern None", "not a string or a list of strings"),
     ("pattern", lambda: 7, "pattern 7", "not a string or a list of strings"),
+    ("pattern", lambda: "D AB D\nD BA D", "pattern = 'D AB D\\nD BA D': row 0 holds '\\n' at "
+     "character 6", PLAIN_SPACE),
+    ("pattern", lambda: ["D AB\rD"], "pattern = ['D AB\\rD']: row 0 holds '\\r' at character 4",
+     PLAIN_SPACE),
     ("common_centroid", lambda: "no", "common_centroid = 'no'", "is not a bool"),
     ("common_centroid", lambda: 0, "common_centroid = 0", "is not a bool"),
 ]
@@ -188,6 +199,10 @@ RES = [
     ("pattern", "D aaaa D", "pattern 'D aaaa D'", "a unit is a capital letter"),
     ("pattern", "D ÄÄÄÄ D", "pattern 'D ÄÄÄÄ D'", "a unit is a capital letter"),
     ("pattern", "D AAAA", "pattern 'D AAAA'", "must start and end with a dummy"),
+    ("pattern", "D AA\nAA D", "pattern = 'D AA\\nAA D' holds '\\n' at character 4",
+     "a ResArray is one row, and only a plain space may group its units"),
+    ("pattern", "D AA\tAA D", "pattern = 'D AA\\tAA D' holds '\\t' at character 4",
+     "a ResArray is one row"),
     ("series", 0, "series = 0", "whole number of units, 1 or more"),
     ("series", -1, "series = -1", "whole number of units, 1 or more"),
     ("series", 2.0, "series = 2.0", "whole number of units, 1 or more"),
@@ -299,6 +314,44 @@ def test_guard_ring_around_refuses(param, value, named, rule):
 ])
 def test_ring_of_the_devices_own_kind_is_refused(kind, words):
     refused(lambda: GuardRing.around(stack(kind=kind), kind), *words)
+
+
+def test_rows_split_by_a_slash_are_taken_and_by_a_newline_refused():
+    unit = Device("n", 5, 1)
+    assert MirrorArray(unit, "D 0R0 D / D 0R0 D", legs=1).rows == ["D0R0D", "D0R0D"]
+    assert MirrorArray(unit, ["D 0R0 D", "D 0R0 D"], legs=1).rows == ["D0R0D", "D0R0D"]
+    refused(lambda: MirrorArray(unit, "D 0R0 D\nD 0R0 D", legs=1),
+            "pattern = 'D 0R0 D\\nD 0R0 D': row 0 holds '\\n' at character 7", PLAIN_SPACE)
+    assert ResArray(0.35, 10, "D AA AA D").pattern == "DAAAAD"
+
+
+# ---- the ring's net around a primitive -------------------------------------------------------
+BODY = "the ring contacts the body of what it encloses"
+OWN_NET = [
+    (lambda: MirrorArray(Device("p", 5, 1), "D 0 D", legs=1), "n", "B", "VSS"),
+    (lambda: MirrorArray(stack(), "D 01 D", legs=2), "p", "B", "VDD"),
+    (lambda: DiffPair(Device("p", 5, 1), "D AB D"), "n", "B", "VSS"),
+    (lambda: stack(kind="p"), "n", "B", "VSS"),
+    (lambda: Device("n", 5, 1), "p", "B", "VDD"),
+    (lambda: ResArray(0.35, 10, "D AA D", rail="VSS"), "p", "VSS", "B"),
+]
+
+
+@pytest.mark.parametrize("primitive,kind,body,other", OWN_NET,
+                         ids=["MirrorArray p", "MirrorArray n", "DiffPair p", "StackedPair p",
+                              "Device n", "ResArray"])
+def test_ring_around_a_primitive_takes_its_body_net(primitive, kind, body, other):
+    primitive = primitive()
+    assert GuardRing.around(primitive, kind, net=body).net == body
+    refused(lambda: GuardRing.around(primitive, kind, net=other),
+            f"net = {other!r} around {type(primitive).__name__} {primitive.name}",
+            f"{BODY}, whose net is {body!r}", "goes around the primitive's cell")
+    assert GuardRing.around(primitive.cell(), kind, net=other).net == other
+
+
+def test_ring_around_a_resistor_array_by_default_is_refused_off_the_rail():
+    array = ResArray(0.35, 10, "D AA D", rail="VSS")
+    refused(lambda: GuardRing.around(array, "p"), "net = 'B' around ResArray", "'VSS'")
 
 
 # ---- Cell ------------------------------------------------------------------------------------

@@ -10,8 +10,8 @@ import pytest
 from nipstack.checks import guard_rings as ring_check
 from nipstack.primitives import Device, DiffPair, GuardRing, MirrorArray, ResArray, StackedPair
 from nipstack.primitives import guard_ring, res_array, unit_array
-from nipstack.primitives.guard_ring import TAP
-from nipstack.tcl import Cell
+from nipstack.primitives.guard_ring import BOX_MAX, TAP
+from nipstack.tcl import GDS_LIMIT, NET_MAX, Cell
 from tests.conftest import ROOT
 
 
@@ -21,6 +21,7 @@ def refused(call, *words):
     message = str(caught.value)
     for word in words:
         assert word in message, message
+    return message
 
 
 def load(name, path):
@@ -112,7 +113,8 @@ def test_pair_pattern_up_to_the_most_units_is_taken():
 
 def test_array_too_long_for_its_ring_is_refused_by_its_pattern():
     refused(lambda: MirrorArray(Device("n", 5, 1), "D" + "01" * (MOST // 2 - 1) + "D", legs=2),
-            "array 'D0101", "of nip_fet_n_w5_l1: box = ", "over the largest side of 2000 um")
+            "pattern = 'D0101", "of nip_fet_n_w5_l1: 1000 columns at a 2.03 um pitch",
+            "over the largest side of 2000 um that a GuardRing takes")
 
 
 def test_resistor_pattern_up_to_the_most_units_is_taken():
@@ -124,6 +126,83 @@ def test_resistor_pattern_up_to_the_most_units_is_taken():
 
 def test_spaces_do_not_count_as_units():
     assert len(ResArray(0.35, 10, "D " + "AA " * (MOST // 2 - 1) + "D").pattern) == MOST
+
+
+# ---- array size against the ring -------------------------------------------------------------
+NO_RING = "over the largest side of 2000 um that a GuardRing takes"
+
+
+def ring_side(primitive, kind="p"):
+    x0, y0, x1, y1 = GuardRing.around(primitive, kind).box
+    return max(x1 - x0, y1 - y0)
+
+
+def three_rows(w):
+    return MirrorArray(Device("n", w, 4), ["D 0 D"] * 3, legs=1)
+
+
+def test_rows_up_to_the_ring_are_taken():
+    assert ring_side(three_rows(665.52)) <= BOX_MAX
+    assert ring_side(DiffPair(Device("n", 665.24, 4), ["D AB D"] * 3)) <= BOX_MAX
+
+
+@pytest.mark.parametrize("mirror_w,pair_w", [(665.525, 665.245), (1010, 1010)])
+def test_rows_past_the_ring_are_refused_by_pattern_and_w(mirror_w, pair_w):
+    refused(lambda: three_rows(mirror_w), "pattern = 'D0D / D0D / D0D' of nip_fet_n_w",
+            f"3 rows of w = {mirror_w} um take a ring", NO_RING, "fewer rows or a narrower unit")
+    refused(lambda: DiffPair(Device("n", pair_w, 4), ["D AB D"] * 3),
+            "pattern = 'DABD / DABD / DABD' of nip_fet_n_w", f"3 rows of w = {pair_w} um", NO_RING)
+
+
+def test_columns_up_to_the_ring_are_taken_and_one_more_refused():
+    unit = Device("n", 5, 1)
+    assert ring_side(MirrorArray(unit, "D" + "0" * 982 + "D", legs=1)) <= BOX_MAX
+    assert ring_side(DiffPair(unit, "D" + "AB" * 491 + "D")) <= BOX_MAX
+    refused(lambda: MirrorArray(unit, "D" + "0" * 983 + "D", legs=1), "pattern = 'D000",
+            "985 columns at a 2.03 um pitch", NO_RING, "fewer columns or a shorter unit")
+    refused(lambda: DiffPair(unit, "D" + "AB" * 491 + "DD"), "pattern = 'DABAB",
+            "985 columns at a 2.03 um pitch", NO_RING)
+
+
+# Each strip between rows adds 30 nm, which takes 178 rows that fit bare past the ring.
+def test_rows_whose_tap_strips_pass_the_ring_are_refused():
+    assert ring_side(MirrorArray(Device("n", 10, 5), ["D 0 D"] * 177, legs=1)) <= BOX_MAX
+    refused(lambda: MirrorArray(Device("n", 10, 5), ["D 0 D"] * 178, legs=1),
+            "pattern = 'D0D / D0D", "178 rows of w = 10 um and 88 tap strips", NO_RING)
+
+
+def test_resistors_up_to_the_ring_are_taken_and_one_more_refused():
+    assert ring_side(ResArray(5.73, 10, "D" + "A" * 311 + "D")) <= BOX_MAX
+    refused(lambda: ResArray(5.73, 10, "D" + "A" * 312 + "D"), "pattern = 'DAAA",
+            "holds 314 units of w = 5.73 um, l = 10 um", NO_RING, "fewer units")
+
+
+# ---- net name length -------------------------------------------------------------------------
+LONGEST_NET = "over the 64 that a net name may have"
+
+
+def test_net_max_is_the_stated_bound():
+    assert NET_MAX == 64
+
+
+def test_net_names_up_to_64_characters_are_taken():
+    name = "V" * 64
+    array = ResArray(0.35, 10, "D AAAA D", series=2, rail=name)
+    assert array.rail == name and GuardRing.around(array, "p", net=name).net == name
+    assert GuardRing("p", (0, 0, 2000, 2000), net=name).net == name
+    assert GuardRing.around(Device("n", 5, 1).cell(), "p", net=name).net == name
+
+
+@pytest.mark.parametrize("length", [65, 5000])
+def test_net_names_over_64_characters_are_refused(length):
+    name = "V" * length
+    said = f"is {length} characters long, {LONGEST_NET}"
+    calls = [("rail", lambda: ResArray(0.35, 10, "D AAAA D", series=2, rail=name)),
+             ("net", lambda: GuardRing("p", (0, 0, 2000, 2000), net=name)),
+             ("net", lambda: GuardRing.around(Device("n", 5, 1).cell(), "p", net=name))]
+    for parameter, call in calls:
+        message = refused(call, f"{parameter} = 'VVV", said)
+        assert len(message) < 200, message
 
 
 # ---- resistor length -------------------------------------------------------------------------
@@ -161,6 +240,32 @@ def test_ring_around_a_cell_over_2000_um_is_refused():
     cell = Cell("long")
     cell.box("poly", 0, 0, 2_000_000, 500)
     refused(lambda: GuardRing.around(cell, "p"), "box = (-55, -55, 2000055, ", LARGEST)
+
+
+# The outer edge lies the ring's width beyond the box, and an n ring's nwell 0.33 um further.
+EDGE = {"p": 2147483355, "n": 2147483025}
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_up_to_the_gds_limit_is_taken(kind):
+    edge = EDGE[kind]
+    for box in [(edge - 2000, 0, edge, 2000), (0, edge - 2000, 2000, edge),
+                (-edge, 0, 2000 - edge, 2000), (0, -edge, 2000, 2000 - edge)]:
+        ring = GuardRing(kind, box)
+        drawn = [v for r in ring.cell().flat() for v in (r.x0, r.y0, r.x1, r.y1)]
+        assert max(map(abs, drawn)) <= GDS_LIMIT
+        assert ring.tcl()
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_past_the_gds_limit_is_refused_by_its_box(kind):
+    edge = EDGE[kind] + 5
+    for what, box in [("x1", (edge - 2000, 0, edge, 2000)), ("y1", (0, edge - 2000, 2000, edge)),
+                      ("x0", (-edge, 0, 2000 - edge, 2000)), ("y0", (0, -edge, 2000, 2000 - edge))]:
+        value = box[("x0", "y0", "x1", "y1").index(what)]
+        refused(lambda: GuardRing(kind, box), f"box {what} = {value} nm puts the ring's outer",
+                "a GDS coordinate can hold")
+    refused(lambda: GuardRing(kind, (2147481645, 0, 2147483645, 2000)), "box x1 = 2147483645 nm")
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])

@@ -7,8 +7,9 @@ The tap carries licon, li, mcon and a metal-1 loop, so the ring is also the rail
 encloses. `GuardRing.around(cell, kind)` places the ring at the least legal distance from what
 the cell, or a primitive's own cell, draws. Every side of the box must be 0.27 um or more, the
 tap spacing across the opening (difftap.3), which the ring's li, metal 1 and cuts also clear at
-the least width. A side is at most 2,000 um and the tap at most 2 um wide. The licon pitch is at
-most 1.66 um, so that no stretch of the ring, corners included, runs over 2 um without licon.
+the least width. A side is at most 2,000 um and the tap at most 2 um wide, and the outer edge,
+nwell included, must lie within a GDS coordinate. The licon pitch is at most 1.66 um, so that
+no stretch of the ring, corners included, runs over 2 um without licon.
 
 The table below gives the rule that sets the ring's distance for each enclosed layer.
 
@@ -28,7 +29,7 @@ from __future__ import annotations
 
 from ..rules import GRID, rule, um_text, um_to_nm
 from ..spice import render
-from ..tcl import Cell, check_net, check_nm, shown, size_tag
+from ..tcl import GDS_LIMIT, Cell, check_net, check_nm, shown, size_tag
 
 TAP = {"p": ("mvpsubdiff", "mvpsubdiffcont"), "n": ("mvnsubdiff", "mvnsubdiffcont")}
 DIFF_LAYERS = {"mvndiff", "mvnmos", "mvndiffc", "mvpdiff", "mvpmos", "mvpdiffc"}
@@ -58,6 +59,10 @@ CONTACT_GAP = 2000
 
 def _up(value: int) -> int:
     return -(-value // GRID) * GRID
+
+
+def _is_primitive(value) -> bool:
+    return not isinstance(value, (Cell, type)) and callable(getattr(value, "cell", None))
 
 
 def squares(low: int, high: int, size: int, pitch: int, end: int = 0) -> list[int]:
@@ -124,6 +129,16 @@ class GuardRing:
         if max(x1 - x0, y1 - y0) > BOX_MAX:
             raise ValueError(f"box = {tuple(box)} is {x1 - x0} x {y1 - y0} nm inside, over the "
                              f"largest side of {um_text(BOX_MAX)} um that a ring takes")
+
+        # outer edge within a GDS coordinate
+        beyond = self.width + (rule("difftap.19") if self.kind == "n" else 0)
+        drawn = "nwell" if self.kind == "n" else "tap"
+        for what, value, sign in zip(("x0", "y0", "x1", "y1"), box, (-1, -1, 1, 1)):
+            edge = value + sign * beyond
+            if abs(edge) > GDS_LIMIT:
+                raise ValueError(f"box {what} = {value} nm puts the ring's outer {drawn} edge "
+                                 f"{um_text(beyond)} um beyond it, at {edge} nm, past the "
+                                 f"{GDS_LIMIT} nm a GDS coordinate can hold (32 bits of 1 nm)")
         return x0, y0, x1, y1
 
     @staticmethod
@@ -181,14 +196,31 @@ class GuardRing:
     def around(cls, cell: Cell, kind: str, width: float = 0.29, pitch: float = 0.34,
                net: str = "B") -> "GuardRing":
         """The ring at the least legal distance from everything a cell, or a primitive's cell,
-        draws."""
-        primitive = not isinstance(cell, (Cell, type)) and callable(getattr(cell, "cell", None))
-        drawn = cell.cell() if primitive else cell
+        draws.
+
+        Around a primitive the ring contacts the body of its devices, so it takes the
+        primitive's body net. A ring on another net goes around the primitive's cell, and the
+        netlist that uses both joins the body to it.
+        """
+        check_net("net", net)
+        body = getattr(cell, "body_net", None) if _is_primitive(cell) else None
+        if body is not None and net != body:
+            raise ValueError(f"net = {net!r} around {shown(cell)}: the ring contacts the body "
+                             f"of what it encloses, whose net is {body!r}, and would join it to "
+                             f"{net}; a ring on another net goes around the primitive's cell")
+        return cls(kind, cls.box_around(cell, kind, width, pitch), width, pitch, net)
+
+    @classmethod
+    def box_around(cls, cell: Cell, kind: str, width: float = 0.29,
+                   pitch: float = 0.34) -> tuple[int, int, int, int]:
+        """The box of the ring that `around` places, in nm, before the largest side is held
+        to BOX_MAX."""
+        drawn = cell.cell() if _is_primitive(cell) else cell
         if not isinstance(drawn, Cell):
             raise ValueError(f"cell = {shown(cell)} is not a Cell or a primitive that draws "
                              f"one (StackedPair, Device, MirrorArray, DiffPair, ResArray)")
         cell = drawn
-        probe = cls(kind, (0, 0, 1000, 1000), width, pitch, net)
+        probe = cls(kind, (0, 0, 1000, 1000), width, pitch)
         diff_rule = rule("difftap.15b") if kind == "p" else rule("difftap.3")
         need = [
             (DIFF_LAYERS, diff_rule),
@@ -235,8 +267,7 @@ class GuardRing:
         grow_x, grow_y = max(0, least - (x1 - x0)), max(0, least - (y1 - y0))
         x0 -= grow_x // 2 // GRID * GRID
         y0 -= grow_y // 2 // GRID * GRID
-        box = (x0, y0, max(x1, x0 + least), max(y1, y0 + least))
-        return cls(kind, box, width, pitch, net)
+        return x0, y0, max(x1, x0 + least), max(y1, y0 + least)
 
     def spice(self) -> str:
         return render("guard_ring.spice.j2", name=self.name, kind=self.kind, net=self.net)

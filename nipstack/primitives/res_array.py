@@ -19,6 +19,7 @@ import string
 from ..rules import GRID, rule, um_text, um_to_nm
 from ..spice import render
 from ..tcl import Cell, check_net, shown, size_tag
+from .guard_ring import BOX_MAX, GuardRing
 
 DUMMY = "D"
 MODEL = "sky130_fd_pr__res_xhigh_po"
@@ -48,7 +49,11 @@ UNITS_MAX = 1000
 def parse_pattern(pattern: str) -> str:
     if not isinstance(pattern, str):
         raise ValueError(f"pattern = {pattern!r} is not a string")
-    return "".join(pattern.split())
+    for place, ch in enumerate(pattern):
+        if ch.isspace() and ch != " ":
+            raise ValueError(f"pattern = {shown(pattern)} holds {ch!r} at character {place}: a "
+                             f"ResArray is one row, and only a plain space may group its units")
+    return pattern.replace(" ", "")
 
 
 class ResArray:
@@ -83,6 +88,7 @@ class ResArray:
         if own:
             raise ValueError(f"rail = {rail!r} is the array's own port {own[0]}: the rail must be "
                              f"a net apart from the resistors' ends and junctions")
+        self._check_extent()
 
     def _width_tag(self) -> str:
         whole, frac = divmod(self.w, 1000)
@@ -115,6 +121,17 @@ class ResArray:
                 self._refuse(f"resistor {name} has {count} units, not a whole number of "
                              f"strings of series = {self.series}")
 
+    def _check_extent(self) -> None:
+        """Refuse an array that no ring holds, by its pattern."""
+        # a p ring keeps nearer a resistor than an n ring does (RES_TO_TAP)
+        x0, y0, x1, y1 = GuardRing.box_around(self.cell(), "p")
+        if max(x1 - x0, y1 - y0) > BOX_MAX:
+            raise ValueError(f"pattern = {shown(self.text)} holds {len(self.pattern)} units of "
+                             f"w = {um_text(self.w)} um, l = {um_text(self.l)} um, which take a "
+                             f"ring {um_text(x1 - x0)} x {um_text(y1 - y0)} um inside, over the "
+                             f"largest side of {um_text(BOX_MAX)} um that a GuardRing takes; use "
+                             f"fewer units")
+
     def _nets(self) -> None:
         """Each unit's (bottom net, top net), left to right; a string snakes bottom, top, bottom."""
         self.ends: list[tuple[str, str]] = []
@@ -140,6 +157,10 @@ class ResArray:
                 if net not in self.junctions and not net.endswith(("_P", "_N")):
                     self.junctions.append(net)
             self.ends.append((low, high) if place % 2 == 0 else (high, low))
+
+    @property
+    def body_net(self) -> str:
+        return self.rail
 
     @property
     def ports(self) -> list[str]:

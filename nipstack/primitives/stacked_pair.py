@@ -36,6 +36,8 @@ class Terminal:
 class StackedPair:
     """Mirror device (w, l) in series under its cascode (w, lc), sizes in um."""
 
+    body_net = "B"
+
     def __init__(self, kind: str, w: float, l: float, lc: float, contact_mid: bool = False):
         if not isinstance(kind, str) or kind not in DEVICES:
             raise ValueError(f"kind = {kind!r}: a StackedPair is of kind 'n' or 'p'")

@@ -26,7 +26,7 @@ from ..rules import GRID, latchup, rule, um_text
 from ..spice import render
 from ..tcl import Cell, shown
 from .device import Device
-from .guard_ring import DIFF_LAYERS, TAP, GuardRing, squares
+from .guard_ring import BOX_MAX, DIFF_LAYERS, TAP, GuardRing, squares
 from .stacked_pair import StackedPair
 
 DUMMY = "D"
@@ -64,7 +64,15 @@ def parse_pattern(pattern: str | list[str]) -> list[str]:
         rows = list(pattern)
     else:
         raise ValueError(f"pattern {pattern!r} is not a string or a list of strings")
-    return ["".join(r.split()) for r in rows]
+
+    # a newline or tab would silently join two rows into one
+    for i, row in enumerate(rows):
+        for place, ch in enumerate(row):
+            if ch.isspace() and ch != " ":
+                raise ValueError(f"pattern = {shown(pattern)}: row {i} holds {ch!r} at character "
+                                 f"{place}, and only a plain space may group units; rows are "
+                                 f"separate strings or split by '/'")
+    return [row.replace(" ", "") for row in rows]
 
 
 # ----------------------------------------------------------------------------------------------
@@ -156,6 +164,7 @@ class UnitArray:
     """Rows of one unit, placed and wired by the roles a subclass gives its characters."""
 
     dummy_net = "S"
+    body_net = "B"
     template = ""
     what = "array"
 
@@ -331,6 +340,8 @@ class UnitArray:
         self.right_nets = gate_nets + [n for n in strip_nets if n in self.right_strip_nets()]
         self.left_x = -UNIT_SPACE // 2
         self._place_strips()
+        if self.strips:
+            self._check_extent(self.cell())
 
     # ------------------------------------------------------------------------------------------
     # tap strips
@@ -340,11 +351,8 @@ class UnitArray:
         self.tap_kind = "p" if self.kind == "n" else "n"
         self.latchup_rule, reach = latchup(self.kind)
         drawn = self.cell()
-        try:
-            ring = GuardRing.around(drawn, self.tap_kind)
-        except ValueError as error:
-            raise ValueError(f"{self.what} {shown(self.text)} of {self.unit.name}: "
-                             f"{error}") from None
+        self._check_extent(drawn)
+        ring = GuardRing.around(drawn, self.tap_kind)
         self.strip_width, self.strip_li, self.strip_m1 = ring.width, ring.li_inset, ring.m1_inset
         left, bottom, right, top = ring.contact_lines()
         flat = [r for r in drawn.flat() if r.layer != "metal2" and r.x0 < self.right_x0]
@@ -389,6 +397,25 @@ class UnitArray:
                 x0 = self.column_x[g] + starts[g]
                 self.strips.append((x0, self.row_y[0], x0 + self.strip_width, y1))
             self.strip_pitch, self.strip_axis = extra, "x"
+
+    def _check_extent(self, drawn: Cell) -> None:
+        """Refuse an array that no ring holds, by its pattern and its unit."""
+        x0, y0, x1, y1 = GuardRing.box_around(drawn, self.tap_kind)
+        wide, high = x1 - x0, y1 - y0
+        if max(wide, high) <= BOX_MAX:
+            return
+        strips = f" and {len(self.strips)} tap strips" if self.strips else ""
+        if high > BOX_MAX:
+            size = (f"{len(self.rows)} rows of w = {um_text(self.unit.w)} um{strips} take a "
+                    f"ring {um_text(high)} um high inside")
+            fewer = "fewer rows or a narrower unit"
+        else:
+            size = (f"{self.columns} columns at a {um_text(self.pitch_x)} um pitch{strips} take "
+                    f"a ring {um_text(wide)} um wide inside")
+            fewer = "fewer columns or a shorter unit"
+        raise ValueError(f"pattern = {shown(self.text)} of {self.unit.name}: {size}, over the "
+                         f"largest side of {um_text(BOX_MAX)} um that a GuardRing takes; use "
+                         f"{fewer}")
 
     def _clearances(self, flat: list, axis: str) -> list[tuple[int, int, int, int]]:
         """How near its origin a strip may come before and after each row (y) or column (x),
