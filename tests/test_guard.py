@@ -74,12 +74,49 @@ def test_net_against_the_rails(tmp_path, capsys, net, volts, passes):
         assert net in err and out == ""
 
 
-def test_rail_follows_the_supply_at_each_point(tmp_path, capsys):
-    # 1.2 V passes with the supply at 1.0 V, but not with it at 0.8 V
-    code, _, _ = judge(tmp_path, capsys, [{"vdd": 1.0, "vbp": 1.2, "vbpc": 0.5}])
+def rising(tmp_path, capsys, points):
+    """A run whose supply starts at 0 V, so the rail is the supply's own rise."""
+    nets = write_nets(tmp_path, [{"vdd": 0.0, **{net: 0.0 for net in guard.NETS}}] + points)
+    return run(capsys, "--legs", nets, write_measured(tmp_path, LEGS_OK))
+
+
+def test_rail_follows_the_rising_supply(tmp_path, capsys):
+    # 1.2 V passes with the supply at 1.0 V, but not with it at 0.8 V and never higher before
+    code, _, _ = rising(tmp_path, capsys, [{"vdd": 1.0, "vbp": 1.2, "vbpc": 0.5}])
     assert code == 0
-    code, _, err = judge(tmp_path, capsys, [{"vdd": 0.8, "vbp": 1.2, "vbpc": 0.5}])
-    assert code == 1 and "vbp at 1.2 V with the supply at 0.8 V" in err
+    code, _, err = rising(tmp_path, capsys, [{"vdd": 0.8, "vbp": 1.2, "vbpc": 0.5}])
+    assert code == 1 and "vbp at 1.2 V with the supply at 0.8 V and at most 0.8 V so far" in err
+
+
+@pytest.mark.parametrize("excess, passes", [(0.299, True), (0.301, False)])
+def test_rail_is_the_highest_supply_so_far(tmp_path, capsys, excess, passes):
+    # the supply has stood at 3.3 V and is then cut: the bound stays at 3.3 + 0.3 V
+    points = [{"vdd": VDD}, {"vdd": 0.0, "vbn": 0.85}, {"vdd": 0.0, "vcas": VDD + excess}]
+    code, out, err = rising(tmp_path, capsys, points)
+    assert (code == 0) is passes
+    if not passes:
+        assert out == "" and "at most 3.3 V so far" in err
+
+
+def power_cut(high=VDD, hold=0.85):
+    """The probe's cut on the extracted block: gate nets keep charge while the supply is 0 V."""
+    up = {"vdd": high}
+    cut = {"vdd": 0.0, "vbn": 0.43, "vcas": hold, "vbr": 0.6, "vbp": 0.0, "vbpc": 0.0,
+           "vr": 0.08, "vst": 0.0}
+    return [up, {"vdd": high / 2, "vbn": 0.7, "vcas": 1.0}, cut, cut, {"vdd": high / 2}, up]
+
+
+@pytest.mark.parametrize("high", [2.97, 3.3, 3.63])
+def test_power_cut_state_passes(tmp_path, capsys, high):
+    code, out, err = rising(tmp_path, capsys, power_cut(high))
+    assert code == 0 and err == "" and "rout_mohm" not in out
+
+
+def test_power_cut_with_a_false_resistor_state_fails(tmp_path, capsys):
+    # the same cut, with vr on the resistor's false branch, is still refused
+    points = power_cut() + [{"vr": 23.6e3}]
+    code, out, err = rising(tmp_path, capsys, points)
+    assert code == 1 and out == "" and "vr at 23600 V" in err
 
 
 @pytest.mark.parametrize("volts, passes", [(0.99, True), (1.01, False)])
@@ -181,6 +218,15 @@ def test_other_scale_by_option(tmp_path, capsys):
     nets = write_nets(tmp_path, [{}, {}], scale="v-sweep")
     assert run(capsys, "--scale", "v-sweep", nets)[0] == 0
     assert run(capsys, nets)[0] == 2
+
+
+@pytest.mark.parametrize("scale", ["point", "time"])
+def test_either_of_two_scales(tmp_path, capsys, scale):
+    # the mc bench writes an operating point, or the ramp it fell back to
+    nets = write_nets(tmp_path, [{}], scale=scale)
+    assert run(capsys, "--scale", "point,time", nets)[0] == 0
+    code, _, err = run(capsys, "--scale", "sweep,step", nets)
+    assert code == 2 and "no header starting with 'sweep' or 'step'" in err
 
 
 def test_script_as_signoff_runs_it(tmp_path):

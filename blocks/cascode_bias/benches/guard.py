@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 """usage: python3 blocks/cascode_bias/benches/guard.py [--legs] [--scale NAME] NETS [MEASURED]
 NETS is wrdata output (wr_singlescale, wr_vecnames) of vdd and every labelled net over the run;
-MEASURED holds the deck's 'name = value' lines, printed only when the state passes.
+MEASURED holds the deck's 'name = value' lines, printed only when the state passes. --scale may
+name alternatives, comma-separated, for a deck that writes either an operating point or a run.
 Relative files are read under $SIGNOFF_DIR if set, else the cwd.
 """
 from __future__ import annotations
@@ -23,7 +24,7 @@ import wrdata  # noqa: E402
 # bounds of a state that a powered block reaches
 # ---------------------------------------------------------------------------
 NETS        = ("vbn", "vcas", "vbp", "vbr", "vr", "vst", "vbpc")
-BEYOND_RAIL = 0.3          # V, below VSS or above the supply at the same instant
+BEYOND_RAIL = 0.3          # V, below VSS or above the highest supply of the run so far
 VR_MAX      = 1.0          # V, the top of R
 LEG_UA      = (2.0, 40.0)  # each leg of a running block
 PIN_UA      = 0.01         # a pin that holds a net for an AC analysis, at most
@@ -41,7 +42,7 @@ class GuardError(wrdata.DataError):
 # reading
 # ---------------------------------------------------------------------------
 def read_nets(path: Path, scale: str = "time") -> dict[str, list[float]]:
-    columns = wrdata.read(path, scale)
+    columns = wrdata.read(path, tuple(scale.split(",")))
     missing = [name for name in ("vdd",) + NETS if name not in columns]
     if missing:
         raise GuardError(f"{path}:1: no column for {', '.join(missing)}")
@@ -72,13 +73,25 @@ def read_printed(path: Path) -> list[tuple[str, float]]:
 # ---------------------------------------------------------------------------
 # checks
 # ---------------------------------------------------------------------------
+def highest_so_far(values: list[float]) -> list[float]:
+    peaks, peak = [], -math.inf
+    for value in values:
+        peak = max(peak, value)
+        peaks.append(peak)
+    return peaks
+
+
 def check_nets(columns: dict[str, list[float]]) -> list[str]:
-    """Each labelled net within the rails by BEYOND_RAIL, and vr under VR_MAX, at every point."""
+    """Each labelled net within the rails by BEYOND_RAIL, and vr under VR_MAX, at every point.
+
+    The upper rail is the highest supply of the run up to that point: a gate net keeps its charge
+    for microseconds after the supply is cut, which is a physical state."""
     problems = []
     scale = next(iter(columns))
+    rail = highest_so_far(columns["vdd"])
     for net in NETS:
         worst_low = worst_high = None
-        for point, (volts, supply) in enumerate(zip(columns[net], columns["vdd"])):
+        for point, (volts, supply) in enumerate(zip(columns[net], rail)):
             if volts < -BEYOND_RAIL and (worst_low is None or volts < worst_low[0]):
                 worst_low = (volts, point)
             over = volts - (supply + BEYOND_RAIL)
@@ -91,8 +104,8 @@ def check_nets(columns: dict[str, list[float]]) -> list[str]:
         if worst_high:
             point = worst_high[1]
             problems.append(f"{net} at {columns[net][point]:g} V with the supply at "
-                            f"{columns['vdd'][point]:g} V, over it by more than {BEYOND_RAIL} V "
-                            f"({at(point)})")
+                            f"{columns['vdd'][point]:g} V and at most {rail[point]:g} V so far, "
+                            f"over that by more than {BEYOND_RAIL} V ({at(point)})")
     highest = max(range(len(columns["vr"])), key=lambda point: columns["vr"][point])
     if columns["vr"][highest] >= VR_MAX:
         problems.append(f"vr at {columns['vr'][highest]:g} V, not under {VR_MAX} V "

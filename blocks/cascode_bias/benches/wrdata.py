@@ -35,16 +35,20 @@ def read_text(path: Path) -> list[str]:
     return lines
 
 
-def read(path: Path, scale: str = "time") -> dict[str, list[float]]:
+def read(path: Path, scale: str | tuple[str, ...] = "time") -> dict[str, list[float]]:
     """Columns by name of a single-scale wrdata file with names (wr_singlescale, wr_vecnames).
 
-    The first column is the scale, named `scale`, and must increase from row to row."""
+    The first column is the scale, named `scale` (or any of a tuple of names), and must increase
+    from row to row."""
     lines = read_text(path)
 
+    names = (scale,) if isinstance(scale, str) else scale
     header = lines[0].split()
-    if not header or header[0] != scale:
-        raise DataError(f"{path}:1: no header starting with '{scale}' "
+    if not header or header[0] not in names:
+        wanted = " or ".join(f"'{name}'" for name in names)
+        raise DataError(f"{path}:1: no header starting with {wanted} "
                         "(the deck must set wr_vecnames)")
+    scale = header[0]
     if scale in header[1:]:
         raise DataError(f"{path}:1: {scale} is repeated (the deck must set wr_singlescale)")
     if len(set(header)) != len(header):
