@@ -3,13 +3,16 @@ dc: output resistance, compliance, overhead and current of every leg of cascode_
 * dc.sp  R_out at 2.0 and 0.8 V, compliance, overhead, leg currents
 * ------------------------------------------------------------------------------------------------
 * The bench is no signed-off block: its sources are ideal.
-* One transient from the unpowered state sets every state that is measured.  The supply ramps
-* from 0 V in 1 us and the legs stand at 2.0 V until 20 us (overhead and leg currents).  Then each
-* leg k in turn falls to 0.8 V, holds for 20 us (its state for R_out at 0.8 V) and ramps back to
-* 2.0 V in 1 ms, while the other legs stay at 2.0 V; compliance is the largest |I(V) - I(2.0 V)|
-* over that ramp in % of I(2.0 V).  A 1 pF output draws 1.2 nA on the ramp, 0.01 % of a leg.
-* R_out = 1 / Re(Y) at 1 Hz with 1 V of AC on OUTk alone (design-review row R12).  Its operating
-* point is the transient's state, held through a 1 ohm pin on every labelled net but vbn: an
+* One transient from the unpowered state sets every state that is measured.  The supply ramps from
+* 0 V in 1 us and the legs stand at 2.0 V until 20 us (overhead and leg currents).  Then every leg
+* falls to 0.8 V, holds for 20 us and ramps back to 2.0 V in 1 ms; compliance is each leg's largest
+* |I(V) - I(2.0 V)| over that ramp in % of I(2.0 V).  The legs share no net that moves with their
+* outputs: with leg 0 alone at 0.8 V the labelled nets moved under 1 uV (tt, 27 C, 3.3 V), and one
+* ramp of all four legs gave each leg's compliance within 0.01 points of a ramp of that leg alone
+* (doc/cascode_bias.md, section 3.4).  A 1 pF output draws 1.2 nA on the ramp, 0.01 % of a leg.
+* R_out = 1 / Re(Y) at 1 Hz with 1 V of AC on OUTk alone (design-review row R12), with every leg
+* at 2.0 V and, for the project's row rout_08, at 0.8 V.  Each operating point holds the run's
+* state at 20 us through a 1 ohm pin on every labelled net but vbn: an
 * operating point solved afresh from nodesets can land on a state that no powered block reaches.
 * With vbp and vcas held, the reference stack's current and so vbn follow, and vbn stays free
 * because a pin there grounds a 5 pS path from the outputs and reads R_out 0.8 % high.  Each pin
@@ -21,26 +24,19 @@ dc: output resistance, compliance, overhead and current of every leg of cascode_
 .param settle = 20u
 .param hold = 20u
 .param ramp = 1m
-.param period = {1u + hold + ramp + settle}
-.param t0 = {settle}
-.param t1 = {settle + period}
-.param t2 = {settle + 2 * period}
-.param t3 = {settle + 3 * period}
-.param stop = {settle + 4 * period}
+.param start = {settle + 1u + hold}
 .csparam vhold = {vhold}
 .csparam vlow = {vlow}
 .csparam settle = {settle}
-.csparam hold = {hold}
-.csparam ramp = {ramp}
-.csparam period = {period}
-.csparam stop = {stop}
+.csparam start = {start}
+.csparam finish = {start + ramp}
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
 VDD VDD 0 DC {vdd} PWL(0 0 1u {vdd})
 VSS VSS 0 0
-VOUT0 OUT0 0 DC {vhold} AC 0 PWL(0 {vhold} {t0} {vhold} {t0 + 1u} {vlow} {t0 + 1u + hold} {vlow} {t0 + 1u + hold + ramp} {vhold})
-VOUT1 OUT1 0 DC {vhold} AC 0 PWL(0 {vhold} {t1} {vhold} {t1 + 1u} {vlow} {t1 + 1u + hold} {vlow} {t1 + 1u + hold + ramp} {vhold})
-VOUT2 OUT2 0 DC {vhold} AC 0 PWL(0 {vhold} {t2} {vhold} {t2 + 1u} {vlow} {t2 + 1u + hold} {vlow} {t2 + 1u + hold + ramp} {vhold})
-VOUT3 OUT3 0 DC {vhold} AC 0 PWL(0 {vhold} {t3} {vhold} {t3 + 1u} {vlow} {t3 + 1u + hold} {vlow} {t3 + 1u + hold + ramp} {vhold})
+VOUT0 OUT0 0 DC {vhold} AC 0 PWL(0 {vhold} {settle} {vhold} {settle + 1u} {vlow} {start} {vlow} {start + ramp} {vhold})
+VOUT1 OUT1 0 DC {vhold} AC 0 PWL(0 {vhold} {settle} {vhold} {settle + 1u} {vlow} {start} {vlow} {start + ramp} {vhold})
+VOUT2 OUT2 0 DC {vhold} AC 0 PWL(0 {vhold} {settle} {vhold} {settle + 1u} {vlow} {start} {vlow} {start + ramp} {vhold})
+VOUT3 OUT3 0 DC {vhold} AC 0 PWL(0 {vhold} {settle} {vhold} {settle + 1u} {vlow} {start} {vlow} {start + ramp} {vhold})
 
 * pins, open until the AC analyses
 Vpin_vcas pin_vcas 0 0
@@ -61,7 +57,7 @@ Rpin_vbpc Xdut.vbpc pin_vbpc 1e12
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u $&stop 0 10u
+tran 0.1u $&finish 0 10u
 * A run that leaves the rails, a numerical jump onto the resistor's false branch (seen once
 * in a 1 ms ramp at tt, 27 C, 2.97 V under CI on two cores), is run again with a step ten
 * times shorter; guard.py then judges the run that stands.
@@ -79,7 +75,7 @@ if vecmax(v(Xdut.vr)) > 1
 end
 if off > 0
   destroy tran1
-  tran 0.1u $&stop 0 1u
+  tran 0.1u $&finish 0 1u
 end
 let vdd = v(VDD)
 let vbn = v(Xdut.vbn)
@@ -107,10 +103,8 @@ foreach net vbn vcas vbp vbr vr vst vbpc
   meas tran at2_$net find $net at=$&settle
 end
 
-* each leg's compliance ramp, and the nets at the end of its hold at 0.8 V
+* each leg's compliance over the ramp
 foreach k 0 1 2 3
-  let start = settle + $k * period + 1u + hold
-  let finish = start + ramp
   let current = -i(VOUT$k)
   meas tran ref find current at=$&finish
   meas tran most max current from=$&start to=$&finish
@@ -124,9 +118,6 @@ foreach k 0 1 2 3
   meas tran low_a find current at=$&start
   let low = low_a * 1e6
   echo "leg_ua = $&low" >> measured.txt
-  foreach net vbn vcas vbp vbr vr vst vbpc
-    meas tran at08_$net$k find $net at=$&start
-  end
 end
 
 * Each held solve that leaves the run's state is solved again by gmin stepping from the start.
@@ -174,45 +165,42 @@ foreach k 0 1 2 3
   alter VOUT$k acmag = 0
 end
 
-* R_out at 0.8 V, the project's row rout_08, from each leg's held state
+* R_out at 0.8 V, the project's row rout_08, every leg at 0.8 V in the same held state
 foreach k 0 1 2 3
   alter VOUT$k dc = $&vlow
-  foreach net vcas vbp vbr vr vst vbpc
-    let value = tran1.at08_$net$k
-    alter Vpin_$net dc = $&value
+end
+option noopiter=0
+op
+let worst = 0
+foreach net vcas vbp vbr vr vst vbpc
+  let pin = abs(i(Vpin_$net))
+  if pin > worst
+    let worst = pin
   end
-  option noopiter=0
+end
+let bad = 0
+if worst > 1e-8
+  let bad = 1
+end
+if abs(v(Xdut.vbn) - tran1.at2_vbn) > 1e-3
+  let bad = 1
+end
+if bad > 0
+  option noopiter=1
   op
-  let worst = 0
-  foreach net vcas vbp vbr vr vst vbpc
-    let pin = abs(i(Vpin_$net))
-    if pin > worst
-      let worst = pin
-    end
-  end
-  let bad = 0
-  if worst > 1e-8
-    let bad = 1
-  end
-  if abs(v(Xdut.vbn) - tran1.at08_vbn$k) > 1e-3
-    let bad = 1
-  end
-  if bad > 0
-    option noopiter=1
-    op
-  end
-  foreach net vcas vbp vbr vr vst vbpc
-    let pin = i(Vpin_$net) * 1e6
-    echo "pin_ua = $&pin" >> measured.txt
-  end
-  let shift = 1000 * (v(Xdut.vbn) - tran1.at08_vbn$k)
-  echo "shift_mv = $&shift" >> measured.txt
+end
+foreach net vcas vbp vbr vr vst vbpc
+  let pin = i(Vpin_$net) * 1e6
+  echo "pin_ua = $&pin" >> measured.txt
+end
+let shift = 1000 * (v(Xdut.vbn) - tran1.at2_vbn)
+echo "shift_mv = $&shift" >> measured.txt
+foreach k 0 1 2 3
   alter VOUT$k acmag = 1
   ac lin 1 1 1
   let rout = 1 / real(-i(VOUT$k)) / 1e6
   echo "rout08_mohm = $&rout" >> measured.txt
   alter VOUT$k acmag = 0
-  alter VOUT$k dc = $&vhold
 end
 .endc
 .end

@@ -21,7 +21,7 @@ VOUT3 OUT3 0 {vhold}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 200u 0 0.1u
+tran 0.1u 200u 0 1u
 * A run that leaves the rails, a numerical jump onto the resistor's false branch (seen once
 * in a 1 ms ramp at tt, 27 C, 2.97 V under CI on two cores), is run again with a step ten
 * times shorter; guard.py then judges the run that stands.
@@ -39,7 +39,7 @@ if vecmax(v(Xdut.vr)) > 1
 end
 if off > 0
   destroy tran1
-  tran 0.1u 200u 0 0.01u
+  tran 0.1u 200u 0 0.1u
 end
 let leg0 = -i(VOUT0)
 let leg1 = -i(VOUT1)
