@@ -65,6 +65,22 @@ MARGINS_KEYS = ("iref_ua", "r_kohm", "kprime_ua_per_v2", "slope_factor_n", "gm_o
                 "sigma_pred_pct")
 CAUGHT = re.compile(r"caught by spec:(\w+)")
 
+# start-up benches, each with the row that lists its points
+RAMPS          = (("ramp_1us", "startup_1us"), ("ramp_1ms", "startup_1ms"))
+FULL           = (("start_full", "startup_full"),)
+OVERSHOOT_KEYS = ("settle_us", "peak_ratio", "over110_us")
+
+FAULT_NOTES = {
+    "vcas_copy_width":
+        "The specification's fault list expects a cut V_CAS copy to fail compliance, but the "
+        "copy_width study (schematic, the tree of commit fe4e342) gives compliance at 0.43 % at "
+        "most, against the row's 2 %, down to the narrowest copy (0.42 um), since the mirror "
+        "device under the triode cascode stays saturated (Design review, R13). The cut copy is "
+        "caught by rout_08, and the compliance miss is listed as "
+        "nipstack:miss:vcas_copy_width_compliance (cascode_bias: cascode bias generator, "
+        "section 7.2).",
+}
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -354,16 +370,67 @@ def finding(hand: dict, simulated: float) -> str | None:
 # ---------------------------------------------------------------------------
 # start-up overshoot and the supply plot
 # ---------------------------------------------------------------------------
-def overshoot(startup) -> dict:
-    """Leg of the largest peak over its final current, with the peak, its time and its %."""
-    peaks = [100 * (max(values) / final - 1) for values, final in
-             zip(startup.currents, startup.final)]
-    leg = max(range(len(peaks)), key=lambda index: peaks[index])
-    values = startup.currents[leg]
-    top = max(range(len(values)), key=lambda index: values[index])
-    return {"where": startup.where, "leg": leg, "overshoot": peaks[leg],
-            "peak_ua": values[top] * 1e6, "final_ua": startup.final[leg] * 1e6,
-            "time_us": startup.times[top] * 1e6}
+def read_overshoot(run_dir: Path, values: list[dict], benches: tuple) -> list[dict]:
+    """peak_ratio and over110_us that settle.py printed at each point of the benches."""
+    # values.csv holds the rows' figures only, so these two come from each run's post.log
+    table = run_dir / "spec" / "values.csv"
+    points = []
+    for bench, row in benches:
+        entries = [value for value in values if value["row"] == row]
+        if not entries:
+            raise DatasheetError(f"{table} has no row {row}, which lists the points of {bench}")
+        for entry in entries:
+            log = run_dir / "spec" / bench / plots.folder_name(entry["where"]) / "post.log"
+            try:
+                printed = dict(guard.read_printed(log))
+            except (guard.GuardError, guard.wrdata.DataError) as error:
+                raise DatasheetError(str(error)) from None
+            if missing := [key for key in OVERSHOOT_KEYS if key not in printed]:
+                raise DatasheetError(f"{log} has no {', '.join(missing)}: the run is older than "
+                                     f"the settle.py that prints it, run `{RUN_COMMAND}` again")
+
+            # settle.py printed six digits, as values.csv holds them
+            if not math.isclose(printed["settle_us"], entry["value"], rel_tol=1e-5, abs_tol=1e-6):
+                raise DatasheetError(f"{log} gives settle_us = {printed['settle_us']:.6g}, but "
+                                     f"{table} gives {entry['value']:.6g} for {row} at "
+                                     f"{entry['where']}: the run folder is not of this table")
+            points.append({"bench": bench, "where": entry["where"], "folder": log.parent,
+                           "peak_ratio": printed["peak_ratio"],
+                           "over110_us": printed["over110_us"]})
+    return points
+
+
+def peak_leg(point: dict) -> int:
+    """The leg of the point's peak_ratio, from the run's own leg currents."""
+    path = point["folder"] / "legs.dat"
+    try:
+        times, currents = plots.settle.read_wrdata(path, plots.LEGS)
+    except plots.settle.SettleError as error:
+        raise DatasheetError(str(error)) from None
+    ratios, _ = plots.settle.overshoot(times, currents)
+    leg = max(range(len(ratios)), key=lambda index: ratios[index])
+    if not math.isclose(ratios[leg], point["peak_ratio"], rel_tol=1e-5):
+        raise DatasheetError(f"{path} gives a peak ratio of {ratios[leg]:.6g}, but post.log "
+                             f"{point['peak_ratio']:.6g}: the run folder is not of this run")
+    return leg
+
+
+def largest_overshoot(points: list[dict]) -> dict:
+    """Points of the largest peak_ratio, with its leg, and of the longest over110_us."""
+    peak = max(points, key=lambda point: point["peak_ratio"])
+    counts = {}
+    for point in points:
+        counts[point["bench"]] = counts.get(point["bench"], 0) + 1
+    return {"counts": counts, "peak": dict(peak, leg=peak_leg(peak)),
+            "longest": max(points, key=lambda point: point["over110_us"])}
+
+
+def start_up(run_dir: Path, values: list[dict]) -> dict:
+    """The plotted point of Figure 2 and the overshoot of the ramps and of start_full."""
+    plotted, _, _ = plots.slowest_point(values)
+    return {"where": plotted["where"],
+            "ramps": largest_overshoot(read_overshoot(run_dir, values, RAMPS)),
+            "full": largest_overshoot(read_overshoot(run_dir, values, FULL))}
 
 
 def read_line(run_dir: Path) -> dict[str, tuple[list[float], list[list[float]]]]:
@@ -445,6 +512,36 @@ def pending_rows(root: Path) -> list[tuple[str, str]]:
 
 def cell(text: str) -> str:
     return text.replace("|", "\\|")
+
+
+def over_text(over110_us: float) -> str:
+    if over110_us == 0:
+        return "no leg rises over 1.1 times its final current"
+    return f"the legs stay over 1.1 times their final current for {over110_us:.3g} us at most"
+
+
+def overshoot_text(startup: dict, run_source: str) -> str:
+    """The start-up overshoot of the ramps and of start_full, in words."""
+    ramps, full = startup["ramps"], startup["full"]
+    peak, longest = ramps["peak"], ramps["longest"]
+    full_peak, full_longest = full["peak"], full["longest"]
+    benches = list(ramps["counts"].items())
+    points = f"the {benches[0][1]} points of {benches[0][0]}" + "".join(
+        f" and the {count} of {bench}" for bench, count in benches[1:])
+    full_points = full["counts"]["start_full"]
+    return (
+        f"The largest overshoot over {points} is {peak['peak_ratio']:.3f} times the final "
+        f"current, leg {peak['leg']} of {peak['bench']} at {peak['where']}, and in that run "
+        f"{over_text(peak['over110_us'])} ({run_source}). The longest time over 1.1 times at any "
+        f"of these points is {longest['over110_us']:.3g} us, in {longest['bench']} at "
+        f"{longest['where']}. The bench start_full, a start from the off state at full supply "
+        f"with no ramp, is given apart. Over its {full_points} points the largest overshoot "
+        f"is {full_peak['peak_ratio']:.3f} times, leg {full_peak['leg']} at "
+        f"{full_peak['where']}, where {over_text(full_peak['over110_us'])}, and the longest time "
+        f"over 1.1 times is {full_longest['over110_us']:.3g} us, at {full_longest['where']}. "
+        f"Each figure is the largest of the four legs. The overshoot is a leg's peak current over "
+        f"its final current, and the time over 1.1 times is the leg's total over the run. A leg "
+        f"that ends under 2 uA has not started and counts as no overshoot and no time.")
 
 
 def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
@@ -586,11 +683,13 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
     out += ["", "## 5. Faults", "",
             "Each fault below is planted by a patch in a copy of the project, rebuilt and run "
             "again. It must fail the row named (doc/cascode_bias.md, section 7).", "",
-            "| fault | fails | status | result |", "|---|---|---|---|"]
+            "| fault | fails | status | result | note |", "|---|---|---|---|---|"]
     for item in report["checks"]["faults"]["items"]:
         caught = CAUGHT.search(item["text"])
         fails = caught[1] if caught else "make check-rings"
-        out.append(f"| {item['name']} | {fails} | {item['status']} | {cell(item['text'])} |")
+        note = FAULT_NOTES.get(item["name"], "")
+        out.append(f"| {item['name']} | {fails} | {item['status']} | {cell(item['text'])} | "
+                   f"{cell(note)} |")
 
     # views
     gds = report["inputs"].get(REBUILT[0], "")
@@ -607,13 +706,9 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
             "![Leg 0 output characteristic](img/cascode_bias_iv.png)", ""]
     if startup:
         out += [f"Figure 2 gives the start-up after a 1 us supply ramp at the slowest point of "
-                f"startup_1us, {startup['where']} ({run_source}). Leg {startup['leg']} peaks "
-                f"{startup['overshoot']:.2f} % over its final current"
-                + (f" ({startup['peak_ua']:.2f} uA, {startup['time_us']:.2f} us after the ramp's "
-                   f"start, against "
-                   f"{startup['final_ua']:.2f} uA)" if "peak_ua" in startup else "")
-                + ", the largest overshoot of the four legs at that point.", "",
-                "![Start-up](img/cascode_bias_startup.png)", ""]
+                f"startup_1us, {startup['where']} ({run_source}).", "",
+                "![Start-up](img/cascode_bias_startup.png)", "",
+                overshoot_text(startup, run_source), ""]
     out += [f"Figure 3 gives the leg mismatch of the Monte Carlo samples at the point of the "
             f"largest sigma ({run_source}).", "",
             "![Mismatch](img/cascode_bias_mismatch.png)", "",
@@ -665,11 +760,8 @@ def main(argv: list[str] | None = None) -> int:
 
         # plots
         images = plot_images(ROOT, arguments.run, at)
-        startup = plots.load_startup(arguments.run, plots.read_values(
-            arguments.run / "spec" / "values.csv"))
         text = render(report, rows, values, hands, margins, at, at,
-                      overshoot(startup),
-                      pending_rows(ROOT), extra)
+                      start_up(arguments.run, values), pending_rows(ROOT), extra)
     except (DatasheetError, plots.PlotError, ValueError) as error:
         print(f"cascode_bias_datasheet: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,10 @@ MARGINS = {
 def copy_case(tmp_path) -> Path:
     run_dir = tmp_path / "cascode_bias"
     shutil.copytree(CASE, run_dir)
+
+    # The project ignores *.log, so the case keeps each point's post log as post.log.txt.
+    for log in run_dir.rglob("post.log.txt"):
+        log.rename(log.with_name("post.log"))
     return run_dir
 
 
@@ -193,10 +197,11 @@ def test_factor_of_two_is_a_finding(tmp_path):
 
 
 def test_page_holds_every_section(tmp_path):
-    report, rows, values = datasheet.read_run(copy_case(tmp_path))
-    startup = {"where": "ss_rlow temp=125 vdd=2.97", "leg": 0, "overshoot": 12.5}
+    run_dir = copy_case(tmp_path)
+    report, rows, values = datasheet.read_run(run_dir)
     text = datasheet.render(report, rows, values, datasheet.hand_values(MARGINS), MARGINS,
-                            "abc1234", "abc1234", startup, [("nipstack:block:x", "not built")])
+                            "abc1234", "abc1234", datasheet.start_up(run_dir, values),
+                            [("nipstack:block:x", "not built")])
     assert text.startswith("<!-- generated: do not edit -->\n<!-- written by `build/venv/bin/")
     for heading in ("## 1. Function and ports", "## 2. Conditions", "## 3. Characteristics",
                     "## 4. Hand values", "## 5. Faults", "## 6. Views", "## 7. Plots",
@@ -204,17 +209,97 @@ def test_page_holds_every_section(tmp_path):
         assert heading in text
     assert "| short_cascode | rout | pass |" in text
     assert "Every hand value lies within a factor of 2" in text
-    assert "peaks 12.50 % over its final current" in text
+    assert "slowest point of startup_1us, tt temp=27 vdd=2.97 (" in text
     assert "img/cascode_bias_vdd.png" in text
 
 
-def test_overshoot_is_the_largest_peak():
-    startup = datasheet.plots.Startup("tt temp=27 vdd=3.3", 0.1, 1, 1, [0.0, 1e-6, 2e-6],
-                                      [[0.0, 11e-6, 10e-6], [0.0, 13e-6, 10e-6]], [10e-6, 10e-6])
-    found = datasheet.overshoot(startup)
-    assert found["leg"] == 1
-    assert found["overshoot"] == pytest.approx(30.0)
-    assert found["time_us"] == pytest.approx(1.0)
+# start-up overshoot, from what settle.py printed at each point
+def overshoot_case(tmp_path, edits=()) -> tuple[Path, list[dict]]:
+    run_dir = copy_case(tmp_path)
+    for path, old, new in edits:
+        log = run_dir / "spec" / path / "post.log"
+        assert old in log.read_text()
+        log.write_text(log.read_text().replace(old, new))
+    _, _, values = datasheet.read_run(run_dir)
+    return run_dir, values
+
+
+def test_overshoot_over_the_ramps(tmp_path):
+    startup = datasheet.start_up(*overshoot_case(tmp_path))
+    ramps, full = startup["ramps"], startup["full"]
+    assert ramps["counts"] == {"ramp_1us": 3, "ramp_1ms": 3}
+    assert (ramps["peak"]["bench"], ramps["peak"]["where"]) == ("ramp_1us", "tt temp=27 vdd=2.97")
+    assert ramps["peak"]["peak_ratio"] == 1.46012 and ramps["peak"]["leg"] == 2
+    assert ramps["peak"]["over110_us"] == 0.84
+    assert (ramps["longest"]["where"], ramps["longest"]["over110_us"]) == \
+        ("tt temp=27 vdd=3.3", 1.52)
+    assert full["counts"] == {"start_full": 1}
+    assert (full["peak"]["peak_ratio"], full["peak"]["leg"]) == (1.12, 1)
+
+
+def test_overshoot_of_the_second_bench_is_found(tmp_path):
+    run_dir, values = overshoot_case(tmp_path, [
+        ("ramp_1ms/tt_temp_27_vdd_3.63", "peak_ratio = 1\n", "peak_ratio = 1.5\n"),
+        ("ramp_1ms/tt_temp_27_vdd_3.63", "over110_us = 0\n", "over110_us = 2.25\n")])
+    legs = run_dir / "spec" / "ramp_1ms" / "tt_temp_27_vdd_3.63" / "legs.dat"
+    legs.write_text(" time leg0 leg1 leg2 leg3\n 0 0 0 0 0\n 1e-3 15e-6 10e-6 10e-6 10e-6\n"
+                    " 1.2e-3 10e-6 10e-6 10e-6 10e-6\n")
+    ramps = datasheet.start_up(run_dir, values)["ramps"]
+    assert (ramps["peak"]["bench"], ramps["peak"]["where"]) == ("ramp_1ms", "tt temp=27 vdd=3.63")
+    assert (ramps["peak"]["peak_ratio"], ramps["peak"]["leg"]) == (1.5, 0)
+    assert ramps["longest"]["over110_us"] == 2.25
+
+
+def test_page_states_the_overshoot(tmp_path):
+    run_dir, values = overshoot_case(tmp_path)
+    text = datasheet.overshoot_text(datasheet.start_up(run_dir, values), "the run")
+    assert ("The largest overshoot over the 3 points of ramp_1us and the 3 of ramp_1ms is 1.460 "
+            "times the final current, leg 2 of ramp_1us at tt temp=27 vdd=2.97, and in that run "
+            "the legs stay over 1.1 times their final current for 0.84 us at most (the run).") \
+        in text
+    assert "is 1.52 us, in ramp_1us at tt temp=27 vdd=3.3." in text
+    assert ("Over its 1 points the largest overshoot is 1.120 times, leg 1 at tt temp=-40 "
+            "vdd=2.97") in text
+
+
+def test_missing_peak_ratio_fails(tmp_path):
+    run_dir, values = overshoot_case(tmp_path, [
+        ("ramp_1ms/tt_temp_27_vdd_3.3", "peak_ratio = 1\n", "")])
+    with pytest.raises(datasheet.DatasheetError,
+                       match="vdd_3.3/post.log has no peak_ratio: the run is older"):
+        datasheet.start_up(run_dir, values)
+
+
+def test_overshoot_of_another_table_fails(tmp_path):
+    run_dir, values = overshoot_case(tmp_path, [
+        ("ramp_1us/tt_temp_27_vdd_3.3", "settle_us = 0.0275865", "settle_us = 0.03")])
+    with pytest.raises(datasheet.DatasheetError, match="not of this table"):
+        datasheet.start_up(run_dir, values)
+
+
+def test_overshoot_of_a_refused_run_fails(tmp_path):
+    run_dir, values = overshoot_case(tmp_path, [
+        ("start_full/tt_temp_-40_vdd_2.97", "settle_us", "guard.py: vst at 3.9 V\nsettle_us")])
+    with pytest.raises(datasheet.DatasheetError, match="the guard refused the run"):
+        datasheet.start_up(run_dir, values)
+
+
+def test_peak_leg_out_of_step_with_its_log_fails(tmp_path):
+    run_dir, values = overshoot_case(tmp_path, [
+        ("ramp_1us/tt_temp_27_vdd_2.97", "peak_ratio = 1.46012", "peak_ratio = 1.5")])
+    with pytest.raises(datasheet.DatasheetError, match="legs.dat gives a peak ratio of 1.46012"):
+        datasheet.start_up(run_dir, values)
+
+
+def test_fault_note_of_the_cut_copy(tmp_path):
+    report, rows, values = datasheet.read_run(copy_case(tmp_path))
+    text = datasheet.render(report, rows, values, datasheet.hand_values(MARGINS), MARGINS,
+                            "abc1234", "abc1234", None, [])
+    line = next(line for line in text.splitlines() if line.startswith("| vcas_copy_width |"))
+    assert "expects a cut V_CAS copy to fail compliance" in line
+    assert "0.43 % at most" in line and "(0.42 um)" in line
+    assert "nipstack:miss:vcas_copy_width_compliance" in line
+    assert text.count("expects a cut V_CAS copy") == 1
 
 
 # the margins run's figures

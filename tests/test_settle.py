@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_settle.py  settle_us of the cascode_bias ramp benches
+# test_settle.py  settle_us and overshoot of the cascode_bias ramp benches
 # ---------------------------------------------------------------------------
 import importlib.util
 import subprocess
@@ -78,9 +78,52 @@ def test_three_legs_by_option():
     assert settle_us == pytest.approx([36, 0, 0], abs=1e-6)
 
 
+# ---------------------------------------------------------------------------
+# overshoot
+# ---------------------------------------------------------------------------
+def overshoot(name):
+    times, currents = settle.read_wrdata(CASES / f"{name}.dat")
+    return settle.overshoot(times, currents)
+
+
+# case, per-leg peak_ratio, per-leg over110_us
+OVERSHOOT = [
+    ("settled",      [1, 1, 1, 1],        [0, 0, 0, 0]),
+    ("peak_first",   [1.3, 1, 1, 1.2],    [4, 0, 0, 3]),
+    ("peak_last",    [1.2, 1, 1, 1.3],    [3, 0, 0, 4]),
+    ("over_110_1",   [1, 1.101, 1, 1],    [0, 0.06 / 1.01, 0, 0]),
+    ("over_109_9",   [1, 1.099, 1, 1],    [0, 0, 0, 0]),
+    ("dead_under",   [1, 1, 1, 0],        [0, 0, 0, 0]),
+    ("dead_over",    [1, 1, 1, 1],        [0, 0, 0, 0]),
+    ("dead_spike",   [1, 1, 1, 0],        [0, 0, 0, 0]),
+    ("live_spike",   [1, 1, 1, 2],        [0, 0, 0, 8.1]),
+    ("ringing",      [1, 1, 1, 1.2],      [0, 0, 0, 19.25 + 10 / 7]),
+]
+
+
+@pytest.mark.parametrize("name, ratios, times", OVERSHOOT, ids=[case[0] for case in OVERSHOOT])
+def test_overshoot_of_each_leg(name, ratios, times):
+    peak_ratio, over110_us = overshoot(name)
+    assert peak_ratio == pytest.approx(ratios, abs=1e-9)
+    assert over110_us == pytest.approx(times, abs=1e-9)
+
+
+# the longest time is leg 1's two bumps together, 3 us each, not leg 2's one 4.5 us bump
+def test_hand_computed_overshoot():
+    peak_ratio, over110_us = overshoot("overshoot_exact")
+    assert peak_ratio == pytest.approx([1, 1.2, 1.4, 1], abs=1e-9)
+    assert over110_us == pytest.approx([0, 6, 4.5, 0], abs=1e-9)
+
+
+def test_time_over_a_threshold():
+    times, values = [0, 1, 3, 4, 6], [0, 2, 2, 0, 4]
+    assert settle.time_over(times, values, 1) == pytest.approx(0.5 + 2 + 0.5 + 1.5)
+    assert settle.time_over(times, values, 4) == 0
+
+
 def test_cases_match_their_script(tmp_path):
     names = make_cases.write_cases(tmp_path)
-    assert len(names) == 24
+    assert len(names) == 31
     for name in names:
         committed = (CASES / f"{name}.dat").read_text()
         assert (tmp_path / f"{name}.dat").read_text() == committed, name
@@ -104,7 +147,30 @@ def test_slowest_leg_is_the_figure(capsys, monkeypatch, name):
     assert lines[0] == "settle_us = 36"
     assert lines[1:5] == ["final_ua = 10"] * 4
     each = ["36", "0", "0", "9"] if name == "slow_first" else ["9", "0", "0", "36"]
-    assert lines[5:] == [f"settle{leg}_us = {value}" for leg, value in enumerate(each)]
+    assert lines[5:9] == [f"settle{leg}_us = {value}" for leg, value in enumerate(each)]
+    assert lines[9:] == ["peak_ratio = 1", "over110_us = 0"]
+
+
+@pytest.mark.parametrize("name", ["peak_first", "peak_last"])
+def test_largest_overshoot_is_the_figure(capsys, monkeypatch, name):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, err = run(capsys, "--ramp-end", "1e-6", f"{name}.dat")
+    assert code == 0 and err == ""
+    lines = out.splitlines()
+    assert lines[9:] == ["peak_ratio = 1.3", "over110_us = 4"]
+    assert [line.split(" = ")[0] for line in lines].count("peak_ratio") == 1
+
+
+@pytest.mark.parametrize("name, printed", [("over_110_1", ["peak_ratio = 1.101",
+                                                           "over110_us = 0.0594059"]),
+                                           ("over_109_9", ["peak_ratio = 1.099",
+                                                           "over110_us = 0"]),
+                                           ("dead_spike", ["peak_ratio = 1",
+                                                           "over110_us = 0"])])
+def test_overshoot_figures_printed(capsys, monkeypatch, name, printed):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, _ = run(capsys, "--ramp-end", "1e-6", f"{name}.dat")
+    assert code == 0 and out.splitlines()[-2:] == printed
 
 
 def test_file_from_cwd_without_signoff_dir(capsys, monkeypatch):
@@ -155,6 +221,16 @@ def test_broken_input_fails(capsys, monkeypatch, name, message):
     assert code == 1
     assert out == ""
     assert message in err
+
+
+@pytest.mark.parametrize("name", ["missing", "garbled"])
+def test_no_overshoot_from_a_broken_file(capsys, monkeypatch, name):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, _ = run(capsys, "--ramp-end", "1e-6", f"{name}.dat")
+    assert code == 1
+    assert "peak_ratio" not in out and "over110_us" not in out
+    with pytest.raises(settle.SettleError):
+        overshoot(name)
 
 
 def test_negative_ramp_end_fails(capsys, monkeypatch):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# settle.py  start-up settling of every leg after a supply ramp
+# settle.py  start-up settling and overshoot of every leg after a supply ramp
 # ---------------------------------------------------------------------------
 """usage: python3 blocks/cascode_bias/benches/settle.py [--legs N] --ramp-end SECONDS FILE
 FILE is wrdata output (wr_singlescale, wr_vecnames) under $SIGNOFF_DIR if set, else the cwd.
@@ -18,6 +18,7 @@ import wrdata  # noqa: E402
 
 LEGS       = 4
 FRACTION   = 0.9      # of the final current
+OVER       = 1.1      # of the final current, for over110_us
 DEAD       = 2e-6     # A, a leg under this at the end has not started
 RUN_AFTER  = 200e-6   # s, least run past the ramp's end
 
@@ -94,6 +95,35 @@ def settle(times, currents, ramp_end):
     return settle_us, final_ua
 
 
+def time_over(times, values, threshold):
+    """Seconds that a piecewise-linear waveform spends above the threshold, summed."""
+    total = 0.0
+    for time0, value0, time1, value1 in zip(times, values, times[1:], values[1:]):
+        if value0 > threshold and value1 > threshold:
+            total += time1 - time0
+        elif value0 > threshold or value1 > threshold:
+            share = (max(value0, value1) - threshold) / abs(value1 - value0)
+            total += share * (time1 - time0)
+    return total
+
+
+def overshoot(times, currents):
+    """peak_ratio and over110_us of each leg, in leg order, over the whole run from t = 0.
+
+    A dead leg counts 0 for both: its final current is near zero, so a ratio to it would be
+    huge and say nothing of an overshoot, and settle_us already reports the leg."""
+    peak_ratio, over110_us = [], []
+    for values in currents:
+        final = values[-1]
+        if final < DEAD:
+            peak_ratio.append(0.0)
+            over110_us.append(0.0)
+            continue
+        peak_ratio.append(max(values) / final)
+        over110_us.append(time_over(times, values, OVER * final) * 1e6)
+    return peak_ratio, over110_us
+
+
 # ---------------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------------
@@ -114,6 +144,7 @@ def main(argv=None):
             raise SettleError(f"--ramp-end {arguments.ramp_end:g}: not a time")
         times, currents = read_wrdata(path, arguments.legs)
         settle_us, final_ua = settle(times, currents, arguments.ramp_end)
+        peak_ratio, over110_us = overshoot(times, currents)
     except SettleError as error:
         print(f"settle.py: {error}", file=sys.stderr)
         return 1
@@ -123,6 +154,8 @@ def main(argv=None):
         print(f"final_ua = {value:.6g}")
     for leg, value in enumerate(settle_us):
         print(f"settle{leg}_us = {value:.6g}")
+    print(f"peak_ratio = {max(peak_ratio):.6g}")
+    print(f"over110_us = {max(over110_us):.6g}")
     return 0
 
 

@@ -30,6 +30,28 @@ CASES = {
     "run_200":       [FAST] * 4,
 }
 
+# Overshoot, each peak a triangle from 10 uA. TRIANGLE is over 11 uA from 5.5 to 10 us, 4.5 us;
+# TWO_BUMPS from 21.5 to 24.5 and 41.5 to 44.5 us, 6 us in all; HIGH from 5 2/3 to 9 2/3 us,
+# 4 us; LOW from 6 to 9 us, 3 us; JUST_OVER for 6 x 0.01 / 1.01 us. SPIKE ends at 4 uA and is
+# over 4.4 uA from 1.1 to 9.2 us; DEAD_SPIKE ends at 1.5 uA, a leg that has not started.
+TRIANGLE   = [(0, 0), (1, 10), (5, 10), (7, 14), (11, 10)]
+TWO_BUMPS  = [(0, 0), (1, 10), (20, 10), (23, 12), (26, 10), (40, 10), (43, 12), (46, 10)]
+HIGH       = [(0, 0), (1, 10), (5, 10), (7, 13), (11, 10)]
+LOW        = [(0, 0), (1, 10), (5, 10), (7, 12), (11, 10)]
+JUST_OVER  = [(0, 0), (1, 10), (5, 10), (7, 11.01), (11, 10)]
+JUST_UNDER = [(0, 0), (1, 10), (5, 10), (7, 10.99), (11, 10)]
+SPIKE      = [(0, 0), (2, 8), (10, 4)]
+DEAD_SPIKE = [(0, 0), (2, 8), (10, 1.5)]
+CASES.update({
+    "overshoot_exact": [SETTLED, TWO_BUMPS, TRIANGLE, SETTLED],
+    "peak_first":      [HIGH, SETTLED, SETTLED, LOW],
+    "peak_last":       [LOW, SETTLED, SETTLED, HIGH],
+    "over_110_1":      [SETTLED, JUST_OVER, SETTLED, SETTLED],
+    "over_109_9":      [SETTLED, JUST_UNDER, SETTLED, SETTLED],
+    "dead_spike":      [SETTLED] * 3 + [DEAD_SPIKE],
+    "live_spike":      [SETTLED] * 3 + [SPIKE],
+})
+
 # other ends, and a 1 ms ramp whose 1.2 ms end reads short in binary floating point
 RAMP_1MS = [(0, 0), (1000, 10)]
 LATE_1MS = [(0, 0), (1000, 5), (1020, 10)]

@@ -243,14 +243,15 @@ ramp_check and at 7.9 to 58.4 pA in start_full, under the 2 uA of the locked def
 settle_us came out 200 us, the whole run, at every point, against the 50 us row.
 
 start_full (R24) starts at full supply from the off state, forced by `.ic` at t = 0: vbp and
-vbpc at VDD, which holds every PMOS device and cascode off, and vbn, vcas, vbr, vr and vst at
-0 V. The supply itself is on from t = 0. A start from vbp at 0 V with VDD up would be a kick of
-its own, so that the bench would pass with no start-up device (the plan's review, R24); the
-copy above shows that this bench does not. The row startup_full runs it at every corner, -40
-and 125 °C, 2.97 and 3.63 V, 36 points: every leg settles within 0.080 to 0.226 us on the
-schematic and 0.097 to 0.273 us after extraction (the slowest at ss_rlow, 125 °C, 2.97 V).
-No second stable state of the core showed there: every point of the clean design reached its
-powered state, and the guard passed every run.
+vbpc at VDD, which holds every PMOS device and cascode off, and vbn, vcas, vbr and vr at 0 V.
+vst is left free, and with vbn at 0 V it follows VDD as the start-up inverter's output, which is
+the physical off state (section 2). The supply itself is on from t = 0. A start from vbp at 0 V
+with VDD up would be a kick of its own, so that the bench would pass with no start-up device
+(the plan's review, R24); the copy above shows that this bench does not. The row startup_full
+runs it at every corner, -40 and 125 °C, 2.97 and 3.63 V, 36 points: every leg settles within
+0.080 to 0.226 us on the schematic and 0.097 to 0.273 us after extraction (the slowest at
+ss_rlow, 125 °C, 2.97 V). No second stable state of the core showed there: every point of the
+clean design reached its powered state, and the guard passed every run.
 
 The cascodes' kick is weaker than the mirror's kick (0.42/10 against 0.42/4 um). With 0.42/4
 um it lifted vcas to 1.7 V within 50 ns of a start at full supply, and vst coupled 0.3 V over
@@ -599,7 +600,10 @@ extracted run, against the row's 2 %. The cascode leaves saturation at 0.8 V, bu
 device under it stays saturated, so the leg's current barely moves, as the second review's case 1
 (R13) found. The fault fails rout_08 only at 125 °C, where the leg's current and V_DSAT are
 highest; at -40 and 27 °C the cut leaves R_out at 0.8 V at 470.7 and 279.4 MΩ at least. After
-extraction the lowest point gives 7.12 MΩ, 1.04 times the schematic's.
+extraction the lowest point gives 7.12 MΩ, 1.04 times the schematic's. The specification's fault
+list expects a cut V_CAS copy to fail compliance, and no copy down to the narrowest does
+(0.4296 % at 0.42 um), so this miss is listed in signoff/pending as
+nipstack:miss:vcas_copy_width_compliance.
 
 The layout of a replica this narrow needed one change: its columns are too short for two risers
 0.7 um apart, so its drain now rises from the end of G1's bridge when that is so (the test
