@@ -10,6 +10,9 @@ ramp_1ms: start-up of cascode_bias after a 1ms supply ramp from 0 V
 * Gear integration and a bounded step: with trapezoidal steps the kit's res_xhigh_po body, whose
 * voltage coefficient turns its resistance negative past about 50 V across it, was driven to a
 * false state at 19 kV in one run (ff_rhigh, 27 C, 2.97 V; doc/cascode_bias.md, section 6.1).
+* The bound is 5 us: the supply moves at most 17 mV a step, and the truncation error holds the
+* step far shorter through the block's start.  At the 81 points a bound of 1 us gave the same
+* settle_us (0) and final currents at twice the cost.
 .param vhold = 2.0
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
 VDD VDD 0 PWL(0 0 1m {vdd})
@@ -23,7 +26,7 @@ VOUT3 OUT3 0 {vhold}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 1.2m 0 1u
+tran 1u 1.2m 0 5u
 * A run that leaves the rails, a numerical jump onto the resistor's false branch (seen once
 * in a 1 ms ramp at tt, 27 C, 2.97 V under CI on two cores), is run again with a step ten
 * times shorter; guard.py then judges the run that stands.
@@ -41,7 +44,7 @@ if vecmax(v(Xdut.vr)) > 1
 end
 if off > 0
   destroy tran1
-  tran 1u 1.2m 0 0.1u
+  tran 1u 1.2m 0 0.5u
 end
 let leg0 = -i(VOUT0)
 let leg1 = -i(VOUT1)
