@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------------------------
 # The copy is the committed tree at HEAD with tests/faults/no_startup.patch applied, so the
 # product keeps no switch for it.  Prints the ramp_check bench at tt, 27 C, 3.3 V, and the
-# start_full bench at the points of the row startup_full, where every leg must stay under 2 uA.
+# start_full bench at the points of the row startup_full, where every leg must stay under 2 uA,
+# and the recover bench at the points of the row recover.
 set -euo pipefail
 cd "$(dirname "$0")/../../.."
 root=$PWD
@@ -24,3 +25,4 @@ cd "$copy"
 "$python" -m nipstack build cascode_bias
 signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3
 signoff sim signoff/cascode_bias.toml start_full --schematic --out build/signoff/no_startup_full
+signoff sim signoff/cascode_bias.toml recover --schematic --out build/signoff/no_startup_recover
