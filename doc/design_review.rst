@@ -16,7 +16,11 @@ cases that the cascoded core of issue 19 raised. R26 and R28 are the plan's case
 the GDS, met in issue 20 with the second floorplan, and R33 to R35 the cases that floorplan
 raised. R25 and R27 are the plan's cases on the faults, met in issue 21, R36 the case that
 the faults' runs raised, and R37 a false state that CI met on two cores. A case of the second review that
-did not hold is not entered here, and the closing note of its issue says so.
+did not hold is not entered here, and the closing note of its issue says so. The plan's review of
+the next release numbers its cases R29 to R33, numbers this table had already given to its own
+cases, so they stand here as P29 to P32 (issue 26); R38 and R39 are the guard's refusal of a
+power cut and the missing recovery row, found by probes of commit a3d8bc0 and repaired in the same
+issue.
 
 Severity is high where the block would miss its rows or a row or fault could pass with the
 block broken, medium where a check, a budget or the time of CI comes out wrong, and low where
@@ -493,6 +497,71 @@ The findings, with their severity, fix and cover, are listed below.
        stayed within the rails (vr 54 mV at most) and settled at 0 us. The retry path, forced in
        a copy of the dc bench's deck at tt, 27 °C, 3.3 V (its threshold on vr made negative),
        ran both transients and gave R_out 411.14 MΩ against 411.13 MΩ without it.
+   * - P29
+     - A PMOS input pair with a cascoded PMOS tail has no headroom with its inputs at VDD / 2
+       (the plan's review of the next release, R29). At 2.97 V, -40 °C and sf, one input
+       device's V_SG is 1.31 V (40/1) or 1.23 V (200/1) at 12.5 uA with the body on its source,
+       which leaves the tail 0.14 to 0.35 V against the 0.39 V that two devices with 100 mV
+       margins need.
+     - high
+     - The inputs' common mode is 1.2 V in every row of folded_cascode_ota, the slew step runs
+       between 0.6 and 1.4 V, and the tail is a single long PMOS device, the pair in its own
+       nwell with the body on its common source (locked table and the plan, section 11.3).
+     - Not run yet: the OTA's saturation-margin check at the 81 points, step 17 of the order of
+       work (issue 30).
+   * - P30
+     - CI had no room for the chain (the plan's review of the next release, R30). The present
+       content took 2,124 s on two cores at commit abd2824, and the three blocks and the chain
+       need about 38 minutes more against CI's 60.
+     - medium
+     - The mc bench takes its sample at an operating point that the guard's bounds accept and
+       falls back to the supply ramp only where they refuse it (3 of 810 samples); the dc bench
+       reads compliance on one ramp of all four legs and R_out at 0.8 V in one held state; the
+       200 us start-up benches bound their step at 1 us and ramp_1ms at 5 us, where the
+       truncation error already holds the steps short through every start (doc/cascode_bias.md,
+       sections 3.4 and 6.2). Every figure moved within its noise (largest: compliance 0.0045
+       points, sigma 0.0002 points).
+     - CI_TWO_CORES
+   * - P31
+     - The chain does not hold the amplifiers' g_m constant (the plan's review of the next
+       release, R31). At ff_rhigh and sf_rhigh, -40 °C the chain gives 6.5 uA where the OTA was
+       characterised at 10 uA, so an OTA that meets 10 MHz there gives 6.5 to 8.1 MHz.
+     - medium
+     - The OTA is sized for a GBW of at least 15.4 MHz at its worst standalone point (the plan,
+       section 11.3); the chain's table is set from the generator's own current.
+     - Not run yet: the OTA's ac bench at its 81 points, step 17 of the order of work (issue 30).
+   * - P32
+     - The cascode stage's supply lands on its limit (the plan's review of the next release,
+       R32). A 20 uA load and three bias branches at 1:1 copies of IBIAS give 50.0 uA against a
+       limit of 50.
+     - medium
+     - The bias branches run at a quarter of IBIAS, about 27.5 uA in all (the plan, section
+       11.2).
+     - Not run yet: the stage's ac bench (supply_ua) at its 81 points, step 14 of the order of
+       work (issue 27).
+   * - R38
+     - The guard refused a physical state when the supply collapsed (probe of commit a3d8bc0,
+       issue 26). With the supply cut to 0 V for 5 us, every leg came back exactly and vr stayed
+       under 0.08 V, but vbn, vcas and vbr held 0.43 to 0.85 V of charge over the supply of 0 V,
+       past the bound of the instant's supply + 0.3 V, so all three probe runs were refused.
+     - medium
+     - The upper bound is the highest supply of the run up to each point + 0.3 V; the lower
+       bound, the vr bound and the legs' bounds stay (blocks/cascode_bias/benches/guard.py).
+     - tests/test_guard.py: a power cut at each supply passes, a net 0.299 V over the run's
+       highest supply passes and 0.301 V fails, a rising supply keeps its own bound, and the
+       false resistor state after a cut and the false states of R23 fail. The 36 runs of
+       recover in ``signoff run signoff/cascode_bias.toml`` on the tree of 402258d pass the
+       guard with vbn up to 0.80 V over a supply of 0 V.
+   * - R39
+     - No row held the block's recovery from a brown-out or a power cut (issue 26). A chip's
+       supply dips and returns, and a bias generator that stays dead or returns slowly starves
+       every block it feeds; no bench ran a second start after the block had run.
+     - medium
+     - The project's row recover: the supply dips to 1.0 V for 20 us and later is cut to 0 V
+       for 5 us (1 us edges), and every leg must be back at 90 % of its final current within
+       50 us of each return, at the 36 points of startup_full (doc/cascode_bias.md, 3.8).
+     - ``signoff run signoff/cascode_bias.toml`` on the tree of 402258d: 0 to 1.49 us (sf_rhigh,
+       -40 °C, 2.97 V); tests/test_recover.py (20 tests) holds recover.py's reading.
 
 2. CI time
 ----------

@@ -20,9 +20,13 @@ patch -d "$copy" -p1 --quiet < tests/faults/no_startup.patch
 mkdir -p "$copy/build"
 ln -s "$root/build/venv" "$copy/build/venv"
 
+# A row that misses on the copy is the study's finding, so signoff's exit 1 goes on; any other
+# failure stops the study.
+missed() { "$@" || [ $? -eq 1 ]; }
+
 # build and run
 cd "$copy"
 "$python" -m nipstack build cascode_bias
-signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3
-signoff sim signoff/cascode_bias.toml start_full --schematic --out build/signoff/no_startup_full
-signoff sim signoff/cascode_bias.toml recover --schematic --out build/signoff/no_startup_recover
+missed signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3
+missed signoff sim signoff/cascode_bias.toml start_full --schematic --out build/signoff/no_startup_full
+missed signoff sim signoff/cascode_bias.toml recover --schematic --out build/signoff/no_startup_recover

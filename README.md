@@ -130,14 +130,17 @@ the nine corners, -40, 27 and 125 °C and 2.97, 3.3 and 3.63 V (doc/cascode_bias
 | mismatch_01 to _03: one sigma, 30 samples | ≤ 2 % | 1.28 % (leg 2) | sf_rhigh, -40 °C |
 | startup_1us, startup_1ms | ≤ 50 us | 0.23 us, 0 us | ss_rlow, 125 °C, 2.97 V |
 | startup_full (project's own): from the off state at full supply | ≤ 50 us | 0.27 us | ss_rlow, 125 °C, 2.97 V |
+| recover (project's own): after a brown-out to 1.0 V and after a power cut | ≤ 50 us | 1.49 us | sf_rhigh, -40 °C, 2.97 V |
 | area | ≤ 20,000 um² | 6,581 um² | |
 | current (stretch) | 7.5 to 12.5 uA | 6.10 to 15.20 uA, missed | |
 | line (stretch) | ≤ 1 %/V | 0.040 %/V, met | sf_rhigh, -40 °C |
 
-Every bench reaches its state from the unpowered block on a supply ramp, and
-blocks/cascode_bias/benches/guard.py prints a run's figures only when every labelled net stayed
-within the rails by 0.3 V, vr under 1 V and each leg between 2 and 40 uA, since ngspice can land
-on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
+Every bench but mc reaches its state from the unpowered block on a supply ramp; mc takes an
+operating point from nodesets where it lies within the guard's bounds and falls back to the
+ramp, saying so in its log, where it does not. blocks/cascode_bias/benches/guard.py prints a
+run's figures only when every labelled net stayed within 0.3 V of the rails (the upper one the
+highest supply of the run so far), vr under 1 V and each leg between 2 and 40 uA, since ngspice
+can land on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
 each with its reason, are those of `signoff/pending`: the stretch row current, out of reach for a beta multiplier on this resistor
 (doc/cascode_bias.md, section 3.1). Six planted faults (tests/faults/, the [[fault]] entries of
 signoff/cascode_bias.toml) show that the run sees a shorted cascode at 2.0 and at 0.8 V, a cut

@@ -41,7 +41,7 @@ array. Every unit of that array is a StackedPair, a mirror device under a cascod
 cascode gates on vbpc; the diode is wired wide-swing, its mirror gate vbp on its cascode's drain.
 Each MN2 device stands under a cascode of its own with its gate on vcas. With these cascodes no
 branch that sets a current has a drain that follows VDD, which is what the line row asks
-(section 3.8).
+(section 3.9).
 
 The cascode bias branch makes vbpc: a copy of MN1 (Xmnb, gate on vbr) sinks I_ref from a weak p
 diode (Xmpb, 1/5 um), so that vbpc = VDD - V_SG of that diode. A PMOS copy's mirror device then
@@ -202,13 +202,44 @@ effect lies 0.15 to 0.65 % under the AC value (margins run). The rows ask 20 MΩ
 
 With the mirror device held at its V_DS by the cascode, a leg's current moves with V_OUT only
 through R_out: 1.2 V over 280 MΩ is 4.3 nA, 0.04 % of 10 uA, against the row's 2 %. The dc bench
-ramps each leg from 0.8 to 2.0 V in 1 ms and reads the largest deviation from the end value;
-a 1 pF output draws 1.2 nA at that rate, 0.01 % of a leg. At tt, 27 °C, 3.3 V the schematic
-of commit 5550105 gave 0.043 % by the ramp against 0.041 % by a DC sweep in 10 mV steps (the dc
-bench as it stood at commit 5f23d2d), and 1.2 V / 404.7 MΩ / 9.94 uA = 0.030 % from R_out
-at 2.0 V alone, which falls to 154 MΩ at 0.8 V; the ramp read 0.002 % high, the output's charging
-current. The schematic run of commit f1fddfa gives 0.044 % there, and 1.2 V / 411.1 MΩ /
-9.41 uA = 0.031 % by the same hand rule.
+takes all four legs from 2.0 to 0.8 V, holds them 20 us and ramps them back to 2.0 V in 1 ms,
+and reads each leg's largest deviation from its end value. A 1 pF output draws 1.2 nA at that
+rate, 0.01 % of a leg. At tt, 27 °C, 3.3 V the schematic of commit 5550105 gave 0.043 % by the
+ramp against 0.041 % by a DC sweep in 10 mV steps (the dc bench as it stood at commit 5f23d2d),
+and 1.2 V / 404.7 MΩ / 9.94 uA = 0.030 % from R_out at 2.0 V alone, which falls to 154 MΩ at
+0.8 V; the ramp read 0.002 % high, the output's charging current. The schematic run of commit
+f1fddfa gives 0.044 % there, and 1.2 V / 411.1 MΩ / 9.41 uA = 0.031 % by the same hand rule.
+
+Up to commit 34c7299 the bench ramped each leg alone, the others at 2.0 V, in four
+1 ms ramps one after another. The legs share no net that follows an output: with leg 0 at 0.8 V
+for 20 us the labelled nets moved under 1 uV (tt, 27 °C, 3.3 V, extracted). One ramp of all four
+legs therefore reads the same figure for a quarter of the ramps. A DC sweep of each leg alone
+from the held state (the study bench compliance_sweep, 10 mV steps, every point's pins and vbn
+guarded) reads it too, but on the extracted netlist about 40 % of its points fall back to gmin
+stepping, and one run takes about 74 s against about 2 s for the whole dc bench, so the ramp
+stays. The three readings at 27 °C and 3.3 V are given below, each leg's figure in %, on the
+extracted netlist: the four ramps from `signoff run signoff/cascode_bias.toml` on the tree of
+6ec6cdc, the one ramp from the same command on the tree of 402258d, and the sweep from
+`signoff sim signoff/cascode_bias.toml compliance_sweep --at temp=27 --at vdd=3.3` on that tree.
+
+| corner | four ramps, legs 0 to 3 | one ramp, legs 0 to 3 | DC sweeps, legs 0 to 3 |
+|---|---|---|---|
+| tt | 0.0448 0.0464 0.0464 0.0476 | 0.0448 0.0448 0.0448 0.0448 | 0.0451 0.0451 0.0451 0.0451 |
+| ss_rlow | 0.0384 0.0398 0.0398 0.0408 | 0.0384 0.0383 0.0384 0.0383 | 0.0386 0.0386 0.0386 0.0387 |
+| ss_rhigh | 0.0489 0.0507 0.0507 0.0521 | 0.0488 0.0488 0.0488 0.0488 | 0.0491 0.0491 0.0491 0.0491 |
+| ff_rlow | 0.0405 0.0417 0.0417 0.0427 | 0.0404 0.0403 0.0404 0.0404 | 0.0406 0.0406 0.0406 0.0406 |
+| ff_rhigh | 0.0508 0.0526 0.0526 0.0540 | 0.0507 0.0507 0.0507 0.0508 | 0.0510 0.0510 0.0510 0.0511 |
+| sf_rlow | 0.0360 0.0373 0.0373 0.0382 | 0.0360 0.0360 0.0359 0.0360 | 0.0362 0.0362 0.0362 0.0362 |
+| sf_rhigh | 0.0448 0.0466 0.0466 0.0480 | 0.0448 0.0448 0.0448 0.0448 | 0.0451 0.0451 0.0451 0.0451 |
+| fs_rlow | 0.0429 0.0443 0.0443 0.0453 | 0.0429 0.0428 0.0429 0.0429 | 0.0431 0.0431 0.0431 0.0432 |
+| fs_rhigh | 0.0550 0.0568 0.0568 0.0582 | 0.0549 0.0549 0.0549 0.0549 | 0.0552 0.0552 0.0552 0.0553 |
+
+The three agree within 0.0034 points everywhere, against the 0.01 points asked. The four ramps
+read legs 1 to 3 up to 0.0033 points higher than leg 0, and the one ramp and the sweeps do not:
+in the old bench each later leg's ramp ended later in the run. The sweep reads 0.0003 points over
+the one ramp, the same sign and size as the schematic's comparison above. Over the 81 points the
+one ramp moves the row's worst figure from 0.0904 to 0.0859 % (fs_rhigh, -40 °C, 2.97 V), and
+R_out at 0.8 V, now read with every leg at 0.8 V in one held state, moves by 0.012 % at most.
 
 ### 3.5 Mismatch (R3)
 
@@ -264,7 +295,34 @@ crossing at 0.891 us, before the ramp's end at 1 us, so settle_us is 0 by both r
 vdd=3.3`, commit 5550105). No point of the corners settles late enough for the two readings to
 differ by more than nothing; settle.py's own tests hold its interpolation (tests/test_settle.py).
 
-### 3.8 Line sensitivity (stretch row line)
+### 3.8 Recovery from a brown-out and a power cut (row recover)
+
+The project's row recover holds the block through two supply events in one run of the bench
+recover. After a 1 us ramp and 20 us of running, the supply dips to 1.0 V for 20 us, comes back,
+runs 200 us, is cut to 0 V for 5 us and comes back for another 200 us, every edge 1 us long. The
+figure is the longest time from a return of the supply to every leg's last rise through 90 % of
+its current at the end of that return's 200 us, with a leg under 2 uA there counted as the whole
+200 us, as in the start-up rows (blocks/cascode_bias/benches/recover.py). The row asks 50 us at
+-40 and 125 °C by 2.97 and 3.63 V at every corner, the 36 points of startup_full.
+
+At 1.0 V the reference cannot hold its legs, and during the cut the gate nets keep charge over a
+supply of 0 V: in the last 4 us of the cut vbn stood at 0.39 to 0.80 V, vcas at 0.36 to 0.80 V
+and vbr at 0.22 to 0.70 V over the 36 points, while vr stayed within 1 mV of 0 V. On return the kick devices restart the core from whatever charge
+is left, as they do from the off state. After extraction every point recovers within 0 to 1.49
+us, the slowest at sf_rhigh, -40 °C, 2.97 V (`signoff run signoff/cascode_bias.toml` on the tree
+of 402258d), against 50 us. At tt, 27 °C, 3.3 V the dip's return gives 0 us (the legs are back
+within the rising edge) and the cut's return 0.32 us. The guard passed every run: its upper
+bound is the highest supply of the run so far (section 6.2), since a gate net may physically
+keep its charge above a supply that has been cut.
+
+The copy without the kick devices, run through the bench by
+`blocks/cascode_bias/studies/no_startup.sh` (schematic, the 36 points, commit 402258d's tree with
+the study's script of this issue), misses the row at every point: recover_us is 59.2 to 200 us.
+At all 18 points at -40 °C, and at 4 of the 18 at 125 °C (ss and fs at 2.97 V), it reads 200 us,
+the whole window, since a leg ends under 2 uA. At the other 14 points at 125 °C the copy starts
+by leakage, as in startup_1us (section 7.3), and comes back after 59.2 to 197.6 us.
+
+### 3.9 Line sensitivity (stretch row line)
 
 A leg's current is four units of the reference stack's, which is MP3's copy of the core's
 current. The core's current moves with VDD through the output conductance of every branch that
@@ -449,10 +507,23 @@ Every bench now reaches its state the way a powered block does. Each run starts 
 the supply at 0 V and every labelled net held at 0 V by `.ic`, a state with no other solution,
 since no source is on. The supply then ramps up, and Gear integration with a bounded step
 carries the solution from each time point to the next, so that the run follows the block's own
-power-up and its start-up circuit. The mc bench reads the legs 20 us after a 1 us ramp. The dc
-bench holds the legs at 2.0 V for 20 us after the ramp and then takes each leg in turn down to
-0.8 V and back on a 1 ms ramp within the same run. The line bench ramps to 0.9 vdd and then on
-to 1.1 vdd in 2 ms.
+power-up and its start-up circuit. The dc bench holds the legs at 2.0 V for 20 us after the
+ramp and then takes all four down to 0.8 V and back on a 1 ms ramp within the same run. The line
+bench ramps to 0.9 vdd and then on to 1.1 vdd in 2 ms.
+
+The mc bench is the one exception, for its 810 runs' sake (Design review of the architecture,
+R30). It
+solves an operating point from nodesets and takes it only where that point lies within the
+guard's bounds: every labelled net within -0.3 V and the supply + 0.3 V, vr under 1 V and each
+leg between 2 and 40 uA. A point outside them is dropped, the log says so, and the sample is read
+at the end of a 1 us supply ramp and 20 us of running, as every sample was before; measured.txt
+prints ramp_fallback, 0 or 1. Both false states of section 6.1 lie far outside those bounds. In
+the run of `signoff run signoff/cascode_bias.toml` on the tree of 402258d, 3 of the 810 samples
+fell back (ff_rlow, -40 °C, samples 20 and 21; ss_rhigh, -40 °C, sample 9), every sigma moved by
+0.0002 points at most against the ramp-only run on the tree of 6ec6cdc, and one sample cost 0.52
+s of ngspice against 1.28 s (tt, 27 °C, sample 1, one core). tests/test_mc_fallback.py runs the
+deck through signoff with a patch that refuses every operating point, and finds each sample's
+figures equal by both ways to 0.001 points.
 
 The AC analyses of R_out and the margins bench's operating points need an operating point,
 which ngspice solves afresh. They hold the run's state instead. A 1 Ω pin from a source at the
@@ -483,12 +554,12 @@ settle_us.
 
 | bound | value | benches |
 |---|---|---|
-| every labelled net, at every time point | -0.3 V to the supply at that point + 0.3 V | all |
+| every labelled net, at every time point | -0.3 V to the highest supply of the run up to that point + 0.3 V | all |
 | vr, at every time point | under 1 V | all |
 | each leg at each measured state | 2 to 40 uA | dc, line, mc, margins |
 | each pin's current in a held state | at most 0.01 uA | dc, margins, iv |
 | vbn in a held state against the run | within 1 mV | dc, margins, iv |
-| each leg's change over the last 5 us | at most 0.01 % | mc |
+| each leg's change over the last 5 us | at most 0.01 % | mc, where it falls back to the ramp |
 
 The held state and the ramp's end agree with the operating point wherever that point is the
 powered one. At tt, 27 °C, 3.3 V on the extracted netlist, the old dc bench (free operating
@@ -725,7 +796,7 @@ The figures of this note come from the runs below.
 | fresh seeds after, section 6.3 | `signoff sim signoff/cascode_bias.toml mc --corner CORNER --at temp=T --samples 300 --seed 2027` | 56ce5a3 |
 | schematic, every row | `signoff sim signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms start_full --schematic --out build/signoff/cascode_bias.schematic` | f1fddfa |
 | margins and hand values | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins19` | f1fddfa |
-| line from the hand formula before the second pass, section 3.8 | the margins run and `signoff sim signoff/cascode_bias.toml line --schematic` | 56ce5a3 |
+| line from the hand formula before the second pass, section 3.9 | the margins run and `signoff sim signoff/cascode_bias.toml line --schematic` | 56ce5a3 |
 | current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | f1fddfa (the other variants with an earlier form of the script, section 3.1) |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
 | start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | f1fddfa |
