@@ -59,6 +59,34 @@ VIEWS = (
     ("behavioural model", "blocks/cascode_bias/cascode_bias.va", "Verilog-A, compiled by openvaf"),
 )
 
+USE = (
+    "A deck that places the block loads the kit's combined model library, "
+    "`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (or another corner's "
+    "section), as the sign-off does. The library under libs.tech/ngspice holds other models and "
+    "gives 12.0 uA a leg at tt, 27 C, against 9.41 uA. The block's netlist is "
+    "build/cascode_bias/cascode_bias.spice (schematic, written by `make`) or "
+    "build/extracted/cascode_bias.spice (written by `signoff extract signoff/cascode_bias.toml`, "
+    "which empties build/signoff/cascode_bias unless `--out` names another folder).",
+    "",
+    "An operating point or a DC sweep solved from nothing can land on a state that no powered "
+    "block reaches. The kit's res_xhigh_po turns its resistance negative past about 52 V across "
+    "its body, and the solver can find the top of the reference resistor (the net vr) far above "
+    "VDD, at tens of volts to kilovolts, with every leg under 2 uA. A probe of the block at "
+    "commit a3d8bc0 reported a default DC sweep of leg 0 from 0 to 3.3 V on the extracted netlist "
+    "at tt, 27 C that landed there at OUT0 = 0 V (vr at 23.6 kV, leg 1 at 0.64 uA), while every "
+    "point from 0.01 V on was sound; the same sweep in 50 mV steps, run without nodesets under "
+    "ngspice's defaults and under the sign-off's settings, stayed on the powered state, so the "
+    "state a solve finds hangs on its path. Such a state shows as "
+    "vr over 1 V, or a leg under 2 uA or over 40 uA with its output above 0.3 V. It is avoided "
+    "by starting from a supply ramp with the labelled nets held at 0 V by `.ic`, as every bench "
+    "of the sign-off does, or by the nodesets of the project's mc bench: "
+    "`.nodeset v(X.vbp)={VDD - 1.37} v(X.vbpc)={VDD - 1.9} v(X.vbn)=0.9 v(X.vcas)=1.23 "
+    "v(X.vbr)=0.81 v(X.vr)=0.058 v(X.vst)=0.01`, with X the block's instance. "
+    "blocks/cascode_bias/user_dc.sp is a deck to copy for this: it sweeps leg 0 from these "
+    "nodesets and checks the state at every point, and tests/test_user_dc.py runs it on the "
+    "extracted block at tt, 27 C, where every point, OUT0 = 0 V included, is the powered state.",
+)
+
 MARGINS_KEYS = ("iref_ua", "r_kohm", "kprime_ua_per_v2", "slope_factor_n", "gm_over_id",
                 "startup_static_ua", "mirror_gds_ns", "cascode_gm_us", "cascode_gmb_us",
                 "cascode_gds_ns", "rout_ac_mohm", "rout_hand_body_mohm", "leg_ua",
@@ -175,6 +203,15 @@ def typical(values: list[dict], name: str) -> tuple[float, float]:
     if len(entries) == 1:
         return entries[0]["value"], entries[0]["value"]
     return math.nan, math.nan
+
+
+def typical_text(low: float, high: float) -> str:
+    """The least to the greatest, one figure where both read alike to four digits."""
+    if math.isnan(low):
+        return "none"
+    if f"{low:.4g}" == f"{high:.4g}":
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
 
 
 def margin(row: dict) -> str:
@@ -609,12 +646,7 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
     ]
     for row in rows:
         low, high = typical(values, row["name"])
-        if math.isnan(low):
-            shown = "none"
-        elif math.isclose(low, high, rel_tol=5e-4):
-            shown = f"{low:.4g}"
-        else:
-            shown = f"{low:.4g} to {high:.4g}"
+        shown = typical_text(low, high)
         hand = hand_for(row["name"], hands)
         hand_text = ""
         if hand:
@@ -699,8 +731,11 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
         extra = f", sha256 {gds[:16]} in the run" if path == REBUILT[0] and gds else ""
         out.append(f"| {view} | {path} | {note}{extra} |")
 
+    # use in a simulation
+    out += ["", "## 7. Use in a simulation", "", *USE, ""]
+
     # plots
-    out += ["", "## 7. Plots", "",
+    out += ["", "## 8. Plots", "",
             f"Figure 1 gives leg 0's output characteristic at the nine corners at 27 C, 3.3 V "
             f"(`{plots.IV_COMMAND}`, commit {margins_at}).", "",
             "![Leg 0 output characteristic](img/cascode_bias_iv.png)", ""]
@@ -718,7 +753,7 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
             "![Leg current against VDD](img/cascode_bias_vdd.png)", ""]
 
     # open items
-    out += ["## 8. Open items", "",
+    out += ["## 9. Open items", "",
             "The open items of signoff/pending are listed below.", "",
             "| item | reason |", "|---|---|"]
     out += [f"| {key} | {cell(reason)} |" for key, reason in pending]

@@ -204,8 +204,8 @@ def test_page_holds_every_section(tmp_path):
                             [("nipstack:block:x", "not built")])
     assert text.startswith("<!-- generated: do not edit -->\n<!-- written by `build/venv/bin/")
     for heading in ("## 1. Function and ports", "## 2. Conditions", "## 3. Characteristics",
-                    "## 4. Hand values", "## 5. Faults", "## 6. Views", "## 7. Plots",
-                    "## 8. Open items"):
+                    "## 4. Hand values", "## 5. Faults", "## 6. Views",
+                    "## 7. Use in a simulation", "## 8. Plots", "## 9. Open items"):
         assert heading in text
     assert "| short_cascode | rout | pass |" in text
     assert "Every hand value lies within a factor of 2" in text
@@ -333,3 +333,15 @@ def test_margins_garbled_or_short_fail(tmp_path):
         datasheet.read_margins(*margins_case(tmp_path / "a", "iref_ua = two\n"))
     with pytest.raises(datasheet.DatasheetError, match="has no r_kohm"):
         datasheet.read_margins(*margins_case(tmp_path / "b", "iref_ua = 2.35\n"))
+
+
+# ---- the typical column ------------------------------------------------------------------------
+@pytest.mark.parametrize("low, high, shown", [
+    (9.281, 9.284, "9.281 to 9.284"),
+    (9.2812, 9.2814, "9.281"),
+    (409.056, 409.31, "409.1 to 409.3"),
+    (float("nan"), float("nan"), "none"),
+])
+def test_typical_column_gives_least_to_greatest(low, high, shown):
+    # legs 9.281 to 9.284 uA once read "9.281", against the page's own rule
+    assert datasheet.typical_text(low, high) == shown

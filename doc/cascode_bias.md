@@ -501,6 +501,21 @@ each of three runs, and the same deck with ngspice's default settings gave the p
 (11.35 uA). No powered circuit reaches either state, since each needs a net far outside the
 rails.
 
+A user's own analysis meets the same hazard. A probe of commit a3d8bc0 reported a DC sweep of
+leg 0 from 0 to 3.3 V on the extracted netlist at tt, 27 °C, under ngspice's default tolerances,
+that landed at OUT0 = 0 V on vr at 23.6 kV with leg 1 at 0.64 uA, while every point from 0.01 V
+on was sound. The same sweep in 50 mV steps without nodesets, run in this issue under ngspice's
+defaults and under the sign-off's settings, stayed on the powered state (vr 54 mV), so which
+state a solve finds hangs on its path. A false state shows as vr over 1 V, or as a leg under
+2 uA or over 40 uA with its output above 0.3 V. It is avoided by a supply ramp from the labelled
+nets held at 0 V by `.ic`, as the benches run, or by nodesets at the middle of the nets' range
+over the corners, those of the mc bench: vbp at VDD - 1.37 V, vbpc at VDD - 1.9 V, vbn 0.9 V,
+vcas 1.23 V, vbr 0.81 V, vr 0.058 V and vst 0.01 V. blocks/cascode_bias/user_dc.sp sweeps leg 0
+from those nodesets and checks every point; tests/test_user_dc.py runs it on the extracted block
+at tt, 27 °C and finds the powered state at all 67 points, OUT0 = 0 V included, and a copy with
+its vr bound cut under the powered state's vr (tests/faults/user_dc_vr_bound.patch) names all 67
+points false.
+
 ### 6.2 How the benches reach the powered state
 
 Every bench now reaches its state the way a powered block does. Each run starts at t = 0 with
@@ -709,10 +724,19 @@ below gives the pins.
 | OUT0 to OUT3 | out | current sinks, as the LEF's OUTPUT |
 
 To place it, add blocks/cascode_bias to XSCHEM_LIBRARY_PATH in the xschemrc and include the
-block's netlist (build/cascode_bias/cascode_bias.spice, or the extracted one) in the
-simulation; the symbol is a `spice_primitive`, so xschem writes only the instance line
-(`x1 VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias`) and no `.subckt` of its own. The kit's xschem
-library is not needed.
+block's netlist in the simulation: build/cascode_bias/cascode_bias.spice, the schematic that
+`make` writes, or build/extracted/cascode_bias.spice, the extracted one that `signoff extract
+signoff/cascode_bias.toml` writes (it empties build/signoff/cascode_bias, the last sign-off
+run's folder, unless `--out` names another). The symbol is a `spice_primitive`, so xschem writes
+only the instance line (`x1 VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias`) and no `.subckt` of its
+own. The kit's xschem library is not needed.
+
+The deck must load the kit's combined model library, as the sign-off does:
+`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (another corner by its section).
+The library under libs.tech/ngspice holds other models, which give 12.0 uA a leg at tt, 27 °C
+against 9.41 uA, and take three times as long to read. A deck that solves the block's operating
+point or a DC sweep from nothing should start it from the nodesets of section 6.1 or from a
+supply ramp; blocks/cascode_bias/user_dc.sp is such a deck to copy.
 
 tests/test_symbol.py (14 tests) netlists tests/cases/cascode_bias_symbol/tb_symbol.sch with
 xschem in batch, in a HOME of its own, and compares the instance's pin order with the
