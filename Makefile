@@ -11,7 +11,7 @@ OPENVAF      ?= openvaf
 MODEL_SOURCE ?= blocks/cascode_bias/cascode_bias.va
 MODEL        ?= build/cascode_bias/cascode_bias.osdi
 
-.PHONY: all install build model lef test signoff check check-rings clean
+.PHONY: all install build model lef test signoff configs check check-rings rings clean
 
 all: build
 
@@ -54,8 +54,14 @@ lef: build
 test: build
 	$(PY) -m pytest -q tests
 
+# signoff and check-rings build first. check, which has built for its tests, and a fault's copy,
+# which has run its own build, call configs and rings, which check what is built.
+
 # Every configuration is run, and the target fails if any ends in SIGNOFF FAIL or ERROR.
 signoff: build
+	@$(MAKE) --no-print-directory configs
+
+configs: $(STAMP)
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 # The shell expands RING_GDS when the recipe runs, after build has written the files (make's
@@ -63,11 +69,14 @@ signoff: build
 RING_GDS = build/primitives/*.gds build/cascode_bias/cascode_bias.gds
 
 check-rings: build
+	@$(MAKE) --no-print-directory rings
+
+rings: $(STAMP)
 	$(PY) -m nipstack.checks.guard_rings $(RING_GDS)
 
 check: test
-	@rc=0; $(MAKE) --no-print-directory check-rings || rc=1; \
-	$(MAKE) --no-print-directory signoff || rc=1; \
+	@rc=0; $(MAKE) --no-print-directory rings || rc=1; \
+	$(MAKE) --no-print-directory configs || rc=1; \
 	echo "== signoff/pending (open items) =="; cat signoff/pending; exit $$rc
 
 clean:

@@ -53,6 +53,12 @@ Vpin_vbpc pin_vbpc 0 0
 Rpin_vbpc Xdut.vbpc pin_vbpc 1e12
 
 .ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0 v(Xdut.vbpc)=0
+* Nodesets at the nets' mid-range over the corners (as in mc.sp) start each held solve near the
+* run's state, so that it seldom needs gmin stepping; at tt, 27 C and fs_rlow, 125 C, 3.3 V the
+* figures came out the same to six digits with and without them.  The transient's start is still
+* the .ic state, and each held solve is still checked by its pins.
+.nodeset v(Xdut.vbp)={vdd - 1.37} v(Xdut.vbpc)={vdd - 1.9} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.23
++ v(Xdut.vbr)=0.81 v(Xdut.vr)=0.058 v(Xdut.vst)=0.01
 .option method=gear
 .control
 set wr_singlescale

@@ -81,10 +81,13 @@ no tap outside it can reach is refused with a message that names LU.2 or LU.3. T
 test cells hold both to Magic's full rules, with the strips adding at most 1.1 % to an array's
 area.
 
-`make check-rings` runs the project's own layout check (nipstack/checks/guard_rings.py) on every
-built GDS. It passes only where a closed, contacted tap ring of the right kind surrounds each
-mirror array, since extraction carries no substrate coupling. The fault no_ring_mirror_n of
-signoff/primitives.toml draws mirror_n without its ring and must make it fail.
+`make check-rings` builds and runs the project's own layout check (nipstack/checks/guard_rings.py)
+on every built GDS; `make rings` runs the check alone on what is built, as `make check` and the
+faults' copies do after their own builds. It passes only where a closed, contacted tap ring of
+the right kind surrounds each mirror array, since extraction carries no substrate coupling. The
+fault no_ring_mirror_n of signoff/primitives.toml draws mirror_n without its ring and must make
+`make rings` fail. `make signoff` builds and runs every configuration; `make configs` runs them
+on what is built.
 
 nipstack/analysis.py holds the hand formulas of the cascode (gain, output resistance, Miller
 capacitance, input pole, the V_CAS bound and square-law sizing), held by tests/test_analysis.py

@@ -643,8 +643,8 @@ gives them.
 | short_cascode_08 | the same patch | rout_08, at all 81 points | leg 0: 4.33 to 10.93 MΩ (fs_rlow, 125 °C, 3.63 V the least) | 104.0 MΩ at least |
 | vcas_copy_width | the replica's copy 0.8 um wide in place of 2.2 um, both views | rout_08, at 12 of 81 points, all at 125 °C | 7.12 MΩ at least (ss_rlow, 125 °C, 3.63 V) | 104.0 MΩ at least |
 | no_startup | both kick devices deleted, both views | startup_1us, at 54 of 81 points | settle_us 200 us and every leg at 8.7 pA or less at 45 points; 101.6 to 196.6 us at 9 points at 27 °C | 0.232 us at most |
-| no_guard_ring | layout only: the legs' array drawn without its p ring | `make check-rings` | "no guard ring around nip_mirror_stack_n_w13p2_l5p3_lc1_2x11_38c2431c ... no closed ring: no p+ tap outside nwell closes around its diffusion" | both arrays in their rings |
-| no_guard_ring_pmos | layout only: the PMOS array drawn without its n ring | `make check-rings` | "no guard ring around nip_mirror_stack_p_w4_l8_lc1_2x6_e08d998b ... no n+ tap in nwell closes around its diffusion" | both arrays in their rings |
+| no_guard_ring | layout only: the legs' array drawn without its p ring | `make rings` | "no guard ring around nip_mirror_stack_n_w13p2_l5p3_lc1_2x11_38c2431c ... no closed ring: no p+ tap outside nwell closes around its diffusion" | both arrays in their rings |
+| no_guard_ring_pmos | layout only: the PMOS array drawn without its n ring | `make rings` | "no guard ring around nip_mirror_stack_p_w4_l8_lc1_2x6_e08d998b ... no n+ tap in nwell closes around its diffusion" | both arrays in their rings |
 
 ### 7.1 The shorted cascode (R25)
 

@@ -40,8 +40,8 @@ The faults below are [[fault]] entries of `signoff/cascode_bias.toml`, each plan
 | short_cascode_08 | spec:rout_08 | added (plan's review, R25) |
 | vcas_copy_width | spec:rout_08 | the plan aimed it at spec:compliance, which it cannot fail (compliance 0.073 % with the copy cut to 0.8 um); the compliance row itself stays |
 | no_startup | spec:startup_1us | as planned; both kick devices go |
-| no_guard_ring | the command `make check-rings` | as planned, the legs' p ring |
-| no_guard_ring_pmos | the command `make check-rings` | added: the PMOS array's n ring |
+| no_guard_ring | the command `make rings` | as planned, the legs' p ring |
+| no_guard_ring_pmos | the command `make rings` | added: the PMOS array's n ring |
 
 `studies/no_startup.sh` runs ramp_check and start_full on a copy of HEAD without the kick
 devices, and `studies/copy_width.py` chose the cut of vcas_copy_width.
