@@ -44,7 +44,8 @@ REBUILT         = ("build/cascode_bias/cascode_bias.gds", "build/cascode_bias/ca
 
 # binding rows first, then stretch and the project's own, as the table lists them
 ROWS = ("rout", "compliance", "overhead", "mismatch_01", "mismatch_02", "mismatch_03",
-        "startup_1us", "startup_1ms", "area", "current", "line", "rout_08", "startup_full")
+        "startup_1us", "startup_1ms", "area", "current", "line", "rout_08", "startup_full",
+        "recover")
 TYPICAL = "tt temp=27 vdd=3.3"
 TYPICAL_TEMP = 27.0
 HAND_FACTOR = 2.0

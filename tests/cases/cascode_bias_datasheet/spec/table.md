@@ -13,3 +13,4 @@
 | Line sensitivity of each leg, \|I(1.1 vdd) - I(0.9 vdd)\| / (I(vdd) * 0.2 vdd), in %/V | at most 1 | 0.039547 | %/V | sf_rhigh temp=-40 | 0.0159 | 0.039547 | met (stretch) |
 | Small-signal output resistance of each leg at 0.8 V, the others at 2.0 V | at least 20 | 104 | MOhm | fs_rlow temp=125 vdd=3.3 | 104 | 191.97 | met |
 | Settling of every leg to 90% from the off state held at full supply | at most 50 | 0.27034 | us | ss_rlow temp=125 vdd=2.97 | 0.096364 | 0.27034 | met |
+| Recovery of every leg to 90% after a brown-out to 1.0 V and after a power cut | at most 50 | 1.4909 | us | sf_rhigh temp=-40 vdd=2.97 | 0 | 1.4909 | met |
