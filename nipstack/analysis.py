@@ -117,6 +117,26 @@ def cascode_gm(gm1, gm2, ro1, ro2) -> float:
                      gm1=gm1, gm2=gm2, ro1=ro1, ro2=ro2)
 
 
+def cascode_stage_gain(gm1, rout_n, rout_p) -> float:
+    """Gain magnitude g_m1 (R_out,n || R_out,p) in V/V of a cascode stage under a cascoded load.
+
+    Each R_out is a cascode's own, from cascode_rout or cascode_rout_body (Cascode circuits,
+    section 2.2, with the load's R_out as R_L).
+    """
+    gm1 = _positive("gm1", gm1, "transconductance in S")
+    rout_n = _positive("rout_n", rout_n, "resistance in ohm")
+    rout_p = _positive("rout_p", rout_p, "resistance in ohm")
+    return _in_range("cascode_stage_gain", gm1 * _parallel(rout_n, rout_p),
+                     gm1=gm1, rout_n=rout_n, rout_p=rout_p)
+
+
+def gbw_hz(gm, cl) -> float:
+    """Gain-bandwidth g_m / (2 pi C_L) in Hz of a stage whose output node sets its pole."""
+    gm = _positive("gm", gm, "transconductance in S")
+    cl = _positive("cl", cl, "capacitance in F")
+    return _in_range("gbw_hz", gm / (TWO_PI * cl), gm=gm, cl=cl)
+
+
 # ----------------------------------------------------------------------------------------------
 # Miller effect and input pole
 # ----------------------------------------------------------------------------------------------
@@ -133,6 +153,20 @@ def input_cap(cgs, cgd, gain) -> float:
     cgd = _positive("cgd", cgd, "capacitance in F")
     gain = _gain("gain", gain)
     return _in_range("input_cap", cgs + cgd * (1 + gain), cgs=cgs, cgd=cgd, gain=gain)
+
+
+def cascode_input_cap(cgs1, cgd1, gm1, gm2) -> float:
+    """Input capacitance C_gs1 + C_gd1 (1 + g_m1 / g_m2) in F of a cascode's input device.
+
+    The cascode's source loads M1's drain with about 1 / g_m2, so M1's own gain across C_gd1 is
+    about g_m1 / g_m2 (Cascode circuits, section 1.4), one for equal devices.
+    """
+    cgs1 = _positive("cgs1", cgs1, "capacitance in F")
+    cgd1 = _positive("cgd1", cgd1, "capacitance in F")
+    gm1 = _positive("gm1", gm1, "transconductance in S")
+    gm2 = _positive("gm2", gm2, "transconductance in S")
+    return _in_range("cascode_input_cap", cgs1 + cgd1 * (1 + gm1 / gm2),
+                     cgs1=cgs1, cgd1=cgd1, gm1=gm1, gm2=gm2)
 
 
 def pole_hz(r, c) -> float:

@@ -79,6 +79,41 @@ def test_cascode_input_figures():
 
 
 # ----------------------------------------------------------------------------------------------
+# the cascode stage's own forms (cascode_cs_stage)
+# ----------------------------------------------------------------------------------------------
+def test_cascode_input_cap_of_equal_devices_is_the_worked_example():
+    # g_m1 = g_m2 gives C_gd counted twice: 54 fF and 2.95 GHz with 1 kOhm
+    cin = analysis.cascode_input_cap(CGS, CGD, GM, GM)
+    assert cin / FF == pytest.approx(54, abs=0.5)
+    assert analysis.pole_hz(RS, cin) / GHZ == pytest.approx(2.95, abs=0.005)
+
+
+@pytest.mark.parametrize("gm1, gm2, cin_ff", [(2 * GM, GM, 56.0), (GM, 2 * GM, 53.0)])
+def test_cascode_input_cap_follows_the_ratio_in_either_order(gm1, gm2, cin_ff):
+    assert analysis.cascode_input_cap(CGS, CGD, gm1, gm2) / FF == pytest.approx(cin_ff, rel=1e-12)
+
+
+def test_stage_gain_under_a_cascoded_load():
+    # equal cascodes of 2.48 MOhm halve the output resistance: 1.5 mS x 1.24 MOhm = 1,860 V/V
+    rout = analysis.cascode_rout(GM, RO, RO)
+    assert analysis.cascode_stage_gain(GM, rout, rout) == pytest.approx(1860, rel=1e-12)
+
+    # the section 2.3 cascode into 40 kOhm, the load's R_out as R_L: 59 V/V
+    assert analysis.cascode_stage_gain(GM, rout, RL) == pytest.approx(59, abs=0.5)
+
+
+@pytest.mark.parametrize("rout_n, rout_p", [(1e6, 4e6), (4e6, 1e6)])
+def test_stage_gain_is_symmetric_in_its_two_resistances(rout_n, rout_p):
+    assert analysis.cascode_stage_gain(1e-3, rout_n, rout_p) == pytest.approx(800, rel=1e-12)
+
+
+def test_gbw_of_one_pole():
+    # 1.5 mS into 200 fF: 1.1937 GHz; 250 uS into 1 pF: 39.79 MHz
+    assert analysis.gbw_hz(GM, 200e-15) / GHZ == pytest.approx(1.19366, rel=1e-5)
+    assert analysis.gbw_hz(250e-6, 1e-12) / 1e6 == pytest.approx(39.7887, rel=1e-5)
+
+
+# ----------------------------------------------------------------------------------------------
 # sections 2.2 and 3.1
 # ----------------------------------------------------------------------------------------------
 def test_section_2_2_cascode_against_common_source():
@@ -147,6 +182,9 @@ NOMINAL = {
     analysis.vov_from_current:         dict(i=10e-6, kprime=100e-6, w_over_l=5.0),
     analysis.w_over_l_from_gm_over_id: dict(gm_over_id=10.0, i=10e-6, kprime=100e-6),
     analysis.gm_from_current:          dict(i=10e-6, vov=0.2),
+    analysis.cascode_stage_gain:       dict(gm1=GM, rout_n=2.48e6, rout_p=2.48e6),
+    analysis.gbw_hz:                   dict(gm=GM, cl=200e-15),
+    analysis.cascode_input_cap:        dict(cgs1=CGS, cgd1=CGD, gm1=GM, gm2=GM),
 }
 LOADS = {"rl"}
 GAINS = {"gain"}
