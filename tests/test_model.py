@@ -37,7 +37,8 @@ TYPICAL = {"ileg_ua": [9.28, 9.28, 9.28, 9.28], "rout_mohm": [409.0, 409.0, 409.
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """The extracted block's figures, from the dc and knee benches run now (about a minute)."""
+    """The extracted block's figures, from the dc, knee and supply benches run now (about a
+    minute)."""
     return reference.collect(tmp_path_factory.mktemp("extracted"), TEMPS, compare.VDD)
 
 
@@ -54,6 +55,14 @@ def model(tmp_path_factory):
 @pytest.mark.parametrize("temp", TEMPS)
 def test_model_follows_extracted(temp, model, extracted):
     rows = compare.judge({temp: model[temp]}, {temp: extracted[temp]})
+    assert len(rows) == 10
+    failed = [str(row) for row in rows if not row.passed]
+    assert not failed, "\n".join(failed)
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_model_follows_the_supply_ramp(temp, model, extracted):
+    rows = compare.judge_ramp({temp: model[temp]}, {temp: extracted[temp]})
     assert len(rows) == 10
     failed = [str(row) for row in rows if not row.passed]
     assert not failed, "\n".join(failed)
@@ -87,6 +96,33 @@ def test_moved_model_fails(tmp_path, extracted, parameter, factor, figure):
     moved = compare.run_model(target, temp, tmp_path / "run")
     rows = compare.judge({temp: moved}, {temp: extracted[temp]})
     assert {row.figure for row in rows if not row.passed} == {figure}
+
+
+# A moved turn-on or supply curvature must fail the ramp and leave the 3.3 V figures alone.
+RAMP_MUTANTS = [
+    ("ileg_von", 1.1, {"leg_ramp_ua", "leg_on_v"}),
+    ("ileg_von", 0.9, {"leg_ramp_ua", "leg_on_v"}),
+    ("ileg_width", 1.5, {"leg_ramp_ua"}),
+    ("overhead_von", 1.1, {"supply_ramp_ua", "supply_on_v"}),
+    ("overhead_von", 0.9, {"supply_ramp_ua", "supply_on_v"}),
+    ("overhead_curve", 3.0, {"supply_ramp_ua"}),
+]
+
+
+@pytest.mark.parametrize("parameter, factor, figures", RAMP_MUTANTS)
+def test_moved_turn_on_fails(tmp_path, extracted, parameter, factor, figures):
+    declared = re.search(rf"parameter real {parameter} += (\S+)", fit.MODEL.read_text())
+    source = tmp_path / "cascode_bias.va"
+    source.write_text(fit.MODEL.read_text())
+    fit.write({parameter: float(declared[1]) * factor}, source)
+    done, target = make_model(tmp_path, MODEL_SOURCE=source)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    temp = 27
+    moved = compare.run_model(target, temp, tmp_path / "run")
+    rows = compare.judge_ramp({temp: moved}, {temp: extracted[temp]})
+    assert {row.figure for row in rows if not row.passed} == figures
+    assert all(row.passed for row in compare.judge({temp: moved}, {temp: extracted[temp]}))
 
 
 # ---------------------------------------------------------------------------
@@ -152,6 +188,120 @@ def test_judge_refuses_incomplete(model_figures, extracted_figures, says):
         compare.judge({27: model_figures}, {27: extracted_figures})
 
 
+# ---------------------------------------------------------------------------
+# limits of the supply ramp
+# ---------------------------------------------------------------------------
+STEPS = [volt / 100 for volt in range(0, 364)]
+STEPS[-1] = reference.SUPPLY_TOP
+FINALS = {"leg0": 9.28e-6, "leg1": 9.28e-6, "leg2": 9.28e-6, "leg3": 9.28e-6, "supply": 12.1e-6}
+
+
+def share(volt):
+    """Off to 1.0 V, 85 % at 1.4 V, then 10 %/V through 90 % at 1.9 V to 95 % at 2.4 V, and full
+    from 3.0 V. The slope at the crossing is gentle, so a shift of the curve moves its 90 % point
+    and hardly its current."""
+    corners = [(0.0, 0.0), (1.0, 0.0), (1.4, 0.85), (2.4, 0.95), (3.0, 1.0)]
+    for (low, below), (high, above) in zip(corners, corners[1:]):
+        if volt <= high:
+            return below + (volt - low) / (high - low) * (above - below)
+    return 1.0
+
+
+def curves(changes=None):
+    """Every curve against STEPS; changes maps a curve to (shift in V, factor, {volt: part of
+    the final current added there})."""
+    ramp = {"vdd": list(STEPS)}
+    for curve, final in FINALS.items():
+        shift, factor, bumps = (changes or {}).get(curve, (0, 1, {}))
+        amps = [factor * final * share(volt - shift) for volt in STEPS]
+        for where, part in bumps.items():
+            amps[STEPS.index(where)] += part * final
+        ramp[curve] = amps
+    return ramp
+
+
+def judge_curves(changes):
+    """The failed (figure, leg) of the model's curves changed as said, and every row."""
+    rows = compare.judge_ramp({27: {"ramp": curves(changes)}}, {27: {"ramp": curves()}})
+    return [(row.figure, row.leg) for row in rows if not row.passed], rows
+
+
+RAMP_EDGES = [
+    ({"leg2": (0, 1.019, {})}, []),
+    ({"leg2": (0, 1.021, {})}, [("leg_ramp_ua", 2)]),
+    ({"leg2": (0, 0.981, {})}, []),
+    ({"leg2": (0, 0.979, {})}, [("leg_ramp_ua", 2)]),
+    ({"supply": (0, 1.021, {})}, [("supply_ramp_ua", None)]),
+    ({"supply": (0, 0.979, {})}, [("supply_ramp_ua", None)]),
+    ({"leg1": (0.099, 1, {})}, []),
+    ({"leg1": (0.101, 1, {})}, [("leg_on_v", 1)]),
+    ({"leg1": (-0.099, 1, {})}, []),
+    ({"leg1": (-0.101, 1, {})}, [("leg_on_v", 1)]),
+    ({"supply": (0.101, 1, {})}, [("supply_on_v", None)]),
+    ({"supply": (-0.101, 1, {})}, [("supply_on_v", None)]),
+]
+
+
+@pytest.mark.parametrize("changes, fails", RAMP_EDGES)
+def test_ramp_limit_edges(changes, fails):
+    failed, _ = judge_curves(changes)
+    assert failed == fails
+
+
+@pytest.mark.parametrize("bumps, worst, at, passes", [
+    ({2.5: 0.015, 3.0: -0.021}, -2.1, 3.0, False),
+    ({2.5: -0.021, 3.0: 0.015}, -2.1, 2.5, False),
+    ({2.5: 0.019, 3.0: -0.010}, 1.9, 2.5, True),
+    ({2.5: -0.010, 3.0: 0.019}, 1.9, 3.0, True),
+])
+def test_ramp_picks_the_worst_point(bumps, worst, at, passes):
+    _, rows = judge_curves({"leg0": (0, 1, bumps)})
+    row = next(row for row in rows if row.figure == "leg_ramp_ua" and row.leg == 0)
+    assert row.deviation == pytest.approx(worst, abs=1e-9)
+    assert row.at == pytest.approx(at) and row.passed == passes
+
+
+@pytest.mark.parametrize("shifts, fails", [
+    ({"leg0": 0.05, "leg3": 0.101}, [("leg_on_v", 3)]),
+    ({"leg0": 0.101, "leg3": 0.05}, [("leg_on_v", 0)]),
+])
+def test_ramp_judges_each_leg(shifts, fails):
+    failed, _ = judge_curves({curve: (shift, 1, {}) for curve, shift in shifts.items()})
+    assert failed == fails
+
+
+def test_ramp_ignores_points_far_from_the_final():
+    """A model off by 5 % of the final current where the block is under 90 % of it passes."""
+    failed, _ = judge_curves({"leg0": (0, 1, {1.2: 0.05, 1.8: -0.05})})
+    assert failed == []
+
+
+@pytest.mark.parametrize("model_ramp, extracted_ramp, says", [
+    (None, curves(), "model has no supply ramp"),
+    (curves(), None, "extracted block has no supply ramp"),
+    ({**curves(), "leg0": [0.0] * len(STEPS)}, curves(), "never ran"),
+    ({**curves(), "supply": [12.1e-6] * len(STEPS)}, curves(), "holds no turn-on"),
+    (curves(), {**curves(), "leg3": [0.0] * len(STEPS)}, "extracted final current is 0"),
+    ({**curves(), "vdd": [volt / 2 for volt in STEPS]}, curves(), "outside the ramp"),
+])
+def test_judge_ramp_refuses_incomplete(model_ramp, extracted_ramp, says):
+    model = {} if model_ramp is None else {"ramp": model_ramp}
+    extracted = {} if extracted_ramp is None else {"ramp": extracted_ramp}
+    with pytest.raises(reference.ReferenceError, match=says):
+        compare.judge_ramp({27: model}, {27: extracted})
+
+
+def test_judge_ramp_refuses_missing_temperature():
+    with pytest.raises(compare.CompareError, match="no run at 125"):
+        compare.judge_ramp({27: {"ramp": curves()}}, {27: {"ramp": curves()}, 125: {"ramp": curves()}})
+
+
+def test_crossing_interpolates_from_the_top():
+    volts = [0.0, 1.0, 1.2, 1.4, 1.6, 3.63]
+    amps = [0.0, 0.95, 0.5, 0.8, 1.0, 1.0]
+    assert reference.crossing(volts, amps) == pytest.approx(1.5)
+
+
 def test_judge_refuses_missing_temperature():
     with pytest.raises(compare.CompareError, match="no run at 125"):
         compare.judge({27: TYPICAL}, {27: TYPICAL, 125: TYPICAL})
@@ -187,14 +337,20 @@ def test_missing_signoff(tmp_path, monkeypatch):
 MEASURED = ["overhead_ua = 11.9"] + ["ileg_ua = 9.28"] * 4 + ["rout_mohm = 409"] * 4
 SWEEP = ["v-sweep leg0"] + [f"{volt / 100:.2f} {9.28e-6 * min(1, volt / 30):.6e}"
                             for volt in range(10, 301)]
+RAMP = ["vdd " + " ".join(reference.CURVES)] + [
+    f"{volt:.2f}" + "".join(f" {FINALS[curve] * share(volt):.6e}" for curve in reference.CURVES)
+    for volt in STEPS]
 
 
-def write_run(folder, measured=MEASURED, sweep=SWEEP, stamps=("1.0", "1.004", "1.007")):
+def write_run(folder, measured=MEASURED, sweep=SWEEP, stamps=("1.0", "1.004", "1.007"),
+              supply=RAMP):
     folder.mkdir(parents=True, exist_ok=True)
     if measured is not None:
         (folder / "measured.txt").write_text("".join(f"{line}\n" for line in measured))
     if sweep is not None:
         (folder / "knee.dat").write_text("\n".join(sweep) + "\n")
+    if supply is not None:
+        (folder / "supply.dat").write_text("".join(f"{line}\n" for line in supply))
     for name, stamp in zip(("start", "end", "after"), stamps):
         (folder / f"sweep_{name}.txt").write_text(stamp + "\n")
     return folder
@@ -254,6 +410,66 @@ def test_garbled_stamps(tmp_path, stamps, says):
         compare.read_model(write_run(tmp_path, stamps=stamps))
 
 
+def test_read_model_reads_the_ramp(tmp_path):
+    figures = compare.read_model(write_run(tmp_path))
+    assert figures["ramp"]["vdd"][-1] == reference.SUPPLY_TOP
+    assert reference.crossing(figures["ramp"]["vdd"], figures["ramp"]["leg0"]) == (
+        pytest.approx(1.9, abs=1e-4))
+
+
+@pytest.mark.parametrize("supply, says", [
+    (None, "no file"),
+    ([], "empty"),
+    (RAMP[:2], "two points"),
+    (["time " + RAMP[0].removeprefix("vdd ")] + RAMP[1:], "no header starting with 'vdd'"),
+    ([RAMP[0].removesuffix(" supply")] + [row.rsplit(" ", 1)[0] for row in RAMP[1:]],
+     "not leg0 leg1 leg2 leg3 supply"),
+    (RAMP[:100] + ["0.99 1e-6 1e-6 x 1e-6 1e-6"] + RAMP[101:], "not a number"),
+    (RAMP[:100] + ["0.99 1e-6 1e-6 nan 1e-6 1e-6"] + RAMP[101:], "not finite"),
+    (RAMP[:100] + ["0.99 1e-6 1e-6"] + RAMP[101:], "3 columns"),
+    (RAMP[:100] + RAMP[99:100] + RAMP[101:], "does not increase"),
+    (RAMP[:-1], "not from 0 to 3.63 V"),
+    ([RAMP[0]] + RAMP[2:], "not from 0 to 3.63 V"),
+])
+def test_garbled_ramp(tmp_path, supply, says):
+    with pytest.raises(reference.ReferenceError, match=says):
+        compare.read_model(write_run(tmp_path, supply=supply))
+
+
+def test_supply_post_prints_the_figures(tmp_path, capsys):
+    write_run(tmp_path)
+    assert reference.main(["--supply", str(tmp_path / "supply.dat")]) == 0
+    (tmp_path / "post.log").write_text(capsys.readouterr().out)
+    printed = reference.read_figures(tmp_path / "post.log", reference.SUPPLY_FIGURES)
+    assert printed["supply_final_ua"] == [12.1]
+    assert printed["leg_on_v"] == pytest.approx([1.9] * 4, abs=1e-4)
+    assert reference.read_supply_run(tmp_path)["supply"][-1] == 12.1e-6
+
+
+@pytest.mark.parametrize("supply, says", [
+    (None, "no file"),
+    ([RAMP[0]] + [row.rsplit(" ", 1)[0] + " 0" for row in RAMP[1:]], "never ran"),
+])
+def test_supply_post_fails_on_bad_data(tmp_path, capsys, supply, says):
+    write_run(tmp_path, supply=supply)
+    assert reference.main(["--supply", str(tmp_path / "supply.dat")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and says in captured.err
+
+
+@pytest.mark.parametrize("log, says", [
+    (None, "no file"),
+    ("leg_final_ua = 9.28\n", "1 values of leg_final_ua"),
+    ("guard.py: vr at 1.2 V, not under 1 V\n", "guard refused"),
+])
+def test_supply_run_needs_its_guarded_figures(tmp_path, log, says):
+    write_run(tmp_path)
+    if log is not None:
+        (tmp_path / "post.log").write_text(log)
+    with pytest.raises(reference.ReferenceError, match=says):
+        reference.read_supply_run(tmp_path)
+
+
 def test_guard_refusal_is_no_figure(tmp_path):
     log = tmp_path / "post.log"
     log.write_text("pin_ua = 0.02\nguard.py: a pin carries 0.02 uA, more than 0.01 uA\n")
@@ -295,6 +511,28 @@ def test_knee_scale_puts_the_fall_at_the_knee():
     scale = fit.knee_scale(knee, current, resistance)
     at_knee = (current + (knee - 2.0) / resistance) * math.tanh(knee / scale)
     assert at_knee / current == pytest.approx(0.98, rel=1e-9)
+
+
+def test_supply_terms_recover_a_parabola():
+    line, curve = 0.0365, 0.0093
+    figures = {(27, vdd): {"overhead_ua": 11.9 * (1 + line * (vdd - 3.3) + curve * (vdd - 3.3) ** 2)}
+               for vdd in fit.VDDS}
+    assert fit.supply_terms(figures, 27) == pytest.approx((line, curve))
+
+
+def test_logistic_recovers_its_midpoint_and_width():
+    volts = [volt / 100 for volt in range(0, 364)]
+    plateau = [9.28e-6 * (1 + 2e-4 * (volt - 3.3)) for volt in volts]
+    amps = [top / (1 + math.exp(-(volt - 1.32) / 0.078)) for volt, top in zip(volts, plateau)]
+    assert fit.logistic(volts, amps, plateau) == pytest.approx((1.32, 0.078))
+
+
+@pytest.mark.parametrize("falling, says", [(0, "0 points"), (0.25, "does not rise")])
+def test_logistic_refuses_a_ramp_without_turn_on(falling, says):
+    volts = [volt / 100 for volt in range(0, 364)]
+    amps = [1e-6 * (1 - falling * volt) for volt in volts]
+    with pytest.raises(fit.FitError, match=says):
+        fit.logistic(volts, amps, [1e-6] * len(volts))
 
 
 def test_write_refuses_an_unknown_parameter(tmp_path):

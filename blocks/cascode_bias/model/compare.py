@@ -2,12 +2,12 @@
 # ----------------------------------------------------------------------------------------------
 # compare.py  Verilog-A model against the extracted block
 # ----------------------------------------------------------------------------------------------
-"""usage: build/venv/bin/python blocks/cascode_bias/model/compare.py [--osdi FILE] [--out FOLDER]
+"""usage: build/venv/bin/python blocks/cascode_bias/model/compare.py [--osdi FILE] [--out FOLDER] [-j CORES]
 
-Runs the model in ngspice and the extracted netlist's dc and knee benches at tt, 3.3 V and
--40, 27 and 125 C, prints each figure of both with its deviation and limit, and the time of one
-sweep of leg 0 on each. Exits 1 if a figure is out of its limit. Runs go to
-build/signoff/cascode_bias_model_compare.
+Runs the model in ngspice and the extracted netlist's dc and knee benches at tt, 3.3 V and its
+supply ramp to 3.63 V, at -40, 27 and 125 C, prints each figure of both with its deviation and
+limit, and the time of one sweep of leg 0 on each. Exits 1 if a figure is out of its limit. Runs
+go to build/signoff/cascode_bias_model_compare.
 """
 from __future__ import annotations
 
@@ -38,6 +38,16 @@ TOLERANCES = {
     "knee_v":      ("V", 0.1),
 }
 MODEL_FIGURES = {"overhead_ua": 1, "ileg_ua": LEGS, "rout_mohm": LEGS}
+
+# supply ramp: each curve where the extracted block is within NEAR of its final value, in % of
+# that value, and the VDD of its 90 % point
+NEAR = 0.1
+RAMP_TOLERANCES = {
+    "leg_ramp_ua":    ("%", 2.0),
+    "supply_ramp_ua": ("%", 2.0),
+    "leg_on_v":       ("V", 0.1),
+    "supply_on_v":    ("V", 0.1),
+}
 
 DECK = """\
 cascode_bias Verilog-A model at tt, {temp} C, {vdd} V
@@ -79,6 +89,17 @@ foreach k 0 1 2 3
   echo "rout_mohm = $&rout" >> measured.txt
   alter VOUT$k acmag = 0
 end
+
+* legs and supply against VDD, as the extracted block's supply ramp
+dc VDD 0 {top} 0.005
+let vdd = v(VDD)
+let leg0 = -i(VOUT0)
+let leg1 = -i(VOUT1)
+let leg2 = -i(VOUT2)
+let leg3 = -i(VOUT3)
+let supply = -i(VDD)
+setscale vdd
+wrdata supply.dat leg0 leg1 leg2 leg3 supply
 .endc
 .end
 """
@@ -98,6 +119,7 @@ class Row:
     deviation: float
     unit: str
     limit: float
+    at: float | None = None
 
     @property
     def passed(self) -> bool:
@@ -107,9 +129,10 @@ class Row:
         leg = "" if self.leg is None else f" leg {self.leg}"
         verdict = "ok" if self.passed else "OUT"
         digits = 3 if self.unit == "%" else 4
+        where = "" if self.at is None else f"  at {self.at:.4f} V"
         return (f"{self.temp:>5g} C  {self.figure + leg:<18} model {self.model:>10.5g}  "
                 f"extracted {self.extracted:>10.5g}  {self.deviation:+8.{digits}f} {self.unit:<2}"
-                f"(limit {self.limit:g})  {verdict}")
+                f"(limit {self.limit:g})  {verdict}{where}")
 
 
 # ---------------------------------------------------------------------------
@@ -129,7 +152,8 @@ def run_model(osdi: Path, temp: float, folder: Path, vdd: float = VDD,
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset numdgt=10\nosdi '{osdi}'\n")
     deck = folder / "model.sp"
-    deck.write_text(DECK.format(temp=temp, vdd=vdd, vhold=reference.VHOLD))
+    deck.write_text(DECK.format(temp=temp, vdd=vdd, vhold=reference.VHOLD,
+                                top=reference.SUPPLY_TOP))
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run([program, "-b", deck.name], cwd=folder, env=environment,
@@ -154,6 +178,7 @@ def read_model(folder: Path) -> dict[str, object]:
         "overhead_ua": figures["overhead_ua"][0],
         "knee_v":      reference.knee_voltage(volts, amps),
         "sweep_s":     reference.sweep_seconds(folder),
+        "ramp":        reference.read_ramp(folder / "supply.dat"),
     }
 
 
@@ -195,6 +220,48 @@ def judge(model: dict, extracted: dict) -> list[Row]:
     return rows
 
 
+def judge_ramp(model: dict, extracted: dict) -> list[Row]:
+    """Per temperature of `extracted`, a row for each leg and the supply of the worst deviation
+    along the ramp, and one of the 90 % point's VDD."""
+    rows = []
+    for temp, expected in extracted.items():
+        if temp not in model:
+            raise CompareError(f"the model has no run at {temp:g} C")
+        for side, figures in (("extracted block", expected), ("model", model[temp])):
+            if "ramp" not in figures:
+                raise CompareError(f"the {side} has no supply ramp at {temp:g} C")
+        wanted, found = expected["ramp"], model[temp]["ramp"]
+        for curve in reference.CURVES:
+            kind, leg = ("supply", None) if curve == "supply" else ("leg", int(curve[3:]))
+            ramp_limit = RAMP_TOLERANCES[f"{kind}_ramp_ua"][1]
+            on_limit = RAMP_TOLERANCES[f"{kind}_on_v"][1]
+            rows.append(worst_along(temp, f"{kind}_ramp_ua", leg, ramp_limit,
+                                    found["vdd"], found[curve], wanted["vdd"], wanted[curve]))
+            model_on = reference.crossing(found["vdd"], found[curve])
+            extracted_on = reference.crossing(wanted["vdd"], wanted[curve])
+            rows.append(Row(temp, f"{kind}_on_v", leg, model_on, extracted_on,
+                            model_on - extracted_on, "V", on_limit))
+    return rows
+
+
+def worst_along(temp, figure, leg, limit, model_volts, model_amps, volts, amps) -> Row:
+    """The extracted point within NEAR of the final current where the model is furthest off,
+    in % of the final current; currents in uA."""
+    final = amps[-1]
+    if not final > 0:
+        raise CompareError(f"{figure} at {temp:g} C: the extracted final current is {final:g} A")
+    worst = None
+    for volt, amp in zip(volts, amps):
+        if abs(amp - final) > NEAR * final:
+            continue
+        value = reference.interpolate(model_volts, model_amps, volt)
+        share = 100 * (value - amp) / final
+        if worst is None or abs(share) > abs(worst[0]):
+            worst = (share, volt, value, amp)
+    share, volt, value, amp = worst
+    return Row(temp, figure, leg, value * 1e6, amp * 1e6, share, "%", limit, volt)
+
+
 # ---------------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------------
@@ -203,14 +270,15 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="compare.py", usage=usage)
     parser.add_argument("--osdi", type=Path, default=OSDI)
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("-j", dest="cores", type=int, default=6)
     arguments = parser.parse_args(argv)
     out = arguments.out.resolve()
 
     try:
-        extracted = reference.collect(out / "extracted", TEMPS, VDD)
+        extracted = reference.collect(out / "extracted", TEMPS, VDD, arguments.cores)
         model = {temp: run_model(arguments.osdi, temp, out / "model" / f"temp_{temp:g}")
                  for temp in TEMPS}
-        rows = judge(model, extracted)
+        rows = judge(model, extracted) + judge_ramp(model, extracted)
     except reference.ReferenceError as error:
         print(f"compare.py: {error}", file=sys.stderr)
         return 1

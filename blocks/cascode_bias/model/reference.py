@@ -2,12 +2,15 @@
 # ----------------------------------------------------------------------------------------------
 # reference.py  extracted block's figures for the Verilog-A model
 # ----------------------------------------------------------------------------------------------
-"""usage: python3 blocks/cascode_bias/model/reference.py KNEE_DAT
-Post script of the knee bench: prints i_at_2v_ua, knee_v and sweep_s from its files, which are
-read under $SIGNOFF_DIR if set, else the cwd.
+"""usage: python3 blocks/cascode_bias/model/reference.py [--supply] DATA
+Post script of the knee bench: prints i_at_2v_ua, knee_v and sweep_s from its files. With
+--supply, that of the supply bench: prints each leg's and the supply current's final value and
+its 90 % VDD from the ramp. Files are read under $SIGNOFF_DIR if set, else the cwd.
 """
 from __future__ import annotations
 
+import argparse
+import bisect
 import os
 import subprocess
 import sys
@@ -24,6 +27,11 @@ FALL       = 0.02    # share under the current at VHOLD that marks the knee
 GRID       = 1e-6    # V, a sweep point counts as VHOLD within this
 DC_FIGURES = {"overhead_ua": 1, "ileg_ua": 4, "rout_mohm": 4}
 KNEE_FIGURES = {"i_at_2v_ua": 1, "knee_v": 1, "sweep_s": 1}
+
+SUPPLY_TOP = 3.63    # V, the end of the supply ramp
+SHARE      = 0.9     # share of the final current that marks the block as on
+CURVES     = ("leg0", "leg1", "leg2", "leg3", "supply")
+SUPPLY_FIGURES = {"leg_final_ua": 4, "supply_final_ua": 1, "leg_on_v": 4, "supply_on_v": 1}
 
 
 class ReferenceError(wrdata.DataError):
@@ -94,6 +102,55 @@ def sweep_seconds(folder: Path) -> float:
 
 
 # ---------------------------------------------------------------------------
+# supply ramp
+# ---------------------------------------------------------------------------
+def read_ramp(path: Path) -> dict[str, list[float]]:
+    """vdd and every curve of CURVES, from 0 V to SUPPLY_TOP, of the supply bench or the model."""
+    try:
+        columns = wrdata.read(path, "vdd")
+    except wrdata.DataError as error:
+        raise ReferenceError(str(error)) from None
+    names = tuple(columns)[1:]
+    if names != CURVES:
+        raise ReferenceError(f"{path}:1: columns {' '.join(names)}, not {' '.join(CURVES)}")
+    volts = columns["vdd"]
+    if len(volts) < 2:
+        raise ReferenceError(f"{path}: the ramp needs two points or more")
+    if abs(volts[0]) > GRID or abs(volts[-1] - SUPPLY_TOP) > GRID:
+        raise ReferenceError(f"{path}: the ramp runs from {volts[0]:g} to {volts[-1]:g} V, "
+                             f"not from 0 to {SUPPLY_TOP:g} V")
+    return columns
+
+
+def crossing(volts: list[float], amps: list[float], share: float = SHARE) -> float:
+    """VDD from which the current stays at `share` of its final value or more.
+
+    The ramp is walked down from its end, and the crossing is interpolated between the two
+    points around it."""
+    if len(volts) != len(amps) or len(volts) < 2:
+        raise ReferenceError("the ramp needs two points or more, one current a point")
+    final = amps[-1]
+    if not final > 0:
+        raise ReferenceError(f"the final current is {final:g} A, so the block never ran")
+    level = share * final
+    for index in range(len(volts) - 1, 0, -1):
+        if amps[index - 1] < level:
+            part = (level - amps[index - 1]) / (amps[index] - amps[index - 1])
+            return volts[index - 1] + part * (volts[index] - volts[index - 1])
+    raise ReferenceError(f"the current stays over {100 * share:g} % of its final value down to "
+                         f"{volts[0]:g} V, so the ramp holds no turn-on")
+
+
+def interpolate(volts: list[float], amps: list[float], where: float) -> float:
+    """The current at `where` on a ramp of rising volts, linear between points."""
+    if not volts[0] - GRID <= where <= volts[-1] + GRID:
+        raise ReferenceError(f"{where:g} V lies outside the ramp, {volts[0]:g} to {volts[-1]:g} V")
+    index = min(max(bisect.bisect_left(volts, where), 1), len(volts) - 1)
+    part = (where - volts[index - 1]) / (volts[index] - volts[index - 1])
+    return amps[index - 1] + part * (amps[index] - amps[index - 1])
+
+
+# ---------------------------------------------------------------------------
 # run folders
 # ---------------------------------------------------------------------------
 def read_figures(path: Path, expected: dict[str, int]) -> dict[str, list[float]]:
@@ -136,11 +193,20 @@ def run_benches(out: Path, bench: str, temps, vdds=(3.3,), cores: int = 6) -> No
                              f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
 
 
-def collect(out: Path, temps, vdd: float = 3.3) -> dict[float, dict[str, object]]:
-    """Leg currents, R_out, overhead and knee at each temperature, from guarded runs."""
+def read_supply_run(folder: Path) -> dict[str, list[float]]:
+    """The ramp of a supply run whose guard passed (its post log holds the figures)."""
+    read_figures(folder / "post.log", SUPPLY_FIGURES)
+    return read_ramp(folder / "supply.dat")
+
+
+def collect(out: Path, temps, vdd: float = 3.3,
+            cores: int = 6) -> dict[float, dict[str, object]]:
+    """Leg currents, R_out, overhead and knee at each temperature, and the supply ramp, from
+    guarded runs."""
     out = Path(out).resolve()
-    run_benches(out / "dc", "dc", temps, (vdd,))
-    run_benches(out / "knee", "knee", temps, (vdd,))
+    run_benches(out / "dc", "dc", temps, (vdd,), cores)
+    run_benches(out / "knee", "knee", temps, (vdd,), cores)
+    run_benches(out / "supply", "supply", temps, (SUPPLY_TOP,), cores)
     figures = {}
     for temp in temps:
         dc = read_figures(point_folder(out / "dc", "dc", temp, vdd) / "post.log", DC_FIGURES)
@@ -152,6 +218,8 @@ def collect(out: Path, temps, vdd: float = 3.3) -> dict[float, dict[str, object]
             "overhead_ua": dc["overhead_ua"][0],
             "knee_v":      knee["knee_v"][0],
             "sweep_s":     knee["sweep_s"][0],
+            "ramp":        read_supply_run(point_folder(out / "supply", "supply", temp,
+                                                        SUPPLY_TOP)),
         }
     return figures
 
@@ -159,12 +227,32 @@ def collect(out: Path, temps, vdd: float = 3.3) -> dict[float, dict[str, object]
 # ---------------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------------
+def print_supply(path: Path) -> int:
+    try:
+        ramp = read_ramp(path)
+        crossings = {name: crossing(ramp["vdd"], ramp[name]) for name in CURVES}
+    except wrdata.DataError as error:
+        print(f"reference.py: {error}", file=sys.stderr)
+        return 1
+    for name in CURVES:
+        kind = "supply" if name == "supply" else "leg"
+        print(f"{kind}_final_ua = {ramp[name][-1] * 1e6:.10g}")
+    for name in CURVES:
+        kind = "supply" if name == "supply" else "leg"
+        print(f"{kind}_on_v = {crossings[name]:.10g}")
+    return 0
+
+
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    sweep = wrdata.resolve(argv[0])
+    usage = __doc__.strip().split("\n")[0].removeprefix("usage: ")
+    parser = argparse.ArgumentParser(prog="reference.py", usage=usage)
+    parser.add_argument("--supply", action="store_true")
+    parser.add_argument("data", metavar="DATA")
+    arguments = parser.parse_args(argv)
+    if arguments.supply:
+        return print_supply(wrdata.resolve(arguments.data))
+
+    sweep = wrdata.resolve(arguments.data)
     try:
         volts, amps = read_sweep(sweep)
         knee = knee_voltage(volts, amps)
