@@ -654,58 +654,151 @@ swap, since the four legs carry one current; a VDD and VSS swap fails both ways.
 ### 8.2 Verilog-A model
 
 blocks/cascode_bias/cascode_bias.va is a behavioural model of the block at tt, for system
-simulation. `make` compiles it with OpenVAF into build/cascode_bias/cascode_bias.osdi (never
-committed), which ngspice loads with `osdi 'build/cascode_bias/cascode_bias.osdi'` in a
-.spiceinit, as compare.py does. An instance then reads `Ndut VDD VSS OUT0 OUT1 OUT2 OUT3
-cascode_bias_tt` under `.model cascode_bias_tt cascode_bias`. With dT = T - 27 °C, s = V(VDD) -
-3.3 V and Q(x) = x (1 + x_tc1 dT + x_tc2 dT²), each leg sinks
+simulation, power-up and power-down included. `make` compiles it with OpenVAF into
+build/cascode_bias/cascode_bias.osdi (never committed), which ngspice loads with `osdi
+'build/cascode_bias/cascode_bias.osdi'` in a .spiceinit, as compare.py does. An instance then reads
+`Ndut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias_tt` under `.model cascode_bias_tt cascode_bias`.
+With dT = T - 27 °C, s = V(VDD) - 3.3 V, Q(x) = x (1 + x_tc1 dT + x_tc2 dT²) and the logistic L(v,
+w) = 1 / (1 + exp(-(V(VDD) - v) / w)), each leg sinks
 
-I_k = (Q(ileg) (1 + ileg_line s) + (V_OUTk - 2.0 V) / Q(rout)) tanh(V_OUTk / Q(knee)),
+I_k = (Q(ileg) (1 + ileg_line s) + (V_OUTk - 2.0 V) / Q(rout)) tanh(V_OUTk / Q(knee)) L(Q(ileg_von), Q(ileg_width)),
 
-and VDD draws Q(overhead) (1 + overhead_line s). blocks/cascode_bias/model/fit.py runs the
-extracted netlist's dc bench and a knee bench (model/knee.sp, leg 0 swept from 0.1 to 3.0 V in
-10 mV steps from the held state) at tt, 3.3 V and -40, 0, 27, 85 and 125 °C, fits each quantity
-as a quadratic in dT, and with `--write` puts the values into the .va. The values below were
-fitted on the layout of commit abd2824.
+and VDD draws
+
+I_VDD = Q(overhead) (1 + Q(overhead_line) s + Q(overhead_curve) s²) L(Q(overhead_von), Q(overhead_width)).
+
+The two logistics switch the legs and the supply current off below the supply at which the block
+starts and let them rise with VDD as the block does on a slow ramp. Each is smooth and monotone,
+and the .va writes it with tanh, which cannot overflow at any VDD that a Newton step tries. The
+legs and the supply current need a logistic each, because the supply current reaches 90 % of its
+final value about 0.2 to 0.3 V later than the legs.
+
+blocks/cascode_bias/model/fit.py runs three benches on the extracted netlist at tt and -40, 0, 27,
+85 and 125 °C: the dc bench at 2.97, 3.3 and 3.63 V, a knee bench at 3.3 V (model/knee.sp, leg 0
+swept from 0.1 to 3.0 V in 10 mV steps from the held state) and a supply bench at 3.63 V
+(model/supply.sp). The supply bench ramps VDD from 0 to 3.63 V in 10 ms with the legs at 2.0 V. It
+starts from the unpowered state of the ramp benches (section 6.2), takes Gear steps of at most
+10 us and runs again with a step ten times shorter where a net leaves the guard's bounds, as
+ramp_1ms does. reference.py prints the legs' and the supply current's final values and 90 % points
+only after guard.py has passed every labelled net of the run, and fit.py reads only such a run. At
+each temperature the leg current, R_out, the knee's scale and the overhead are taken at 3.3 V, and
+overhead_line and overhead_curve from the parabola through the overhead at the three supplies.
+ileg_line is the mean over the temperatures of the legs' slope between 2.97 and 3.63 V. For the
+turn-on, the mean of the four legs and the supply current are each divided along the ramp by their
+value with the logistic left out, and the logit of that share, ln(share / (1 - share)), is fitted
+by least squares as a straight line (V(VDD) - von) / width over the points between 10 and 99 % of
+it. Each quantity is then fitted as a quadratic in dT, and `--write` puts the values into the .va.
+The values below come from `fit.py --write -j 3` at commit 82269fe, whose .va holds them, on the
+layout of commit f68f600, which 82269fe keeps.
 
 | quantity | value at 27 °C | tc1 (1/K) | tc2 (1/K²) | largest fit residual |
 |---|---|---|---|---|
 | ileg | 9.28188 uA | 3.58438e-3 | 7.99357e-7 | 0.019 % |
-| rout | 409.467 MΩ | 2.81454e-3 | -2.38294e-6 | 0.25 % |
-| knee (tanh scale) | 0.101194 V | 3.00562e-3 | 3.91141e-7 | 0.021 % |
+| rout | 409.471 MΩ | 2.81435e-3 | -2.38882e-6 | 0.25 % |
+| knee (tanh scale) | 0.101194 V | 3.00562e-3 | 3.91123e-7 | 0.021 % |
 | overhead | 11.9137 uA | 3.45891e-3 | 9.07081e-7 | 0.011 % |
+| overhead_line | 0.0366198 /V | -6.51495e-3 | 2.82785e-5 | 2.9 % |
+| overhead_curve | 0.00928131 /V² | -9.58403e-3 | 4.54001e-5 | 6.0 % |
+| ileg_von | 1.31695 V | -4.74371e-4 | 3.674e-7 | 0.004 % |
+| ileg_width | 0.0776328 V | 3.04934e-3 | 1.68578e-7 | 0.045 % |
+| overhead_von | 1.35925 V | -2.80108e-4 | 7.32076e-7 | 0.016 % |
+| overhead_width | 0.124082 V | 4.28514e-3 | 1.35027e-6 | 0.19 % |
 
-The supply terms, ileg_line = 1.82e-4 /V and overhead_line = 0.0374 /V, come from runs at 2.97
-and 3.63 V. The model leaves out every corner but tt, the supply dependence beyond that linear
-term (its legs run at any VDD, even 0 V), the start-up and its zero state, mismatch and the
-coupling between legs, R_out's fall below 2.0 V (the block's R_out at 0.8 V is about 0.4 times
-that at 2.0 V), a leg driven under VSS, noise, capacitance and every dynamic effect.
+A second run of fit.py at 82269fe, without --write, took slightly different time steps on the
+125 °C ramp (1,077 points against 1,083). Its values at 27 °C agreed within 0.03 %, its ileg_width
+at 125 °C was 0.19 % higher, and the ramps' 90 % points agreed within 0.1 mV.
 
-blocks/cascode_bias/model/compare.py runs the model and the extracted netlist at tt, 3.3 V and
-the three temperatures below, and compares each leg against the issue's tolerances (leg current
-2 %, R_out at 2.0 V 25 %, overhead 5 %, knee 0.1 V, the knee being where a leg falls 2 % under
-its 2.0 V current). The extracted figures come from `signoff sim` of the dc and knee benches,
-each read only where the guard passed; the model's from ngspice on the OSDI. The table gives
-the extracted figure (the mean of the four legs) and the model's deviation over the four legs,
-from the run of compare.py at commit 4a03f55.
+ileg_line is 1.82e-4 /V at every temperature. The residuals of overhead_line and overhead_curve are
+shares of terms that are themselves small, and they move the supply current at 2.97 and 3.63 V by
+under 0.03 %. The supply current is convex in VDD above its turn-on, most of all at -40 °C, so the
+single slope of 0.0374 /V that the model used before was off by up to 0.83 % of the overhead at
+2.97 and 3.63 V (-40 °C, 3.63 V). The quadratic lies within 0.025 % of the dc runs of the fit at
+those supplies, and the legs there stay within 0.014 % (both read from the runs of fit.py and
+compare.py at 82269fe by a script outside the project, not committed).
+
+The extracted block's supply ramps in the same fit run give the table below, with the legs' mean.
+The legs reach 90 % of their final current within 5 mV of 1.5 V at every temperature. The supply
+current follows later, at 1.70 V at -40 °C and 1.80 V at 125 °C, because part of it keeps rising
+with VDD up to about 2.0 to 2.2 V. A copy of the 27 °C deck with a 40 ms ramp, run outside the
+project's benches (not committed), gave the same 90 % points within 0.2 mV and final currents
+within 0.003 %, so the block follows its DC state on the 10 ms ramp.
+
+| T | legs at 3.63 V | supply at 3.63 V | legs at 90 % | supply at 90 % |
+|---|---|---|---|---|
+| -40 °C | 7.0862 uA | 9.3934 uA | 1.5036 V | 1.6989 V |
+| 0 °C | 8.3910 uA | 10.9776 uA | 1.4989 V | 1.7102 V |
+| 27 °C | 9.2834 uA | 12.0704 uA | 1.4968 V | 1.7238 V |
+| 85 °C | 11.2352 uA | 14.4762 uA | 1.4950 V | 1.7634 V |
+| 125 °C | 12.6155 uA | 16.1855 uA | 1.4962 V | 1.7984 V |
+
+The model leaves out every corner but tt, VDD above 3.63 V (where the supply current's quadratic is
+extrapolated), the legs' supply dependence beyond the linear term, the start-up transient and its
+zero state (the model turns on with VDD at once, as the block does on a slow ramp, and a fast
+ramp's settling is that of section 3.7), mismatch and the coupling between legs, R_out's fall below
+2.0 V (the block's R_out at 0.8 V is about 0.4 times that at 2.0 V), a leg driven under VSS,
+leakage, noise, capacitance and every dynamic effect. At the foot of the turn-on the logistic is
+wider than the block. With VDD at 0 V the model's legs carry at most 0.05 nA and its supply current
+8.7 nA (125 °C), against the block's 0.46 nA of leg leakage at 125 °C. At 1.0 V and 27 °C the model
+draws 0.60 uA from VDD against the block's 0.15 uA, and at 0.5 V and 125 °C 0.14 uA against 1.2 nA.
+These points lie far under 90 % of the final currents, where the comparison does not look (figures
+of the run of compare.py at 82269fe).
+
+blocks/cascode_bias/model/compare.py runs the model and the extracted netlist at tt and the three
+temperatures below: the dc and knee benches at 3.3 V and the supply bench at 3.63 V on the
+extracted netlist, and on the model the same analyses with a DC sweep of VDD from 0 to 3.63 V in
+5 mV steps for the ramp. At 3.3 V it compares each leg against the issue's tolerances (leg current
+2 %, R_out at 2.0 V 25 %, overhead 5 %, knee 0.1 V, the knee being where a leg falls 2 % under its
+2.0 V current). Along the ramp, each leg and the supply current must lie within 2 % of the
+extracted final current at every point of the extracted ramp whose current is within 10 % of that
+final value (the model's sweep interpolated there), and the VDD at which each reaches 90 % of its
+own final current must lie within 0.1 V of the block's. The extracted figures are read only where
+the guard passed, and the model's come from ngspice on the OSDI. The first table gives the
+extracted figure at 3.3 V (the mean of the four legs) and the model's deviation over the four legs,
+from the run of `compare.py -j 3` at commit 82269fe.
 
 | T | leg current | R_out at 2.0 V | overhead | knee |
 |---|---|---|---|---|
 | -40 °C | 7.0853 uA, -0.007 to +0.025 % | 328.37 MΩ, -0.18 to -0.11 % | 9.2007 uA, +0.006 % | 0.18766 V, -1.1 mV |
 | 27 °C | 9.2826 uA, -0.025 to +0.006 % | 409.20 MΩ, +0.04 to +0.10 % | 11.9144 uA, -0.006 % | 0.23368 V, -0.9 mV |
-| 125 °C | 12.6146 uA, -0.025 to +0.006 % | 512.46 MΩ, +0.09 to +0.15 % | 16.0566 uA, -0.004 % | 0.30274 V, -0.7 mV |
+| 125 °C | 12.6146 uA, -0.025 to +0.006 % | 512.43 MΩ, +0.09 to +0.15 % | 16.0566 uA, -0.006 % | 0.30274 V, -0.7 mV |
 
-The three temperatures are among the five that the fit used, so the comparison holds the fit
-and not its prediction between them, and the tolerances on R_out and the knee are far wider than
-the agreement. tests/test_model.py (74 tests) runs the comparison at the three points against
-fresh extracted runs, compiles models moved just past each tolerance (leg current 3 %, R_out
-30 %, overhead 6 %, knee 1.5 times) and within it, each of which must fail its own figure, and
-feeds missing and garbled results, a missing OSDI, ngspice or signoff, and a garbled .va to make.
+The second table gives, from the same run, the worst deviation along the ramp in % of the final
+current with the VDD where it lies, and the 90 % points of the model and of the extracted block.
+The four legs' 90 % points agree within 0.1 mV on either side, so one value is given for them.
 
-One sweep of leg 0 from 0.1 to 3.0 V took 3.5 to 4.0 ms with the model and 18.4 to 43.8 s on the
-extracted netlist in the same run, a ratio of 5,200 to 11,000. Under signoff's ngspice settings
-12 to 112 of the 291 points of the extracted sweep fell back to gmin stepping; run outside signoff,
-without them the same deck swept in 0.84 s, about 200 times the model's time.
+| T | legs, worst along the ramp | legs at 90 %, model / extracted | supply, worst along the ramp | supply at 90 %, model / extracted |
+|---|---|---|---|---|
+| -40 °C | +0.854 % (leg 2, 1.505 V) | 1.4969 / 1.5036 V, -6.6 mV | +0.461 % (1.701 V) | 1.6844 / 1.6989 V, -14.5 mV |
+| 27 °C | +0.849 % (leg 2, 1.500 V) | 1.4877 / 1.4968 V, -9.1 mV | +0.639 % (1.769 V) | 1.7111 / 1.7238 V, -12.7 mV |
+| 125 °C | +1.019 % (leg 2, 1.499 V) | 1.4825 / 1.4962 V, -13.7 mV | +0.787 % (1.906 V) | 1.7916 / 1.7984 V, -6.7 mV |
+
+For the legs the worst point lies at the lowest VDD that the comparison takes, where the model
+turns on a little early. The three temperatures are among the five that the fit used, for the ramp
+as for the other figures, so the comparison holds the fit and not its prediction between them. The
+fit also used 0 and 85 °C, which are not compared. The tolerances on R_out and the knee are far
+wider than the agreement.
+
+tests/test_model.py (132 tests) runs the comparison at the three points against fresh extracted
+runs, one supply ramp a temperature shared by every test that needs it. It compiles models moved
+just past each 3.3 V tolerance (leg current 3 %, R_out 30 %, overhead 6 %, knee 1.5 times), each of
+which must fail its own figure, and models with the turn-on moved (ileg_von and overhead_von 10 %
+either way, ileg_width 1.5 times, overhead_curve 3 times), each of which must fail its own ramp
+figures and pass every 3.3 V figure. Synthetic ramps hold the judgement at its limits: a curve
+scaled by 1.019 and 0.981 passes and one by 1.021 or 0.979 fails, a 90 % point moved by 0.099 V
+passes and one moved by 0.101 V fails, unequal deviations in both orders give the worst, and a late
+turn-on on leg 0 or on leg 3 fails that leg alone. Missing and garbled results (the ramp's file,
+its columns, a ramp that does not run from 0 to 3.63 V, a refused guard), a missing OSDI, ngspice
+or signoff, and a garbled .va given to make must all fail. The module took 49 s before the supply
+ramp and 66 to 73 s with it, on three cores (`build/venv/bin/python -m pytest -q
+tests/test_model.py` under `taskset -c 5,6,7`, at f68f600 and at 82269fe). Most of the difference
+is the one `signoff sim` of the supply bench at the three temperatures, 13 s, of which about 7 s
+pass before its runs start.
+
+One sweep of leg 0 from 0.1 to 3.0 V took 2.7 to 3.0 ms with the model and 15.85 to 40.32 s on the
+extracted netlist in the run of compare.py at 82269fe, a ratio of 5,300 to 15,000. In the run at
+4a03f55, 12 to 112 of the 291 points of the extracted sweep fell back to gmin stepping under
+signoff's ngspice settings. Run outside signoff without them, the same deck swept in 0.84 s, about
+200 times the model's time.
 
 The study bench iv (leg 0 from 0 to 3.0 V) fails its guard on the extracted netlist at all three
 temperatures: below about 60 mV on OUT0 the pins carry 12 to 24 nA, over the guard's 10 nA. The
@@ -734,8 +827,11 @@ The figures of this note come from the runs below.
 | shorted leg from r_o1 / 4, section 7.1 | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins21` | ec8a6e7 |
 | I against V_OUT | `signoff sim signoff/cascode_bias.toml iv --schematic` | 1383c48 |
 | plots | `build/venv/bin/python doc/cascode_bias_plots.py` | 1383c48 |
-| Verilog-A model against the extracted netlist, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py` | 4a03f55 |
-| model parameters, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/fit.py --write` | abd2824 |
+| Verilog-A model against the extracted netlist, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py -j 3` | 82269fe |
+| model parameters and the extracted supply ramps, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/fit.py --write -j 3` | 82269fe |
+| repeat of the fit, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/fit.py -j 3 --out build/signoff/cascode_bias_model_fit_check` | 82269fe |
+| model tests and their time, section 8.2 | `taskset -c 5,6,7 build/venv/bin/python -m pytest -q tests/test_model.py` | f68f600 and 82269fe |
+| gmin fallbacks of the extracted sweep, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py` | 4a03f55 |
 | symbol, section 8.1 | `build/venv/bin/python -m pytest tests/test_symbol.py` | 7f392c5 |
 | datasheet, doc/cascode_bias_datasheet.md | `build/venv/bin/python doc/cascode_bias_datasheet.py` on the CI run of 064184f | 3fbb9a1 |
 | layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | c2324d5, whose layout 1383c48 keeps |
