@@ -155,7 +155,10 @@ tt, blocks/cascode_bias/cascode_bias.va, which `make` compiles with openvaf into
 build/cascode_bias/cascode_bias.osdi. blocks/cascode_bias/model/fit.py fits the model's
 parameters from the extracted netlist, and compare.py and tests/test_model.py hold it to the
 extracted block within 2 % (leg current), 25 % (R_out), 5 % (overhead) and 0.1 V (knee) at -40,
-27 and 125 °C (doc/cascode_bias.md, section 8).
+27 and 125 °C. The model's legs and supply current turn on with VDD as the extracted block's do
+on a 10 ms supply ramp: against VDD from 0 to 3.63 V they stay within 2 % of the final current
+wherever the block is within 10 % of it, and reach 90 % within 0.1 V of the block's VDD
+(doc/cascode_bias.md, section 8).
 
 ### 3.2 The block's LEF
 
