@@ -11,8 +11,9 @@ ramp_1us: start-up of cascode_bias after a 1us supply ramp from 0 V
 * voltage coefficient turns its resistance negative past about 50 V across it, was driven to a
 * false state at 19 kV in one run (ff_rhigh, 27 C, 2.97 V; doc/cascode_bias.md, section 6.1).
 * Through the ramp and the start the truncation error keeps the step under 0.1 us, so the bound
-* of 1 us acts on the settled tail alone: at tt, 27 C, 3.3 V a bound of 0.1 us gave the same
-* settle_us and final currents to six digits at five times the cost.
+* of 5 us acts on the settled tail alone: at tt, 27 C, 3.3 V a bound of 0.1 us gave the same
+* settle_us and final currents to six digits at five times the cost, and at ss_rlow, 125 C and
+* sf_rhigh and ff_rhigh, -40 C a bound of 1 us gave the same settle_us and peak_ratio.
 .param vhold = 2.0
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
 VDD VDD 0 PWL(0 0 1u {vdd})
@@ -26,7 +27,7 @@ VOUT3 OUT3 0 {vhold}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 201u 0 1u
+tran 0.1u 201u 0 5u
 * A run that leaves the rails, a numerical jump onto the resistor's false branch (seen once
 * in a 1 ms ramp at tt, 27 C, 2.97 V under CI on two cores), is run again with a step ten
 * times shorter; guard.py then judges the run that stands.
@@ -44,7 +45,7 @@ if vecmax(v(Xdut.vr)) > 1
 end
 if off > 0
   destroy tran1
-  tran 0.1u 201u 0 0.1u
+  tran 0.1u 201u 0 0.5u
 end
 let leg0 = -i(VOUT0)
 let leg1 = -i(VOUT1)

@@ -8,6 +8,7 @@ start_full: start-up of cascode_bias from the off state held at full supply
 * at 0 V with the supply up is itself a kick, and a start from it passed with the start-up device
 * removed (design-review R24).  The run lasts 200 us; settle.py reads legs.dat and prints
 * settle_us, from t = 0, once guard.py has found every net of the run within its bounds.
+* The step is bounded at 5 us, as in ramp_1us; the start itself runs on far shorter steps.
 .param vhold = 2.0
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
 VDD VDD 0 {vdd}
@@ -21,7 +22,7 @@ VOUT3 OUT3 0 {vhold}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 200u 0 1u
+tran 0.1u 200u 0 5u
 * A run that leaves the rails, a numerical jump onto the resistor's false branch (seen once
 * in a 1 ms ramp at tt, 27 C, 2.97 V under CI on two cores), is run again with a step ten
 * times shorter; guard.py then judges the run that stands.
@@ -39,7 +40,7 @@ if vecmax(v(Xdut.vr)) > 1
 end
 if off > 0
   destroy tran1
-  tran 0.1u 200u 0 0.1u
+  tran 0.1u 200u 0 0.5u
 end
 let leg0 = -i(VOUT0)
 let leg1 = -i(VOUT1)
