@@ -17,6 +17,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -204,6 +205,15 @@ def typical(values: list[dict], name: str) -> tuple[float, float]:
     if len(entries) == 1:
         return entries[0]["value"], entries[0]["value"]
     return math.nan, math.nan
+
+
+def fault_commands(config: Path) -> dict[str, str]:
+    """The command of each [[fault]] that a command, not a row, must catch."""
+    try:
+        faults = tomllib.loads(config.read_text()).get("fault", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{config} cannot be read: {error}") from None
+    return {fault["name"]: fault["command"] for fault in faults if "command" in fault}
 
 
 def typical_text(low: float, high: float) -> str:
@@ -717,9 +727,10 @@ def render(report: dict, rows: list[dict], values: list[dict], hands: dict,
             "Each fault below is planted by a patch in a copy of the project, rebuilt and run "
             "again. It must fail the row named (doc/cascode_bias.md, section 7).", "",
             "| fault | fails | status | result | note |", "|---|---|---|---|---|"]
+    commands = fault_commands(ROOT / CONFIG)
     for item in report["checks"]["faults"]["items"]:
         caught = CAUGHT.search(item["text"])
-        fails = caught[1] if caught else "make check-rings"
+        fails = caught[1] if caught else commands.get(item["name"], "a command")
         note = FAULT_NOTES.get(item["name"], "")
         out.append(f"| {item['name']} | {fails} | {item['status']} | {cell(item['text'])} | "
                    f"{cell(note)} |")

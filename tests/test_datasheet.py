@@ -345,3 +345,22 @@ def test_margins_garbled_or_short_fail(tmp_path):
 def test_typical_column_gives_least_to_greatest(low, high, shown):
     # legs 9.281 to 9.284 uA once read "9.281", against the page's own rule
     assert datasheet.typical_text(low, high) == shown
+
+
+# ---- faults caught by a command ----------------------------------------------------------------
+def test_fault_commands_come_from_the_configuration(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[fault]]\nname = "ring"\ncommand = "make rings"\n\n'
+                      '[[fault]]\nname = "short"\nfails = "spec:rout"\n')
+    assert datasheet.fault_commands(config) == {"ring": "make rings"}
+    assert datasheet.fault_commands(datasheet.ROOT / datasheet.CONFIG)["no_guard_ring"] == \
+        "make rings"
+
+
+@pytest.mark.parametrize("text", [None, "[[fault]\nname = 1\n"])
+def test_missing_or_garbled_configuration_fails(tmp_path, text):
+    config = tmp_path / "block.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        datasheet.fault_commands(config)

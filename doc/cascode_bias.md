@@ -906,6 +906,9 @@ The figures of this note come from the runs below.
 | run | command | commit |
 |---|---|---|
 | extracted, every row, second floorplan | `signoff run signoff/cascode_bias.toml` (figures in doc/cascode_bias_figures.md) | 1383c48 |
+| extracted, every row with the cheaper benches and the row recover (sections 3.4, 3.8, 6.2) | `signoff run signoff/cascode_bias.toml` | the trees of 6ec6cdc (before) and 402258d (after) |
+| compliance by DC sweeps, section 3.4 | `signoff sim signoff/cascode_bias.toml compliance_sweep --at temp=27 --at vdd=3.3` | the tree of 402258d |
+| recover on the copy without start-up, section 3.8 | `bash blocks/cascode_bias/studies/no_startup.sh` | the tree of 402258d |
 | extracted, every row, one-row floorplan of the cascoded circuit | `signoff run signoff/cascode_bias.toml` | f1fddfa |
 | extracted, first layout, before the second pass | `signoff run signoff/cascode_bias.toml` | 5550105 |
 | false states after the change, section 6.3 (twice) | `signoff run signoff/cascode_bias.toml` | b03b682 |
@@ -928,6 +931,6 @@ The figures of this note come from the runs below.
 | model tests and their time, section 8.2 | `taskset -c 5,6,7 build/venv/bin/python -m pytest -q tests/test_model.py` | f68f600 and 82269fe |
 | gmin fallbacks of the extracted sweep, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py` | 4a03f55 |
 | symbol, section 8.1 | `build/venv/bin/python -m pytest tests/test_symbol.py` | 7f392c5 |
-| datasheet, doc/cascode_bias_datasheet.md | `build/venv/bin/python doc/cascode_bias_datasheet.py` on the CI run of 064184f | 3fbb9a1 |
+| datasheet, doc/cascode_bias_datasheet.md, and doc/cascode_bias_figures.md | `build/venv/bin/python doc/cascode_bias_datasheet.py` and `build/venv/bin/python doc/figures.py cascode_bias doc/cascode_bias_figures.md` on the CI run of bf63500 (two cores, clean clone) | bf63500 |
 | layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | c2324d5, whose layout 1383c48 keeps |
 | LEF and rings | `make lef`, `make check-rings` | 1383c48 |
