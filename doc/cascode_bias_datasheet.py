@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nipstack import analysis  # noqa: E402
+from nipstack.bench import guard, settle, wrdata  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # runs, rows and files
@@ -126,7 +127,6 @@ def load(name: str, path: Path):
 plots = load("cascode_bias_plots", ROOT / "doc" / "cascode_bias_plots.py")
 figures = plots.figures
 design = load("cascode_bias_design", ROOT / DESIGN)
-guard = load("guard", ROOT / "blocks" / "cascode_bias" / "benches" / "guard.py")
 
 
 # ---------------------------------------------------------------------------
@@ -336,10 +336,10 @@ def read_margins(margins_dir: Path, netlist: Path) -> dict[str, float]:
         raise DatasheetError(f"{used} is not the netlist {netlist} holds: run "
                              f"`{MARGINS_COMMAND}` again")
 
-    # post.log holds only what guard.py printed, so a refused state gives no figure here
+    # post.log holds only what the guard printed, so a refused state gives no figure here
     try:
         printed = guard.read_printed(folder / "post.log")
-    except (guard.GuardError, guard.wrdata.DataError) as error:
+    except (guard.GuardError, wrdata.DataError) as error:
         raise DatasheetError(str(error)) from None
     found: dict[str, float] = {}
     for name, value in printed:
@@ -409,7 +409,7 @@ def finding(hand: dict, simulated: float) -> str | None:
 # start-up overshoot and the supply plot
 # ---------------------------------------------------------------------------
 def read_overshoot(run_dir: Path, values: list[dict], benches: tuple) -> list[dict]:
-    """peak_ratio and over110_us that settle.py printed at each point of the benches."""
+    """peak_ratio and over110_us that the settle module printed at each point of the benches."""
     # values.csv holds the rows' figures only, so these two come from each run's post.log
     table = run_dir / "spec" / "values.csv"
     points = []
@@ -421,13 +421,13 @@ def read_overshoot(run_dir: Path, values: list[dict], benches: tuple) -> list[di
             log = run_dir / "spec" / bench / plots.folder_name(entry["where"]) / "post.log"
             try:
                 printed = dict(guard.read_printed(log))
-            except (guard.GuardError, guard.wrdata.DataError) as error:
+            except (guard.GuardError, wrdata.DataError) as error:
                 raise DatasheetError(str(error)) from None
             if missing := [key for key in OVERSHOOT_KEYS if key not in printed]:
                 raise DatasheetError(f"{log} has no {', '.join(missing)}: the run is older than "
-                                     f"the settle.py that prints it, run `{RUN_COMMAND}` again")
+                                     f"nipstack.bench.settle, which prints them, run `{RUN_COMMAND}` again")
 
-            # settle.py printed six digits, as values.csv holds them
+            # the settle module printed six digits, as values.csv holds them
             if not math.isclose(printed["settle_us"], entry["value"], rel_tol=1e-5, abs_tol=1e-6):
                 raise DatasheetError(f"{log} gives settle_us = {printed['settle_us']:.6g}, but "
                                      f"{table} gives {entry['value']:.6g} for {row} at "
@@ -442,10 +442,10 @@ def peak_leg(point: dict) -> int:
     """The leg of the point's peak_ratio, from the run's own leg currents."""
     path = point["folder"] / "legs.dat"
     try:
-        times, currents = plots.settle.read_wrdata(path, plots.LEGS)
-    except plots.settle.SettleError as error:
+        times, currents = settle.read_wrdata(path, plots.LEGS)
+    except settle.SettleError as error:
         raise DatasheetError(str(error)) from None
-    ratios, _ = plots.settle.overshoot(times, currents)
+    ratios, _ = settle.overshoot(times, currents)
     leg = max(range(len(ratios)), key=lambda index: ratios[index])
     if not math.isclose(ratios[leg], point["peak_ratio"], rel_tol=1e-5):
         raise DatasheetError(f"{path} gives a peak ratio of {ratios[leg]:.6g}, but post.log "

@@ -21,6 +21,9 @@ from pathlib import Path
 from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from nipstack.bench import settle  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # runs and limits
@@ -63,7 +66,7 @@ LEGS             = 4
 # design.py and the library, so those are held to HEAD too.
 BUILD_SOURCES  = ("blocks/cascode_bias/design.py", "nipstack")
 RUN_UNRECORDED = (CONFIG, "signoff/cascode_bias.limits.toml", "signoff/pending",
-                  "blocks/cascode_bias/benches/settle.py")
+                  "nipstack/bench/settle.py")
 IV_READS       = ("blocks/cascode_bias/benches/iv.sp", CONFIG, "signoff/cascode_bias.limits.toml",
                   *BUILD_SOURCES)
 
@@ -85,7 +88,6 @@ def load(name: str, path: Path):
 
 
 figures = load("figures", ROOT / "doc" / "figures.py")
-settle = load("settle", ROOT / "blocks" / "cascode_bias" / "benches" / "settle.py")
 
 
 # ---------------------------------------------------------------------------
@@ -261,7 +263,7 @@ def load_startup(run_dir: Path, rows: list[dict]) -> Startup:
     except settle.SettleError as error:
         raise PlotError(str(error)) from None
 
-    # settle.py printed six digits, so the waveform must give the row's value within them.
+    # The settle module printed six digits, so the waveform must give the row's value within them.
     if not math.isclose(max(settle_us), slowest["value"], rel_tol=1e-5, abs_tol=1e-6):
         raise PlotError(f"{folder / 'legs.dat'} settles in {max(settle_us):.6g} us, but values.csv "
                         f"gives {slowest['value']:.6g} us: the run folder is not of this table")

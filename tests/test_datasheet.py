@@ -213,7 +213,7 @@ def test_page_holds_every_section(tmp_path):
     assert "img/cascode_bias_vdd.png" in text
 
 
-# start-up overshoot, from what settle.py printed at each point
+# start-up overshoot, from what the settle module printed at each point
 def overshoot_case(tmp_path, edits=()) -> tuple[Path, list[dict]]:
     run_dir = copy_case(tmp_path)
     for path, old, new in edits:

@@ -1,21 +1,18 @@
 # ---------------------------------------------------------------------------
 # test_mc_fallback.py  the mc bench's supply-ramp fallback, run by signoff
 # ---------------------------------------------------------------------------
-import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from nipstack.bench import guard
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "blocks" / "cascode_bias" / "benches" / "mc.sp"
 PATCH = ROOT / "tests" / "faults" / "mc_op_refused.patch"
 NOTE = "mc: the operating point from the nodesets is outside the guard's bounds"
-
-spec = importlib.util.spec_from_file_location("guard", DECK.parent / "guard.py")
-guard = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(guard)
 
 CONFIG = """\
 include = "signoff/cascode_bias.toml"
@@ -24,7 +21,7 @@ name = "cascode_bias_{name}"
 [[bench]]
 name = "mc_copy"
 deck = "{deck}"
-post = "build/venv/bin/python blocks/cascode_bias/benches/guard.py --legs --scale point,time nets.dat measured.txt"
+post = "build/venv/bin/python -m nipstack.bench.guard --nets vbn,vcas,vbp,vbr,vr,vst,vbpc --under vr=1 --range leg_ua=2:40 --require leg_ua --scale point,time nets.dat measured.txt"
 
 [[spec]]
 name = "copy_mismatch"

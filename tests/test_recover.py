@@ -1,19 +1,15 @@
 # ---------------------------------------------------------------------------
-# test_recover.py  recover_us of the cascode_bias recover bench
+# test_recover.py  recover_us after each return of the supply, nipstack.bench.recover
 # ---------------------------------------------------------------------------
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "blocks" / "cascode_bias" / "benches" / "recover.py"
+from nipstack.bench import recover
 
-spec = importlib.util.spec_from_file_location("recover", SCRIPT)
-recover = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(recover)
+ROOT = Path(__file__).resolve().parents[1]
 
 US = 1e-6
 RETURNS = (42 * US, 249 * US)
@@ -111,6 +107,46 @@ def test_final_is_read_at_the_end_of_each_window(tmp_path):
     assert results[0][0][1] == pytest.approx(10 + 10 * 199.5 / 206.5, rel=1e-9)
 
 
+@pytest.mark.parametrize("dead, expected", [("2e-6", "200"), ("1.5e-6", "0.9")])
+def test_dead_threshold_by_option(tmp_path, capsys, dead, expected):
+    dead_leg = leg([(RETURNS[0], 0.5), (RETURNS[1], 1)], final=1.99)
+    path = write(tmp_path, [dead_leg] + [quick()] * 3)
+    assert recover.main(["--dead", dead, "--return", "42e-6", "--return", "249e-6",
+                         str(path)]) == 0
+    assert f"recover2_us = {expected}" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("run_after, message", [("150e-6", None), ("200e-6", None),
+                                                ("200.1e-6", "at least"),
+                                                ("207.1e-6", "inside the window")])
+def test_window_by_option(tmp_path, capsys, run_after, message):
+    # the run ends 200 us after the second return, which comes 207 us after the first
+    path = write(tmp_path, [quick()] * 4)
+    code = recover.main(["--run-after", run_after, "--return", "42e-6", "--return", "249e-6",
+                         str(path)])
+    out, err = capsys.readouterr()
+    if message is None:
+        assert code == 0 and out.splitlines()[0] == "recover_us = 0.45"
+    else:
+        assert code == 1 and out == "" and message in err
+
+
+def test_fraction_by_option(tmp_path):
+    # a linear rise over 4 us crosses half its final current at 2 us
+    results = recover.recover(*recover.settle.read_wrdata(
+        write(tmp_path, [leg([(RETURNS[0], 4), (RETURNS[1], 4)])] + [quick()] * 3)),
+        list(RETURNS), fraction=0.5)
+    assert [legs[0][0] for legs in results] == pytest.approx([2.0, 2.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("flags", [["--dead=-1"], ["--fraction", "1.1"],
+                                   ["--run-after=-2e-4"], ["--legs", "0"]])
+def test_leg_option_out_of_range_fails(tmp_path, capsys, flags):
+    path = write(tmp_path, [quick()] * 4)
+    assert recover.main([*flags, "--return", "42e-6", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
 # ---------------------------------------------------------------------------
 # inputs that must fail
 # ---------------------------------------------------------------------------
@@ -146,7 +182,7 @@ def test_broken_file_fails(tmp_path, capsys, edit, message):
 def test_script_as_signoff_runs_it(tmp_path):
     write(tmp_path, [quick()] * 4)
     result = subprocess.run(
-        [sys.executable, str(SCRIPT.relative_to(ROOT)), "--return", "42e-6", "--return",
+        [sys.executable, "-m", "nipstack.bench.recover", "--return", "42e-6", "--return",
          "249e-6", "legs.dat"], cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
         capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

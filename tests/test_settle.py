@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_settle.py  settle_us and overshoot of the cascode_bias ramp benches
+# test_settle.py  settle_us and overshoot of every leg, nipstack.bench.settle
 # ---------------------------------------------------------------------------
 import importlib.util
 import subprocess
@@ -8,21 +8,15 @@ from pathlib import Path
 
 import pytest
 
-# script and case tables
+from nipstack.bench import settle
+
+# case tables
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "blocks" / "cascode_bias" / "benches" / "settle.py"
 CASES = ROOT / "tests" / "cases" / "settle"
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-settle = load("settle", SCRIPT)
-make_cases = load("make_cases", CASES / "make_cases.py")
+spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+make_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_cases)
 
 
 def measure(name, ramp_end=1e-6, legs=4):
@@ -188,11 +182,87 @@ def test_absolute_file_ignores_signoff_dir(capsys, monkeypatch, tmp_path):
 
 def test_script_as_signoff_runs_it():
     result = subprocess.run(
-        [sys.executable, str(SCRIPT.relative_to(ROOT)), "--ramp-end", "1e-6", "cross_49_9.dat"],
+        [sys.executable, "-m", "nipstack.bench.settle", "--ramp-end", "1e-6", "cross_49_9.dat"],
         cwd=ROOT, env={"SIGNOFF_DIR": str(CASES), "PATH": "/usr/bin:/bin"},
         capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.splitlines()[0] == "settle_us = 49.9"
+
+
+# ---------------------------------------------------------------------------
+# the leg options
+# ---------------------------------------------------------------------------
+CASCODE = ["--legs", "4", "--dead", "2e-6", "--fraction", "0.9", "--run-after", "200e-6"]
+
+
+@pytest.mark.parametrize("name", ["dead_under", "cross_49_9", "peak_first", "dead_spike"])
+def test_cascode_bias_values_are_the_defaults(capsys, monkeypatch, name):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    assert run(capsys, *CASCODE, "--ramp-end", "1e-6", f"{name}.dat") == \
+        run(capsys, "--ramp-end", "1e-6", f"{name}.dat")
+
+
+@pytest.mark.parametrize("dead, printed", [("2e-6", "settle3_us = 200"),
+                                           ("1.5e-6", "settle3_us = 90")])
+def test_dead_threshold_by_option(capsys, monkeypatch, dead, printed):
+    # leg 3 ends at 1.99 uA, dead under 2 uA and running over 1.5 uA
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, _ = run(capsys, "--dead", dead, "--ramp-end", "1e-6", "dead_under.dat")
+    assert code == 0 and printed in out.splitlines()
+
+
+def test_dead_threshold_reaches_the_overshoot(capsys, monkeypatch):
+    # dead_spike's leg 3 peaks at 8 uA and ends at 1.5 uA
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, _ = run(capsys, "--dead", "1e-6", "--ramp-end", "1e-6", "dead_spike.dat")
+    assert code == 0 and "peak_ratio = 5.33333" in out.splitlines()
+
+
+def test_fraction_by_option():
+    # leg 1 rises from 0 at 1 us to 8 uA at 48.9 us, so half of 10 uA is reached at 30.9375 us
+    times, currents = settle.read_wrdata(CASES / "cross_49_9.dat")
+    settle_us, _ = settle.settle(times, currents, 1e-6, fraction=0.5)
+    assert settle_us == pytest.approx([0, 29.9375, 0, 0], abs=1e-6)
+
+
+@pytest.mark.parametrize("run_after, passes", [("200e-6", True), ("200.1e-6", False)])
+def test_least_run_by_option(capsys, monkeypatch, run_after, passes):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, err = run(capsys, "--run-after", run_after, "--ramp-end", "1e-6", "run_200.dat")
+    assert (code == 0) is passes
+    if not passes:
+        assert out == "" and "200 us after the ramp, 200.1 us at least" in err
+
+
+def test_shorter_least_run_takes_a_shorter_file(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, _ = run(capsys, "--run-after", "150e-6", "--ramp-end", "1e-6", "run_199_9.dat")
+    assert code == 0 and out.splitlines()[0] == "settle_us = 9"
+
+
+@pytest.mark.parametrize("flags, message", [
+    (["--legs", "0"],             "at least one leg"),
+    (["--dead=-1e-6"],            "not a current"),
+    (["--dead", "nan"],           "not a current"),
+    (["--fraction", "1"],         "not a share"),
+    (["--fraction", "0"],         "not a share"),
+    (["--run-after", "0"],        "not a time"),
+    (["--run-after", "inf"],      "not a time"),
+])
+def test_leg_option_out_of_range_fails(capsys, monkeypatch, flags, message):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, out, err = run(capsys, *flags, "--ramp-end", "1e-6", "settled.dat")
+    assert code == 1 and out == "" and message in err
+
+
+@pytest.mark.parametrize("flags", [["--dead", "two"], ["--fraction", "0.9x"],
+                                   ["--run-after", ""], ["--legs", "4.5"]])
+def test_leg_option_not_a_number_fails(capsys, monkeypatch, flags):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    with pytest.raises(SystemExit) as stopped:
+        settle.main([*flags, "--ramp-end", "1e-6", "settled.dat"])
+    out, err = capsys.readouterr()
+    assert stopped.value.code == 2 and out == "" and "invalid" in err
 
 
 # ---------------------------------------------------------------------------
@@ -241,7 +311,7 @@ def test_negative_ramp_end_fails(capsys, monkeypatch):
 
 def test_script_fails_as_signoff_runs_it():
     result = subprocess.run(
-        [sys.executable, str(SCRIPT.relative_to(ROOT)), "--ramp-end", "1e-6", "missing.dat"],
+        [sys.executable, "-m", "nipstack.bench.settle", "--ramp-end", "1e-6", "missing.dat"],
         cwd=ROOT, env={"SIGNOFF_DIR": str(CASES), "PATH": "/usr/bin:/bin"},
         capture_output=True, text=True)
     assert result.returncode != 0

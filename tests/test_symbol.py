@@ -124,7 +124,7 @@ def test_leg_difference_fails():
 
 def write_run(folder, leg_ua):
     """A finished run of typical nets whose four legs read leg_ua."""
-    names = ["vdd", *bench.guard.NETS]
+    names = ["vdd", *bench.NETS]
     typical = {"vdd": 3.3, "vbn": 0.92, "vcas": 1.2, "vbp": 1.92, "vbr": 0.83, "vr": 0.056,
                "vst": 0.006, "vbpc": 1.4}
     rows = [" ".join(f"{value:e}" for value in [time, *(typical[n] for n in names)])
@@ -142,7 +142,7 @@ def test_state_inside_the_bounds_is_read(tmp_path):
 
 def test_state_outside_the_bounds_is_not_compared(tmp_path):
     write_run(tmp_path, 0.5)
-    with pytest.raises(bench.BenchError, match="a leg at 0.5 uA"):
+    with pytest.raises(bench.BenchError, match="leg_ua at 0.5, outside 2 to 40"):
         bench.read_run(tmp_path, 0)
 
 

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_user_dc.py  the user's DC deck of cascode_bias on the extracted block
 # ---------------------------------------------------------------------------
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -9,15 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from nipstack.bench import wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "blocks" / "cascode_bias" / "user_dc.sp"
 PATCH = ROOT / "tests" / "faults" / "user_dc_vr_bound.patch"
 POINTS = 67
-
-spec = importlib.util.spec_from_file_location("wrdata", ROOT / "blocks" / "cascode_bias" /
-                                              "benches" / "wrdata.py")
-wrdata = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(wrdata)
 
 
 @pytest.fixture(scope="module")

@@ -7,13 +7,10 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "benches"))
-import guard  # noqa: E402
-
-from nipstack.kit import KIT, KitError, kit_file  # noqa: E402
+from nipstack.bench import guard, wrdata
+from nipstack.kit import KIT, KitError, kit_file
 
 # ----------------------------------------------------------------------------------------------
 # bench
@@ -26,6 +23,11 @@ OPTIONS    = "klu itl2=200 trtol=1"   # signoff/cascode_bias.toml, [spice]
 LEGS       = 4
 TOLERANCE  = 0.1        # %, a leg through the symbol against the same leg instantiated directly
 TIMEOUT_S  = 120
+
+# the guard's nets and bounds, as signoff/cascode_bias.toml gives them
+NETS       = ("vbn", "vcas", "vbp", "vbr", "vr", "vst", "vbpc")
+BOUNDS     = guard.Bounds(nets=NETS, under={"vr": 1.0}, ranges={"leg_ua": (2.0, 40.0)},
+                          required=("leg_ua",))
 
 # The decks load the combined library, as sign-off does. The kit's libs.tech/ngspice library
 # holds other models (12.0 uA a leg at tt and 27 C, against 9.41 uA) and takes three times as
@@ -45,7 +47,7 @@ VOUT3 OUT3 0 2.0
 
 # A fresh operating point of the block can land on a false state, so each deck reaches it as
 # mc.sp does: the supply ramps from 0 V in 1 us with the bias nets held at 0 V by .ic, and the legs
-# are read 20 us later. guard.py then checks the run before any current is compared.
+# are read 20 us later. The guard then checks the run before any current is compared.
 DECK = """\
 {title}
 .lib {models} {section}
@@ -120,11 +122,11 @@ def deck(title: str, body: str, instance: str, block: Path, kit: str = KIT) -> s
     block = Path(block).resolve()
     if not block.is_file():
         raise BenchError(f"no block netlist {block}: `make` builds it")
-    hold = " ".join(f"v({instance}.{net})=0" for net in guard.NETS)
-    nets = "\n".join(f"let {net} = v({instance}.{net})" for net in guard.NETS)
+    hold = " ".join(f"v({instance}.{net})=0" for net in NETS)
+    nets = "\n".join(f"let {net} = v({instance}.{net})" for net in NETS)
     return DECK.format(title=title, models=models(kit), section=SECTION, block=block,
                        options=OPTIONS, temp=TEMP_C, body=body.strip(), hold=hold, nets=nets,
-                       names=" ".join(guard.NETS))
+                       names=" ".join(NETS))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -134,7 +136,7 @@ def simulate(decks: dict[str, str], folder: Path,
              ngspice: str = "ngspice") -> dict[str, list[float]]:
     """Leg currents in uA of each deck by name, the decks run side by side, one thread each.
 
-    A run whose nets leave the rails, whose legs lie outside guard.py's bounds, that has not
+    A run whose nets leave the rails, whose legs lie outside the guard's bounds, that has not
     settled, or whose supply is not at VDD raises BenchError, and no current is returned."""
     exe = shutil.which(ngspice)
     if exe is None:
@@ -185,11 +187,11 @@ def read_run(place: Path, code: int) -> list[float]:
 
     # state
     try:
-        columns = guard.read_nets(place / "nets.dat")
+        columns = guard.read_nets(place / "nets.dat", NETS)
         measured = guard.read_measured(place / "measured.txt")
-    except guard.wrdata.DataError as error:
+    except wrdata.DataError as error:
         raise BenchError(str(error)) from None
-    problems = guard.check_nets(columns) + guard.check_measured(measured, legs=True)
+    problems = guard.check_nets(columns, BOUNDS) + guard.check_measured(measured, BOUNDS)
     supply = [value for name, value in measured if name == "vdd_end"]
     if len(supply) != 1:
         problems.append(f"{len(supply)} vdd_end lines, not one")

@@ -17,9 +17,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT / "blocks" / "cascode_bias" / "benches"))
-import guard  # noqa: E402
-import wrdata  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from nipstack.bench import guard, wrdata  # noqa: E402
 
 CONFIG     = "blocks/cascode_bias/model/reference.toml"
 VHOLD      = 2.0     # V, the legs' operating point
@@ -156,7 +155,7 @@ def interpolate(volts: list[float], amps: list[float], where: float) -> float:
 def read_figures(path: Path, expected: dict[str, int]) -> dict[str, list[float]]:
     """The figures a post script printed, each name exactly as often as `expected` says.
 
-    guard.py prints them only for a state that passed, so a missing name is a refused run."""
+    The guard prints them only for a state that passed, so a missing name is a refused run."""
     try:
         printed = guard.read_printed(path)
     except (guard.GuardError, wrdata.DataError) as error:

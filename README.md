@@ -140,7 +140,7 @@ the nine corners, -40, 27 and 125 °C and 2.97, 3.3 and 3.63 V (doc/cascode_bias
 
 Every bench but mc reaches its state from the unpowered block on a supply ramp; mc takes an
 operating point from nodesets where it lies within the guard's bounds and falls back to the
-ramp, saying so in its log, where it does not. blocks/cascode_bias/benches/guard.py prints a
+ramp, saying so in its log, where it does not. The guard (nipstack/bench/guard.py) prints a
 run's figures only when every labelled net stayed within 0.3 V of the rails (the upper one the
 highest supply of the run so far), vr under 1 V and each leg between 2 and 40 uA, since ngspice
 can land on states that no powered block reaches (doc/cascode_bias.md, section 6). The block's open items,
@@ -200,9 +200,10 @@ The folders and main files are given below.
 | nipstack/primitives/ | one module a primitive, and unit_array.py, the placement and wiring that MirrorArray and DiffPair share |
 | nipstack/checks/guard_rings.py | the ring check of `make check-rings` |
 | nipstack/checks/lef.py | the LEF check: OpenROAD reads the LEF, and its box, pins and obstructions are compared with the GDS |
+| nipstack/bench/ | the post scripts every block's benches share, each run as `python -m nipstack.bench.NAME`: guard.py (the state check, given the block's nets and bounds), settle.py and recover.py (the legs' settling), wrdata.py (the reader of ngspice's wrdata tables) |
 | lef/ | the blocks' committed LEFs (lef/cascode_bias.lef), copied from build/lef/ by `make lef` |
 | blocks/primitives/ | the test cells (design.py) and their benches |
-| blocks/cascode_bias/ | the block: design.py (sizes, circuit, layout), benches/ (and settle.py), studies/ |
+| blocks/cascode_bias/ | the block: design.py (sizes, circuit, layout), benches/, studies/ |
 | signoff/ | the configurations, the locked limits (copy of `../shared/lock`) and `pending` |
 | doc/ | design notes (stacked_pair.md, mirror_array.md, diff_pair.md, res_array.md, analysis.md, cascode_bias.md), the figures of the runs written by doc/figures.py (primitives.md, cascode_bias_figures.md), the block's plots and layout picture in doc/img/ (doc/cascode_bias_plots.py, doc/layout_picture.py) |
 | doc/design_review.rst | the design-review table, one row a finding with its severity, fix and the test or run that covers it |

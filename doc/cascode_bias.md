@@ -293,7 +293,8 @@ rise through 90 % of its final current to the ramp_1us deck: at tt, 27 °C, 3.3 
 crossing at 0.891 us, before the ramp's end at 1 us, so settle_us is 0 by both readings
 (`signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at
 vdd=3.3`, commit 5550105). No point of the corners settles late enough for the two readings to
-differ by more than nothing; settle.py's own tests hold its interpolation (tests/test_settle.py).
+differ by more than nothing; the settle module's own tests hold its interpolation
+(tests/test_settle.py).
 
 ### 3.8 Recovery from a brown-out and a power cut (row recover)
 
@@ -302,7 +303,7 @@ recover. After a 1 us ramp and 20 us of running, the supply dips to 1.0 V for 20
 runs 200 us, is cut to 0 V for 5 us and comes back for another 200 us, every edge 1 us long. The
 figure is the longest time from a return of the supply to every leg's last rise through 90 % of
 its current at the end of that return's 200 us, with a leg under 2 uA there counted as the whole
-200 us, as in the start-up rows (blocks/cascode_bias/benches/recover.py). The row asks 50 us at
+200 us, as in the start-up rows (nipstack/bench/recover.py). The row asks 50 us at
 -40 and 125 °C by 2.97 and 3.63 V at every corner, the 36 points of startup_full.
 
 At 1.0 V the reference cannot hold its legs, and during the cut the gate nets keep charge over a
@@ -560,9 +561,10 @@ keepopinfo, a leg device's current after each of the four AC analyses of the fau
 equalled the checked solve's to six digits, the retried one among them (a run of that deck
 outside the project's benches, not committed). The guard still refuses a held state that both solves miss.
 
-guard.py (blocks/cascode_bias/benches/) checks every run before any figure is printed. The deck
+The guard (nipstack/bench/guard.py) checks every run before any figure is printed. The deck
 writes its figures to measured.txt and every labelled net over the whole run to nets.dat, and
-guard.py prints the figures only when the state passes the bounds below. A run outside them
+the guard prints the figures only when the state passes the bounds below, which the post lines
+of signoff/cascode_bias.toml give as its arguments. A run outside them
 prints no figure, so signoff voids it and the row fails. The ramp benches have no bound on the
 legs, because a dead reference is a real state that the start-up rows must fail through
 settle_us.
@@ -594,7 +596,7 @@ vr at most 0.156 V. The legs of the mc runs lay between 6.12 and 18.10 uA.
 
 The false states were counted before and after the change on the extracted netlist of one build
 of commit a2c66b3's circuit. Before, a sample is false where the old mc bench's leg 0 lay outside
-2 to 40 uA. After, a run is false where guard.py refused it. The fresh seeds are signoff's
+2 to 40 uA. After, a run is false where the guard refused it. The fresh seeds are signoff's
 `--seed 2027`, 300 samples at each point.
 
 | runs | before (operating point from nodesets) | after (supply ramp, guard) |
@@ -775,7 +777,7 @@ swept from 0.1 to 3.0 V in 10 mV steps from the held state) and a supply bench a
 starts from the unpowered state of the ramp benches (section 6.2), takes Gear steps of at most
 10 us and runs again with a step ten times shorter where a net leaves the guard's bounds, as
 ramp_1ms does. reference.py prints the legs' and the supply current's final values and 90 % points
-only after guard.py has passed every labelled net of the run, and fit.py reads only such a run. At
+only after the guard has passed every labelled net of the run, and fit.py reads only such a run. At
 each temperature the leg current, R_out, the knee's scale and the overhead are taken at 3.3 V, and
 overhead_line and overhead_curve from the parabola through the overhead at the three supplies.
 ileg_line is the mean over the temperatures of the legs' slope between 2.97 and 3.63 V. For the

@@ -23,7 +23,7 @@ run on demand with `signoff sim signoff/cascode_bias.toml NAME --schematic`.
 | dc | rout_mohm, rout08_mohm, compliance_pct, ileg_ua (one a leg), overhead_ua |
 | line | line_pct_per_v, one a leg |
 | mc | mismatch_01_pct to _03_pct, one Monte Carlo sample a run |
-| ramp_1us, ramp_1ms | settle_us and final_ua (one a leg), by settle.py from the legs' waveforms |
+| ramp_1us, ramp_1ms | settle_us and final_ua (one a leg), by nipstack.bench.settle from the legs' waveforms |
 | margins | V_DS - V_DSAT of a leg's devices, V_CAS against its bound, predicted sigma, hand R_out and reference current |
 | ramp_check | ramp_1us with ngspice's own measure of each leg's crossing |
 | iv | leg 0's current against V(OUT0), for the design note's plot |
