@@ -46,7 +46,7 @@ The findings, with their severity, fix and cover, are listed below.
        caught.
      - high
      - A leg whose final current is under 2 uA has not started, and its settle_us is the whole
-       time after the ramp. blocks/cascode_bias/benches/settle.py measures it so for ramp_1us
+       time after the ramp. settle.py (now nipstack/bench/settle.py) measures it so for ramp_1us
        and ramp_1ms. no_startup is aimed at startup_1us and is not built yet (step 7).
      - tests/test_settle.py (34 tests): legs ending at 1.99 and 2.01 uA, crossings 49.9 and
        50.1 us after the ramp, a second crossing after a fall, unequal legs in both orders, and
@@ -298,7 +298,7 @@ The findings, with their severity, fix and cover, are listed below.
      - high
      - Every bench reaches its state from the unpowered state on a supply ramp, and the AC and
        margins operating points hold the run's state through 1 Ω pins (doc/cascode_bias.md,
-       6.2). blocks/cascode_bias/benches/guard.py checks every labelled net within -0.3 V and
+       6.2). guard.py (now nipstack/bench/guard.py) checks every labelled net within -0.3 V and
        the supply + 0.3 V at every time point, vr under 1 V, each leg within 2 to 40 uA in dc,
        line and mc, the pins' current and the free vbn of a held state, and prints no figure
        from a run outside them, so signoff voids it.
@@ -546,7 +546,7 @@ The findings, with their severity, fix and cover, are listed below.
        past the bound of the instant's supply + 0.3 V, so all three probe runs were refused.
      - medium
      - The upper bound is the highest supply of the run up to each point + 0.3 V; the lower
-       bound, the vr bound and the legs' bounds stay (blocks/cascode_bias/benches/guard.py).
+       bound, the vr bound and the legs' bounds stay (guard.py, since moved to nipstack/bench/).
      - tests/test_guard.py: a power cut at each supply passes, a net 0.299 V over the run's
        highest supply passes and 0.301 V fails, a rising supply keeps its own bound, and the
        false resistor state after a cut and the false states of R23 fail. The 36 runs of
