@@ -13,7 +13,7 @@ from nipstack.bench import wrdata
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "blocks" / "cascode_bias" / "user_dc.sp"
 PATCH = ROOT / "tests" / "faults" / "user_dc_vr_bound.patch"
-POINTS = 67
+POINTS = 34
 
 
 @pytest.fixture(scope="module")

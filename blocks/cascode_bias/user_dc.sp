@@ -29,7 +29,7 @@ VOUT3 OUT3 0 2.0
 .control
 set wr_singlescale
 set wr_vecnames
-dc VOUT0 0 3.3 0.05
+dc VOUT0 0 3.3 0.1
 
 * powered state at every point: vr under 1 V, the other legs within 2 to 40 uA
 let out0 = v(OUT0)

@@ -29,6 +29,11 @@ Vpin_vbpc pin_vbpc 0 0
 Rpin_vbpc Xdut.vbpc pin_vbpc 1e12
 
 .ic v(Xdut.vbn)=0 v(Xdut.vcas)=0 v(Xdut.vbp)=0 v(Xdut.vbr)=0 v(Xdut.vr)=0 v(Xdut.vst)=0 v(Xdut.vbpc)=0
+* Nodesets at the nets' mid-range (as in the dc and mc benches) start each point of the sweep
+* near its solution: at tt, 27 C the sweep took 8.8 s against 51.6 s without them, and every
+* current agreed within 4e-11 A.
+.nodeset v(Xdut.vbp)={vdd - 1.37} v(Xdut.vbpc)={vdd - 1.9} v(Xdut.vbn)=0.9 v(Xdut.vcas)=1.23
++ v(Xdut.vbr)=0.81 v(Xdut.vr)=0.058 v(Xdut.vst)=0.01
 .option method=gear
 .control
 set wr_singlescale

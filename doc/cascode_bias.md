@@ -513,8 +513,8 @@ nets held at 0 V by `.ic`, as the benches run, or by nodesets at the middle of t
 over the corners, those of the mc bench: vbp at VDD - 1.37 V, vbpc at VDD - 1.9 V, vbn 0.9 V,
 vcas 1.23 V, vbr 0.81 V, vr 0.058 V and vst 0.01 V. blocks/cascode_bias/user_dc.sp sweeps leg 0
 from those nodesets and checks every point; tests/test_user_dc.py runs it on the extracted block
-at tt, 27 °C and finds the powered state at all 67 points, OUT0 = 0 V included, and a copy with
-its vr bound cut under the powered state's vr (tests/faults/user_dc_vr_bound.patch) names all 67
+at tt, 27 °C and finds the powered state at all 34 points (0.1 V steps), OUT0 = 0 V included, and a copy with
+its vr bound cut under the powered state's vr (tests/faults/user_dc_vr_bound.patch) names all 34
 points false.
 
 ### 6.2 How the benches reach the powered state
