@@ -31,10 +31,10 @@ PMOS_PATTERN = "D 0000 1R 0000 D"
 # PMOS mirror, so the units are long and narrow, in strong inversion, for a low g_m.
 NMOS_UNIT = {"w": 2, "l": 8}
 NMOS_PATTERN = "D RR 01 RR D"
-# Cascode gate replicas at 2.5 uA: a diode-connected cascode of the stage's cascode W/L, on a long
-# device whose gate is also on the replica's gate, so that it runs in triode. Its drop sets M1's
-# V_DS (0.24 to 0.38 V over the 81 points) and the load's V_SD (0.40 to 0.57 V), each at least
-# 0.14 V over its V_DSAT.
+# Cascode gate replicas at 2.5 uA: a diode-connected cascode at the current for its W/L of the
+# stage's own, on a long device whose gate is also on the replica's gate, so that it runs in
+# triode. Its drop sets M1's V_DS (0.24 to 0.38 V over the 81 points) and the load's V_SD (0.40
+# to 0.57 V), each at least 0.14 V over its V_DSAT.
 NMOS_REPLICA = {"w": 2.5, "l": 15, "lc": 4}
 PMOS_REPLICA = {"w": 2.5, "l": 10, "lc": 1}
 
