@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from nipstack.__main__ import load_design
+from nipstack.bench import guard
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "blocks" / "cascode_cs_stage" / "benches"
@@ -159,11 +160,21 @@ def run(bench: str, stage: str, folder: Path, vdd: float = 3.3) -> dict[str, flo
     assert done.returncode == 0, done.stdout + done.stderr
     assert not ERROR.search(done.stdout + done.stderr), done.stdout + done.stderr
     figures = {}
-    for line in done.stdout.splitlines():
+    measured = folder / "measured.txt"
+    for line in measured.read_text().splitlines() if measured.is_file() else []:
         match = FIGURE.fullmatch(line)
         if match:
             figures[match[1]] = float(match[2])
     return figures
+
+
+def guarded(folder: Path) -> int:
+    """The configuration's post command on a run's state files: 0 where it prints figures."""
+    post = next(line for line in CONFIG.read_text().splitlines() if line.startswith("post = "))
+    words = post.split('"')[1].split()
+    arguments = [str(folder / word) if word.endswith((".dat", ".txt")) else word
+                 for word in words[words.index("nipstack.bench.guard") + 1:]]
+    return guard.main(arguments)
 
 
 def unity(gain: float, first_hz: float, second_hz: float) -> tuple[float, float]:
@@ -186,6 +197,11 @@ def second_pole_for(margin: float, gain: float = 1000, first_hz: float = 1e4) ->
         middle = math.sqrt(low * high)
         low, high = (low, middle) if unity(gain, first_hz, middle)[1] > margin else (middle, high)
     return math.sqrt(low * high)
+
+
+def test_guard_passes_a_sound_state(tmp_path):
+    run("ac", two_pole(1000, 1e4, 5e7), tmp_path)
+    assert guarded(tmp_path) == 0
 
 
 def test_ac_figures_of_a_known_stage(tmp_path):
@@ -217,6 +233,7 @@ def test_search_that_misses_prints_no_figure(tmp_path, bench):
     figures = run(bench, stage, tmp_path)
     assert figures["out_error_mv"] > 10
     assert not FIGURES[bench] & set(figures)
+    assert guarded(tmp_path) == 1
 
 
 @pytest.mark.parametrize("bench", ["ac", "swing"])
@@ -226,6 +243,7 @@ def test_net_beyond_the_rail_prints_no_figure(tmp_path, bench):
     figures = run(bench, stage, tmp_path)
     assert figures["out_error_mv"] <= 1
     assert not FIGURES[bench] & set(figures)
+    assert guarded(tmp_path) == 1
 
 
 def test_ac_prints_the_state_it_measured(tmp_path):
@@ -284,8 +302,7 @@ def test_block_prints_every_figure_at_tt(tmp_path, built, bench):
                            f"built={built}", "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
-    log = next((out / "spec" / bench).iterdir()) / "run.log"
-    figures = {match[1]: float(match[2]) for line in log.read_text().splitlines()
-               if (match := FIGURE.fullmatch(line))}
+    log = next((out / "spec" / bench).iterdir()) / "post.log"
+    figures = dict(guard.read_printed(log))
     assert FIGURES[bench] <= set(figures)
     assert figures["out_error_mv"] <= 10

@@ -8,6 +8,8 @@ ac: open-loop gain, bandwidth, input capacitance, noise and supply of cascode_cs
 * run at that point with 1 pF on OUT and nothing else in the signal path.  A search that ends
 * more than 10 mV from VDD / 2, or a labelled net beyond the rails by more than 0.3 V, prints the
 * state alone and no figure.
+* The deck writes the state to nets.dat and measured.txt; nipstack.bench.guard prints the figures
+* only where every labelled net lies within the rails by 0.3 V and the search ended within 10 mV.
 * The inversion is taken out as H = -V(OUT) / V(IN), so that the phase margin is 180 degrees
 * plus the phase of H at its unity-gain frequency.  C_in = Im(I_in) / (2 pi f V_in) at 1 MHz.
 * The bias nets, which IN does not move, are solved once and the nodesets set to them before the
@@ -87,12 +89,14 @@ let vbp_v = v(Xdut.vbp)
 let vcasn_v = v(Xdut.vcasn)
 let vcasp_v = v(Xdut.vcasp)
 let supply_ua = -i(VDD) * 1e6
-echo "out_error_mv = $&out_error_mv"
-echo "in_v = $&in_v"
-echo "out_v = $&out_v"
-echo "vbp_v = $&vbp_v"
-echo "vcasn_v = $&vcasn_v"
-echo "vcasp_v = $&vcasp_v"
+echo "out_error_mv = $&out_error_mv" > measured.txt
+echo "in_v = $&in_v" >> measured.txt
+echo "out_v = $&out_v" >> measured.txt
+echo "vbp_v = $&vbp_v" >> measured.txt
+echo "vcasn_v = $&vcasn_v" >> measured.txt
+echo "vcasp_v = $&vcasp_v" >> measured.txt
+echo "point vdd ibias vbp vcasn vcasp out" > nets.dat
+echo "0 $&supply $&ibias_v $&vbp_v $&vcasn_v $&vcasp_v $&out_v" >> nets.dat
 if out_error_mv > 10
   let off = 1
   echo "the search ended $&out_error_mv mV from VDD / 2 after $&steps steps: no figure"
@@ -126,13 +130,13 @@ if off = 0
   noise v(OUT) Vin lin 1 1e6 1e6
   let noise_nv_rthz = inoise_spectrum * 1e9
 
-  echo "gain_db = $&gain_db"
-  echo "gbw_mhz = $&gbw_mhz"
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "cin_ff = $&cin_ff"
-  echo "noise_nv_rthz = $&noise_nv_rthz"
-  echo "supply_ua = $&supply_ua"
-  echo "ibias_v = $&ibias_v"
+  echo "gain_db = $&gain_db" >> measured.txt
+  echo "gbw_mhz = $&gbw_mhz" >> measured.txt
+  echo "phase_margin_deg = $&phase_margin_deg" >> measured.txt
+  echo "cin_ff = $&cin_ff" >> measured.txt
+  echo "noise_nv_rthz = $&noise_nv_rthz" >> measured.txt
+  echo "supply_ua = $&supply_ua" >> measured.txt
+  echo "ibias_v = $&ibias_v" >> measured.txt
 end
 .endc
 .end

@@ -13,6 +13,8 @@ swing: output range of cascode_cs_stage over which the local gain stays at or ab
 * 40 dB by 0.2 mV.  swing_v is the width of OUT between the last crossing before the operating
 * point and the first after it.  Where the gain is not under 100 V/V at both ends of a sweep, or
 * not over it at the operating point, no figure is printed.
+* The deck writes the state to nets.dat and measured.txt; nipstack.bench.guard prints the figures
+* only where every labelled net lies within the rails by 0.3 V and the search ended within 10 mV.
 * Signoff's ngspice solves every point of a DC sweep afresh (its HSPICE compatibility).  With a
 * nodeset on vbp 0.2 V off, every point fell back to gmin stepping, which took ten times as
 * long (sf, -40 C, 2.97 V), so the bias nets, which IN does not move, are solved once and the
@@ -91,13 +93,15 @@ let ibias_v = v(IBIAS)
 let vbp_v = v(Xdut.vbp)
 let vcasn_v = v(Xdut.vcasn)
 let vcasp_v = v(Xdut.vcasp)
-echo "out_error_mv = $&out_error_mv"
-echo "in_v = $&in_v"
-echo "out_v = $&out_v"
-echo "ibias_v = $&ibias_v"
-echo "vbp_v = $&vbp_v"
-echo "vcasn_v = $&vcasn_v"
-echo "vcasp_v = $&vcasp_v"
+echo "out_error_mv = $&out_error_mv" > measured.txt
+echo "in_v = $&in_v" >> measured.txt
+echo "out_v = $&out_v" >> measured.txt
+echo "ibias_v = $&ibias_v" >> measured.txt
+echo "vbp_v = $&vbp_v" >> measured.txt
+echo "vcasn_v = $&vcasn_v" >> measured.txt
+echo "vcasp_v = $&vcasp_v" >> measured.txt
+echo "point vdd ibias vbp vcasn vcasp out" > nets.dat
+echo "0 $&supply $&ibias_v $&vbp_v $&vcasn_v $&vcasp_v $&out_v" >> nets.dat
 if out_error_mv > 10
   let off = 1
   echo "the search ended $&out_error_mv mV from VDD / 2 after $&steps steps: no figure"
@@ -150,7 +154,7 @@ if off = 0
   end
   meas dc fine_op find gain at = 0
   let gain_op = fine_op
-  echo "gain_op = $&gain_op"
+  echo "gain_op = $&gain_op" >> measured.txt
   if outer ge 100
     let off = 1
     echo "the gain is not under 100 V/V at both ends of the fine sweep: no figure"
@@ -163,7 +167,7 @@ if off = 0
     meas dc out_left find v(OUT) when gain = 100 cross = last to = 0
     meas dc out_right find v(OUT) when gain = 100 cross = 1 from = 0
     let swing_v = out_left - out_right
-    echo "swing_v = $&swing_v"
+    echo "swing_v = $&swing_v" >> measured.txt
   end
 end
 .endc
