@@ -9,6 +9,7 @@ hand: device small-signal values of cascode_cs_stage at the ac bench's operating
 * The source reaches IN through 1 kOhm, which carries no DC current and leaves the operating
 * point alone.  input_pole_mhz is where |V(IN) / V(base)| falls to 1 / sqrt(2).  cout_ff is
 * OUT's own capacitance, Im(Y_out) / 2 pi f at 10 MHz less Cload, with the source at AC ground.
+* open_loop.dat holds H = -V(OUT) / V(IN) with Rsource shorted, the ac bench's own circuit.
 * BSIM4 reports a capacitance as dQ_g / dV without the overlaps, so C_gs = cgso - cgs and
 * C_gd = cgdo - cgd.  The load devices are one unit of the eight in parallel on OUT.  A stage
 * without M2 (the wire study) prints zeros for M2, where ngspice finds no device.
@@ -147,6 +148,18 @@ if off = 0
   meas ac pole_hz when transfer = 0.70710678 fall = 1
   let input_pole_mhz = pole_hz / 1e6
   echo "input_pole_mhz = $&input_pole_mhz" >> measured.txt
+end
+
+* open loop with Rsource shorted, as the ac bench's, for phase_margin.py
+if off = 0
+  alter Rsource = 1e-6
+  ac dec 200 1 10g
+  let h = -v(OUT) / v(IN)
+  let magnitude = abs(h)
+  let phase = cph(h) * 180 / pi
+  set wr_singlescale
+  set wr_vecnames
+  wrdata open_loop.dat magnitude phase
 end
 
 * output node, driven by Iout with the source at AC ground
