@@ -11,8 +11,10 @@ hand: device small-signal values of cascode_cs_stage at the ac bench's operating
 * OUT's own capacitance, Im(Y_out) / 2 pi f at 10 MHz less Cload, with the source at AC ground.
 * open_loop.dat holds H = -V(OUT) / V(IN) with Rsource shorted, the ac bench's own circuit.
 * BSIM4 reports a capacitance as dQ_g / dV without the overlaps, so C_gs = cgso - cgs and
-* C_gd = cgdo - cgd.  The load devices are one unit of the eight in parallel on OUT.  A stage
-* without M2 (the wire study) prints zeros for M2, where ngspice finds no device.
+* C_gd = cgdo - cgd.  The load devices are one unit of the eight in parallel on OUT.  The wire
+* study runs a stage without M2 at cascode = 0, which leaves M2's figures out.
+.param cascode = 1
+.csparam cascode = {cascode}
 .csparam supply = {vdd}
 .param guess_ibias = 1.25
 .param guess_vbp = {vdd - 1.25}
@@ -115,17 +117,17 @@ if off = 0
 + xpmos.xout0_0.xm1.msky130_fd_pr__pfet_g5v0d10v5 xpmos.xout0_0.xm2.msky130_fd_pr__pfet_g5v0d10v5 )
   let index = 1
   while index <= 4
+    if cascode = 0 & index = 2
+      let index = 3
+    end
     set name = $names[$&index]
     set path = m.xdut.$paths[$&index]
-    let value = 0
     let value = @{$path}[gm] * 1e6
     set label = {$name}_gm_us
     echo "$label = $&value" >> measured.txt
-    let value = 0
     let value = @{$path}[gmbs] * 1e6
     set label = {$name}_gmb_us
     echo "$label = $&value" >> measured.txt
-    let value = 0
     let value = @{$path}[gds] * 1e9
     set label = {$name}_gds_ns
     echo "$label = $&value" >> measured.txt

@@ -105,13 +105,21 @@ def table(rows: list[Row]) -> str:
 
 
 # ---- runs --------------------------------------------------------------------------------------
-def run_benches(out: str, built: str | None = None) -> Path:
-    command = ["signoff", "sim", CONFIG, "hand", "ac", "--schematic",
-               "--corner", "tt", "--at", "temp=27", "--at", "vdd=3.3", "-j", "2", "--out", out]
-    if built:
-        command += ["-D", f"built={built}"]
-    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+def run_benches(out: str, benches: tuple[str, ...] = ("hand", "ac"), *extra: str) -> Path:
+    command = ["signoff", "sim", CONFIG, *benches, "--schematic",
+               "--corner", "tt", "--at", "temp=27", "--at", "vdd=3.3", "-j", "2", "--out", out, *extra]
+    # signoff sim ends 1 where a row is missed, as the wire study's gain is; 2 is its error
+    if subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL).returncode > 1:
+        raise RuntimeError(f"signoff sim failed: {' '.join(command)}")
     return ROOT / out / "spec"
+
+
+def post_log(spec: Path, bench: str) -> Path:
+    """The one point's post log of a bench's run."""
+    logs = sorted((spec / bench).glob("*/post.log"))
+    if len(logs) != 1:
+        raise MissingFigure(f"{spec / bench}: {len(logs)} post logs, not one")
+    return logs[0]
 
 
 def read_logs(hand_log: Path, ac_log: Path) -> tuple[dict[str, float], dict[str, float]]:
