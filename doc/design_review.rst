@@ -18,7 +18,7 @@ raised. R25 and R27 are the plan's cases on the faults, met in issue 21, R36 the
 the faults' runs raised, and R37 a false state that CI met on two cores. A case of the second review that
 did not hold is not entered here, and the closing note of its issue says so. The plan's review of
 the next release numbers its cases R29 to R33, numbers this table had already given to its own
-cases, so they stand here as P29 to P32 (issue 26); R38 and R39 are the guard's refusal of a
+cases, so they stand here as P29 to P32 (issue 26) and P33 (issue 27); R38 and R39 are the guard's refusal of a
 power cut and the missing recovery row, found by probes of commit a3d8bc0 and repaired in the same
 issue.
 
@@ -537,8 +537,21 @@ The findings, with their severity, fix and cover, are listed below.
      - medium
      - The bias branches run at a quarter of IBIAS, about 27.5 uA in all (the plan, section
        11.2).
-     - Not run yet: the stage's ac bench (supply_ua) at its 81 points, step 14 of the order of
-       work (issue 27).
+     - ``signoff sim signoff/cascode_cs_stage.toml ac swing --schematic -j 3`` on commit
+       8f6f607 (the block of d5af23a): the supply row at its 81 points on the schematic, worst
+       27.76 uA at ff, 125 °C, 3.63 V against 50 (doc/cascode_cs_stage.md, section 3).
+   * - P33
+     - A swing taken within 6 dB of the gain's peak cannot reach 1.8 V (the plan's review of the
+       next release, R33). With ideal wide-swing cascode gates at ff, 125 °C, 2.97 V, a cascode
+       stage stays within 6 dB of its peak over 0.40 V of output and at or above 40 dB over
+       1.95 V, and its gain falls fastest at that corner.
+     - high
+     - The swing row is the width of OUT where the small-signal gain stays at or above 40 dB,
+       still at least 1.8 V, and the hot fast corner is the gain row's hardest point; the
+       stage's cascodes and load are 4 um long.
+     - ``signoff sim signoff/cascode_cs_stage.toml ac swing --schematic -j 3`` on commit
+       8f6f607: the swing row at its 81 points, worst 1.997 V at ss, 125 °C, 2.97 V, and the
+       gain's worst 87.08 dB at ff, 125 °C, 2.97 V (doc/cascode_cs_stage.md, sections 3 and 5).
    * - R38
      - The guard refused a physical state when the supply collapsed (probe of commit a3d8bc0,
        issue 26). With the supply cut to 0 V for 5 us, every leg came back exactly and vr stayed
