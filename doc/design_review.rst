@@ -521,7 +521,10 @@ The findings, with their severity, fix and cover, are listed below.
        truncation error already holds the steps short through every start (doc/cascode_bias.md,
        sections 3.4 and 6.2). Every figure moved within its noise (largest: compliance 0.0045
        points, sigma 0.0002 points).
-     - CI_TWO_CORES
+     - CI on clean clones held to two cores (section 2): 1,275 s at f8cf4bf and 1,298 s at
+       5412267 against 2,124 s at abd2824; the 1,200 s asked is not shown, since the same runs
+       of one ngspice deck took 0.52 s at the start of the session and 0.57 to 1.16 s during the
+       last measurement (section 2).
    * - P31
      - The chain does not hold the amplifiers' g_m constant (the plan's review of the next
        release, R31). At ff_rhigh and sf_rhigh, -40 °C the chain gives 6.5 uA where the OTA was
@@ -683,6 +686,22 @@ The wall time of CI on a clean clone is given below for each machine.
      - 6 cores
      - 919 s (15.3 min)
      - 919 s
+   * - Clean clone at commit f8cf4bf (issue 26: mc from an operating point, one compliance ramp,
+       shorter start-up steps, the recover row), empty HOME, held to two cores
+     - 2 cores
+     - 1,275 s (21.3 min), of which 612 s in the block's spec check and 398 s in its faults
+     - 1,275 s
+   * - Clean clone at commit 2b3ca22 (make check builds once, the ring faults without a rebuild,
+       dc's held solves from nodesets), held to two cores, helpers' runs on the other cores
+     - 2 cores
+     - 1,293 s, of which 664 s in the spec check and 362 s in the faults
+     - 1,293 s
+   * - Clean clone at commit 5412267 (the knee bench from nodesets), held to two cores, the
+       reference mc run taking 0.57 to 1.16 s against 0.52 s earlier
+     - 2 cores
+     - 1,298 s (21.6 min), of which 620 s in the spec check, 397 s in the faults, 131 s in
+       pytest
+     - 1,298 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
@@ -700,7 +719,17 @@ took 1,274 s on two cores. The six faults took 635 s more, since each spec fault
 81 points in one thread. CI took 35.4 minutes on two cores, against the 60 allowed. A whole
 ``signoff run signoff/cascode_bias.toml`` at commit ec8a6e7 took 676 s on eight cores (60.5
 core-minutes).
-A row is added to the table at each issue.
+At commit 5412267 (issue 26) the block's spec phase holds 1,152 runs and took 620 s on two
+cores, of which mc 369 s (810 runs from an operating point, 0.91 core-seconds each), dc 75 s,
+ramp_1ms 75 s, ramp_1us 59 s, recover 41 s, start_full 27 s and line 21 s, counted from the run
+folders' times. The six faults took 397 s, the primitives' whole run about 160 s, and pytest
+131 s. Against the 2,124 s of abd2824 the spec phase is 654 s shorter and the faults 238 s; the
+1,200 s that issue 26 asks is missed by 98 s in this measurement. The machine's speed moved
+during the session: one reference run of the mc deck, timed every two minutes on a core of its
+own during the last measurement, took 0.57 to 1.16 s, against 0.52 s on the same machine two
+hours earlier, so the three two-core measurements of this issue (1,275, 1,293 and 1,298 s at
+f8cf4bf, 2b3ca22 and 5412267, with less work at each) moved with the machine more than with the
+project. A row is added to the table at each issue.
 
 3. Compliance with a V_CAS set too high (R13)
 ---------------------------------------------
