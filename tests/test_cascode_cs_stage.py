@@ -306,3 +306,28 @@ def test_block_prints_every_figure_at_tt(tmp_path, built, bench):
     figures = dict(guard.read_printed(log))
     assert FIGURES[bench] <= set(figures)
     assert figures["out_error_mv"] <= 10
+
+
+# ---- sizing from the hand engine ---------------------------------------------------------------
+def test_load_units_come_from_the_gbw_row():
+    # 7 units give 25.75 MHz against the 25 MHz aimed at, rounded up to 8 for the pattern
+    assert design.load_units() == 8
+    assert design.PMOS_PATTERN.count("0") == 8
+
+
+@pytest.mark.parametrize("pattern", ["D 000 1R 000 D", "D 00000 1R 00000 D"])
+def test_pattern_off_the_sizing_is_refused(monkeypatch, pattern):
+    monkeypatch.setattr(design, "PMOS_PATTERN", pattern)
+    with pytest.raises(ValueError, match="the GBW row asks 8"):
+        design.check_sizes()
+
+
+@pytest.mark.parametrize("cgs, passes", [(40e-15, True), (70e-15, False)])
+def test_input_capacitance_by_hand_against_the_row(monkeypatch, cgs, passes):
+    # C_gd1 (1 + g_m1 / g_m2) = 33.3 fF, so C_gs1 of 66.7 fF reaches the 100 fF row
+    monkeypatch.setattr(design, "CGS1", cgs)
+    if passes:
+        design.check_sizes()
+    else:
+        with pytest.raises(ValueError, match="C_in by hand"):
+            design.check_sizes()

@@ -11,7 +11,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from nipstack import magic
+from nipstack import analysis, magic
 from nipstack.primitives import Device, MirrorArray, StackedPair
 
 NAME = "cascode_cs_stage"
@@ -39,8 +39,43 @@ NMOS_REPLICA = {"w": 2.5, "l": 15, "lc": 4}
 PMOS_REPLICA = {"w": 2.5, "l": 10, "lc": 1}
 
 
+# ---- sizing from the hand engine ---------------------------------------------------------------
+# The load's current is the least whole number of units whose g_m1 meets the GBW row with the
+# margin below at M1's lowest g_m/I_D over the corners, 9.6 /V (29.5 MHz into 1.038 pF at 20 uA,
+# ss, 125 C, 2.97 V, schematic run of 8f6f607). C_in from M1's and M2's own values at tt, 27 C,
+# 3.3 V (hand bench of 78f9fc7).
+UNIT_CURRENT   = 2.5e-6     # A
+GBW_LIMIT      = 20e6       # Hz
+GBW_MARGIN     = 1.25
+GM_OVER_ID_LOW = 9.6        # /V
+LOAD_C         = 1e-12 + 38.3e-15
+CGS1, CGD1     = 34.47e-15, 11.58e-15
+GM1, GM2       = 260.0e-6, 138.5e-6
+CIN_LIMIT      = 100e-15
+
+
+def load_units() -> int:
+    """Units of the load for GBW_LIMIT times GBW_MARGIN at GM_OVER_ID_LOW, an even count so
+    that the load's units stand half on each side of the reference."""
+    units = 1
+    while analysis.gbw_hz(GM_OVER_ID_LOW * units * UNIT_CURRENT, LOAD_C) < GBW_LIMIT * GBW_MARGIN:
+        units += 1
+    return units + units % 2
+
+
+def check_sizes() -> None:
+    """The drawn load and M1 against the hand engine's figures."""
+    drawn = PMOS_PATTERN.count("0")
+    if drawn != load_units():
+        raise ValueError(f"PMOS_PATTERN holds {drawn} load units, the GBW row asks {load_units()}")
+    cin = analysis.cascode_input_cap(CGS1, CGD1, GM1, GM2)
+    if cin >= CIN_LIMIT:
+        raise ValueError(f"C_in by hand is {cin * 1e15:.1f} fF, not under {CIN_LIMIT * 1e15:g} fF")
+
+
 def circuit() -> list[tuple[str, object, dict[str, str]]]:
     """(instance, primitive, nets by port) of every part, in netlist order."""
+    check_sizes()
     pmos = MirrorArray(StackedPair("p", **PMOS_UNIT), PMOS_PATTERN, legs=2)
     nmos = MirrorArray(Device("n", **NMOS_UNIT), NMOS_PATTERN, legs=2)
     return [
