@@ -17,7 +17,7 @@ sys.modules[spec.name] = hand_check
 spec.loader.exec_module(hand_check)
 
 
-def check(hand="hand.log", ac="ac.log"):
+def check(hand="hand.txt", ac="ac.txt"):
     return hand_check.main(["--logs", str(CASE / hand), str(CASE / ac)])
 
 
@@ -31,7 +31,7 @@ def test_run_at_tt_passes(capsys):
 # C_in by hand is 67.80 fF in these logs, so each ac log sets the ratio by its cin_ff
 @pytest.mark.parametrize("ratio, code", [("0.49", 1), ("0.51", 0), ("1.99", 0), ("2.01", 1)])
 def test_ratio_bounds(ratio, code, capsys):
-    assert check(ac=f"ac_cin_{ratio}.log") == code
+    assert check(ac=f"ac_cin_{ratio}.txt") == code
     if code:
         assert "cin: ratio" in capsys.readouterr().err
 
@@ -44,10 +44,10 @@ def test_gain_ratio_is_taken_in_volts():
 
 
 @pytest.mark.parametrize("hand, ac, message", [
-    ("hand_missing.log", "ac.log", "no cout_ff"),
-    ("hand.log", "ac_garbled.log", "not 'name = number'"),
-    ("hand.log", "ac_refused.log", "refused"),
-    ("hand.log", "no_such.log", "no file"),
+    ("hand_missing.txt", "ac.txt", "no cout_ff"),
+    ("hand.txt", "ac_garbled.txt", "not 'name = number'"),
+    ("hand.txt", "ac_refused.txt", "refused"),
+    ("hand.txt", "no_such.txt", "no file"),
 ])
 def test_missing_or_garbled_logs_fail(hand, ac, message, capsys):
     assert check(hand, ac) == 1
