@@ -702,6 +702,12 @@ The wall time of CI on a clean clone is given below for each machine.
      - 1,298 s (21.6 min), of which 620 s in the spec check, 397 s in the faults, 131 s in
        pytest
      - 1,298 s
+   * - Clean clone at commit ff0ec85 (issue 27: cascode_cs_stage's schematic rows in ``make
+       check``), held to two cores, the reference mc run taking 0.57 to 1.04 s
+     - 2 cores
+     - 1,444 s (24.1 min), of which cascode_bias's spec 678 s and faults 402 s, cascode_cs_stage's
+       spec 143 s (162 runs on the schematic), pytest 102 s
+     - 1,444 s
 
 The plan (nipstack: architecture, section 8) budgets about 300 core-seconds for the primitives'
 phase, which holds the DRC, LVS, extraction and benches of every primitive in 100 runs at most.
@@ -729,7 +735,9 @@ during the session: one reference run of the mc deck, timed every two minutes on
 own during the last measurement, took 0.57 to 1.16 s, against 0.52 s on the same machine two
 hours earlier, so the three two-core measurements of this issue (1,275, 1,293 and 1,298 s at
 f8cf4bf, 2b3ca22 and 5412267, with less work at each) moved with the machine more than with the
-project. A row is added to the table at each issue.
+project. cascode_cs_stage's two benches on the schematic took 143 s of the run of ff0ec85 on two
+cores, against the 6 minutes that the plan (section 8.1) gives the stage with its faults; its
+extracted runs and faults are not built yet. A row is added to the table at each issue.
 
 3. Compliance with a V_CAS set too high (R13)
 ---------------------------------------------

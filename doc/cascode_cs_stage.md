@@ -171,3 +171,7 @@ a fixed 40 dB floor, 1.997 V at its worst, and the gain is indeed lowest at ff, 
 The stage's two benches cost about 245 core-seconds at the 81 points on the schematic, a swing
 run taking about five times an ac run. The whole `signoff run signoff/cascode_cs_stage.toml`
 takes 88 s on three cores, and `signoff sim ... ac swing --schematic -j 3` above took 88.1 s.
+In CI on a clean clone of commit ff0ec85 held to two cores (`taskset -c 0,1`), the stage's spec
+check took 143 s of the run's 1,444 s, against the 6 minutes that the plan (section 8.1) gives
+the stage with its faults. The extracted runs and the faults, which come with the layout, are
+not counted yet.
