@@ -83,17 +83,21 @@ MUTANTS = [
 ]
 
 
-@pytest.mark.parametrize("parameter, factor, figure", MUTANTS)
-def test_moved_model_fails(tmp_path, extracted, parameter, factor, figure):
+def moved_model(tmp_path, parameter, factor, temp):
+    """A copy of the model with one parameter scaled, compiled and run at temp."""
     declared = re.search(rf"parameter real {parameter} += (\S+)", fit.MODEL.read_text())
     source = tmp_path / "cascode_bias.va"
     source.write_text(fit.MODEL.read_text())
     fit.write({parameter: float(declared[1]) * factor}, source)
     done, target = make_model(tmp_path, MODEL_SOURCE=source)
     assert done.returncode == 0, done.stdout + done.stderr
+    return compare.run_model(target, temp, tmp_path / "run")
 
+
+@pytest.mark.parametrize("parameter, factor, figure", MUTANTS)
+def test_moved_model_fails(tmp_path, extracted, parameter, factor, figure):
     temp = 27
-    moved = compare.run_model(target, temp, tmp_path / "run")
+    moved = moved_model(tmp_path, parameter, factor, temp)
     rows = compare.judge({temp: moved}, {temp: extracted[temp]})
     assert {row.figure for row in rows if not row.passed} == {figure}
 
@@ -111,15 +115,8 @@ RAMP_MUTANTS = [
 
 @pytest.mark.parametrize("parameter, factor, figures", RAMP_MUTANTS)
 def test_moved_turn_on_fails(tmp_path, extracted, parameter, factor, figures):
-    declared = re.search(rf"parameter real {parameter} += (\S+)", fit.MODEL.read_text())
-    source = tmp_path / "cascode_bias.va"
-    source.write_text(fit.MODEL.read_text())
-    fit.write({parameter: float(declared[1]) * factor}, source)
-    done, target = make_model(tmp_path, MODEL_SOURCE=source)
-    assert done.returncode == 0, done.stdout + done.stderr
-
     temp = 27
-    moved = compare.run_model(target, temp, tmp_path / "run")
+    moved = moved_model(tmp_path, parameter, factor, temp)
     rows = compare.judge_ramp({temp: moved}, {temp: extracted[temp]})
     assert {row.figure for row in rows if not row.passed} == figures
     assert all(row.passed for row in compare.judge({temp: moved}, {temp: extracted[temp]}))
