@@ -3,20 +3,24 @@ line: line sensitivity of every leg of cascode_bias
 * line.sp  leg currents at 0.9, 1.0 and 1.1 times the supply
 * ------------------------------------------------------------------------------------------------
 * The bench is no signed-off block: its sources are ideal.  Legs at 2.0 V.
-* line = |I(1.1 vdd) - I(0.9 vdd)| / (I(vdd) 0.2 vdd), in %/V.
-* The supply ramps from 0 V to 0.9 vdd in 1 us, holds for 20 us, then ramps on to 1.1 vdd in
-* 2 ms, and the legs are read at the start, middle and end of that ramp.  A transient from the
-* unpowered state reaches the state of a powered block, where separate operating points of the
-* extracted netlist once landed on a false state (ff_rhigh, -40 C).  The bias nodes' few pF draw
-* about 1 nA at 0.33 V/ms, under 0.05 % of a leg.  guard.py checks the legs and every net of
-* the run, and prints the figures from measured.txt.
+* line = |I(1.1 vdd) - I(0.9 vdd)| / (I(vdd) 0.2 vdd), in %/V, from currents at a held supply.
+* The supply ramps from 0 V to 0.9 vdd in 1 us and holds for 20 us, then steps to vdd and to
+* 1.1 vdd, each in 10 us and held for 100 us, and each leg is read at the end of each hold.  A
+* transient from the unpowered state reaches the state of a powered block, where separate
+* operating points of the extracted netlist once landed on a false state (ff_rhigh, -40 C).
+* The legs are read at a held supply because the bias nodes lag a moving one, and a reading on
+* a slow supply ramp overstates the static figure (doc/cascode_bias.md, section 3.9).
+* guard.py checks the legs and every net of the run, and prints the figures from measured.txt.
 .param vhold = 2.0
+.param step = 10u
+.param hold = 100u
 .csparam supply = {vdd}
 .csparam low_at = 21u
-.csparam middle_at = 1.021m
-.csparam high_at = 2.021m
+.csparam middle_at = {21u + step + hold}
+.csparam stop = {21u + 2 * (step + hold)}
 Xdut VDD VSS OUT0 OUT1 OUT2 OUT3 cascode_bias
-VDD VDD 0 PWL(0 0 1u {0.9 * vdd} 21u {0.9 * vdd} 2.021m {1.1 * vdd})
+VDD VDD 0 PWL(0 0 1u {0.9 * vdd} 21u {0.9 * vdd} {21u + step} {vdd} {21u + step + hold} {vdd}
++ {21u + 2 * step + hold} {1.1 * vdd} {21u + 2 * (step + hold)} {1.1 * vdd})
 VSS VSS 0 0
 VOUT0 OUT0 0 {vhold}
 VOUT1 OUT1 0 {vhold}
@@ -27,7 +31,7 @@ VOUT3 OUT3 0 {vhold}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 2.021m 0 20u
+tran 0.1u $&stop 0 20u
 * A run that leaves the rails, a numerical jump onto the resistor's false branch (seen once
 * in a 1 ms ramp at tt, 27 C, 2.97 V under CI on two cores), is run again with a step ten
 * times shorter; guard.py then judges the run that stands.
@@ -45,7 +49,7 @@ if vecmax(v(Xdut.vr)) > 1
 end
 if off > 0
   destroy tran1
-  tran 0.1u 2.021m 0 2u
+  tran 0.1u $&stop 0 2u
 end
 let vdd = v(VDD)
 let vbn = v(Xdut.vbn)
