@@ -80,14 +80,20 @@ USE = (
     "point from 0.01 V on was sound; the same sweep in 50 mV steps, run without nodesets under "
     "ngspice's defaults and under the sign-off's settings, stayed on the powered state, so the "
     "state a solve finds hangs on its path. Such a state shows as "
-    "vr over 1 V, or a leg under 2 uA or over 40 uA with its output above 0.3 V. It is avoided "
-    "by starting from a supply ramp with the labelled nets held at 0 V by `.ic`, as every bench "
-    "of the sign-off does, or by the nodesets of the project's mc bench: "
-    "`.nodeset v(X.vbp)={VDD - 1.37} v(X.vbpc)={VDD - 1.9} v(X.vbn)=0.9 v(X.vcas)=1.23 "
-    "v(X.vbr)=0.81 v(X.vr)=0.058 v(X.vst)=0.01`, with X the block's instance. "
-    "blocks/cascode_bias/user_dc.sp is a deck to copy for this: it sweeps leg 0 from these "
-    "nodesets and checks the state at every point, and tests/test_user_dc.py runs it on the "
-    "extracted block at tt, 27 C, where every point, OUT0 = 0 V included, is the powered state.",
+    "vr over 1 V, or a leg under 2 uA or over 40 uA with its output above 0.3 V. Every bench "
+    "of the sign-off but mc starts from a supply ramp with the labelled nets held at 0 V by "
+    "`.ic`, and every bench checks the state it reaches before it prints a figure. The mc "
+    "bench solves from "
+    "the nodesets `.nodeset v(X.vbp)={VDD - 1.37} v(X.vbpc)={VDD - 1.9} v(X.vbn)=0.9 "
+    "v(X.vcas)=1.23 v(X.vbr)=0.81 v(X.vr)=0.058 v(X.vst)=0.01`, with X the block's instance. "
+    "They do not reach the powered state in every Monte Carlo sample. In `signoff run "
+    "signoff/cascode_bias.toml` on the tree of commit 402258d, 3 of the 810 samples landed "
+    "outside the bench's bounds, which include the test above. A solve from these nodesets must "
+    "therefore be checked by the test and, where it fails, taken from a supply ramp, as the mc "
+    "bench does. blocks/cascode_bias/user_dc.sp is a deck to copy for "
+    "this: it sweeps leg 0 from these nodesets and checks the state at every point, and "
+    "tests/test_user_dc.py runs it on the extracted block at tt, 27 C, where every point, "
+    "OUT0 = 0 V included, is the powered state.",
 )
 
 MARGINS_KEYS = ("iref_ua", "r_kohm", "kprime_ua_per_v2", "slope_factor_n", "gm_over_id",

@@ -578,6 +578,12 @@ The findings, with their severity, fix and cover, are listed below.
        50 us of each return, at the 36 points of startup_full (doc/cascode_bias.md, 3.8).
      - ``signoff run signoff/cascode_bias.toml`` on the tree of 402258d: 0 to 1.49 us (sf_rhigh,
        -40 °C, 2.97 V); tests/test_recover.py (20 tests) holds recover.py's reading.
+   * - R40
+     - Documents said the mc nodesets avoid false states; line was read on a rising supply
+       (issue 37).
+     - medium
+     - Advice narrowed; the line bench holds each supply.
+     - ``signoff sim signoff/cascode_bias.toml line`` on 6be0886's tree: 0.0316 %/V.
 
 2. CI time
 ----------

@@ -9,9 +9,10 @@ user_dc: leg 0 of cascode_bias swept against its output, for a user's own deck
 * powered block reaches: the kit's res_xhigh_po turns its resistance negative past about 52 V
 * across its body, and the solver may find vr, the top of the reference resistor, at kilovolts
 * with the legs under 2 uA.  The nodesets below, the mid-range of the labelled nets over the
-* corners (the project's mc bench), start the solve at the powered state.  A transient from a
-* supply ramp with the labelled nets held at 0 V by .ic, as the project's benches run, reaches
-* it as well.  The control block checks the state at every point and says which point is false.
+* corners (the project's mc bench), start the solve near the powered state but do not reach it
+* in every Monte Carlo sample, so the control block checks the state at every point and says
+* which point is false.  A transient from a supply ramp with the labelled nets held at 0 V by
+* .ic, as the project's other benches run, is the other start.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cascode_bias.spice
 .temp 27

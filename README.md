@@ -136,7 +136,7 @@ the nine corners, -40, 27 and 125 °C and 2.97, 3.3 and 3.63 V (doc/cascode_bias
 | recover (project's own): after a brown-out to 1.0 V and after a power cut | ≤ 50 us | 1.49 us | sf_rhigh, -40 °C, 2.97 V |
 | area | ≤ 20,000 um² | 6,581 um² | |
 | current (stretch) | 7.5 to 12.5 uA | 6.10 to 15.20 uA, missed | |
-| line (stretch) | ≤ 1 %/V | 0.040 %/V, met | sf_rhigh, -40 °C |
+| line (stretch) | ≤ 1 %/V | 0.032 %/V, met | sf_rhigh, -40 °C |
 
 Every bench but mc reaches its state from the unpowered block on a supply ramp; mc takes an
 operating point from nodesets where it lies within the guard's bounds and falls back to the

@@ -336,15 +336,31 @@ the stack's g_ds/I_D seen at its drain.
 Before the second pass (commit 56ce5a3, circuit of a2c66b3, schematic) the hand figure lay 1.27
 to 1.35 times over the simulated one: 5.50 against 4.33 %/V at fs_rhigh, -40 °C, the worst
 point, and 4.24 against 3.28 %/V at tt, 27 °C. The long PMOS copies' g_ds/I_D of about 0.04 /V
-and MN2's drain, 1 V above MN1's, made most of it.
+and MN2's drain, 1 V above MN1's, made most of it. The bench then read the 1.0 and 1.1 vdd points on
+a rising supply, as described below.
 
-After it (commit f1fddfa, margins run at 3.3 V against the schematic run) the hand figure lies
-1.08 to 1.18 times over the simulated one: 0.0485 against 0.0432 %/V at ff_rhigh, -40 °C, the
-worst simulated point, and 0.0273 against 0.0241 %/V at tt, 27 °C. Both comparisons lie within
-the factor of 2 that the issue asks. The cascodes cut the figure by about 100 times. After
-extraction the line row gives 0.0214 to 0.0543 %/V (ff_rhigh, -40 °C the most), against
-1 %/V, so it is met with 18 times to spare and `nipstack:stretch:line` has left the pending
-list.
+The cascodes of the second pass (commit f1fddfa) cut the figure by about 100 times. The line
+bench reads every leg at 0.9, 1.0 and 1.1 vdd with the supply held, 20 us at the first point and
+100 us after a 10 us step at each of the others. Against that bench on the schematic (the tree of
+commit 6be0886) the hand figure lies 1.17 to 1.26 times over the simulated one at the 27 points:
+0.0486 against 0.0406 %/V at ff_rhigh, -40 °C, the worst simulated point, and 0.0273 against
+0.0223 %/V at tt, 27 °C. After extraction the line row gives 0.0126 to 0.0316 %/V (sf_rhigh,
+-40 °C the most), so the row is met with 31 times to spare and `nipstack:stretch:line` has left
+the pending list. The extracted figure is 0.70 to 0.83 times the schematic's at the same point.
+The cause of that difference has not been traced.
+
+Until commit 6be0886 the bench read the 1.0 and 1.1 vdd points on a supply rising at 0.33 V/ms.
+The bias nodes lag such a ramp, and the reading overstates the static sensitivity that the row
+defines. The table below gives the two benches on the same netlists (the tree of 6be0886, the
+ramp bench as committed in b5ba9a4), worst leg at each point.
+
+| netlist | ramp bench over held bench, 27 points | sf_rhigh, -40 °C | tt, 27 °C |
+|---|---|---|---|
+| schematic | 1.06 to 1.08 times | 0.0419 against 0.0393 %/V | 0.0241 against 0.0223 %/V |
+| extracted | 1.25 to 1.33 times | 0.0395 against 0.0316 %/V | 0.0225 against 0.0171 %/V |
+
+Holds of 20 and 400 us give the same figure within 0.00002 %/V at sf_rhigh, -40 °C (extracted)
+and at ff_rhigh and tt, -40 and 27 °C (schematic), so the 100 us hold leaves the legs settled.
 
 ## 4. Results over corners
 
@@ -356,7 +372,9 @@ build/signoff/cascode_bias.schematic` at commit f1fddfa, whose circuit the later
 The extracted column is `signoff run signoff/cascode_bias.toml` at commit 1383c48, the second
 floorplan (SIGNOFF PASS, every figure in doc/cascode_bias_figures.md). The last two columns give
 the extracted figures of the one-row floorplan of the cascoded circuit (commit f1fddfa) and of
-the first circuit (commit 5550105).
+the first circuit (commit 5550105). The line row's schematic and extracted figures come from the
+bench with a held supply on the tree of commit 6be0886, and its last two figures from the earlier
+bench, which read the upper supplies on a ramp and overstated the row (section 3.9).
 
 | row | limit | schematic, worst | extracted, worst | where (extracted) | margin (extracted) | f1fddfa | 5550105 |
 |---|---|---|---|---|---|---|---|
@@ -372,7 +390,7 @@ the first circuit (commit 5550105).
 | startup_full (project's own) | ≤ 50 us | 0.226 us | 0.270 us | ss_rlow, 125 °C, 2.97 V | 49.7 us | 0.273 us | not run |
 | area | ≤ 20,000 um² | | 6,581 um² | | 13,419 um² | 10,011 um² | 8,515 um² |
 | current (stretch) | 7.5 to 12.5 uA | 6.17 to 15.47 uA | 6.10 to 15.20 uA | fs_rhigh, -40 °C, 2.97 V; ss_rlow, 125 °C, 3.63 V | missed | 6.14 to 15.34 uA | 6.50 to 16.05 uA |
-| line (stretch) | ≤ 1 %/V | 0.043 %/V | 0.040 %/V | sf_rhigh, -40 °C | 0.96 %/V | 0.054 %/V | 4.36 %/V |
+| line (stretch) | ≤ 1 %/V | 0.041 %/V | 0.032 %/V | sf_rhigh, -40 °C | 0.97 %/V | 0.054 %/V | 4.36 %/V |
 
 Extraction moves startup_1us most, from 0.115 to 0.232 us, 0.5 % of its limit; at commit
 fe53940 the same move was traced to the wiring capacitance alone (a run of ramp_1us at ss_rlow,
@@ -489,7 +507,7 @@ It was seen four ways before the benches were changed (section 6.2).
 | 1 us ramp, trapezoidal steps, schematic, ff_rhigh, 27 °C, 2.97 V: vr at 19.6 kV | exploration outside the benches | Gear integration, a step of at most 0.1 us (1 ms ramp: 1 us) |
 | 1 us ramp, Gear, extracted, ff_rhigh, -40 °C, 2.97 V: vr at 20.5 kV | `signoff run` at commit 774e599 | a weak kick device, 0.42/4 um in place of 1/1.2 um, so the first rush of current is small |
 | DC sweep of OUT1, extracted, sf_rhigh, -40 °C, 3.63 V: one point at 917 uA | the same run | compliance read on a 1 ms transient ramp, and itl2 = 200 |
-| operating point from the nodesets, extracted, tt, -40 °C, 3.3 V: vr at 45 V | exploration on the netlist of that run | vr = 0.05 V in every bench's nodeset, and line read on a 2 ms supply ramp |
+| operating point from the nodesets, extracted, tt, -40 °C, 3.3 V: vr at 45 V | exploration on the netlist of that run | vr = 0.05 V in every bench's nodeset, and line read on a 2 ms supply ramp (held steps since commit 6be0886) |
 
 A second false state has nothing to do with the resistor's branch. The operating point of the
 mc bench, solved from nodesets on every labelled net, landed in 3 of the 810 samples of
@@ -508,11 +526,16 @@ that landed at OUT0 = 0 V on vr at 23.6 kV with leg 1 at 0.64 uA, while every po
 on was sound. The same sweep in 50 mV steps without nodesets, run in this issue under ngspice's
 defaults and under the sign-off's settings, stayed on the powered state (vr 54 mV), so which
 state a solve finds hangs on its path. A false state shows as vr over 1 V, or as a leg under
-2 uA or over 40 uA with its output above 0.3 V. It is avoided by a supply ramp from the labelled
-nets held at 0 V by `.ic`, as the benches run, or by nodesets at the middle of the nets' range
-over the corners, those of the mc bench: vbp at VDD - 1.37 V, vbpc at VDD - 1.9 V, vbn 0.9 V,
-vcas 1.23 V, vbr 0.81 V, vr 0.058 V and vst 0.01 V. blocks/cascode_bias/user_dc.sp sweeps leg 0
-from those nodesets and checks every point; tests/test_user_dc.py runs it on the extracted block
+2 uA or over 40 uA with its output above 0.3 V. Every bench but mc starts from a supply ramp
+with the labelled nets held at 0 V by `.ic` (section 6.2), and every bench checks the state it
+reaches before it prints a figure. The mc bench solves from nodesets at the middle of the nets'
+range over the corners (vbp at VDD - 1.37 V, vbpc at VDD - 1.9 V, vbn 0.9 V, vcas 1.23 V, vbr
+0.81 V, vr 0.058 V and vst 0.01 V). These nodesets do not reach the powered state in every Monte
+Carlo sample. In the run of `signoff run signoff/cascode_bias.toml` on the tree of 402258d, 3 of
+the 810 samples landed outside the bench's bounds (section 6.2). A solve from them must
+therefore be checked by the test above and, where it fails, taken from a supply ramp, as the mc
+bench does. blocks/cascode_bias/user_dc.sp sweeps leg 0 from those nodesets and checks every
+point, and tests/test_user_dc.py runs it on the extracted block
 at tt, 27 °C and finds the powered state at all 34 points (0.1 V steps), OUT0 = 0 V included, and a copy with
 its vr bound cut under the powered state's vr (tests/faults/user_dc_vr_bound.patch) names all 34
 points false.
@@ -525,7 +548,8 @@ since no source is on. The supply then ramps up, and Gear integration with a bou
 carries the solution from each time point to the next, so that the run follows the block's own
 power-up and its start-up circuit. The dc bench holds the legs at 2.0 V for 20 us after the
 ramp and then takes all four down to 0.8 V and back on a 1 ms ramp within the same run. The line
-bench ramps to 0.9 vdd and then on to 1.1 vdd in 2 ms.
+bench ramps to 0.9 vdd, then steps to vdd and to 1.1 vdd, and reads the legs at the end of each
+hold (section 3.9).
 
 The mc bench is the one exception, for its 810 runs' sake (Design review of the architecture,
 R30). It
@@ -737,8 +761,8 @@ The deck must load the kit's combined model library, as the sign-off does:
 `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (another corner by its section).
 The library under libs.tech/ngspice holds other models, which give 12.0 uA a leg at tt, 27 °C
 against 9.41 uA, and take three times as long to read. A deck that solves the block's operating
-point or a DC sweep from nothing should start it from the nodesets of section 6.1 or from a
-supply ramp; blocks/cascode_bias/user_dc.sp is such a deck to copy.
+point or a DC sweep should start it from a supply ramp, or from the nodesets of section 6.1 with
+the state checked at every point, as blocks/cascode_bias/user_dc.sp does (a deck to copy).
 
 tests/test_symbol.py (14 tests) netlists tests/cases/cascode_bias_symbol/tb_symbol.sch with
 xschem in batch, in a HOME of its own, and compares the instance's pin order with the
@@ -919,6 +943,10 @@ The figures of this note come from the runs below.
 | schematic, every row | `signoff sim signoff/cascode_bias.toml dc line mc ramp_1us ramp_1ms start_full --schematic --out build/signoff/cascode_bias.schematic` | f1fddfa |
 | margins and hand values | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=2.97,3.3,3.63 --out build/signoff/margins19` | f1fddfa |
 | line from the hand formula before the second pass, section 3.9 | the margins run and `signoff sim signoff/cascode_bias.toml line --schematic` | 56ce5a3 |
+| line at a held supply, schematic and extracted, section 3.9 | `signoff sim signoff/cascode_bias.toml line --schematic --out build/signoff/line_schematic` and `signoff sim signoff/cascode_bias.toml line --out build/signoff/line_extracted`, after `signoff extract signoff/cascode_bias.toml` | the tree of 6be0886 |
+| line on the ramp bench, section 3.9 | the same two commands with blocks/cascode_bias/benches/line.sp of b5ba9a4 in place | the tree of 6be0886 |
+| holds of 20 and 400 us, section 3.9 | `signoff sim signoff/cascode_bias.toml line --corner sf_rhigh --at temp=-40 --at hold=20e-6,400e-6` and `signoff sim signoff/cascode_bias.toml line --schematic --corner ff_rhigh,tt --at temp=-40,27 --at hold=20e-6,400e-6` | the tree of 6be0886 |
+| line by hand against the held bench, section 3.9 | `signoff sim signoff/cascode_bias.toml margins --schematic --at temp=-40,27,125 --at vdd=3.3 --out build/signoff/margins_line` | the tree of 6be0886 |
 | current's spread, section 3.1 | `build/venv/bin/python blocks/cascode_bias/studies/current_spread.py` | f1fddfa (the other variants with an earlier form of the script, section 3.1) |
 | settle_us against ngspice's meas | `signoff sim signoff/cascode_bias.toml ramp_check --schematic --corner tt --at temp=27 --at vdd=3.3` | 5550105 |
 | start-up removed | `bash blocks/cascode_bias/studies/no_startup.sh` | f1fddfa |
