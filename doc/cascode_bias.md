@@ -561,7 +561,9 @@ prints ramp_fallback, 0 or 1. Both false states of section 6.1 lie far outside t
 the run of `signoff run signoff/cascode_bias.toml` on the tree of 402258d, 3 of the 810 samples
 fell back (ff_rlow, -40 °C, samples 20 and 21; ss_rhigh, -40 °C, sample 9), every sigma moved by
 0.0002 points at most against the ramp-only run on the tree of 6ec6cdc, and one sample cost 0.52
-s of ngspice against 1.28 s (tt, 27 °C, sample 1, one core). tests/test_mc_fallback.py runs the
+s of ngspice against 1.28 s (tt, 27 °C, sample 1, one core). In the CI run of ce8e263, 3 samples fell
+back as well, not all the same ones (ff_rlow, -40 °C, samples 20 and 21; ss_rlow, -40 °C,
+sample 5). tests/test_mc_fallback.py runs the
 deck through signoff with a patch that refuses every operating point, and finds each sample's
 figures equal by both ways to 0.001 points.
 
@@ -961,6 +963,6 @@ The figures of this note come from the runs below.
 | model tests and their time, section 8.2 | `taskset -c 5,6,7 build/venv/bin/python -m pytest -q tests/test_model.py` | f68f600 and 82269fe |
 | gmin fallbacks of the extracted sweep, section 8.2 | `build/venv/bin/python blocks/cascode_bias/model/compare.py` | 4a03f55 |
 | symbol, section 8.1 | `build/venv/bin/python -m pytest tests/test_symbol.py` | 7f392c5 |
-| datasheet, doc/cascode_bias_datasheet.md, and doc/cascode_bias_figures.md | `build/venv/bin/python doc/cascode_bias_datasheet.py` and `build/venv/bin/python doc/figures.py cascode_bias doc/cascode_bias_figures.md` on the CI run of bf63500 (two cores, clean clone) | bf63500 |
+| datasheet, doc/cascode_bias_datasheet.md, and doc/cascode_bias_figures.md | `build/venv/bin/python doc/cascode_bias_datasheet.py` and `build/venv/bin/python doc/figures.py cascode_bias doc/cascode_bias_figures.md` with `signoff sim signoff/cascode_bias.toml iv --schematic --out build/signoff/cascode_bias.sim.iv`, on the CI run of ce8e263 (eight cores, clean clone) | ce8e263 |
 | layout picture | `build/venv/bin/python doc/layout_picture.py cascode_bias` | c2324d5, whose layout 1383c48 keeps |
 | LEF and rings | `make lef`, `make check-rings` | 1383c48 |
